@@ -1,0 +1,229 @@
+import argparse
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from benches.blocks.ring_corners import CORNERS, environment  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from measure.wave import crossings, read_wrdata  # noqa: E402
+
+PHASES = ["ph0p", "ph0n", "ph45p", "ph45n", "ph90p", "ph90n", "ph135p", "ph135n"]
+CLK_BUF_LOAD = 15e-15
+STEP = 10e-12
+SHORT = (6e-9, 14e-9)       # start check: window of a code in the full sweep
+LONG = (25e-9, 45e-9)       # table entry: the load bias loop has settled by 25 ns
+TABLE_CODES = list(range(0, 512, 32)) + [511]
+TARGET = 625e6
+CM_LIMITS = (0.9, 1.6)
+SWING_LIMITS = (0.25, 1.0)
+FF_LIMIT = 1.1e9
+TT_REACH = 800e6
+STEP_LIMIT_PCT = 0.2
+
+
+def rails(value, width):
+    return " ".join("vdd" if (value >> bit) & 1 else "0" for bit in range(width - 1, -1, -1))
+
+
+def deck(env, code, stop, wave):
+    """ring_osc with its real neighbours, injection idle, and separate supplies to split the power."""
+    loads = "\n".join(f"cbuf_{phase} {phase} 0 {CLK_BUF_LOAD:.3e}" for phase in PHASES)
+    return f"""* crux-ring ring_osc sweep, code {code}
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.option reltol=1e-3 klu
+
+vdd vdd 0 {{vdd}}
+vring vdd_ring 0 {{vdd}}
+iref vdd iref 50u
+xbias iref ib_ctle ib_comp ib_pulse ib_ring ib_buf ib_th0 ib_th1 ib_th2 ib_th3 ib_th4 ib_th5 vdd 0 bias
+xring {rails(code, 9)} ib_ring iring tail2 {' '.join(PHASES)} vdd_ring 0 ring_osc
+xv2i 0 vdd 0 0 0 0 iring ph135p ph135n ph0p ph0n tail2 vdd 0 v2i
+xpd 0 vdd {' '.join(PHASES)} early vdd 0 phase_det
+{loads}
+cflop early 0 5f
+.ic v(ph0p)={{vdd}} v(ph0n)={{vdd-0.5}}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {STEP:.3e} {stop:.4e}
+wrdata {wave} {' '.join(f'v({phase})' for phase in PHASES)} i(vring)
+.endc
+.end
+"""
+
+
+def simulate(env, code, window, tag):
+    directory = Path(env["SIGNOFF_DIR"])
+    name = f"{tag}_{code}"
+    wave = directory / f"{name}.txt"
+    path = directory / f"{name}.sp"
+    path.write_text(deck(env, code, window[1], wave))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (directory / f"{name}.log").write_text(log)
+    failed = [line for line in log.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "aborted" in line]
+    if result.returncode != 0 or failed:
+        raise RuntimeError(f"ngspice failed on {path}: {failed[:3]}")
+    record = read_wrdata(wave, PHASES + ["i(vring)"])
+    t = record["ph0p"][0]
+    inside = (t >= window[0]) & (t <= window[1])
+    levels = {phase: record[phase][1][inside] for phase in PHASES}
+    difference = record["ph0p"][1] - record["ph0n"][1]
+    try:
+        rising = crossings(t, difference, 0.0, "rise")
+    except MeasureError:
+        rising = np.array([])
+    rising = rising[(rising >= window[0]) & (rising <= window[1])]
+    swing = min(np.ptp(v) for v in levels.values())
+    common = [0.5 * (v.max() + v.min()) for v in levels.values()]
+    current = -np.mean(record["i(vring)"][1][inside])
+    frequency = (len(rising) - 1) / (rising[-1] - rising[0]) if len(rising) >= 3 else 0.0
+    return {"code": code, "f": frequency, "crossings": len(rising), "swing": swing,
+            "swing_max": max(np.ptp(v) for v in levels.values()),
+            "cm_low": min(common), "cm_high": max(common), "power": current * float(env["SIGNOFF_VDD"])}
+
+
+def oscillates(entry):
+    return entry["crossings"] >= 3 and entry["swing"] >= SWING_LIMITS[0]
+
+
+def corner_table(corner, base, pool):
+    env = environment(corner, base / corner, ["ring_osc", "v2i", "phase_det", "bias"])
+    rows = {code: row for code, row in zip(TABLE_CODES, pool.map(
+        lambda c: simulate(env, c, LONG, "table"), TABLE_CODES))}
+    codes = sorted(rows)
+    frequencies = [rows[c]["f"] for c in codes]
+    if not frequencies[0] < TARGET < frequencies[-1]:
+        near = []
+    else:
+        guess = int(round(np.interp(TARGET, frequencies, codes)))
+        near = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= 511 and c not in rows]
+    for row in pool.map(lambda c: simulate(env, c, LONG, "table"), near):
+        rows[row["code"]] = row
+    return env, rows
+
+
+def step_near(rows):
+    """Largest relative step between neighbouring codes on either side of 625 MHz."""
+    codes = sorted(rows)
+    steps = [(rows[b]["f"] / rows[a]["f"] - 1) * 100 for a, b in zip(codes, codes[1:])
+             if b == a + 1 and rows[a]["f"] <= TARGET * 1.002 and rows[b]["f"] >= TARGET * 0.998]
+    return max(steps) if steps else None
+
+
+def write_report(path, tables, start_check, command):
+    lines = [
+        "# Ring oscillator sweep",
+        "",
+        f"Generated by `{command}` (benches/blocks/ring_sweep.py) from the schematic of blocks/ring_osc.sp,",
+        "with the real bias, v2i (inj 0, no pulses) and phase_det on the ring and 15 fF of clk_buf input",
+        "on every phase. Do not edit by hand; rerun the target.",
+        "",
+        f"Each table entry is a {LONG[1] * 1e9:.0f} ns transient measured from {LONG[0] * 1e9:.0f} ns. "
+        "Swing and common mode are the worst over the eight phase nodes (single-ended peak to peak),",
+        "and the power is the ring_osc supply alone.",
+        "",
+        "## Summary",
+        "",
+        "| corner | code 0 (MHz) | code 511 (MHz) | code nearest 625 MHz | step there (%) | swing (Vpp) | CM (V) | power at 511 (mW) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, rows in tables.items():
+        codes = sorted(rows)
+        best = min(codes, key=lambda c: abs(rows[c]["f"] - TARGET))
+        step = step_near(rows)
+        swing = (min(r["swing"] for r in rows.values()), max(r["swing_max"] for r in rows.values()))
+        common = (min(r["cm_low"] for r in rows.values()), max(r["cm_high"] for r in rows.values()))
+        lines.append(
+            f"| {corner} | {rows[0]['f'] / 1e6:.1f} | {rows[511]['f'] / 1e6:.1f} | {best} "
+            f"({rows[best]['f'] / 1e6:.2f} MHz) | {'n/a' if step is None else f'{step:.3f}'} | "
+            f"{swing[0]:.2f} to {swing[1]:.2f} | {common[0]:.2f} to {common[1]:.2f} | "
+            f"{rows[511]['power'] * 1e3:.2f} |")
+    lines += ["", "## Checks", ""]
+    checks = []
+    for corner, rows in tables.items():
+        codes = sorted(rows)
+        checks.append((f"{corner}: 625 MHz inside the code range",
+                       rows[0]["f"] < TARGET < rows[511]["f"]))
+        step = step_near(rows)
+        checks.append((f"{corner}: step near 625 MHz at most {STEP_LIMIT_PCT} %",
+                       step is not None and step <= STEP_LIMIT_PCT))
+        checks.append((f"{corner}: common mode {CM_LIMITS[0]} to {CM_LIMITS[1]} V at every table code",
+                       all(CM_LIMITS[0] <= r["cm_low"] and r["cm_high"] <= CM_LIMITS[1] for r in rows.values())))
+        checks.append((f"{corner}: swing {SWING_LIMITS[0]} to {SWING_LIMITS[1]} Vpp at every table code",
+                       all(SWING_LIMITS[0] <= r["swing"] and r["swing_max"] <= SWING_LIMITS[1]
+                           for r in rows.values())))
+    if "tt" in tables:
+        checks.append((f"tt: code 511 reaches {TT_REACH / 1e6:.0f} MHz", tables["tt"][511]["f"] >= TT_REACH))
+    if "ff_cold" in tables:
+        checks.append((f"ff_cold: code 511 at most {FF_LIMIT / 1e9:.1f} GHz",
+                       0 < tables["ff_cold"][511]["f"] <= FF_LIMIT))
+    if start_check is not None:
+        corner, entries = start_check
+        dead = [e["code"] for e in entries if not oscillates(e)]
+        checks.append((f"{corner}: all {len(entries)} codes oscillate "
+                       f"({SHORT[1] * 1e9:.0f} ns runs from the operating point, at least 3 rising "
+                       f"crossings and {SWING_LIMITS[0]} Vpp on every phase after {SHORT[0] * 1e9:.0f} ns)",
+                       not dead))
+        if dead:
+            checks.append((f"{corner}: codes that do not oscillate: {dead[:20]}", False))
+    lines += ["| check | result |", "|---|---|"]
+    lines += [f"| {text} | {'pass' if ok else 'FAIL'} |" for text, ok in checks]
+    for corner, rows in tables.items():
+        lines += ["", f"## {corner}", "",
+                  "| code | f (MHz) | swing (Vpp) | CM (V) | power (mW) |", "|---|---|---|---|---|"]
+        for code in sorted(rows):
+            r = rows[code]
+            lines.append(f"| {code} | {r['f'] / 1e6:.2f} | {r['swing']:.3f} to {r['swing_max']:.3f} | "
+                         f"{r['cm_low']:.3f} to {r['cm_high']:.3f} | {r['power'] * 1e3:.3f} |")
+    if start_check is not None:
+        corner, entries = start_check
+        frequencies = [e["f"] for e in entries]
+        lines += ["", f"## Start check at {corner}", "",
+                  f"All codes 0 to 511 were run for {SHORT[1] * 1e9:.0f} ns. The lowest frequency seen was "
+                  f"{min(frequencies) / 1e6:.1f} MHz and the smallest swing {min(e['swing'] for e in entries):.3f} Vpp.",
+                  "These short runs are not settled; the tables above give the frequencies."]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return all(ok for _, ok in checks)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corners", default="tt,ss_hot,ss_cold,ff_cold")
+    parser.add_argument("--all-codes", default="ss_cold", help="corner whose 512 codes are all started")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "ring_sweep.md"))
+    parser.add_argument("--build", default=str(ROOT / "build" / "ring_sweep"))
+    parser.add_argument("--command", default="make ring-sweep")
+    args = parser.parse_args()
+    base = Path(args.build)
+    corners = [c for c in args.corners.split(",") if c]
+    for corner in corners + ([args.all_codes] if args.all_codes else []):
+        if corner not in CORNERS:
+            raise SystemExit(f"unknown corner {corner}")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tables = {}
+        for corner in corners:
+            tables[corner] = corner_table(corner, base, pool)[1]
+        start_check = None
+        if args.all_codes:
+            env = environment(args.all_codes, base / f"{args.all_codes}_all", ["ring_osc", "v2i", "phase_det", "bias"])
+            entries = list(pool.map(lambda c: simulate(env, c, SHORT, "start"), range(512)))
+            start_check = (args.all_codes, entries)
+    ok = write_report(args.out, tables, start_check, args.command)
+    print(f"wrote {args.out}: {'all checks pass' if ok else 'some checks FAIL'}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+"""Shared plumbing of the command benches: the corner's environment, decks and ngspice runs."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+
+class BenchError(Exception):
+    """A simulation or an input of the bench failed; the bench must exit non-zero."""
+
+
+def corner():
+    """The corner's settings from signoff's environment. Every one is required."""
+    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER",
+             "SIGNOFF_NETLIST", "SIGNOFF_BAUD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {', '.join(missing)}")
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "baud": float(os.environ["SIGNOFF_BAUD"]),
+    }
+
+
+def netlist(env, standins=()):
+    """The corner's cells, with the named blocks swapped for their behavioural stand-ins."""
+    text = env["netlist"].read_text()
+    if not standins:
+        return f".include {env['netlist']}\n"
+    for name in standins:
+        pattern = re.compile(rf"^\.subckt\s+{name}\s.*?^\.ends[^\n]*\n", re.S | re.M | re.I)
+        text, count = pattern.subn("", text)
+        if count != 1:
+            raise BenchError(f"cell {name} is not in the netlist once")
+    path = env["dir"] / "cells_standins.spice"
+    path.write_text(text)
+    return f".include {path}\n.include {ROOT / 'benches/standins/standins.sp'}\n"
+
+
+def bits(value, width):
+    """MSB-first list of 0/1 for an unsigned or two's-complement value."""
+    value = int(value) & ((1 << width) - 1)
+    return [(value >> index) & 1 for index in range(width - 1, -1, -1)]
+
+
+def rails(value, width):
+    """A bus value as the supply nets that hold its bits."""
+    return " ".join("vdd" if bit else "0" for bit in bits(value, width))
+
+
+def run(deck_text, name, env, log):
+    """Write and run one ngspice deck in the bench folder; raise on any failure."""
+    deck = env["dir"] / f"{name}.sp"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=env["dir"], capture_output=True, text=True)
+    (env["dir"] / f"{name}.log").write_text(result.stdout + result.stderr)
+    bad = [line for line in (result.stdout + result.stderr).splitlines()
+           if re.search(r"\berror\b|singular matrix|timestep too small|aborted", line, re.I)
+           and "warning" not in line.lower()]
+    log(f"ran {name}: exit {result.returncode}")
+    if result.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {name}: {'; '.join(bad[:3]) or 'exit ' + str(result.returncode)}")
+    return result.stdout
+
+
+def logger(env, name):
+    path = env["dir"] / f"{name}.txt"
+    handle = open(path, "a")
+
+    def log(text):
+        handle.write(text + "\n")
+        handle.flush()
+    return log

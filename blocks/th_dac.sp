@@ -1,0 +1,90 @@
+.subckt th_dac code7 code6 code5 code4 code3 code2 code1 code0 ibias th_p th_n vdd vss
+
+* BIAS TERMINATION
+* The DAC is ratiometric to vdd and needs no current; ibias only ends here.
+Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BIT DRIVERS
+* code7 flips the drive of both ladders, which turns the two's-complement code into offset binary.
+Xbit7 code7 leg_n7 leg_p7 vdd vss th_dac_bit
+Xbit6 code6 leg_p6 leg_n6 vdd vss th_dac_bit
+Xbit5 code5 leg_p5 leg_n5 vdd vss th_dac_bit
+Xbit4 code4 leg_p4 leg_n4 vdd vss th_dac_bit
+Xbit3 code3 leg_p3 leg_n3 vdd vss th_dac_bit
+Xbit2 code2 leg_p2 leg_n2 vdd vss th_dac_bit
+Xbit1 code1 leg_p1 leg_n1 vdd vss th_dac_bit
+Xbit0 code0 leg_p0 leg_n0 vdd vss th_dac_bit
+* The end legs get the same driver resistance as the others.
+Xbit_end vdd end_n end_p vdd vss th_dac_bit
+
+* POSITIVE LADDER
+Xp_leg7 leg_p7 th_p vss th_dac_2r
+Xp_leg6 leg_p6 p6 vss th_dac_2r
+Xp_leg5 leg_p5 p5 vss th_dac_2r
+Xp_leg4 leg_p4 p4 vss th_dac_2r
+Xp_leg3 leg_p3 p3 vss th_dac_2r
+Xp_leg2 leg_p2 p2 vss th_dac_2r
+Xp_leg1 leg_p1 p1 vss th_dac_2r
+Xp_leg0 leg_p0 p0 vss th_dac_2r
+Xp_end end_p p0 vss th_dac_2r
+Xp_ser6 p6 th_p vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xp_ser5 p5 p6 vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xp_ser4 p4 p5 vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xp_ser3 p3 p4 vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xp_ser2 p2 p3 vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xp_ser1 p1 p2 vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xp_ser0 p0 p1 vss sky130_fd_pr__res_high_po_0p35 l=84.5
+
+* NEGATIVE LADDER
+* Its end leg goes to vdd instead of vss. That adds one LSB, so the two outputs are equal at code 0.
+Xn_leg7 leg_n7 th_n vss th_dac_2r
+Xn_leg6 leg_n6 n6 vss th_dac_2r
+Xn_leg5 leg_n5 n5 vss th_dac_2r
+Xn_leg4 leg_n4 n4 vss th_dac_2r
+Xn_leg3 leg_n3 n3 vss th_dac_2r
+Xn_leg2 leg_n2 n2 vss th_dac_2r
+Xn_leg1 leg_n1 n1 vss th_dac_2r
+Xn_leg0 leg_n0 n0 vss th_dac_2r
+Xn_end end_n n0 vss th_dac_2r
+Xn_ser6 n6 th_n vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xn_ser5 n5 n6 vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xn_ser4 n4 n5 vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xn_ser3 n3 n4 vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xn_ser2 n2 n3 vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xn_ser1 n1 n2 vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xn_ser0 n0 n1 vss sky130_fd_pr__res_high_po_0p35 l=84.5
+
+* LEVEL SHIFT AND SCALING
+* Pull-ups lift the common mode to two thirds of vdd, next to the CTLE output, and the shunt
+* sets the step. All are the same resistor, so the step follows vdd alone.
+Xup_p1 vdd up_p vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xup_p2 up_p th_p vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xup_n1 vdd up_n vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xup_n2 up_n th_n vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xshunt th_p th_n vss sky130_fd_pr__res_high_po_0p35 l=41.4
+
+* DECOUPLING
+* The slicer's second pair kicks these high-impedance nodes every clock, by about 150 mV in common
+* mode and a few mV by decision. Caps to vss and across the pair hold both to a few mV.
+Xdecouple th_p th_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xhold_p th_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xhold_n th_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+cw_th_p th_p vss 10f ; estimated wire load
+cw_th_n th_n vss 10f ; estimated wire load
+
+.ends th_dac
+
+.subckt th_dac_bit code leg_p leg_n vdd vss
+Xin_p code_b code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xin_n code_b code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Equal drivers on both ladders; their on-resistance is under 1% of a leg.
+Xdrive_p_p leg_p code_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdrive_p_n leg_p code_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xdrive_n_p leg_n code vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdrive_n_n leg_n code vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends th_dac_bit
+
+.subckt th_dac_2r a b vss
+Xfirst a mid vss sky130_fd_pr__res_high_po_0p35 l=84.5
+Xsecond mid b vss sky130_fd_pr__res_high_po_0p35 l=84.5
+.ends th_dac_2r
