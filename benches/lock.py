@@ -16,7 +16,7 @@ from measure.lock import held, lock_range_pct, locked_phase_ui  # noqa: E402
 from measure.prbs import PERIOD, pam4_symbols  # noqa: E402
 from measure.wave import crossings, read_wrdata  # noqa: E402
 
-INJ = 13                  # default injection code, I_inj = inj/16 of iring
+INJ = 15                  # default injection code, I_inj = inj/16 of iring
 PW = 3                    # default pulse width code
 OFFSET_PCT = 1.05         # data rate offset from 2 f0 on each side
 FALLBACK_PCT = (0.95, 0.5)

@@ -28,8 +28,8 @@ Xpb y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 .ends clk_buf_nor2
 
 * Comparator with four switched input pairs on one pair of loads. Only the enabled pair
-* carries the tail current, but every pair presents its gates, so each ring node sees the
-* same load whichever phase is selected.
+* carries the tail current, but every pair presents its gates, so each coupled phase node
+* sees the same load whichever phase is selected.
 .subckt clk_buf_conv in0p in0n in1p in1n in2p in2n in3p in3n en3 en2 en1 en0 nbias out vdd vss
 
 * TAIL
@@ -58,7 +58,7 @@ Xsw3p d1 en3 dp3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 Xsw3n d2 en3 dn3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOADS AND OUTPUT MIRRORS
-Xload1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; wide, so the pair drains sit high
+Xload1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xload2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmir1 fold1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xfold1 fold1 fold1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -67,8 +67,8 @@ Xpull_dn out fold1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 .ends clk_buf_conv
 
 * Falling edges of the bank node are ramped by a fixed current from ibias, so a switched unit
-* adds C V / I whatever the corner. Rising edges are a plain reset and carry no fine delay;
-* the output latch takes the falling clock edges from the other path instead.
+* adds C V / I whatever the corner. Rising edges are a plain reset and carry no fine delay,
+* because the output latch takes the falling clock edges from the other path.
 .subckt clk_buf_ramp in out nbias b2 b1 b0 b2b b1b b0b vdd vss
 Xsrc_n bot_n nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10  ; 100 uA
 Xsw_n slow in bot_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -167,7 +167,7 @@ Xlatch_o set_e latch_e latch_o vdd vss clk_buf_nor2 wn=0.5 wp=3
 
 * DRIVERS
 * The fixed path has no swap gates and no ramp. A ramp there would kick the shared bias
-* lines at the ph0 edges only, which skews clk_o against clk_e.
+* line at the ph0 edges only, which skews clk_o against clk_e.
 * The first stage after the latch is skewed low, because the latch outputs rise through
 * a PMOS stack and fall through one NMOS.
 Xdrv1_e latch_e drv_e vdd vss clk_buf_inv wn=0.84 wp=0.6

@@ -1,29 +1,51 @@
-.subckt demux14 msb lsb clk clk2 clk4 d7 d6 d5 d4 d3 d2 d1 d0 vdd vss
+.subckt demux14 msb lsb clk edge clk2 clk4 d7 d6 d5 d4 d3 d2 d1 d0 vdd vss
 
-* SHIFT CLOCK
-* The slicers change their outputs just after clk rises, so the shift register takes them on
-* the falling edge, in the middle of the symbol. clk2 is not needed: the word is cut by clk4 alone.
-Xshift_a_p shift_a clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xshift_a_n shift_a clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-Xshift_b_p shift_b shift_a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xshift_b_n shift_b shift_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xshift_c_p shift_c shift_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xshift_c_n shift_c shift_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* FIXED CLOCK
+* clk is the fixed ring phase (clk_fix). clk2 is not used: clk4 alone cuts the word.
+Xfix_a_p fix_a clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xfix_a_n fix_a clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xfix_b_p fix_b fix_a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xfix_b_n fix_b fix_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xfix_c_p fix_c fix_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xfix_c_n fix_c fix_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* RETIMING CLOCK
+* edge picks the clk edge half a bank period away from the slicers' data change.
+Xedge_a_p edge_b edge vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xedge_a_n edge_b edge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsel_rise_n fix_b edge_b rsel vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsel_rise_p fix_b edge rsel vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xsel_fall_n fix_a edge rsel vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsel_fall_p fix_a edge_b rsel vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xret_a_p ret_a rsel vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xret_a_n ret_a rsel vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xret_b_p ret_b ret_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xret_b_n ret_b ret_a vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+
+* RETIMING AND HAND-OFF
+* The retiming flops leave the moving slicer clock; the hand-off flops on the rising edge of clk
+* give every later stage the same timing whichever edge retimed the data.
+Xrm msb ret_b ret_a rm rm_b vdd vss demux14_dff
+Xrl lsb ret_b ret_a rl rl_b vdd vss demux14_dff
+Xhm rm fix_b fix_c hm hm_b vdd vss demux14_dff
+Xhl rl fix_b fix_c hl hl_b vdd vss demux14_dff
 
 * SHIFT REGISTER
-* Stage 0 holds the newest symbol and stage 3 the oldest.
-Xmsb0 msb shift_c shift_b msb0 msb0_b vdd vss demux14_dff
-Xmsb1 msb0 shift_c shift_b msb1 msb1_b vdd vss demux14_dff
-Xmsb2 msb1 shift_c shift_b msb2 msb2_b vdd vss demux14_dff
-Xmsb3 msb2 shift_c shift_b msb3 msb3_b vdd vss demux14_dff
-Xlsb0 lsb shift_c shift_b lsb0 lsb0_b vdd vss demux14_dff
-Xlsb1 lsb0 shift_c shift_b lsb1 lsb1_b vdd vss demux14_dff
-Xlsb2 lsb1 shift_c shift_b lsb2 lsb2_b vdd vss demux14_dff
-Xlsb3 lsb2 shift_c shift_b lsb3 lsb3_b vdd vss demux14_dff
+* Shifts on the falling edge of clk, half a period after the hand-off. Stage 0 holds the newest
+* symbol and stage 3 the oldest.
+Xmsb0 hm fix_c fix_b msb0 msb0_b vdd vss demux14_dff
+Xmsb1 msb0 fix_c fix_b msb1 msb1_b vdd vss demux14_dff
+Xmsb2 msb1 fix_c fix_b msb2 msb2_b vdd vss demux14_dff
+Xmsb3 msb2 fix_c fix_b msb3 msb3_b vdd vss demux14_dff
+Xlsb0 hl fix_c fix_b lsb0 lsb0_b vdd vss demux14_dff
+Xlsb1 lsb0 fix_c fix_b lsb1 lsb1_b vdd vss demux14_dff
+Xlsb2 lsb1 fix_c fix_b lsb2 lsb2_b vdd vss demux14_dff
+Xlsb3 lsb2 fix_c fix_b lsb3 lsb3_b vdd vss demux14_dff
 
 * LOAD CLOCK
-* The word is loaded on the falling edge of clk4, so d is steady for half a clk4 period on each
-* side of the rising edge at which the logic samples it.
+* The word is loaded on the falling edge of clk4, a divider delay after a rising edge of clk and
+* so half a period clear of the shift, and d is steady for half a clk4 period on each side of the
+* rising edge at which the logic samples it.
 Xload_a_p load_a clk4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xload_a_n load_a clk4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xload_b_p load_b load_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -62,12 +62,12 @@ xrn rep vdd rtail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=
 xrt rtail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 
 * SWING REFERENCE
-* vref is 0.44 vdd, so the swing grows with the supply and the ring keeps its frequency.
+* vref is 0.42 vdd, so the swing grows with the supply and offsets the faster devices at ff.
 xr1 vdd vref vss sky130_fd_pr__res_xhigh_po_0p35 l=21
 xr2 vref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=15
 
 * LOAD BIAS AMPLIFIER
-* The pair's drain on the vref side is the load gate itself; with inputs near 0.85 V there is no
+* The pair's drain on the vref side is the load gate itself; with inputs near 0.75 V there is no
 * room for a mirror, and the weak-inversion tail keeps 0.1 V of headroom at ss_cold.
 xot otail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=300
 xoa vload vref otail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

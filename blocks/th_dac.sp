@@ -1,7 +1,7 @@
 .subckt th_dac code7 code6 code5 code4 code3 code2 code1 code0 ibias th_p th_n vdd vss
 
 * BIAS TERMINATION
-* The DAC is ratiometric to vdd and needs no current; ibias only ends here.
+* The DAC is ratiometric to vdd and needs no current, so ibias only ends here.
 Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIT DRIVERS
@@ -56,7 +56,7 @@ Xn_ser0 n0 n1 vss sky130_fd_pr__res_high_po_0p35 l=84.5
 
 * LEVEL SHIFT AND SCALING
 * Pull-ups lift the common mode to two thirds of vdd, next to the CTLE output, and the shunt
-* sets the step. All are the same resistor, so the step follows vdd alone.
+* sets the step. All are the same resistor type, so the step follows vdd alone.
 Xup_p1 vdd up_p vss sky130_fd_pr__res_high_po_0p35 l=84.5
 Xup_p2 up_p th_p vss sky130_fd_pr__res_high_po_0p35 l=84.5
 Xup_n1 vdd up_n vss sky130_fd_pr__res_high_po_0p35 l=84.5
@@ -77,7 +77,7 @@ cw_th_n th_n vss 10f ; estimated wire load
 .subckt th_dac_bit code leg_p leg_n vdd vss
 Xin_p code_b code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xin_n code_b code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Equal drivers on both ladders; their on-resistance is under 1% of a leg.
+* Equal drivers on both ladders. Their on-resistance is under 1% of a leg.
 Xdrive_p_p leg_p code_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xdrive_p_n leg_p code_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xdrive_n_p leg_n code vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

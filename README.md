@@ -1,0 +1,52 @@
+# crux-ring
+
+crux-ring is a 1.25 GBd PAM4 receiver slice (2.5 Gb/s) in SKY130 at 1.8 V for chiplets that talk
+across an organic package. Its half-rate clock comes from a four-stage differential ring oscillator
+that is injection-locked to the data edges, so the slice has no PLL and no phase interpolator. Every
+block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice 45.
+
+```
+ bench PAM4 driver      channel (RLGC,        rx_term          ctle        +- slicer x3 (even) - therm_dec - demux14 -+
+ 800 mVppd, 50 ohm/side  7 dB @ 625 MHz)   100 ohm, ESD, pad  degenerated +- slicer x3 (odd)  - therm_dec - demux14 -+ 16 b @ 156.25 MHz
+ + 200 fF TX pad  ------ ladder ---------- inp/inn ----------- outp/outn -+      ^ th_dac x6 (codes)                   |
+                                                                          +- ct_comp - pulse_gen - v2i -+               |
+                                                                            (mid threshold)   (pw)  (inj)|               v
+                                    iref - bias - all blocks          ring_osc 4-stage, 625 MHz, I/Q <---+     (rtl 1:2, not built)
+                                                   phase_det (early/late) <- pulse, ring phases
+                                                               (ring code) - clk_buf (phase_sel, fine) - clk_e, clk_o
+                                                               fixed phase - clk_buf clk_fix - clk_div /2 /4 /8, demux retiming
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+The project needs `signoff`, the sign-off tool installed on this machine. Only `SIGNOFF PASS`, the
+last line of `signoff run`, is signed off. Items that are not met yet are listed in
+`signoff/pending` with their reasons and best figures.
+
+```
+make lane       # the whole transistor lane at typical: prints the counts, writes doc/plots/lane_eye_tt.png
+make test       # the tests (pytest), as .ci/run calls them
+```
+
+`make lane CORNER=ss_hot` runs another corner. `bash .ci/run` installs what the project uses, runs
+the tests, then `signoff run signoff/crux_ring.toml` over every bench and corner, and prints
+`signoff/pending`. `make ring-sweep` and `make lock-bisect` are the long sweeps whose results are
+recorded in `doc/ring_sweep.md` and `doc/lock_range.md`.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| blocks | one subcircuit a block, and rx_slice.sp, which wires them |
+| benches | lane, eye, lock and rl benches; fixtures (channel and driver); stand-ins used to bring the lane up; block testbenches |
+| measure | the measurements (error count, word alignment, DDJ, settling, eyes, lock) |
+| signoff | the configuration, the locked limits and the pending list |
+| tests | pytest tests, cases we wrote, and the deliberate test bugs in tests/faults |
+| doc | design review, design notes (doc/notes), plots |
+
+The channel is our own model of a fine-line organic package trace and no compliance with a
+standard is claimed. The error counts are from short transistor runs and prove no low error rate.
