@@ -1,8 +1,8 @@
 """Lane bench: the whole transistor receiver at one corner, PRBS7 PAM4 through the channel."""
 
 import argparse
-import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -406,8 +406,11 @@ def main():
     ring_code, free_running = search_ring(env, log, standins)
     codes = {"ring": ring_code, "inj": INJ, "pw": PW, "sel": 0, "fine": 0, "edge_e": 0, "edge_o": 1,
              "eh": 0, "em": 0, "el": 0, "oh": 0, "om": 0, "ol": 0}
-    opening, phase, handoff, common = train(env, codes, log, standins)
-    fines = fine_table(env, ring_code, log, standins)
+    # the fine-delay table needs only the ring code, so it runs beside the training run
+    with ThreadPoolExecutor(2) as pool:
+        fine_job = pool.submit(fine_table, env, ring_code, log, standins)
+        opening, phase, handoff, common = train(env, codes, log, standins)
+        fines = fine_job.result()
     sel, fine, residue, delay = choose_phase(phase, fines)
     edge_e, edge_o = choose_edges(handoff + delay)
     transfer = threshold_transfer(env, common, log, standins)

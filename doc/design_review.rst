@@ -99,3 +99,135 @@ Plan review
      - breaks the lane after layout
      - Block runs use the lane's own netlist at its own corner.
      - The lane bench runs its searches on $SIGNOFF_NETLIST at its corner.
+
+Review of the fixed-phase clock and the demultiplexer hand-off
+--------------------------------------------------------------
+
+Wiring the plan's ports exposed two gaps: clk_div takes a CMOS clock while the ring's phases are
+CML, and the bias distribution was not sized. The change (a third converter in clk_buf giving
+clk_fix, an ibias port on clk_buf, 10 uA into each of eleven ibias ports) was reviewed before the
+blocks were designed, and the demultiplexer fix that the first round asked for was reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CR-1
+     - Both banks' demultiplexers captured on one fixed clk_fix edge. The even and odd slicer
+       outputs change 0.8 ns apart, so one bank's change can land on the capture edge at some
+       corner (ss_hot, eye centre 0.24 ns after ph0), and the eye-centred code then gives errors.
+     - high
+     - demux14 no longer uses the bank clock. A first flop retimes the slicer outputs onto clk_fix,
+       rising or falling by the static bit edge, chosen half a bank period from the data change.
+     - The lane bench measures the even data change against clk_fix in its training run and sets
+       edge_e and edge_o. benches/blocks/demux14_tb.sp measures the bad zones.
+   * - CR-2
+     - The model has no demultiplexer, so it would score a code whose symbol pairs come out
+       swapped as error-free and hand it to the lane.
+     - high
+     - Fixed by CR-1's retiming in the circuit. The model must carry the same edge rule.
+     - The lane's decoder tries both bank orders. The model part comes with the model and is not
+       covered yet.
+   * - CR-3
+     - The bias block takes 0.302 mW at ff_cold with the 50 uA reference and eleven 10 uA outputs.
+     - low (energy stretch row only)
+     - None in the block. The figure is reported at every corner.
+     - benches/blocks/bias_tb.sp (0.295 mW at tt, 0.310 mW at ff_cold).
+   * - CR-4
+     - A third converter pushes clk_buf past 1.0 mW and the slice past 10 mW, about 4.06 pJ/bit.
+     - low (energy stretch row)
+     - None. The lane reports the energy per bit from its supply current at every corner.
+     - lane energy_pj_bit.
+   * - CR-5
+     - With one retiming edge per bank, half of the codes put the odd bank a clk_fix cycle behind
+       the even bank, so the 32-bit word holds reversed pairs and the checker never locks.
+     - high
+     - A pair-order bit in deser12 from the same table as edge. Until the logic exists, the lane
+       decoder tries both bank orders and word lags.
+     - measure/errors.py bank_errors and its tests. deser12 comes with the logic.
+   * - CR-6
+     - A PHASE sweep that sees the reversed half as errors cuts the error-free window at the
+       boundary and centres up to 0.125 UI off.
+     - high
+     - As CR-5, with the checker relocking after each step.
+     - Comes with the logic, not covered yet.
+   * - CR-7
+     - The stage after the retiming flop changed with the edge choice, racing the divider clocks.
+     - high
+     - A hand-off flop on clk_fix rising follows the retiming flop for both choices. The shift
+       register runs on clk_fix falling and the word loads on clk4 falling.
+     - benches/blocks/demux14_tb.sp at tt and ss_hot.
+   * - CR-8
+     - Choosing the edge from where clk_e sits, not from where the data changes, picks the worse
+       edge for a third of the codes at ss_hot.
+     - high
+     - The lane bench measures the therm_dec output's change against clk_fix.
+     - The lane bench at every corner.
+   * - CR-9
+     - A table of edge against phase code from one corner fails at another, and one RTL netlist
+       cannot hold a table per corner.
+     - medium
+     - One table for all corners in the logic, or a measured choice.
+     - Comes with the logic, not covered yet.
+   * - CR-10
+     - The block budgets were not updated for the change: clk_buf about 1.3 mW, bias 0.30 mW.
+     - low (energy stretch row)
+     - Budgets reported as measured.
+     - benches/blocks/clk_buf_tb.sp and bias_tb.sp, lane energy_pj_bit.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification. Each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SR-1
+     - phase_det samples the pulse itself while the ring sees it later through v2i. A 40 ps
+       difference makes the RUN loop balance 0.05 UI from the zero-offset lock phase, and the
+       loop walks the ring 0.36% off (0.93% at 120 ps), close to the lock edge.
+     - high
+     - After FREQ, hold the centred code with injection on and trim phase_det's sampling delay
+       until it balances, then track. The lock bench is to measure the untrimmed offset for the
+       model.
+     - Not built yet: comes with the logic and the model (pending).
+   * - SR-2
+     - A pause in the data during RUN leaves phase_det on its last bit, so the loop steps the ring
+       code one way every window until it leaves the lock range, and nothing brings it back.
+     - high
+     - Hold the ring code in a window without enough middle transitions. In RUN, re-centre with
+       injection off when the reference count leaves 1024 +- 1.
+     - Not built yet: comes with the logic (pending).
+   * - SR-3
+     - With 45 mV of slicer offset a middle slicer misreads inner symbols, the checker never locks
+       and LOCK times out before TRAIN can remove the offset.
+     - high
+     - Before checker lock, centre each middle slicer where its ones density is one half and use
+       that code as zero in LOCK and PHASE. A logic case with 50 mV of offset.
+     - Not built yet: comes with the logic and the threshold bench (pending).
+   * - SR-4
+     - Phase and thresholds are frozen in RUN, so a part trained at -40 C that warms to 125 C
+       moves its sampling point and thresholds past their margins.
+     - medium
+     - Track phase and thresholds in RUN with a monitor slicer. Runs that train at one end of the
+       temperature range and count errors at the other.
+     - Still open and listed in signoff/pending.
+   * - SR-5
+     - phase_sel and fine move the slicer outputs through a whole bank period against a fixed
+       demultiplexer edge, so some codes violate setup or hold at some corner.
+     - high
+     - As CR-1 and CR-7: demux14 retimes on clk_fix rising or falling by the bit edge, then hands
+       off on a fixed edge.
+     - The lane bench at every corner. The model's handoff comes with the model.
