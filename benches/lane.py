@@ -10,13 +10,12 @@ from sim import ROOT, BenchError, corner, logger, netlist, rails, run
 from measure import MeasureError
 from measure import clock, errors, eye, prbs, wave
 from fixtures import driver
+from lock import INJ, PW
 
 SETTLE = 200          # symbols before lock is declared
 COUNTED = 160         # symbols after lock
 FLUSH = 16            # symbols that fill the demux pipeline at the end
 TRAIN = 160           # symbols of the training run
-INJ = 12              # injection strength, inj/16 of the ring current
-PW = 3                # pulse width code
 SEED = 0x7F
 RING_STOP = 40e-9     # the ring's swing loop settles in about 20 ns from the operating point
 RING_FROM = 22e-9
@@ -82,6 +81,7 @@ xv2i 0 vdd 0 0 0 0 iring ph135p ph135n ph0p ph0n tail2 vdd 0 v2i
 xpd 0 vdd {phases} early vdd 0 phase_det
 xbuf {phases} 0 0 0 0 0 0 ib_buf clk_e clk_o clk_fix vdd 0 clk_buf
 xdiv clk_fix clk2 clk_sym clk_word vdd 0 clk_div
+{chr(10).join(f'cw_{phase} {phase} 0 10f' for phase in phases.split())}
 cw_clk_e clk_e 0 60f
 cw_clk_o clk_o 0 60f
 cw_clk_fix clk_fix 0 40f
@@ -243,7 +243,11 @@ def threshold_codes(medians, transfer):
     slope, offset = transfer
     targets = {"hi": (medians[3] + medians[1]) / 2, "mid": (medians[1] + medians[-1]) / 2,
                "lo": (medians[-1] + medians[-3]) / 2}
-    return {key: int(np.clip(round((value - offset) / slope), -128, 127)) for key, value in targets.items()}
+    codes = {key: int(round((value - offset) / slope)) for key, value in targets.items()}
+    outside = {key: code for key, code in codes.items() if not -128 <= code <= 127}
+    if outside:
+        raise BenchError(f"threshold codes {outside} are beyond the DAC's range")
+    return codes
 
 
 # MEASUREMENTS ON A RUN

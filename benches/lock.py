@@ -36,6 +36,7 @@ SEARCH_STOP = 32e-9
 SEARCH_FROM = 20e-9
 FREE_STOP = 50e-9
 FREE_FROM = 25e-9         # the load bias loop takes about 20 ns to settle after the start
+FREE_DETUNE = 0.03
 AMPLITUDE = 0.2           # outer PAM4 level at the comparator input, differential
 COMMON_MODE = 1.2
 SOURCE_OHM = 1000
@@ -69,11 +70,8 @@ def source_pwl(symbols, ui, start):
 
 
 def deck(name, env, cells, ring_code, inj, data, stop, wave):
-    """One run of the edge path and the ring: data is (symbols, ui) or None for a still input."""
-    if data is None:
-        source_p, source_n = f"{COMMON_MODE + AMPLITUDE / 2}", f"{COMMON_MODE - AMPLITUDE / 2}"
-    else:
-        source_p, source_n = source_pwl(data[0], data[1], LEAD)
+    """One run of the edge path and the ring, with data = (symbols, ui)."""
+    source_p, source_n = source_pwl(data[0], data[1], LEAD)
     loads = "\n".join(f"cbuf_{phase} {phase} 0 {CLK_BUF_LOAD:.3e}" for phase in PHASES)
     return f"""* crux-ring lock bench {name}
 .include {env['header']}
@@ -141,10 +139,17 @@ def ring_crossings(wave):
 
 
 def free_running(env, cells, code, stop, start, log):
-    """Free-running frequency with injection off (inj = 0, no data edges)."""
+    """Free-running frequency with injection off: inj = 0, PRBS7 edges at FREE_DETUNE of the baud.
+
+    The edge path runs as it does in the lock trials. With a still input the solver takes longer
+    steps, and the ring read 1.1 % faster at tt than with edges running (10 ps steps; the two agree
+    within 0.14 % at 2 ps). The 3 % detuning keeps the edge path's small kicks from pulling the ring.
+    """
     name = f"free_{code}_{stop * 1e9:.0f}ns"
     wave = env["dir"] / f"{name}.txt"
-    run(deck(name, env, cells, code, 0, None, stop, wave), name, env, log)
+    ui = 1 / (env["baud"] * (1 - FREE_DETUNE))
+    symbols = pam4_symbols(int(stop / ui) + 2, SEED)
+    run(deck(name, env, cells, code, 0, (symbols, ui), stop, wave), name, env, log)
     _, times, _ = ring_crossings(wave)
     times = times[times >= start]
     if len(times) < 4:

@@ -22,6 +22,15 @@ xv2i pulse_p pulse_n inj3 inj2 inj1 inj0 iring ph135p ph135n ph0p ph0n tail2 vdd
 * RING AND CLOCKS
 xring ring8 ring7 ring6 ring5 ring4 ring3 ring2 ring1 ring0 ib_ring iring tail2
 + ph0p ph0n ph45p ph45n ph90p ph90n ph135p ph135n vdd vss ring_osc
+* Routing from the ring to clk_buf, phase_det and v2i
+cw_ph0p ph0p vss 10f
+cw_ph0n ph0n vss 10f
+cw_ph45p ph45p vss 10f
+cw_ph45n ph45n vss 10f
+cw_ph90p ph90p vss 10f
+cw_ph90n ph90n vss 10f
+cw_ph135p ph135p vss 10f
+cw_ph135n ph135n vss 10f
 xpd pulse_p pulse_n ph0p ph0n ph45p ph45n ph90p ph90n ph135p ph135n early vdd vss phase_det
 xbuf ph0p ph0n ph45p ph45n ph90p ph90n ph135p ph135n sel2 sel1 sel0 fine2 fine1 fine0 ib_buf
 + clk_e clk_o clk_fix vdd vss clk_buf

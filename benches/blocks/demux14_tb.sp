@@ -141,6 +141,7 @@ let vh = $vdd_value/2
 let tper = 1.6n
 
 * PATTERN
+* The symbols of the sources as 2*msb + lsb
 compose first_half values 0 0 0 2 0 0 3 0 0 2 2 0 3 3 0 2 0 2 3 0 3 2 2 2 1 3 3 1 0 0 3 2 0 2 1 0 3 1 2 2 3 1 3 2 3 0 1 2 2 1
 compose second_half values 1 3 1 3 0 3 0 2 2 2 3 3 3 2 0 0 1 0 0 1 2 0 1 1 0 1 3 2 1 0 1 1 2 1 3 1 1 0 3 3 2 2 0 1 3 0 1 0 2 1
 let nsym = 100
@@ -169,7 +170,7 @@ let trefs = vector(3)*0
 let spread = vector(2)*0
 let power = vector(2)*0
 
-* zones per run and side: start, stop (change time against clk_fix), wrong slots, count, and
+* zones per run and side: start, stop (change time against clk_fix), wrong symbols, count, and
 * for run 0 the slot and change time of the last early symbol
 let zlo = vector(6)*0
 let zhi = vector(6)*0
@@ -406,7 +407,15 @@ while trial lt 3
       if nocc lt 8
         let occlo[nocc] = xe
         let occhi[nocc] = xe + (klate - kearly)*dlt
-        let occwrong[nocc] = segstart[sg + 1] - segend[sg] - 1
+        let wrong = 0
+        let n = segend[sg] + 1
+        while n lt segstart[sg + 1]
+          if got[base + n] ne expect[n + ja] and got[base + n] ne expect[n + jb]
+            let wrong = wrong + 1
+          end
+          let n = n + 1
+        end
+        let occwrong[nocc] = wrong
         if trial = 0 and nocc = 0
           let zslot[side] = early
           let ztime[side] = tearly
