@@ -170,11 +170,14 @@ def fine_table(env, ring_code, log, standins):
         period = np.median(np.diff(ring))
         lag = (clk[:, None] - ring[None, :]).ravel()
         delays.append(period * circular_mean_ui(lag / period) / ui)
+
+    # the delay is taken modulo the ring period, so carry a wrap on to the longer codes
+    delays = np.unwrap(np.array(delays), period=period / ui)
     log("fine table (UI after ph0 at sel 0): " + " ".join(f"{d:.3f}" for d in delays))
     steps = np.diff(delays)
     if np.any(steps <= 0):
         raise BenchError(f"fine delay is not monotonic: {np.round(delays, 3)}")
-    return [d - delays[0] for d in delays]
+    return list(delays - delays[0])
 
 
 def slicer_threshold(env, code, common, guess, log, standins):

@@ -102,8 +102,8 @@ xpd pulse_p pulse_n {' '.join(PHASES)} early vdd 0 phase_det
 {loads}
 cflop early 0 {FLOP_LOAD:.3e}
 
-* The ring's operating point is balanced; this starts it.
-.ic v(ph0p)={{vdd}} v(ph0n)={{vdd-0.5}}
+* The ring's operating point is balanced; a short current pulse starts it.
+ikick 0 ph0p pwl(0 0 10p 20u 300p 20u 310p 0)
 
 .control
 set num_threads=1
@@ -189,9 +189,6 @@ def search_code(env, cells, target, log, pool):
             low = code
         else:
             high = code
-    # the neighbours settle which code is nearest
-    best = min(found, key=lambda c: abs(found[c] - target))
-    measure([c for c in (best - 1, best + 1) if 0 <= c <= 511])
     best = min(found, key=lambda c: abs(found[c] - target))
     log(f"search: {len(found)} runs, code {best} nearest {target / 1e6:.2f} MHz")
     return best

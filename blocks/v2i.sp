@@ -42,8 +42,8 @@ xdp vdd ph135p jd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * The same current leaves stage 2's tail during the pulse and goes into a diode near the tail's
 * voltage between pulses. Stage 2 sits half an injection period from stage 0, so its pull adds to
 * stage 0's while the two mean currents cancel and the free-running frequency stays where it was
-* with inj = 0. Both switches take pulse_p: with pulse_n leading, a PMOS pair overlapped and
-* shorted the tail to the diode at every pulse, even with inj = 0.
+* with inj = 0. Both switches take pulse_p, so they never conduct together; on pulse_p and
+* pulse_n, which switch a few ps apart, they shorted the tail to the diode at every pulse.
 xop ko pulse_p tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xon kd pulse_p ko vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkd kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -78,21 +78,24 @@ Plan review
      - the lock row can pass on a failed circuit
      - CI holds the ring at +-1.05% for 150 UI plus three pattern periods, both sides must hold,
        and the range comes from the locked phase. The long bisection is a make target.
-     - The lock bench at every corner, and the weakened-injection trial recorded in
-       doc/lock_range.md.
+     - The lock bench at every corner. The weakened-injection trial and the long bisection
+       (make lock-bisect) have not been recorded yet and are pending.
    * - DR-9
      - Ring code 0 stops a CML ring, and with it clk_word, the register port and the sequencer.
      - breaks the lane until reset
      - Every code oscillates (DAC base current), the code is clamped, reset loads a mid code, and
        a watchdog on ref_clk restarts the sequencer.
-     - make ring-sweep at ss_cold (doc/ring_sweep.md). The clamp and watchdog come with the logic.
+     - The lane's ring search starts every corner at code 0 and 511. The full sweep at ss_cold
+       (make ring-sweep) has not been recorded yet and is pending. The clamp and watchdog come with
+       the logic.
    * - DR-10
      - During FREQ the ring may run well above 625 MHz at ff_cold while the logic was timed at
        78.125 MHz.
      - breaks the logic during bring-up at ff
      - The ring is at most 1.1 GHz at ff_cold at full code, and the flow times the logic at that
        rate.
-     - make ring-sweep at ff_cold (doc/ring_sweep.md). The flow comes later.
+     - The lane's ring search reads code 511 at every corner. make ring-sweep at ff_cold has not
+       been recorded yet and is pending. The flow comes later.
    * - DR-11
      - A ring table taken from another netlist than the lane's may start the lane outside the lock
        range.

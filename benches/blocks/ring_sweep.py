@@ -48,7 +48,7 @@ xv2i 0 vdd 0 0 0 0 iring ph135p ph135n ph0p ph0n tail2 vdd 0 v2i
 xpd 0 vdd {' '.join(PHASES)} early vdd 0 phase_det
 {loads}
 cflop early 0 5f
-.ic v(ph0p)={{vdd}} v(ph0n)={{vdd-0.5}}
+ikick 0 ph0p pwl(0 0 10p 20u 300p 20u 310p 0)
 
 .control
 set num_threads=1

@@ -19,7 +19,28 @@ block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngsp
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet), from the runs named in the last
+column, with junction areas on every device and estimated wire loads. The lane counts 160 symbols
+(320 bits) after 200 settling symbols at each corner, 752 bits simulated in all, so its error counts
+prove no low error rate.
+
+| row (specification limit) | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|
+| PRBS7 symbol errors through the channel (0) | LANE_ERR | lane |
+| symbols counted after lock (at least 127) | LANE_SYM | lane |
+| clock DDJ, UI peak-to-peak (at most 0.08) | LANE_DDJ | lane |
+| energy per bit, pJ (stretch, at most 4) | LANE_PJ | lane |
+| worst CTLE eye, mVppd (at least 50) | 131.9 | 154.5 | 159.2 | 110.4 | eye |
+| CTLE outer level A, mV (plan 150 to 300) | 199.7 | 240.2 | 244.2 | 171.4 | eye |
+| lock range, % of 625 MHz (at least 1.0) | 1.44 | 1.51 | 1.62 | 1.28 | lock |
+| differential return loss to 625 MHz, dB (at least 12) | 31.5 | 21.0 | 24.4 | 21.2 | rl |
+| PRBS7 at 1.6 GBd, errors (stretch, tt only) | STRETCH | | | | lane at 1.6 GBd |
+
+The lane searches its own codes at its corner on its own netlist: the ring code with injection off,
+the thresholds from the level medians at the CTLE output and the measured threshold transfer of a
+slicer with its DAC, and phase_sel, fine and the demux edge bits from a training run. Rows that are
+not met yet, and the parts that are not built yet (the logic, the model, the layout, the flow and
+the IBIS-AMI release), are in `signoff/pending`.
 
 ## Commands
 
@@ -34,8 +55,8 @@ make test       # the tests (pytest), as .ci/run calls them
 
 `make lane CORNER=ss_hot` runs another corner. `bash .ci/run` installs what the project uses, runs
 the tests, then `signoff run signoff/crux_ring.toml` over every bench and corner, and prints
-`signoff/pending`. `make ring-sweep` and `make lock-bisect` are the long sweeps whose results are
-recorded in `doc/ring_sweep.md` and `doc/lock_range.md`.
+`signoff/pending`. `make ring-sweep` and `make lock-bisect` are the long sweeps, which write their results to
+`doc/ring_sweep.md` and `doc/lock_range.md`. Neither has been run to the end yet.
 
 ## Layout of the project
 

@@ -30,29 +30,23 @@ point) with vdd up. Both runs divide by 2, 4 and 8 at every corner.
 
 ## demux14
 
-A 4-deep shift register for msb and one for lsb, clocked on the falling edge of clk (the middle of
-the symbol, since the slicers change just after clk rises), and an output register loaded on the
+demux14 runs entirely on the fixed clocks. clk is clk_fix, the same clock as clk_div's input, and
+clk4 is clk_sym. A retiming flop takes msb and lsb on the clk rising edge (edge = 0) or falling
+edge (edge = 1), a hand-off flop passes them on at the next clk rising edge, a 4-deep shift
+register for msb and one for lsb shift on the clk falling edge, and an output register loads on the
 falling edge of clk4. d is then steady for half a clk4 period on each side of the clk4 rising edge
 at which the logic samples it. d7:d6 hold the newest symbol and d1:d0 the oldest. clk2 is a port
 but is not used, since clk4 alone cuts the word.
 
-The load misses a word when the falling edge of clk4 falls where the shift register changes. The
-clk4 falling edge is two clk periods after its rising edge, so the bad zone is given as the delay
-from a clk4 rising edge to the next clk rising edge, in 0 to 1600 ps, at the demux pins.
+| port | direction | level |
+|---|---|---|
+| msb, lsb | in | therm_dec outputs, held for a bank period by the slicers' SR latches |
+| clk | in | clk_fix, CMOS, 625 MHz |
+| edge | in | static CMOS bit, 0 captures on the clk rising edge, 1 on the falling edge |
+| clk2, clk4 | in | clk_div outputs (clk2 unused) |
+| d7 ... d0 | out | CMOS, loaded on the clk4 falling edge |
 
-Schematic, `benches/blocks/demux14_tb.sp`: clk_fix through the real clk_div, the bank clock from a
-3/6 um inverter, msb and lsb from PRBS7 symbols arriving 0.3 ns after each sampling edge (a slow
-slicer and decoder). The clk_fix delay is swept in 50 ps steps over one clk period, and then in 10
-ps steps around the failing steps. A phase passes when five words read at the clk4 rising edges are
-consecutive groups of four symbols of the pattern.
-
-| figure | tt |
-|---|---|
-| bad zone, clk rising after clk4 rising (ps) | 631 to 661 |
-| failing phases (50 ps steps, then 10 ps steps) | 1 of 32, 4 of 11 |
-| power, pattern running (uW) | 246 |
-
-The zone edges are known to the 10 ps step, so the lane should keep clk's rising edge outside
-620 to 670 ps after clk4's rising edge at tt. The bench was not run at the other corners for lack of
-time. The zone should move with the clk_div delay (264 to 457 ps over corners) and the
-shift-register clock-to-output delay, so it must be measured there before the lane relies on it.
+Because the clk4 load and the shift register both run from clk_fix through fixed delays, only the
+retiming flop has a timing window that depends on the bank's phase. That window, the bad zone of
+the data change time against clk_fix for each value of edge, and the demux power are measured by
+`benches/blocks/demux14_tb.sp` and given in `slice-demux-retiming.md` (tt and ss_hot).
