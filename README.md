@@ -26,15 +26,24 @@ prove no low error rate.
 
 | row (specification limit) | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors through the channel (0) | LANE_ERR | lane |
-| symbols counted after lock (at least 127) | LANE_SYM | lane |
-| clock DDJ, UI peak-to-peak (at most 0.08) | LANE_DDJ | lane |
-| energy per bit, pJ (stretch, at most 4) | LANE_PJ | lane |
+| PRBS7 symbol errors through the channel (0) | 0 (a) | not finished | not finished | no operating point | lane |
+| symbols counted after lock (at least 127) | 160 (a) | | | | lane |
+| clock DDJ, UI peak-to-peak (at most 0.08) | 0.056 (a) | | | | lane |
+| energy per bit, pJ (stretch, at most 4) | 2.64 (a) | | | | lane |
 | worst CTLE eye, mVppd (at least 50) | 131.9 | 154.5 | 159.2 | 110.4 | eye |
 | CTLE outer level A, mV (plan 150 to 300) | 199.7 | 240.2 | 244.2 | 171.4 | eye |
 | lock range, % of 625 MHz (at least 1.0) | 1.44 | 1.51 | 1.62 | 1.28 | lock |
 | differential return loss to 625 MHz, dB (at least 12) | 31.5 | 21.0 | 24.4 | 21.2 | rl |
-| PRBS7 at 1.6 GBd, errors (stretch, tt only) | STRETCH | | | | lane at 1.6 GBd |
+| PRBS7 at 1.6 GBd, errors (stretch, tt only) | not finished | | | | lane at 1.6 GBd |
+
+(a) The lane figures at tt come from a whole lane run (ring code 2, inj 12, sel 2, fine 0,
+thresholds +-63 and 0, 752 bits simulated) made with the blocks as they stood before three later
+changes: the ring's phases gained 10 fF of routing load each (doc/notes/lane-ring-load.md), the
+ring and injector were revised, and the lane took the lock bench's injection code (inj 15). The lane
+of the landed configuration had not finished a run at any corner when this was written, so every
+lane row is on the pending list. At ff_cold ngspice finds no operating point for the whole slice.
+The eye, lock and rl figures come from the landed configuration (signoff sim of each bench).
+doc/plots/lane_eye_tt.png is the CTLE output over the counted window of run (a).
 
 The lane searches its own codes at its corner on its own netlist: the ring code with injection off,
 the thresholds from the level medians at the CTLE output and the measured threshold transfer of a
