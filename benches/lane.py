@@ -10,7 +10,7 @@ from sim import ROOT, BenchError, corner, logger, netlist, rails, run
 from measure import MeasureError
 from measure import clock, errors, eye, prbs, wave
 from fixtures import driver
-from lock import INJ, PW
+from defaults import DEFAULTS
 
 SETTLE = 200          # symbols before lock is declared
 COUNTED = 160         # symbols after lock
@@ -411,7 +411,7 @@ def main():
     log(f"corner {env['name']}, baud {env['baud']:.4g}, stand-ins {standins or 'none'}")
 
     ring_code, free_running = search_ring(env, log, standins)
-    codes = {"ring": ring_code, "inj": INJ, "pw": PW, "sel": 0, "fine": 0, "edge_e": 0, "edge_o": 1,
+    codes = {"ring": ring_code, "inj": DEFAULTS["inj"], "pw": DEFAULTS["pw"], "sel": 0, "fine": 0, "edge_e": 0, "edge_o": 1,
              "eh": 0, "em": 0, "el": 0, "oh": 0, "om": 0, "ol": 0}
     # the fine-delay table needs only the ring code, so it runs beside the training run
     with ThreadPoolExecutor(2) as pool:

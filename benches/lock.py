@@ -11,15 +11,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.sim import BenchError, corner, logger, rails, run  # noqa: E402
+from benches.defaults import DEFAULTS  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.lock import held, lock_range_pct, locked_phase_ui  # noqa: E402
 from measure.prbs import PERIOD, pam4_symbols  # noqa: E402
 from measure.wave import crossings, read_wrdata  # noqa: E402
 
-INJ = 15                  # default injection code, I_inj = inj/16 of iring
-PW = 3                    # default pulse width code
 OFFSET_PCT = 1.05         # data rate offset from 2 f0 on each side
-FALLBACK_PCT = (0.95, 0.5)
+FALLBACK_PCT = 0.5
 SETTLE_UI = 150
 HOLD_PERIODS = 3
 BISECT_PERIODS = 6        # long trials of the make target
@@ -93,7 +92,7 @@ cload_n cn 0 {INPUT_LOAD:.3e}
 
 * EDGE PATH, INJECTOR AND RING
 xcomp cp cn comp_p comp_n ib_comp vdd 0 ct_comp
-xpulse comp_p comp_n {rails(PW, 3)} ib_pulse pulse_p pulse_n vdd 0 pulse_gen
+xpulse comp_p comp_n {rails(DEFAULTS['pw'], 3)} ib_pulse pulse_p pulse_n vdd 0 pulse_gen
 xv2i pulse_p pulse_n {rails(inj, 4)} iring ph135p ph135n ph0p ph0n tail2 vdd 0 v2i
 xring {rails(ring_code, 9)} ib_ring iring tail2 {' '.join(PHASES)} vdd 0 ring_osc
 xpd pulse_p pulse_n {' '.join(PHASES)} early vdd 0 phase_det
@@ -238,20 +237,16 @@ def ci_check(env, cells, code, f0, inj, log, pool):
     results = dict(zip((OFFSET_PCT, -OFFSET_PCT), pool.map(trial, (OFFSET_PCT, -OFFSET_PCT))))
     early = (results[OFFSET_PCT][2], results[-OFFSET_PCT][2])
 
-    # When a side is lost, held = 0 and range_pct is the largest offset, of 1.05 and the
-    # FALLBACK_PCT steps, at which both sides held (0 if none did): a measured figure below
-    # the 1.05 % that CI asks for, never a guess.
+    # When a side is lost, held = 0 and range_pct is the largest offset, of 1.05 and FALLBACK_PCT,
+    # at which both sides held (0 if none did): a measured figure below the 1.05 % that CI asks
+    # for, never a guess.
     if all(result[0] for result in results.values()):
         return True, lock_range_pct(results[OFFSET_PCT][1], results[-OFFSET_PCT][1], OFFSET_PCT), early
-    largest = {}
-    for sign in (1, -1):
-        largest[sign] = OFFSET_PCT if results[sign * OFFSET_PCT][0] else 0.0
-        for offset in FALLBACK_PCT:
-            if largest[sign]:
-                break
-            if trial(sign * offset)[0]:
-                largest[sign] = offset
-    return False, min(largest.values()), early
+    lost = [sign for sign in (1, -1) if not results[sign * OFFSET_PCT][0]]
+    fallback = dict(zip(lost, pool.map(lambda sign: trial(sign * FALLBACK_PCT)[0], lost)))
+    largest = [OFFSET_PCT if sign not in lost else (FALLBACK_PCT if fallback[sign] else 0.0)
+               for sign in (1, -1)]
+    return False, min(largest), early
 
 
 def bisect(env, cells, code, f0, inj, log, pool):
@@ -300,7 +295,7 @@ def record_bisection(path, env, inj, code, f0, edges, ci, cpu):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--inj", type=int, default=INJ, help="injection code for the lock trials")
+    parser.add_argument("--inj", type=int, default=DEFAULTS["inj"], help="injection code for the lock trials")
     parser.add_argument("--standins", default=None, help="spice file whose cells replace the netlist's")
     parser.add_argument("--bisect", action="store_true", help="long bisection of both lock edges")
     parser.add_argument("--corner", default=None, help="with --bisect: build the corner without signoff")
@@ -318,7 +313,7 @@ def main():
 
     env = corner()
     log = logger(env, "lock_log")
-    log(f"corner {env['name']}, inj {args.inj}, pw {PW}, standins {args.standins}, bisect {args.bisect}")
+    log(f"corner {env['name']}, inj {args.inj}, pw {DEFAULTS['pw']}, standins {args.standins}, bisect {args.bisect}")
     cells = cells_text(env, args.standins)
     target = env["baud"] / 2
 

@@ -1,27 +1,24 @@
 .subckt phase_det pulse_p pulse_n ph0p ph0n ph45p ph45n ph90p ph90n ph135p ph135n early vdd vss
 
 * SAMPLE CLOCK
-* One inverter after pulse_n: the samplers decide about 40 ps after the pulse starts, which is
+* Two inverters after pulse_p: the samplers decide about 40 ps after the pulse starts, which is
 * where stage 0 crosses when the data rate equals the ring's free-running rate.
-xi1p clk pulse_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi1n clk pulse_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi1p c1 pulse_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xi1n c1 pulse_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi2p clk c1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2n clk c1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SAMPLERS
 * a is high when stage 0 (ph0) is above its crossing, b the same for stage 2 (ph90)
-xsa f0p f0n clk a ab vdd vss phase_det_sampler
-xsb f90p f90n clk b bb vdd vss phase_det_sampler
-
-* PREAMPLIFIERS
-* They keep the samplers' kick out of the ring, where it would act as a second injection.
-xpa0 ph0p ph0n f0p f0n vdd vss phase_det_preamp
-xpa90 ph90p ph90n f90p f90n vdd vss phase_det_preamp
+xsa ph0p ph0n clk a ab vdd vss phase_det_sampler
+xsb ph90p ph90n clk b bb vdd vss phase_det_sampler
 
 * DUMMY INPUTS
 * ph45 and ph135 see the same gate load as ph0 and ph90.
-xd1 vss ph45p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2 vss ph45n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3 vss ph135p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd4 vss ph135n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1 vss ph45p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd2 vss ph45n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd3 vss ph135p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xd4 vss ph135n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * XNOR
 * Rising and falling crossings of stage 0 meet opposite signs of stage 2, so a xnor b is high when
@@ -53,15 +50,6 @@ xrn op clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 xs1 q on qb vdd vss phase_det_nand
 xs2 qb op q vdd vss phase_det_nand
 .ends phase_det_sampler
-
-.subckt phase_det_preamp inp inn outp outn vdd vss
-* 10 uA from the resistor tail, gain about 2
-xip outn inp t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin outp inn t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrt t vss vss sky130_fd_pr__res_xhigh_po_0p35 l=12
-xrp vdd outp vss sky130_fd_pr__res_xhigh_po_0p35 l=5
-xrn vdd outn vss sky130_fd_pr__res_xhigh_po_0p35 l=5
-.ends phase_det_preamp
 
 .subckt phase_det_nand y a b vdd vss
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

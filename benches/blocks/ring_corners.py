@@ -10,17 +10,27 @@ CORNERS = {
     "ss_cold": ("ss", 1.71, -40, "high"),
     "ff_cold": ("ff", 1.89, -40, "low"),
 }
+
+# Crossed corners, block runs outside CI: supply and temperature against the process, and the
+# passives against the transistors.
+CROSSED = {
+    "ss_cold_hv": ("ss", 1.89, -40, "high"),
+    "ff_hot_lv": ("ff", 1.71, 125, "low"),
+    "ss_lowrc": ("ss", 1.71, 125, "low"),
+    "ff_highrc": ("ff", 1.89, -40, "high"),
+}
+ALL_CORNERS = {**CORNERS, **CROSSED}
 BAUD = 1.25e9
 PARAMETER_NAME = {"typical": "nom", "high": "high", "low": "low"}
 
 
 def header(corner, path):
     """Write the corner's model header, the same includes that signoff gives its benches."""
-    if corner not in CORNERS:
-        raise ValueError(f"unknown corner {corner!r}, not one of {', '.join(CORNERS)}")
+    if corner not in ALL_CORNERS:
+        raise ValueError(f"unknown corner {corner!r}, not one of {', '.join(ALL_CORNERS)}")
     if not os.environ.get("PDK_ROOT"):
         raise RuntimeError("PDK_ROOT is not set")
-    process, vdd, temp, rescap = CORNERS[corner]
+    process, vdd, temp, rescap = ALL_CORNERS[corner]
     models = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
     if not models.is_dir():
         raise RuntimeError(f"no sky130 models at {models}")

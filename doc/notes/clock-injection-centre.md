@@ -2,8 +2,8 @@
 
 The lock bench measures f0 with inj = 0 and then asks the ring to hold data at 2 f0 (1 +- 1.05 %),
 so any shift that injection itself brings moves the lock window off centre and one side fails.
-Three such shifts were found and removed (tt, schematic, scratch decks with ideal pulses of 0.4 UI
-at the PRBS7 PAM4 middle crossings).
+The first three shifts below were found with ideal pulses of 0.4 UI at the PRBS7 PAM4 middle
+crossings (tt, schematic, scratch decks), the last one with ct_comp and pulse_gen in place.
 
 ## Mean of the tail current
 
@@ -24,7 +24,19 @@ vdd, so the node keeps its voltage; at inj 15 both sides held.
 
 ## Kick of the phase detector
 
-With phase_det sampling ph0 and ph90 directly, its StrongARM samplers kicked the ring at each pulse.
-At inj 12 the ring slipped at +1.05 % although it held both sides without phase_det. Smaller input
-devices only halved the effect. Each sampler now sits behind a resistor-loaded preamplifier (10 uA),
-and ph45 and ph135 carry dummy gates of the same size. At inj 12 both sides then held, 1.18 %.
+With phase_det sampling ph0 and ph90 directly, the ring slipped at +1.05 % at inj 12 although it
+held both sides without phase_det, and preamplifiers in front of the samplers made it hold. That
+comparison was later found to share the solver bias of clock-lock-bench-f0.md: once the bench read
+f0 with the edges running, direct sampling held both sides too (tt, inj 15, 1.45 %), while the
+preamplifiers delayed the sampled signal by about 100 ps and cost 20 uA. They were removed. The
+samplers keep minimum input devices and no precharge of their drains, and ph45 and ph135 carry
+dummy gates of the same size.
+
+## Overlap of the stage 2 switches
+
+With the transistor pulse_gen, whose pulse_n leads pulse_p by about 18 ps, the ring ran 1.4 %
+slower with PRBS edges than with a still input even at inj = 0 (tt, 200 UI). v2i's two PMOS
+switches on stage 2's side, one on pulse_n and one on pulse_p, were both on for those picoseconds
+and joined stage 2's tail to the dump diode at every pulse. The tail switch is now an NMOS on
+pulse_p, like its PMOS partner, so the two never conduct together; the shift fell to 1.06 %, and
+the rest was found to be the solver (clock-lock-bench-f0.md).
