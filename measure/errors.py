@@ -97,3 +97,21 @@ def bank_errors(even_words, odd_words, pattern):
     if best is None:
         raise MeasureError("the banks hold fewer symbols than one pattern period")
     return best
+
+
+def words_at_rising(clock, bits, vdd, first, last):
+    """Rows of bits (d7 ... d0) sampled at each rising clock crossing in [first, last].
+
+    clock and each entry of bits are (t, v) records. The demux holds its word around the rising
+    edge of clk_sym, where the logic reads it, and loads the next one near the falling edge.
+    """
+    from measure import wave
+
+    if len(bits) != 8:
+        raise MeasureError(f"a word has 8 bits, not {len(bits)}")
+    edges = wave.crossings(*clock, vdd / 2, "rise")
+    edges = edges[(edges >= first) & (edges <= last)]
+    if len(edges) == 0:
+        raise MeasureError(f"no rising clock edge between {first:.4g} and {last:.4g} s")
+    columns = [logic_bits(wave.sample(t, v, edges), vdd) for t, v in bits]
+    return np.column_stack(columns)

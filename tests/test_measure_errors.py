@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.errors import bank_errors, bank_symbols, count_errors, interleave, logic_bits
+from measure.errors import (bank_errors, bank_symbols, count_errors, interleave, logic_bits,
+                            words_at_rising)
 from measure.prbs import PERIOD, pattern
 
 GRAY_BITS = {-3: (0, 0), -1: (0, 1), 1: (1, 1), 3: (1, 0)}
@@ -96,6 +97,46 @@ def test_bad_banks_raise():
         bank_errors(even[:15], odd[:15], pattern())
     with pytest.raises(MeasureError):
         bank_errors(np.zeros((0, 8)), odd, pattern())
+
+
+def clocked_words(values, period=6.4e-9, vdd=1.8, change_after_fall=0.0, edge=60e-12):
+    """clk_sym with rising edges at k * period, and words that change around each falling edge."""
+    t = np.arange(0, (len(values) + 1) * period, 5e-12)
+    clock = np.where((t % period) < period / 2, vdd, 0.0)
+    bits = []
+    for bit in range(7, -1, -1):
+        level = np.zeros_like(t)
+        for k, value in enumerate(values):
+            change = k * period + period / 2 + change_after_fall
+            step = np.clip((t - change) / edge + 0.5, 0.0, 1.0)
+            old = (values[k - 1] >> bit) & 1 if k else 0
+            new = (value >> bit) & 1
+            inside = (t >= change - edge) & (t < change + period)
+            level[inside] = vdd * (old + (new - old) * step[inside])
+        bits.append((t, level))
+    return (t, clock), bits
+
+
+def test_words_read_at_the_rising_edge():
+    # each word is loaded around the falling edge and held over the next rising edge
+    values = [0x5A, 0xC3, 0x0F, 0xF0, 0x99]
+    clock, bits = clocked_words(values, change_after_fall=10e-12)
+    words = words_at_rising(clock, bits, 1.8, 1e-9, 40e-9)
+    read = [int("".join(str(b) for b in row), 2) for row in words]
+    assert read == values[:len(read)]
+    assert len(read) == 5
+
+
+def test_words_at_rising_cannot_measure_raises():
+    values = [0x5A, 0xC3, 0x0F]
+    clock, bits = clocked_words(values)
+    with pytest.raises(MeasureError):
+        words_at_rising(clock, bits[:7], 1.8, 1e-9, 40e-9)
+    with pytest.raises(MeasureError):
+        words_at_rising(clock, bits, 1.8, 50e-9, 60e-9)
+    t, level = bits[0]
+    with pytest.raises(MeasureError):
+        words_at_rising(clock, [(t, np.full_like(t, 0.9))] + bits[1:], 1.8, 1e-9, 18e-9)
 
 
 def test_logic_bits():

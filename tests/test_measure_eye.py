@@ -106,6 +106,27 @@ def test_eye_centre_finds_the_middle_of_the_open_run(centre):
     assert 0.2 * UI < width < UI
 
 
+def two_run_eye(wide_centre, narrow_centre):
+    """Openings with two separate open runs, 300 ps and 120 ps wide at half the best opening."""
+    t = LAUNCH + np.arange(-200, len(SYMBOLS) * 200 + 600) * UI / 200
+    k = np.floor((t - LAUNCH) / UI).astype(int)
+    phase = (t - LAUNCH) - k * UI
+    shrink = np.maximum(1 - np.abs(phase - wide_centre) / 150e-12,
+                        1 - np.abs(phase - narrow_centre) / 60e-12)
+    shrink = np.clip(shrink, -1, 1)
+    levels = np.array([LEVEL[int(s)] for s in SYMBOLS])
+    level = np.where((k >= 0) & (k < len(SYMBOLS)), levels[np.clip(k, 0, len(SYMBOLS) - 1)], 0.0)
+    return t, level * (0.5 + 0.5 * shrink)
+
+
+@pytest.mark.parametrize("wide, narrow", [(200e-12, 620e-12), (600e-12, 180e-12)])
+def test_eye_centre_takes_the_widest_of_two_runs(wide, narrow):
+    t, v = two_run_eye(wide, narrow)
+    found, width = eye_centre(t, v, UI, SYMBOLS, LAUNCH, (20, 150), np.arange(0, UI, 5e-12))
+    assert found == pytest.approx(wide, abs=6e-12)
+    assert width == pytest.approx(300e-12, abs=15e-12)
+
+
 def test_eye_centre_closed_eye_raises():
     t, v = waveform(SYMBOLS, {-3: 0.2, -1: 0.2, 1: 0.2, 3: 0.2})
     with pytest.raises(MeasureError):
