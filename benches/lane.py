@@ -1,171 +1,210 @@
 """Lane bench: the whole transistor receiver at one corner, PRBS7 PAM4 through the channel."""
 
 import argparse
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from sim import ROOT, BenchError, corner, logger, netlist, rails, run
+from sim import ROOT, BenchError, corner, logger, rails, run
 from measure import MeasureError
 from measure import clock, errors, eye, prbs, wave
 from fixtures import driver
 from defaults import DEFAULTS
+import clock_path
+from clock_path import SOLVER, instance
 
 SETTLE = 200          # symbols before lock is declared
 COUNTED = 160         # symbols after lock
 FLUSH = 16            # symbols that fill the demux pipeline at the end
-TRAIN = 160           # symbols of the training run
 SEED = 0x7F
-RING_STOP = 40e-9     # the ring's swing loop settles in about 20 ns from the operating point
-RING_FROM = 22e-9
-RING_RUNS = 8
-RAMP_SPAN = 0.06      # threshold search half-span at the slicer input
-RAMP_CYCLES = 120
+PHASE_SYMBOLS = 170   # clock-path run: the ring locks in about 110, the eye and clocks come after
+PHASE_WINDOW = (110, 162)
+FINE_STOP = 40e-9
+FINE_FROM = 22e-9     # the ring's swing loop settles in about 20 ns from the operating point
+RAMP_CYCLES = 400
 TRANSFER_CODE = 80
+STEP_DROP = 0.05      # supply step of --supply-step: 50 mV in 1 ns, in the counted window
+STEP_AT = 40          # symbols after lock
+EDGE_FROM_UI = 0.76   # data changes from here to one UI later are retimed on clk_fix rising
 
 
 # DECKS
-def slice_deck(env, codes, symbols, saves, name, standins):
+def transient(stop, saves, data):
+    return f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+save {' '.join(saves)}
+tran {SOLVER['step']:.3e} {stop:.6e} 0 {SOLVER['max_step']:.3e}
+wrdata {data} {' '.join(saves)}
+.endc
+.end
+"""
+
+
+def supply(env, t_step=None):
+    """vdd behind 0.1 ohm; with t_step, a 50 mV drop in 1 ns that stays."""
+    vdd = env["vdd"]
+    if t_step is None:
+        return f"vdd vdd_src 0 {vdd}\nrvdd vdd_src vdd 0.1\n"
+    return (f"vdd vdd_src 0 pwl(0 {vdd} {t_step:.6e} {vdd} {t_step + 1e-9:.6e} {vdd - STEP_DROP})\n"
+            "rvdd vdd_src vdd 0.1\n")
+
+
+def slice_deck(env, cells, codes, symbols, saves, name, t_step=None):
     """A deck with driver, channel and rx_slice at the corner, codes tied to the rails."""
     ui = 1 / env["baud"]
     tx = env["dir"] / f"{name}_driver.sp"
     t_launch = driver.write_driver(tx, symbols, baud=env["baud"], seed=SEED).start
     stop = t_launch + symbols * ui
-    th = " ".join(rails(codes[key], 8) for key in ("eh", "em", "el", "oh", "om", "ol"))
     deck = f"""crux-ring lane {name}
 .include {env['header']}
-{netlist(env, standins)}.include {ROOT / 'benches/fixtures/channel.sp'}
+{cells}
+.include {ROOT / 'benches/fixtures/channel.sp'}
 .include {tx}
 .include {ROOT / 'blocks/rx_slice.sp'}
+.option {SOLVER['options']}
 
 * SUPPLY, REFERENCE AND DRIVER
-vdd vdd_src 0 {env['vdd']}
-rvdd vdd_src vdd 0.1
-iref vdd iref 50u
+{supply(env, t_step)}iref vdd iref 50u
 xdrv tx_p tx_n 0 pam4_driver
 xchan tx_p tx_n pad_p pad_n 0 channel
 
-* SLICE
+* SLICE AND BANKS
 xslice pad_p pad_n iref
-+ {rails(codes['ring'], 9)} {rails(codes['inj'], 4)} {rails(codes['pw'], 3)} {rails(codes['sel'], 3)} {rails(codes['fine'], 3)} {rails(codes['edge_e'], 1)} {rails(codes['edge_o'], 1)}
-+ {th}
-+ de7 de6 de5 de4 de3 de2 de1 de0 do7 do6 do5 do4 do3 do2 do1 do0 clk_sym clk_word early vdd 0 rx_slice
++ {rails(codes['ring'], 9)} {rails(codes['inj'], 4)} {rails(codes['pw'], 3)}
++ {rails(codes['sel'], 3)} {rails(codes['fine'], 3)} {rails(codes['pdtrim'], 4)}
++ cp cn cm_ref clk_e clk_o clk_fix clk2 clk_sym clk_word early
++ ib_th0 ib_th1 ib_th2 ib_th3 ib_th4 ib_th5 vdd 0 rx_slice
+xbank_e cp cn cm_ref clk_e clk_fix {rails(codes['edge_e'], 1)} clk2 clk_sym
++ {rails(codes['eh'], 8)} {rails(codes['em'], 8)} {rails(codes['el'], 8)} {rails(codes['range_hi'], 1)} {rails(codes['range_lo'], 1)}
++ ib_th0 ib_th1 ib_th2 de7 de6 de5 de4 de3 de2 de1 de0 vdd 0 rx_bank
+xbank_o cp cn cm_ref clk_o clk_fix {rails(codes['edge_o'], 1)} clk2 clk_sym
++ {rails(codes['oh'], 8)} {rails(codes['om'], 8)} {rails(codes['ol'], 8)} {rails(codes['range_hi'], 1)} {rails(codes['range_lo'], 1)}
++ ib_th3 ib_th4 ib_th5 do7 do6 do5 do4 do3 do2 do1 do0 vdd 0 rx_bank
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option noinit
-save {' '.join(saves)} i(vdd)
-tran 2p {stop:.6e} 0 10p
-wrdata {env['dir'] / (name + '.dat')} {' '.join(saves)} i(vdd)
-.endc
-.end
-"""
+{transient(stop, saves + ['i(vdd)'], env['dir'] / (name + '.dat'))}"""
     return deck, t_launch, stop
 
 
-def ring_deck(env, code, name, standins):
-    """The ring with its real neighbours (injector off, phase detector, clock buffers, divider)."""
-    phases = "ph0p ph0n ph45p ph45n ph90p ph90n ph135p ph135n"
-    deck = f"""crux-ring ring search {name}
-.include {env['header']}
-{netlist(env, standins)}
-vdd vdd_src 0 {env['vdd']}
-rvdd vdd_src vdd 0.1
-iref vdd iref 50u
-xbias iref ib1 ib2 ib3 ib_ring ib_buf ib6 ib7 ib8 ib9 ib10 ib11 vdd 0 bias
-xring {rails(code, 9)} ib_ring iring tail2 {phases} vdd 0 ring_osc
-xv2i 0 vdd 0 0 0 0 iring ph135p ph135n ph0p ph0n tail2 vdd 0 v2i
-xpd 0 vdd {phases} early vdd 0 phase_det
-xbuf {phases} 0 0 0 0 0 0 ib_buf clk_e clk_o clk_fix vdd 0 clk_buf
-xdiv clk_fix clk2 clk_sym clk_word vdd 0 clk_div
-{chr(10).join(f'cw_{phase} {phase} 0 10f' for phase in phases.split())}
-cw_clk_e clk_e 0 60f
-cw_clk_o clk_o 0 60f
-cw_clk_fix clk_fix 0 40f
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 5p {RING_STOP:.3e} 0 20p
-wrdata {env['dir'] / (name + '.dat')} ph0p ph0n
-.endc
-.end
-"""
-    return deck
+def ring_deck(env, cells, code, fine, name):
+    """The ring running free with its real neighbours: idle edge path, phase detector, clocks."""
+    supply_nets = {"vdd": "vdd", "vss": "0"}
+    phases = {phase: phase for phase in clock_path.PHASES}
+    lines = [
+        f"crux-ring fine table {name}",
+        f".include {env['header']}",
+        cells,
+        f".option {SOLVER['options']}",
+        supply(env),
+        "iref vdd iref 50u",
+        instance(cells, "xbias", "bias", {
+            "iref": "iref", "ib_ctle": "ib_ctle", "ib_comp": "ib_comp", "ib_pulse": "ib_pulse",
+            "ib_ring": "ib_ring", "ib_buf": "ib_buf", **{f"ib_th{k}": f"ib_th{k}" for k in range(6)},
+            **supply_nets}),
+        instance(cells, "xpulse", "pulse_gen", {
+            "in_p": "vdd", "in_n": "0", **clock_path.bus("pw", DEFAULTS["pw"], 3), "iring_pg": "iring_pg",
+            "pulse_p": "pulse_p", "pulse_n": "pulse_n", "tap_p": "tap_p", **supply_nets}),
+        instance(cells, "xv2i", "v2i", {
+            "pulse_p": "pulse_p", "pulse_n": "pulse_n", **clock_path.bus("inj", 0, 4), "iring": "iring",
+            **phases, "tail2": "tail2", **supply_nets}),
+        instance(cells, "xring", "ring_osc", {
+            **clock_path.bus("ring", code, 9), "ibias": "ib_ring", "iring": "iring",
+            "iring_pg": "iring_pg", "tail2": "tail2", **phases, **supply_nets}),
+        *(f"cw_{phase} {phase} 0 {clock_path.PHASE_WIRE:.3e}" for phase in clock_path.PHASES),
+        instance(cells, "xpd", "phase_det", {
+            "tap_p": "tap_p", **clock_path.bus("pdtrim", DEFAULTS["pdtrim"], 4), "ibias": "ib_pulse",
+            **phases, "early": "early", **supply_nets}),
+        instance(cells, "xbuf", "clk_buf", {
+            **phases, **clock_path.bus("sel", 0, 3), **clock_path.bus("fine", fine, 3), "ibias": "ib_buf",
+            "clk_e": "clk_e", "clk_o": "clk_o", "clk_fix": "clk_fix", **supply_nets}),
+        instance(cells, "xdiv", "clk_div", {"clk": "clk_fix", "clk2": "clk2", "clk_sym": "clk_sym",
+                                            "clk_word": "clk_word", **supply_nets}),
+        f"cw_clk_e clk_e 0 {clock_path.CLOCK_WIRE:.3e}",
+        f"cw_clk_o clk_o 0 {clock_path.CLOCK_WIRE:.3e}",
+        "cl_clk_e clk_e 0 60f",
+        "cl_clk_o clk_o 0 60f",
+        transient(FINE_STOP, ["ph0p", "ph0n", "clk_e"], env["dir"] / f"{name}.dat"),
+    ]
+    return "\n".join(lines)
+
+
+def transfer_deck(env, cells, code, span, name):
+    """A slicer at the CTLE output with its th_dac at `code`, the CTLE input ramped slowly.
+
+    The bench source drives rx_term from 50 ohm a side at the driver's common mode, so the CTLE,
+    its cm_ref and the slicer sit at the lane's operating point. The ramp runs over +-span at the
+    CTLE input in RAMP_CYCLES clock cycles.
+    """
+    period = 2 / env["baud"]
+    start = 4 * period
+    stop = start + RAMP_CYCLES * period
+    supply_nets = {"vdd": "vdd", "vss": "0"}
+    common = driver.COMMON_MODE
+    low, high = span
+    lines = [
+        f"crux-ring threshold transfer {name}",
+        f".include {env['header']}",
+        cells,
+        f".option {SOLVER['options']}",
+        supply(env),
+        "iref vdd iref 50u",
+        instance(cells, "xbias", "bias", {
+            "iref": "iref", "ib_ctle": "ib_ctle", "ib_comp": "ib_comp", "ib_pulse": "ib_pulse",
+            "ib_ring": "ib_ring", "ib_buf": "ib_buf", **{f"ib_th{k}": f"ib_th{k}" for k in range(6)},
+            **supply_nets}),
+        f"vinp src_p 0 pwl(0 {common + low / 2} {start} {common + low / 2} {stop} {common + high / 2})",
+        f"vinn src_n 0 pwl(0 {common - low / 2} {start} {common - low / 2} {stop} {common - high / 2})",
+        f"rinp src_p pad_p {driver.SOURCE_RESISTANCE:g}",
+        f"rinn src_n pad_n {driver.SOURCE_RESISTANCE:g}",
+        instance(cells, "xterm", "rx_term", {"pad_p": "pad_p", "pad_n": "pad_n", "out_p": "in_p",
+                                             "out_n": "in_n", **supply_nets}),
+        instance(cells, "xctle", "ctle", {"in_p": "in_p", "in_n": "in_n", "out_p": "cp", "out_n": "cn",
+                                          "ibias": "ib_ctle", "cm_ref": "cm_ref", **supply_nets}),
+        f"cw_cp cp 0 {clock_path.CTLE_WIRE:.3e}",
+        f"cw_cn cn 0 {clock_path.CTLE_WIRE:.3e}",
+        instance(cells, "xdac", "th_dac", {
+            **clock_path.bus("code", code, 8), "range": "0", "ibias": "ib_th0", "cm_ref": "cm_ref",
+            "th_p": "th_p", "th_n": "th_n", **supply_nets}),
+        instance(cells, "xslicer", "slicer", {"in_p": "cp", "in_n": "cn", "th_p": "th_p", "th_n": "th_n",
+                                              "clk": "clk", "q": "q", "qb": "qb", **supply_nets}),
+        f"vclk clk_src 0 pulse(0 {env['vdd']} {period / 2} 40p 40p {period / 2 - 40e-12} {period})",
+        "rclk clk_src clk 50",
+        transient(stop + period, ["q", "clk", "cp", "cn"], env["dir"] / f"{name}.dat"),
+    ]
+    return "\n".join(lines), start, stop
 
 
 # SEARCH
-def ring_frequency(env, code, log, standins):
-    name = f"ring_{code}"
-    run(ring_deck(env, code, name, standins), name, env, log)
-    data = wave.read_wrdata(env["dir"] / f"{name}.dat", ["ph0p", "ph0n"])
-    t, p = data["ph0p"]
-    n = data["ph0n"][1]
-    edges = wave.crossings(t, p - n, 0.0, "rise")
-    edges = edges[edges > RING_FROM]
-    if len(edges) < 4:
-        raise BenchError(f"ring code {code} does not oscillate ({len(edges)} edges after {RING_FROM * 1e9:.0f} ns)")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+def rising(data, name, level):
+    t, v = data[name]
+    return wave.crossings(t, v, level, "rise")
 
 
-def search_ring(env, log, standins):
-    """Ring code whose free-running frequency is nearest baud / 2, by regula falsi on the code.
-
-    The DAC is close to linear in frequency, so a few runs find the code; the bracket keeps the
-    search safe where it is not.
-    """
-    target = env["baud"] / 2
-    measured = {}
-
-    def frequency(code):
-        if code not in measured:
-            measured[code] = ring_frequency(env, code, log, standins)
-            log(f"ring code {code}: {measured[code] / 1e6:.2f} MHz")
-        return measured[code]
-
-    low, high = 0, 511
-    if not frequency(low) <= target <= frequency(high):
-        raise BenchError(f"ring covers {measured[low] / 1e6:.1f} to {measured[high] / 1e6:.1f} MHz, "
-                         f"not {target / 1e6:.1f} MHz")
-    while high - low > 1 and len(measured) < RING_RUNS:
-        guess = low + (target - measured[low]) / (measured[high] - measured[low]) * (high - low)
-        code = int(np.clip(round(guess), low + 1, high - 1))
-        if frequency(code) < target:
-            low = code
-        else:
-            high = code
-        if frequency(code) == target:
-            break
-        # the neighbour on the other side closes the bracket at once
-        step = 1 if measured[code] < target else -1
-        if low < code + step < high:
-            if frequency(code + step) < target:
-                low = code + step
-            else:
-                high = code + step
-    code = min(measured, key=lambda c: abs(measured[c] - target))
-    log(f"ring code {code}: {measured[code] / 1e6:.2f} MHz free running, {len(measured)} runs")
-    return code, measured[code]
+def circular_mean_ui(values):
+    """Mean of phases in UI, modulo 1."""
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(values)))) / (2 * np.pi)
+    return angle % 1.0
 
 
-def fine_table(env, ring_code, log, standins):
+def fine_table(env, cells, ring_code, log):
     """Delay of clk_e after the ring's ph0 crossing for each fine code at phase_sel 0, in UI."""
     ui = 1 / env["baud"]
     delays = []
     for fine in range(8):
         name = f"fine_{fine}"
-        deck = ring_deck(env, ring_code, name, standins).replace(
-            "0 0 0 0 0 0 ib_buf", f"0 0 0 {rails(fine, 3)} ib_buf").replace(
-            "ph0p ph0n\n.endc", "ph0p ph0n clk_e\n.endc")
-        run(deck, name, env, log)
+        run(ring_deck(env, cells, ring_code, fine, name), name, env, log)
         data = wave.read_wrdata(env["dir"] / f"{name}.dat", ["ph0p", "ph0n", "clk_e"])
         t, p = data["ph0p"]
         ring = wave.crossings(t, p - data["ph0n"][1], 0.0, "rise")
         clk = rising(data, "clk_e", env["vdd"] / 2)
-        ring = ring[ring > 15e-9]
+        ring = ring[ring > FINE_FROM]
+        if len(ring) < 4:
+            raise BenchError(f"fine {fine}: the ring gives {len(ring)} crossings after "
+                             f"{FINE_FROM * 1e9:.0f} ns")
         clk = clk[clk > ring[0]]
         period = np.median(np.diff(ring))
         lag = (clk[:, None] - ring[None, :]).ravel()
@@ -174,65 +213,37 @@ def fine_table(env, ring_code, log, standins):
     # the delay is taken modulo the ring period, so carry a wrap on to the longer codes
     delays = np.unwrap(np.array(delays), period=period / ui)
     log("fine table (UI after ph0 at sel 0): " + " ".join(f"{d:.3f}" for d in delays))
-    steps = np.diff(delays)
-    if np.any(steps <= 0):
+    if np.any(np.diff(delays) <= 0):
         raise BenchError(f"fine delay is not monotonic: {np.round(delays, 3)}")
     return list(delays - delays[0])
 
 
-def slicer_threshold(env, code, common, guess, log, standins):
-    """Differential input at which a slicer with its th_dac at `code` flips, by a slow ramp.
-
-    The ramp covers guess +- RAMP_SPAN over RAMP_CYCLES clock cycles, so one cycle is a step of
-    2 RAMP_SPAN / RAMP_CYCLES at the slicer input.
-    """
-    period = 2 / env["baud"]
-    start = 4 * period
-    stop = start + RAMP_CYCLES * period
-    low, high = guess - RAMP_SPAN, guess + RAMP_SPAN
+def slicer_threshold(env, cells, code, log):
+    """CTLE output (differential) at which a slicer with its th_dac at `code` flips."""
+    guess = code * 2.5e-3
+    # the CTLE's gain lies between 0.5 and 1.2 at every corner, so this input span holds the flip
+    span = (min((guess - 0.06) / 0.5, (guess - 0.06) / 1.2), max((guess + 0.06) / 0.5, (guess + 0.06) / 1.2))
     name = f"threshold_{code & 0xFF}"
-    deck = f"""crux-ring threshold transfer {name}
-.include {env['header']}
-{netlist(env, standins)}
-vdd vdd 0 {env['vdd']}
-iref vdd iref 50u
-xbias iref ib1 ib2 ib3 ib4 ib5 ib_th ib7 ib8 ib9 ib10 ib11 vdd 0 bias
-xdac {rails(code, 8)} ib_th th_p th_n vdd 0 th_dac
-xslicer in_p in_n th_p th_n clk q qb vdd 0 slicer
-vinp inp 0 pwl(0 {common + low / 2} {start} {common + low / 2} {stop} {common + high / 2})
-vinn inn 0 pwl(0 {common - low / 2} {start} {common - low / 2} {stop} {common - high / 2})
-rinp inp in_p 1k
-rinn inn in_n 1k
-cw_in_p in_p 0 30f
-cw_in_n in_n 0 30f
-vclk clk_src 0 pulse(0 {env['vdd']} {period / 2} 40p 40p {period / 2 - 40e-12} {period})
-rclk clk_src clk 50
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 5p {stop + period:.4e} 0 20p
-wrdata {env['dir'] / (name + '.dat')} q clk
-.endc
-.end
-"""
+    deck, start, stop = transfer_deck(env, cells, code, span, name)
     run(deck, name, env, log)
-    data = wave.read_wrdata(env["dir"] / f"{name}.dat", ["q", "clk"])
+    data = wave.read_wrdata(env["dir"] / f"{name}.dat", ["q", "clk", "cp", "cn"])
     edges = rising(data, "clk", env["vdd"] / 2)
     edges = edges[(edges > start) & (edges < stop)]
+    period = 2 / env["baud"]
     t, q = data["q"]
     decided = errors.logic_bits(wave.sample(t, q, edges + period / 4), env["vdd"])
     flips = np.flatnonzero(np.diff(decided) != 0)
     if len(flips) != 1 or decided[0] != 0:
         raise BenchError(f"slicer at code {code} does not flip once over the ramp ({len(flips)} flips)")
-    when = (edges[flips[0]] + edges[flips[0] + 1]) / 2
-    return low + (high - low) * (when - start) / (stop - start)
+    t, cp = data["cp"]
+    differential = cp - data["cn"][1]
+    return float(np.mean(wave.sample(t, differential, edges[flips[0]:flips[0] + 2])))
 
 
-def threshold_transfer(env, common, log, standins):
+def threshold_transfer(env, cells, log):
     """(volts a code, volts at code 0) of the threshold at the slicer input, from three codes."""
-    codes = np.array([-TRANSFER_CODE, 0, TRANSFER_CODE])
-    found = [slicer_threshold(env, int(code), common, code * 2.5e-3, log, standins) for code in codes]
+    codes = [-TRANSFER_CODE, 0, TRANSFER_CODE]
+    found = [slicer_threshold(env, cells, code, log) for code in codes]
     slope, offset = np.polyfit(codes, found, 1)
     log("threshold transfer: " + ", ".join(f"code {c}: {v * 1e3:.1f} mV" for c, v in zip(codes, found))
         + f"; {slope * 1e3:.3f} mV a code")
@@ -253,59 +264,61 @@ def threshold_codes(medians, transfer):
     return codes
 
 
-# MEASUREMENTS ON A RUN
-def rising(data, name, level):
-    t, v = data[name]
-    return wave.crossings(t, v, level, "rise")
+def phase_run(env, cells, codes, log):
+    """Clock path locked at the lane's codes: the eye, where clk_e sits and where the even data
+    changes.
 
-
-def circular_mean_ui(values):
-    """Mean of phases in UI, modulo 1."""
-    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(values)))) / (2 * np.pi)
-    return angle % 1.0
-
-
-def train(env, codes, log, standins):
-    """Training run: CTLE level medians, eye centre, and where the even clock and its data sit.
-
-    Returns the eye, the even clock's phase after the eye centre (UI, modulo 1) and the even bank's
-    data change after a clk_fix rising edge (UI, modulo 2), both at the training codes.
+    Returns the eye at its centre, the even clock's phase after the eye centre (UI, modulo 1), the
+    even middle slicer's output change after a clk_fix rising edge (UI, modulo 2), both at these
+    codes.
     """
     ui = 1 / env["baud"]
-    saves = ["xslice.cp", "xslice.cn", "xslice.clk_e", "xslice.clk_fix", "xslice.msb_e",
-             "xslice.ph0p", "xslice.ph0n"]
-    deck, t_launch, stop = slice_deck(env, codes, TRAIN, saves, "train", standins)
-    run(deck, "train", env, log)
-    data = wave.read_wrdata(env["dir"] / "train.dat", saves)
-    t, cp = data["xslice.cp"]
-    cn = data["xslice.cn"][1]
-    symbols = prbs.pam4_symbols(TRAIN, SEED)
-    window = (TRAIN - 60, TRAIN - 8)
-    centre, width = eye.eye_centre(t, cp - cn, ui, symbols, t_launch, window, np.arange(0, 4e-9, 5e-12))
-    opening = eye.eye_openings(t, cp - cn, ui, symbols, t_launch, window, [centre])
-    log(f"training eye: centre {centre * 1e12:.0f} ps after launch, {width / ui:.2f} UI wide at half "
+    saves = ["cp", "cn", "clk_e", "clk_fix", "msb_probe"]
+    data_path = env["dir"] / "phase.dat"
+    text, t_launch = clock_path.deck(env, cells, codes, env["baud"], PHASE_SYMBOLS, saves, data_path)
+
+    # a middle slicer and its decoder on clk_e, to time the even data against clk_fix
+    supply_nets = {"vdd": "vdd", "vss": "0"}
+    probe = "\n".join([
+        "* DATA TIMING PROBE",
+        instance(cells, "xs_probe", "slicer", {"in_p": "cp", "in_n": "cn", "th_p": "cm_ref", "th_n": "cm_ref",
+                                                "clk": "clk_e", "q": "q_probe", "qb": "qb_probe", **supply_nets}),
+        instance(cells, "xdec_probe", "therm_dec", {"t_hi": "0", "t_mid": "q_probe", "t_lo": "vdd",
+                                                    "msb": "msb_probe", "lsb": "lsb_probe", **supply_nets}),
+        "cl_msb_probe msb_probe 0 10f",
+        "",
+    ])
+    text = text.replace("\n.control\n", f"\n{probe}\n.control\n", 1)
+    run(text, "phase", env, log)
+    data = wave.read_wrdata(data_path, saves)
+    t, cp = data["cp"]
+    cn = data["cn"][1]
+    symbols = prbs.pam4_symbols(PHASE_SYMBOLS, SEED)
+    centre, width = eye.eye_centre(t, cp - cn, ui, symbols, t_launch, PHASE_WINDOW,
+                                   np.arange(0, 4e-9, 5e-12))
+    opening = eye.eye_openings(t, cp - cn, ui, symbols, t_launch, PHASE_WINDOW, [centre])
+    log(f"phase-run eye: centre {centre * 1e12:.0f} ps after launch, {width / ui:.2f} UI wide at half "
         f"height, worst {opening['worst'] * 1e3:.1f} mV, medians {opening['medians']}")
 
     # even clock against the eye centre
-    since = t_launch + window[0] * ui
+    since = t_launch + PHASE_WINDOW[0] * ui
     centre = t_launch + opening["delay"]
-    clk = rising(data, "xslice.clk_e", env["vdd"] / 2)
-    clk = clk[clk > since]
-    phase = circular_mean_ui((clk - centre) / ui)
-    log(f"clk_e at the training codes sits {phase:.3f} UI after the eye centre")
+    clk = rising(data, "clk_e", env["vdd"] / 2)
+    phase = circular_mean_ui((clk[clk > since] - centre) / ui)
+    log(f"clk_e sits {phase:.3f} UI after the eye centre")
 
     # even data change against clk_fix
-    fixed = rising(data, "xslice.clk_fix", env["vdd"] / 2)
+    fixed = rising(data, "clk_fix", env["vdd"] / 2)
     fixed = fixed[fixed > since]
-    t, msb = data["xslice.msb_e"]
-    change = wave.crossings(t, msb, env["vdd"] / 2, "both")
+    t, q = data["msb_probe"]
+    change = wave.crossings(t, q, env["vdd"] / 2, "both")
     change = change[change > fixed[0]]
     before = fixed[np.searchsorted(fixed, change) - 1]
     handoff = 2 * circular_mean_ui((change - before) / (2 * ui))
     log(f"even data changes {handoff:.3f} UI after a clk_fix rising edge")
-    common = float(np.mean((cp + cn)[t > since]) / 2)
+    common = float(np.mean((cp + cn)[data["cp"][0] > since]) / 2)
     log(f"CTLE output common mode {common:.3f} V")
-    return opening, phase, handoff, common
+    return opening, phase, handoff
 
 
 def choose_phase(phase, fine_delays):
@@ -321,30 +334,18 @@ def choose_phase(phase, fine_delays):
 
 
 def choose_edges(handoff_ui):
-    """Retiming edges of the even and odd demux: capture half a bank period from the data change."""
-    even = 0 if 0.5 <= handoff_ui % 2.0 < 1.5 else 1
+    """Retiming edges of the even and odd demux, from where the even data changes after a clk_fix
+    rising edge (UI, modulo 2).
+
+    demux14's capture windows sit 0.19 to 0.33 UI after the chosen clk_fix edge at the corners, so
+    the rising edge (edge 0) serves data changes from 0.76 to 1.76 UI and the falling edge the rest,
+    which keeps at least 340 ps from a data change at every corner.
+    """
+    even = 0 if EDGE_FROM_UI <= handoff_ui % 2.0 < EDGE_FROM_UI + 1.0 else 1
     return even, 1 - even
 
 
-def decode(env, data, t_launch):
-    """Demux words of both banks sampled mid-way between clk_sym rising edges, in the counted window."""
-    ui = 1 / env["baud"]
-    edges = rising(data, "clk_sym", env["vdd"] / 2)
-    period = np.median(np.diff(edges))
-    times = edges + period / 2
-    first = t_launch + (SETTLE + FLUSH) * ui
-    last = t_launch + (SETTLE + COUNTED + FLUSH) * ui
-    times = times[(times >= first) & (times <= last)]
-    banks = {}
-    for bank in ("de", "do"):
-        columns = []
-        for bit in range(7, -1, -1):
-            t, v = data[f"{bank}{bit}"]
-            columns.append(errors.logic_bits(wave.sample(t, v, times), env["vdd"]))
-        banks[bank] = np.column_stack(columns)
-    return banks["de"], banks["do"]
-
-
+# MEASUREMENTS ON A RUN
 def plot_eye(env, data, t_launch, centre_delay, path):
     """The CTLE output over the counted window, folded on two UI around the eye centre."""
     import matplotlib
@@ -352,8 +353,8 @@ def plot_eye(env, data, t_launch, centre_delay, path):
     from matplotlib import pyplot
 
     ui = 1 / env["baud"]
-    t, cp = data["xslice.cp"]
-    differential = (cp - data["xslice.cn"][1]) * 1e3
+    t, cp = data["cp"]
+    differential = (cp - data["cn"][1]) * 1e3
     start = t_launch + centre_delay + (SETTLE - 1) * ui
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=120)
     for k in range(COUNTED):
@@ -370,74 +371,108 @@ def plot_eye(env, data, t_launch, centre_delay, path):
     pyplot.close(figure)
 
 
-def lane(env, codes, centre_delay, log, standins):
+def lane(env, cells, codes, centre_delay, log, t_step_symbols=None):
     ui = 1 / env["baud"]
     total = SETTLE + COUNTED + FLUSH
-    saves = [f"{bank}{bit}" for bank in ("de", "do") for bit in range(8)]
-    saves += ["clk_sym", "xslice.clk_e", "xslice.ph0p", "xslice.ph0n", "xslice.cp", "xslice.cn"]
-    deck, t_launch, stop = slice_deck(env, codes, total, saves, "lane", standins)
-    run(deck, "lane", env, log)
+    bits = [f"{bank}{bit}" for bank in ("de", "do") for bit in range(7, -1, -1)]
+    saves = bits + ["clk_sym", "clk_e", "clk_o", "xslice.ph0p", "xslice.ph0n", "cp", "cn"]
+    t_step = None if t_step_symbols is None else driver.START + t_step_symbols * ui
+    deck, t_launch, stop = slice_deck(env, cells, codes, total, saves, "lane", t_step)
+    seconds = run(deck, "lane", env, log)
+    log(f"final deck: {seconds / (2 * total):.2f} CPU s a simulated bit over {2 * total} bits")
     data = wave.read_wrdata(env["dir"] / "lane.dat", saves + ["i(vdd)"])
 
     plot_eye(env, data, t_launch, centre_delay, env["dir"] / "lane_eye.png")
-    even, odd = decode(env, data, t_launch)
+    first = t_launch + (SETTLE + FLUSH) * ui
+    last = t_launch + (SETTLE + COUNTED + FLUSH) * ui
+    even = errors.words_at_rising(data["clk_sym"], [data[f"de{bit}"] for bit in range(7, -1, -1)],
+                                  env["vdd"], first, last)
+    odd = errors.words_at_rising(data["clk_sym"], [data[f"do{bit}"] for bit in range(7, -1, -1)],
+                                 env["vdd"], first, last)
     result = errors.bank_errors(even, odd, prbs.pattern(SEED))
     log(f"alignment: {result}")
 
     t_lock = t_launch + SETTLE * ui
     t, p = data["xslice.ph0p"]
-    n = data["xslice.ph0n"][1]
-    ring = wave.crossings(t, p - n, 0.0, "rise")
+    ring = wave.crossings(t, p - data["xslice.ph0n"][1], 0.0, "rise")
     settled, deviation = clock.settle_check(ring - t_launch, ui, t_lock - t_launch, stop - t_launch)
-    log(f"ring phase at symbol {SETTLE}: {deviation:+.4f} UI from its window mean")
+    log(f"ring phase over the 16 crossings after symbol {SETTLE}: {deviation:+.4f} UI from the last 16")
 
-    clk = rising(data, "xslice.clk_e", env["vdd"] / 2)
-    ddj = clock.ddj_ui(clk[clk >= t_lock], ui)
+    clk_e = rising(data, "clk_e", env["vdd"] / 2)
+    clk_o = rising(data, "clk_o", env["vdd"] / 2)
+    ddj = clock.ddj_banks_ui(clk_e[(clk_e >= t_lock) & (clk_e <= stop)],
+                             clk_o[(clk_o >= t_lock) & (clk_o <= stop)], ui)
 
     t, current = data["i(vdd)"]
     window = (t >= t_lock) & (t <= stop)
-    supply = -np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
-    energy = supply * env["vdd"] / (2 * env["baud"]) * 1e12
-    return result, settled, deviation, ddj, energy, total
+    supply_current = -np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
+    energy = supply_current * env["vdd"] / (2 * env["baud"]) * 1e12
+    return result, settled, deviation, ddj, energy, total, seconds / (2 * total)
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--standins", default="", help="blocks to replace by behavioural stand-ins")
+    parser.add_argument("--supply-step", action="store_true",
+                        help=f"drop vdd by {STEP_DROP * 1e3:.0f} mV in 1 ns, {STEP_AT} symbols after lock")
+    parser.add_argument("--corner", default=None, help="build the corner without signoff (make targets)")
     args = parser.parse_args()
-    standins = [name for name in args.standins.split(",") if name]
+    if args.corner:
+        import os
+        from blocks.ring_corners import environment
+        cells = [path.stem for path in (ROOT / "blocks").glob("*.sp") if path.stem != "rx_slice"]
+        folder = ROOT / "build" / "lane" / (args.corner + ("_step" if args.supply_step else ""))
+        os.environ.update(environment(args.corner, folder, cells))
     env = corner()
     log = logger(env, "lane")
-    log(f"corner {env['name']}, baud {env['baud']:.4g}, stand-ins {standins or 'none'}")
+    log(f"corner {env['name']}, baud {env['baud']:.4g}, supply step {args.supply_step}")
+    cells = f".include {env['netlist']}"
 
-    ring_code, free_running = search_ring(env, log, standins)
-    codes = {"ring": ring_code, "inj": DEFAULTS["inj"], "pw": DEFAULTS["pw"], "sel": 0, "fine": 0, "edge_e": 0, "edge_o": 1,
-             "eh": 0, "em": 0, "el": 0, "oh": 0, "om": 0, "ol": 0}
-    # the fine-delay table needs only the ring code, so it runs beside the training run
+    codes = {"inj": DEFAULTS["inj"], "pw": DEFAULTS["pw"], "pdtrim": DEFAULTS["pdtrim"], "sel": 0,
+             "fine": 0, "edge_e": 0, "edge_o": 1, "range_hi": 0, "range_lo": 0}
     with ThreadPoolExecutor(2) as pool:
-        fine_job = pool.submit(fine_table, env, ring_code, log, standins)
-        opening, phase, handoff, common = train(env, codes, log, standins)
+        ring_code, free_running = clock_path.search_code(env, cells, {**codes, "ring": 0},
+                                                         env["baud"] / 2, log, pool)
+        codes["ring"] = ring_code
+        log(f"ring code {ring_code}: {free_running / 1e6:.3f} MHz free running; "
+            f"{cpu_minutes():.1f} CPU minutes so far")
+
+        # the fine table and the threshold transfer need no lock, so they run beside the phase run
+        fine_job = pool.submit(fine_table, env, cells, ring_code, log)
+        transfer_job = pool.submit(threshold_transfer, env, cells, log)
+        opening, phase, handoff = phase_run(env, cells, codes, log)
         fines = fine_job.result()
+        transfer = transfer_job.result()
+    log(f"codes found in {cpu_minutes():.1f} CPU minutes")
+
     sel, fine, residue, delay = choose_phase(phase, fines)
     edge_e, edge_o = choose_edges(handoff + delay)
-    transfer = threshold_transfer(env, common, log, standins)
     thresholds = threshold_codes(opening["medians"], transfer)
-    codes.update(sel=sel, fine=fine, edge_e=edge_e, edge_o=edge_o, eh=thresholds["hi"], em=thresholds["mid"], el=thresholds["lo"],
+    codes.update(sel=sel, fine=fine, edge_e=edge_e, edge_o=edge_o,
+                 eh=thresholds["hi"], em=thresholds["mid"], el=thresholds["lo"],
                  oh=thresholds["hi"], om=thresholds["mid"], ol=thresholds["lo"])
     log(f"codes: {codes} (phase residue {residue:+.3f} UI)")
 
-    result, settled, deviation, ddj, energy, total = lane(env, codes, opening["delay"], log, standins)
+    step = SETTLE + STEP_AT if args.supply_step else None
+    result, settled, deviation, ddj, energy, total, per_bit = lane(env, cells, codes, opening["delay"], log, step)
+    cpu = cpu_minutes()
+    log(f"lane done, {cpu:.1f} CPU minutes in ngspice")
     print(f"errors = {result['errors']}")
     print(f"symbols = {result['symbols']}")
     print(f"bits = {2 * total}")
     print(f"ddj_ui = {ddj:.4f}")
     print(f"energy_pj_bit = {energy:.3f}")
     print(f"settle_ui = {abs(deviation):.4f}")
+    print(f"cpu_min = {cpu:.1f}")
+    print(f"cpu_s_bit = {per_bit:.2f}")
     if not settled:
-        log(f"ring phase at symbol {SETTLE} is {deviation:+.4f} UI from its mean: not settled")
+        log(f"ring phase after symbol {SETTLE} is {deviation:+.4f} UI from its last mean: not settled")
         return 1
     return 0
-
 
 
 if __name__ == "__main__":

@@ -2,7 +2,8 @@
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-ibias vdd ib_ctle 10u
+iref vdd iref 50u
+xbias iref ib_ctle ib_comp ib_pulse ib_ring ib_buf ib_th0 ib_th1 ib_th2 ib_th3 ib_th4 ib_th5 vdd 0 bias
 
 * PORT
 * 100 ohm differential port at the driver's 0.9 V common mode. With 1 V across
@@ -14,7 +15,7 @@ rport_n src_n pad_n 50
 
 * DEVICE
 xterm pad_p pad_n in_p in_n vdd 0 rx_term
-xctle in_p in_n out_p out_n ib_ctle vdd 0 ctle
+xctle in_p in_n out_p out_n ib_ctle cm_ref vdd 0 ctle
 
 * COMPARATOR, SLICERS AND WIRE
 cload_p out_p 0 150f

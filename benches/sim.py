@@ -62,15 +62,21 @@ def run(deck_text, name, env, log):
     """Write and run one ngspice deck in the bench folder; raise on any failure."""
     deck = env["dir"] / f"{name}.sp"
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=env["dir"], capture_output=True, text=True)
-    (env["dir"] / f"{name}.log").write_text(result.stdout + result.stderr)
-    bad = [line for line in (result.stdout + result.stderr).splitlines()
+    output = env["dir"] / f"{name}.log"
+    with open(output, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=env["dir"], stdout=handle,
+                                   stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = output.read_text()
+    bad = [line for line in text.splitlines()
            if re.search(r"\berror\b|singular matrix|timestep too small|aborted", line, re.I)
            and "warning" not in line.lower()]
-    log(f"ran {name}: exit {result.returncode}")
-    if result.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {name}: {'; '.join(bad[:3]) or 'exit ' + str(result.returncode)}")
-    return result.stdout
+    seconds = usage.ru_utime + usage.ru_stime
+    log(f"ran {name}: exit {process.returncode}, {seconds:.0f} CPU s")
+    if process.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {name}: {'; '.join(bad[:3]) or 'exit ' + str(process.returncode)}")
+    return seconds
 
 
 def logger(env, name):

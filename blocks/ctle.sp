@@ -1,4 +1,4 @@
-.subckt ctle in_p in_n out_p out_n ibias vdd vss
+.subckt ctle in_p in_n out_p out_n ibias cm_ref vdd vss
 
 * BIAS
 xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -30,5 +30,21 @@ xrl_p1 vdd rl_p vss sky130_fd_pr__res_high_po_1p41 l=0.96
 xrl_p2 rl_p out_p vss sky130_fd_pr__res_high_po_1p41 l=0.96
 xrl_n1 vdd rl_n vss sky130_fd_pr__res_high_po_1p41 l=0.96
 xrl_n2 rl_n out_n vss sky130_fd_pr__res_high_po_1p41 l=0.96
+
+* COMMON-MODE REPLICA
+* Half of one side: half the tail and pair at twice the load, so cm_ref sits at the output common
+* mode. The pair gates take the input common mode through 100 kohm a side, which keeps the replica
+* off the termination. cm_ref only drives gates (the th_dac servos).
+xrep_in_p in_p rep_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+xrep_in_n in_n rep_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
+xrep_gate rep_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrep_tail rep_src ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=28 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep_pair cm_ref rep_gate rep_src vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrep_rl1 vdd rep_1 vss sky130_fd_pr__res_high_po_1p41 l=0.96
+xrep_rl2 rep_1 rep_2 vss sky130_fd_pr__res_high_po_1p41 l=0.96
+xrep_rl3 rep_2 rep_3 vss sky130_fd_pr__res_high_po_1p41 l=0.96
+xrep_rl4 rep_3 cm_ref vss sky130_fd_pr__res_high_po_1p41 l=0.96
+xrep_hold cm_ref vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+cw_cm_ref cm_ref vss 30f ; estimated wire load, runs to six th_dacs
 
 .ends ctle

@@ -1,87 +1,96 @@
 .subckt demux14 msb lsb clk edge clk2 clk4 d7 d6 d5 d4 d3 d2 d1 d0 vdd vss
 
 * FIXED CLOCK
-* clk is the fixed ring phase (clk_fix). clk2 is not used: clk4 alone cuts the word.
-Xfix_a_p fix_a clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xfix_a_n fix_a clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-Xfix_b_p fix_b fix_a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xfix_b_n fix_b fix_a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xfix_c_p fix_c fix_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xfix_c_n fix_c fix_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xck_b_p ck_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xck_b_n ck_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xck_p ck ck_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xck_n ck ck_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+cw_ck_b ck_b vss 10f  ; estimated wire load
+
+* DIVIDER PHASES
+Xclk2_b_p clk2_b clk2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xclk2_b_n clk2_b clk2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclk4_b_p clk4_b clk4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xclk4_b_n clk4_b clk4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * RETIMING CLOCK
 * edge picks the clk edge half a bank period away from the slicers' data change.
-Xedge_a_p edge_b edge vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xedge_a_n edge_b edge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsel_rise_n fix_b edge_b rsel vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xsel_rise_p fix_b edge rsel vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xsel_fall_n fix_a edge rsel vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xsel_fall_p fix_a edge_b rsel vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xedge_b_p edge_b edge vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xedge_b_n edge_b edge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsel_rise_n ck edge_b rsel vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xsel_rise_p ck edge rsel vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xsel_fall_n ck_b edge rsel vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Xsel_fall_p ck_b edge_b rsel vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xret_a_p ret_a rsel vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xret_a_n ret_a rsel vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 Xret_b_p ret_b ret_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xret_b_n ret_b ret_a vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+cw_ret_a ret_a vss 5f  ; estimated wire load
+cw_ret_b ret_b vss 5f  ; estimated wire load
 
-* RETIMING AND HAND-OFF
-* The retiming flops leave the moving slicer clock; the hand-off flops on the rising edge of clk
-* give every later stage the same timing whichever edge retimed the data.
-Xrm msb ret_b ret_a rm rm_b vdd vss demux14_dff
-Xrl lsb ret_b ret_a rl rl_b vdd vss demux14_dff
-Xhm rm fix_b fix_c hm hm_b vdd vss demux14_dff
-Xhl rl fix_b fix_c hl hl_b vdd vss demux14_dff
+* RETIMING FLOPS
+* A master-slave pair on the selected edge. The slave's feedback node (rm_f, lm_f) feeds the newest
+* word latches one inverter later than rm and lm, which adds to their hold margin when edge = 0.
+Xrm_master msb ret_a ret_b rm_m rm_mf vdd vss demux14_latch
+Xrm_slave rm_m ret_b ret_a rm rm_f vdd vss demux14_latch wf=0.84
+Xlm_master lsb ret_a ret_b lm_m lm_mf vdd vss demux14_latch
+Xlm_slave lm_m ret_b ret_a lm lm_f vdd vss demux14_latch wf=0.84
+cw_rm rm vss 10f  ; estimated wire load
+cw_lm lm vss 10f  ; estimated wire load
 
-* SHIFT REGISTER
-* Shifts on the falling edge of clk, half a period after the hand-off. Stage 0 holds the newest
-* symbol and stage 3 the oldest.
-Xmsb0 hm fix_c fix_b msb0 msb0_b vdd vss demux14_dff
-Xmsb1 msb0 fix_c fix_b msb1 msb1_b vdd vss demux14_dff
-Xmsb2 msb1 fix_c fix_b msb2 msb2_b vdd vss demux14_dff
-Xmsb3 msb2 fix_c fix_b msb3 msb3_b vdd vss demux14_dff
-Xlsb0 hl fix_c fix_b lsb0 lsb0_b vdd vss demux14_dff
-Xlsb1 lsb0 fix_c fix_b lsb1 lsb1_b vdd vss demux14_dff
-Xlsb2 lsb1 fix_c fix_b lsb2 lsb2_b vdd vss demux14_dff
-Xlsb3 lsb2 fix_c fix_b lsb3 lsb3_b vdd vss demux14_dff
+* PHASE ENABLES
+* Each enable is open while clk is low in one of the four clk periods of a clk4 period. clk2 and
+* clk4 change a divider delay after the clk rising edge, while ck_b holds every enable shut.
+Xload_en ck_b clk2_b clk4 load load_b vdd vss demux14_enable wn=1 wp=1.26 wbn=1 wbp=2  ; drives the eight word latches
+Xtake1_en ck_b clk2 clk4 take1 take1_b vdd vss demux14_enable
+Xtake2_en ck_b clk2_b clk4_b take2 take2_b vdd vss demux14_enable
+Xtake3_en ck_b clk2 clk4_b take3 take3_b vdd vss demux14_enable
+cw_load load vss 10f  ; estimated wire load
+cw_load_b load_b vss 10f  ; estimated wire load
 
-* LOAD CLOCK
-* The word is loaded on the falling edge of clk4, a divider delay after a rising edge of clk and
-* so half a period clear of the shift, and d is steady for half a clk4 period on each side of the
-* rising edge at which the logic samples it.
-Xload_a_p load_a clk4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xload_a_n load_a clk4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xload_b_p load_b load_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_b_n load_b load_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_c_p load_c load_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload_c_n load_c load_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* SYMBOL LATCHES
+* take1 holds the symbol before the newest, take3 the oldest. They come out inverted.
+Xm1 rm take1 take1_b m1 m1_f vdd vss demux14_latch
+Xl1 lm take1 take1_b l1 l1_f vdd vss demux14_latch
+Xm2 rm take2 take2_b m2 m2_f vdd vss demux14_latch
+Xl2 lm take2 take2_b l2 l2_f vdd vss demux14_latch
+Xm3 rm take3 take3_b m3 m3_f vdd vss demux14_latch
+Xl3 lm take3 take3_b l3 l3_f vdd vss demux14_latch
 
-* OUTPUT REGISTER
-Xd7 msb0 load_c load_b d7 d7_b vdd vss demux14_dff
-Xd6 lsb0 load_c load_b d6 d6_b vdd vss demux14_dff
-Xd5 msb1 load_c load_b d5 d5_b vdd vss demux14_dff
-Xd4 lsb1 load_c load_b d4 d4_b vdd vss demux14_dff
-Xd3 msb2 load_c load_b d3 d3_b vdd vss demux14_dff
-Xd2 lsb2 load_c load_b d2 d2_b vdd vss demux14_dff
-Xd1 msb3 load_c load_b d1 d1_b vdd vss demux14_dff
-Xd0 lsb3 load_c load_b d0 d0_b vdd vss demux14_dff
+* WORD LATCHES
+* Open while clk is low in the clk period before clk4 falls, so d is steady from about two clk
+* periods before the clk4 rising edge, where the logic reads it, to 1.5 clk periods after it.
+Xd7 rm_f load load_b d7 d7_f vdd vss demux14_latch wn=0.64 wp=1.26
+Xd6 lm_f load load_b d6 d6_f vdd vss demux14_latch wn=0.64 wp=1.26
+Xd5 m1 load load_b d5 d5_f vdd vss demux14_latch wn=0.64 wp=1.26
+Xd4 l1 load load_b d4 d4_f vdd vss demux14_latch wn=0.64 wp=1.26
+Xd3 m2 load load_b d3 d3_f vdd vss demux14_latch wn=0.64 wp=1.26
+Xd2 l2 load load_b d2 d2_f vdd vss demux14_latch wn=0.64 wp=1.26
+Xd1 m3 load load_b d1 d1_f vdd vss demux14_latch wn=0.64 wp=1.26
+Xd0 l3 load load_b d0 d0_f vdd vss demux14_latch wn=0.64 wp=1.26
 
 .ends demux14
 
-.subckt demux14_dff d ck ck_b q q_b vdd vss
-* master, open while ck is low
-Xm_tg_n d ck_b m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xm_tg_p d ck m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xm_inv_p m_b m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xm_inv_n m_b m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xm_fb_p m_f m_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xm_fb_n m_f m_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xm_hold_n m_f ck m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xm_hold_p m_f ck_b m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* slave, open while ck is high
-Xs_tg_n m_b ck s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xs_tg_p m_b ck_b s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xs_inv_p q s vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xs_inv_n q s vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-Xs_fb_p q_b q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xs_fb_n q_b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xs_hold_n q_b ck_b s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xs_hold_p q_b ck s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends demux14_dff
+.subckt demux14_latch d en en_b q f vdd vss wn=0.42 wp=0.84 wf=0.42
+* open while en is high; q is inverted, f follows d
+Xpass_n d en s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpass_p d en_b s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xout_n q s vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+Xout_p q s vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+Xfb_n f q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfb_p f q vdd vdd sky130_fd_pr__pfet_01v8 w={wf} l=0.15 ad={wf*0.29} as={wf*0.29} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
+Xhold_n f en_b s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_p f en s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends demux14_latch
+
+.subckt demux14_enable ck_b a b en en_b vdd vss wn=0.64 wp=0.42 wbn=0.42 wbp=0.84
+* en_b is low while ck_b, a and b are all high
+Xnand_n1 en_b ck_b n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+Xnand_n2 n1 a n2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+Xnand_n3 n2 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+Xnand_p1 en_b ck_b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+Xnand_p2 en_b a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+Xnand_p3 en_b b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+Xinv_n en en_b vss vss sky130_fd_pr__nfet_01v8 w={wbn} l=0.15 ad={wbn*0.29} as={wbn*0.29} pd={2*(wbn+0.29)} ps={2*(wbn+0.29)}
+Xinv_p en en_b vdd vdd sky130_fd_pr__pfet_01v8 w={wbp} l=0.15 ad={wbp*0.29} as={wbp*0.29} pd={2*(wbp+0.29)} ps={2*(wbp+0.29)}
+.ends demux14_enable

@@ -234,3 +234,169 @@ These cases were found by reading the plan and the specification. Each held for 
      - As CR-1 and CR-7: demux14 retimes on clk_fix rising or falling by the bit edge, then hands
        off on a fixed edge.
      - The lane bench at every corner. The model's handoff comes with the model.
+
+Review of the first transistor lane
+-----------------------------------
+
+The first lane was read by three reviewers, one for the clock path, one for the data path and one
+for the benches and measurements. They read the netlists, benches and logs of a clean-clone CI run,
+made short block runs and planted changes in copies of the measurement code. FL-15 came from a lane
+run with a step on the supply. Each fault is repaired as listed. None eases a requirement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FL-1
+     - The lock range was 1.28 to 1.62% over the corners, outside 1.1 to 1.3%, because pulse_gen
+       starved on a fixed 10 uA and its width (267 to 342 ps at pw 3) did not follow the ring
+       period. DDJ was close to the 0.08 UI row.
+     - breaks the DDJ row at ss_hot
+     - pulse_gen starves on iring_pg, a copy of the ring's tail current. The default injection code
+       puts the range inside 1.1 to 1.3% at every corner, and a row of our own fails the lock
+       bench above 1.3%.
+     - FL1_COVER
+   * - FL-2
+     - The lock bench fed ct_comp from an ideal source and loaded the ring with 15 fF, so it
+       centred the ring 30 to 50 codes away from the lane, and its symmetric range formula printed
+       1.43% for a window whose smaller side was 1.2%.
+     - wrong operating point, wrong side
+     - The lock and lane benches share one clock-path deck (benches/clock_path.py) with the
+       driver, channel, rx_term, ctle, six slicers and their DACs, the edge path, the ring,
+       phase_det, clk_buf and clk_div. Each side's range comes from its own phase shift against a
+       zero-offset trial, referred to pulse_p.
+     - FL2_COVER
+   * - FL-3
+     - phase_det sampled about 40 ps after the pulse start while the injection balances on the
+       pulse centre, and its preamplifiers added 31 to 51 ps over the corners, so a RUN loop would
+       park the ring up to 0.42% off.
+     - breaks the RUN loop
+     - phase_det samples on tap_p, the middle of pulse_gen's delay line, through a 4-bit trim
+       (pdtrim).
+     - FL3_COVER
+   * - FL-4
+     - The settling check compared one ring crossing with the window mean, so a settled ring
+       failed on its own DDJ (0.022 UI at 1.6 GBd with zero errors).
+     - lane fails at a random corner
+     - Means of the 16 crossings after symbol 200 and of the last 16, within 0.02 UI.
+     - tests/test_measure_clock.py: a settled ring with 0.06 UI of pattern jitter passes and an
+       acquisition tail fails with its sign.
+   * - FL-5
+     - DDJ was measured on clk_e alone, whose edges cover 88 of the 127 pattern positions.
+     - the DDJ row reads low
+     - clk_e and clk_o on one fitted grid with a fitted even-to-odd offset (measure/clock.py
+       ddj_banks_ui).
+     - tests/test_measure_clock.py: the worst position on clk_o, in both orders. The test fails
+       when the odd bank is dropped from the fit.
+   * - FL-6
+     - th_dac's common mode was 2/3 vdd against a CTLE output at 1.17 to 1.46 V, so the threshold
+       at the slicer was 0.67 to 1.00 of the DAC output, and a slicer showed 8 mV of memory.
+     - lane at ff_cold, threshold error
+     - ctle gives cm_ref, a replica of its output common mode, and each th_dac takes its common
+       mode from it. The outer DACs gain a range bit (CP-4).
+     - FL6_COVER
+   * - FL-7
+     - The channel had only 1.4 dB of slope, so the CTLE and the outer level were tested on the
+       mildest channel shape.
+     - eye and DAC span pass on one shape only
+     - The eye bench also runs a conventional trace of equal loss at 625 MHz with at most 3.5 dB
+       at DC, with rows of our own on its eye and on the outer level against the DAC span.
+     - FL7_COVER
+   * - FL-8
+     - A threshold step at the slicer rate against a DAC that settles in 25 to 33 ns makes the
+       sign-based walk cycle by 6 to 9 codes.
+     - threshold error on a good circuit
+     - A step waits for the DAC and the slicer-to-logic latency.
+     - Comes with the logic and the thresh bench (pending).
+   * - FL-9
+     - The README's lane figures came from an earlier configuration whose run was stored nowhere.
+     - a figure without its run
+     - The README shows only figures of the landed configuration, each naming its run.
+     - The README's results table names bench, corner and commit for each figure.
+   * - FL-10
+     - Measurement tests passed on planted wrong code: held() ignoring the spread, eye_centre
+       taking the narrowest run, and PRBS7 with other taps.
+     - a row can pass on a broken measurement
+     - A no-slip case beyond the spread limit, two open runs of unequal width in both orders, and
+       a known-answer PRBS7 sequence from 0x7F.
+     - FL10_COVER
+   * - FL-11
+     - Ideal sources stood in for IP blocks: rl.sp biased the CTLE from an ideal 10 uA, eye.py set
+       the thresholds from an ideal 1.2 V, lock.py kicked the ring with an ideal current.
+     - breaks the no-ideal-source rule
+     - The bias block in rl, the th_dacs at their codes in eye, and a ring that starts by itself.
+     - FL11_COVER
+   * - FL-12
+     - The lane read the demux words at the clk_sym falling edge, where demux14 loads the next
+       word, with 225 to 277 ps of margin.
+     - errors the circuit does not make
+     - Words are read at the clk_sym rising edge (measure/errors.py words_at_rising).
+     - tests/test_measure_errors.py: a word that changes around the falling edge is read whole.
+       The test fails when the reading moves half a period.
+   * - FL-13
+     - ngspice found no operating point for the whole slice at ff_cold inside tran.
+     - the lane cannot run at ff_cold
+     - FL13_FIX
+     - FL13_COVER
+   * - FL-14
+     - A lane corner took about 80 minutes and CI 96 of its 120, with more benches to come.
+     - a check that cannot run
+     - No whole-slice training run: the lane takes its codes from a clock-path run, a fine table
+       and threshold ramps. KLU and a 20 ps maximum step where they hold against a 2 ps
+       reference, and a lighter demux14.
+     - FL14_COVER
+   * - FL-15
+     - A 50 mV, 1 ns drop of vdd drove the ring to 669 MHz for 13 ns and left it 1 to 2% slow, so
+       the lane counted 47 errors in 160 symbols.
+     - breaks the lane under supply noise
+     - FL15_FIX
+     - FL15_COVER
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CP-1
+     - RUN left for FREQ when the reference count left 1024 +- 1, so a 0.1% data-to-reference
+       offset caused a false exit about every 0.55 ms.
+     - breaks the drift case
+     - RUN leaves only on an error of 3 counts or more in two windows in a row; LOCK accepts
+       1024 +- 2.
+     - Comes with the logic (pending).
+   * - CP-2
+     - OFFSET aimed the middle slicers at a ones density of one half, but at a fixed phase the MSB
+       density is 64/127 for any threshold.
+     - bring-up fails on some dies
+     - OFFSET at first bring-up only, with the ring detuned so the phase slips, to 64/127 over
+       whole pattern periods.
+     - Comes with the logic (pending).
+   * - CP-3
+     - A step every three word clocks against a 40 ns DAC plus the slicer-to-logic latency cycles
+       the walk over 3 to 5 LSB.
+     - threshold error on a good circuit
+     - A step waits for the DAC plus the measured latency, and the thresh bench carries the same.
+     - Comes with the logic and the thresh bench (pending).
+   * - CP-4
+     - 127 codes of at most 3 mV at a transfer ratio of 0.9 reach 343 mV at the slicer, short of
+       A + 50 mV.
+     - TRAIN_FAIL at a rail
+     - A range bit on the outer slicers' DACs, with the span stated at the slicer.
+     - CP4_COVER
+   * - CP-5
+     - The lane's final deck alone costs about 50 CPU minutes, above its budget.
+     - a check that cannot run
+     - KLU, a 20 ps maximum step, a lighter demux14, and the CPU minutes printed by each bench.
+     - CP5_COVER

@@ -88,3 +88,73 @@ def lock_range_pct(phase_plus_ui, phase_minus_ui, offset_pct, least_ui=1e-3):
     if abs(difference) < least_ui:
         raise MeasureError(f"locked phases differ by {difference:.2g} UI: the range is unresolved")
     return float(offset_pct / np.sin(np.pi * abs(difference)))
+
+
+def referred_phase_ui(ring_times, pulse_times, ui, t_from, t_to):
+    """Locked ring phase in [0, 1) UI after the pulse grid, both as circular means over [t_from, t_to].
+
+    Referring the ring to the pulses rather than the data grid takes out the data-to-pulse delay.
+    """
+    pulse_times = np.asarray(pulse_times, dtype=float)
+    inside = pulse_times[(pulse_times >= t_from) & (pulse_times <= t_to)]
+    if len(inside) < 2:
+        raise MeasureError(f"{len(inside)} pulses between {t_from:.4g} and {t_to:.4g} s")
+    grid = np.mean(np.exp(2j * np.pi * phase_ui(inside, ui, t_from)))
+    if abs(grid) < 0.5:
+        raise MeasureError(f"pulses spread over the UI (resultant {abs(grid):.2f}): no pulse grid")
+    ring = locked_phase_ui(ring_times, ui, t_from, t_from, t_to)
+    return float(np.mod(ring - np.angle(grid) / (2 * np.pi), 1.0))
+
+
+def side_ranges_pct(phase_zero_ui, phase_above_ui, phase_below_ui, offset_pct, least_ui=1e-3):
+    """Lock range (%) above and below f0 from the locked phases at offsets 0, +offset and -offset.
+
+    Adler's relation at the injection rate, sin(psi) = (x - c) / R for a data offset x, holds for the
+    three trials with one unknown phase origin, so the three phases give the half width R and the
+    centre c of the window exactly; the sides are R + c above f0 and R - c below. With the window
+    centred (c = 0) this is sin(2 pi dphi) = offset / range for each side's shift dphi from the
+    zero-offset phase.
+    """
+    phases = np.array([phase_zero_ui, phase_above_ui, phase_below_ui], dtype=float)
+    if not np.all(np.isfinite(phases)):
+        raise MeasureError("locked phase is not finite")
+    if not (np.isfinite(offset_pct) and offset_pct > 0):
+        raise MeasureError(f"offset must be positive, not {offset_pct!r}")
+    zero, above, below = 2 * np.pi * phases
+    shifts = np.mod(np.array([above - zero, below - zero]) / (2 * np.pi) + 0.5, 1.0) - 0.5
+    if min(abs(shifts)) < least_ui:
+        raise MeasureError(f"phase shifts {shifts[0]:.2g} and {shifts[1]:.2g} UI: the range is unresolved")
+    if shifts[0] * shifts[1] > 0:
+        raise MeasureError(f"both offsets move the phase the same way ({shifts[0]:+.3f}, {shifts[1]:+.3f} UI)")
+
+    # origin K from sin(above - K) + sin(below - K) = 2 sin(zero - K), which equal steps demand
+    half = (above - below) / 2
+    centre = (above + below) / 2
+    origin = np.arctan2(np.sin(zero) - np.sin(centre) * np.cos(half),
+                        np.cos(zero) - np.cos(centre) * np.cos(half))
+    best = None
+    for candidate in (origin, origin + np.pi):
+        margin = min(np.cos(phases * 2 * np.pi - candidate))
+        if best is None or margin > best[1]:
+            best = (candidate, margin)
+    origin = best[0]
+    if best[1] <= 0:
+        raise MeasureError("the three phases fit no stable Adler lock")
+    step = np.sin(above - origin) - np.sin(zero - origin)
+    if abs(step) < 1e-9:
+        raise MeasureError("locked phases do not move with the offset")
+    half_width = offset_pct / step
+    middle = -np.sin(zero - origin) * half_width
+    half_width = abs(half_width)
+    return float(half_width + middle), float(half_width - middle)
+
+
+def sampled_fraction(t, v, times, level):
+    """Fraction of the instants `times` at which v lies above level."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size == 0:
+        raise MeasureError("no sampling instant")
+    t = np.asarray(t, dtype=float)
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError("sampling instants fall outside the record")
+    return float(np.mean(np.interp(times, t, v) > level))

@@ -27,9 +27,9 @@ def test_choose_phase_prefers_the_smaller_residue():
     assert residue == pytest.approx(-0.01)
 
 
-@pytest.mark.parametrize("handoff, even", [(1.0, 0), (0.6, 0), (1.4, 0), (0.1, 1), (1.9, 1), (2.3, 1),
-                                           (-0.2, 1)])
-def test_choose_edges_keeps_half_a_period_from_the_data_change(handoff, even):
+@pytest.mark.parametrize("handoff, even", [(1.0, 0), (0.8, 0), (1.7, 0), (0.7, 1), (0.1, 1), (1.9, 1),
+                                           (2.3, 1), (3.2, 0), (-0.2, 1)])
+def test_choose_edges_keeps_clear_of_the_capture_window(handoff, even):
     assert lane.choose_edges(handoff) == (even, 1 - even)
 
 

@@ -1,10 +1,11 @@
-* demux14 testbench: bad zone of the data change against clk_fix for both edges, and power
-.param tper=1.6n t0=1n ts=1.625n
+* demux14 testbench: PRBS7 words with the data swept through each capture edge, word timing at clk4, power
+.param tper={2/baud}
 
 * SUPPLIES
-* Each demux has its own supply so that its power can be read alone.
+* Each demux and the divider have their own supply so that their power can be read alone.
 vsup_rise vdd_rise 0 {vdd}
 vsup_fall vdd_fall 0 {vdd}
+vsup_div vdd_div 0 {vdd}
 vsup_aux vdd_aux 0 {vdd}
 vss vss 0 0
 
@@ -18,7 +19,7 @@ vfix fix_src 0 pulse(0 {vdd} 0.3n 40p 40p {tper/2-40p} {tper})
 Xfix1 fix_src fix_b vdd_aux vss tb_inv wn=1 wp=2
 Xfix2 fix_b clk_fix vdd_aux vss tb_inv wn=2 wp=4
 cw_clk_fix clk_fix 0 20f
-Xdivider clk_fix clk2 clk4 clk_word vdd_aux vss clk_div
+Xdivider clk_fix clk2 clk4 clk_word vdd_div vss clk_div
 
 * DIVIDER LOADS
 * clk4 (clk_sym) and clk_word also reach the logic.
@@ -29,72 +30,201 @@ cw_clk4 clk4 0 30f
 cw_clk_word clk_word 0 30f
 
 * SLICED SYMBOLS
-* PRBS7 symbols 0 to 99 (msb from bit 2k, lsb from bit 2k+1, Gray coded). Symbol k starts at
-* t0 + (k-1)*ts at the source and is held until the next, as by the slicers' SR latches. With ts
-* longer than the clk_fix period, every symbol changes a little later against clk_fix than the
-* one before. The second inverter matches the therm_dec output stage.
-vmsb msb_src 0 pwl(0 0 {t0+2*ts} 0 {t0+2*ts+40p} {vdd} {t0+3*ts} {vdd} {t0+3*ts+40p} 0
-+ {t0+5*ts} 0 {t0+5*ts+40p} {vdd} {t0+6*ts} {vdd} {t0+6*ts+40p} 0 {t0+8*ts} 0 {t0+8*ts+40p} {vdd}
-+ {t0+10*ts} {vdd} {t0+10*ts+40p} 0 {t0+11*ts} 0 {t0+11*ts+40p} {vdd}
-+ {t0+13*ts} {vdd} {t0+13*ts+40p} 0 {t0+14*ts} 0 {t0+14*ts+40p} {vdd}
-+ {t0+15*ts} {vdd} {t0+15*ts+40p} 0 {t0+16*ts} 0 {t0+16*ts+40p} {vdd}
-+ {t0+18*ts} {vdd} {t0+18*ts+40p} 0 {t0+19*ts} 0 {t0+19*ts+40p} {vdd}
-+ {t0+23*ts} {vdd} {t0+23*ts+40p} 0 {t0+24*ts} 0 {t0+24*ts+40p} {vdd}
-+ {t0+26*ts} {vdd} {t0+26*ts+40p} 0 {t0+29*ts} 0 {t0+29*ts+40p} {vdd}
-+ {t0+31*ts} {vdd} {t0+31*ts+40p} 0 {t0+32*ts} 0 {t0+32*ts+40p} {vdd}
-+ {t0+33*ts} {vdd} {t0+33*ts+40p} 0 {t0+35*ts} 0 {t0+35*ts+40p} {vdd}
-+ {t0+36*ts} {vdd} {t0+36*ts+40p} 0 {t0+37*ts} 0 {t0+37*ts+40p} {vdd}
-+ {t0+40*ts} {vdd} {t0+40*ts+40p} 0 {t0+41*ts} 0 {t0+41*ts+40p} {vdd}
-+ {t0+44*ts} {vdd} {t0+44*ts+40p} 0 {t0+46*ts} 0 {t0+46*ts+40p} {vdd}
-+ {t0+48*ts} {vdd} {t0+48*ts+40p} 0 {t0+50*ts} 0 {t0+50*ts+40p} {vdd}
-+ {t0+51*ts} {vdd} {t0+51*ts+40p} 0 {t0+52*ts} 0 {t0+52*ts+40p} {vdd}
-+ {t0+53*ts} {vdd} {t0+53*ts+40p} 0 {t0+54*ts} 0 {t0+54*ts+40p} {vdd}
-+ {t0+55*ts} {vdd} {t0+55*ts+40p} 0 {t0+56*ts} 0 {t0+56*ts+40p} {vdd}
-+ {t0+63*ts} {vdd} {t0+63*ts+40p} 0 {t0+69*ts} 0 {t0+69*ts+40p} {vdd}
-+ {t0+70*ts} {vdd} {t0+70*ts+40p} 0 {t0+75*ts} 0 {t0+75*ts+40p} {vdd}
-+ {t0+77*ts} {vdd} {t0+77*ts+40p} 0 {t0+81*ts} 0 {t0+81*ts+40p} {vdd}
-+ {t0+82*ts} {vdd} {t0+82*ts+40p} 0 {t0+83*ts} 0 {t0+83*ts+40p} {vdd}
-+ {t0+84*ts} {vdd} {t0+84*ts+40p} 0 {t0+87*ts} 0 {t0+87*ts+40p} {vdd}
-+ {t0+91*ts} {vdd} {t0+91*ts+40p} 0 {t0+93*ts} 0 {t0+93*ts+40p} {vdd}
-+ {t0+94*ts} {vdd} {t0+94*ts+40p} 0 {t0+97*ts} 0 {t0+97*ts+40p} {vdd}
-+ {t0+98*ts} {vdd} {t0+98*ts+40p} 0)
-vlsb lsb_src 0 pwl(0 0 {t0+5*ts} 0 {t0+5*ts+40p} {vdd} {t0+6*ts} {vdd} {t0+6*ts+40p} 0
-+ {t0+11*ts} 0 {t0+11*ts+40p} {vdd} {t0+13*ts} {vdd} {t0+13*ts+40p} 0
-+ {t0+17*ts} 0 {t0+17*ts+40p} {vdd} {t0+18*ts} {vdd} {t0+18*ts+40p} 0
-+ {t0+19*ts} 0 {t0+19*ts+40p} {vdd} {t0+20*ts} {vdd} {t0+20*ts+40p} 0
-+ {t0+23*ts} 0 {t0+23*ts+40p} {vdd} {t0+27*ts} {vdd} {t0+27*ts+40p} 0
-+ {t0+29*ts} 0 {t0+29*ts+40p} {vdd} {t0+30*ts} {vdd} {t0+30*ts+40p} 0
-+ {t0+33*ts} 0 {t0+33*ts+40p} {vdd} {t0+34*ts} {vdd} {t0+34*ts+40p} 0
-+ {t0+35*ts} 0 {t0+35*ts+40p} {vdd} {t0+37*ts} {vdd} {t0+37*ts+40p} 0
-+ {t0+39*ts} 0 {t0+39*ts+40p} {vdd} {t0+42*ts} {vdd} {t0+42*ts+40p} 0
-+ {t0+43*ts} 0 {t0+43*ts+40p} {vdd} {t0+44*ts} {vdd} {t0+44*ts+40p} 0
-+ {t0+45*ts} 0 {t0+45*ts+40p} {vdd} {t0+46*ts} {vdd} {t0+46*ts+40p} 0
-+ {t0+48*ts} 0 {t0+48*ts+40p} {vdd} {t0+53*ts} {vdd} {t0+53*ts+40p} 0
-+ {t0+54*ts} 0 {t0+54*ts+40p} {vdd} {t0+55*ts} {vdd} {t0+55*ts+40p} 0
-+ {t0+59*ts} 0 {t0+59*ts+40p} {vdd} {t0+62*ts} {vdd} {t0+62*ts+40p} 0
-+ {t0+65*ts} 0 {t0+65*ts+40p} {vdd} {t0+66*ts} {vdd} {t0+66*ts+40p} 0
-+ {t0+68*ts} 0 {t0+68*ts+40p} {vdd} {t0+69*ts} {vdd} {t0+69*ts+40p} 0
-+ {t0+71*ts} 0 {t0+71*ts+40p} {vdd} {t0+73*ts} {vdd} {t0+73*ts+40p} 0
-+ {t0+74*ts} 0 {t0+74*ts+40p} {vdd} {t0+76*ts} {vdd} {t0+76*ts+40p} 0
-+ {t0+77*ts} 0 {t0+77*ts+40p} {vdd} {t0+78*ts} {vdd} {t0+78*ts+40p} 0
-+ {t0+79*ts} 0 {t0+79*ts+40p} {vdd} {t0+81*ts} {vdd} {t0+81*ts+40p} 0
-+ {t0+82*ts} 0 {t0+82*ts+40p} {vdd} {t0+86*ts} {vdd} {t0+86*ts+40p} 0
-+ {t0+87*ts} 0 {t0+87*ts+40p} {vdd} {t0+89*ts} {vdd} {t0+89*ts+40p} 0
-+ {t0+92*ts} 0 {t0+92*ts+40p} {vdd} {t0+94*ts} {vdd} {t0+94*ts+40p} 0
-+ {t0+95*ts} 0 {t0+95*ts+40p} {vdd} {t0+96*ts} {vdd} {t0+96*ts+40p} 0
-+ {t0+98*ts} 0 {t0+98*ts+40p} {vdd})
-Xmsb1 msb_src msb_b vdd_aux vss tb_inv wn=0.42 wp=0.84
-Xmsb2 msb_b msb vdd_aux vss tb_inv wn=0.84 wp=1.68
-Xlsb1 lsb_src lsb_b vdd_aux vss tb_inv wn=0.42 wp=0.84
-Xlsb2 lsb_b lsb vdd_aux vss tb_inv wn=0.84 wp=1.68
-cw_msb msb 0 10f
-cw_lsb lsb 0 10f
+* PRBS7 symbols 0 to 87 (msb from bit 2k, lsb from bit 2k+1). Symbol k starts x after clk_fix
+* source edge k (0.3 ns + k*tper). x is half a period for symbols 1 to 15 and from 76 on, and for
+* symbols 16 to 75 it sweeps -160 to 20 ps in 20 ps steps, 28 to 340 ps in 8 ps steps and 360 to
+* 540 ps in 20 ps steps. The edge = 0 demux takes a stream timed from the rising edges, the
+* edge = 1 demux one timed from the falling edges. The second inverter matches the therm_dec
+* output stage.
+vmsb_r src_msb_r 0 pwl(0 0 {0.3n+3*tper+tper/2} 0 {0.3n+3*tper+tper/2+40p} {vdd}
++ {0.3n+4*tper+tper/2} {vdd} {0.3n+4*tper+tper/2+40p} 0
++ {0.3n+6*tper+tper/2} 0 {0.3n+6*tper+tper/2+40p} {vdd}
++ {0.3n+7*tper+tper/2} {vdd} {0.3n+7*tper+tper/2+40p} 0
++ {0.3n+9*tper+tper/2} 0 {0.3n+9*tper+tper/2+40p} {vdd}
++ {0.3n+11*tper+tper/2} {vdd} {0.3n+11*tper+tper/2+40p} 0
++ {0.3n+12*tper+tper/2} 0 {0.3n+12*tper+tper/2+40p} {vdd}
++ {0.3n+14*tper+tper/2} {vdd} {0.3n+14*tper+tper/2+40p} 0
++ {0.3n+15*tper+tper/2} 0 {0.3n+15*tper+tper/2+40p} {vdd}
++ {0.3n+16*tper-160p} {vdd} {0.3n+16*tper-160p+40p} 0
++ {0.3n+17*tper-140p} 0 {0.3n+17*tper-140p+40p} {vdd}
++ {0.3n+19*tper-100p} {vdd} {0.3n+19*tper-100p+40p} 0
++ {0.3n+20*tper-80p} 0 {0.3n+20*tper-80p+40p} {vdd}
++ {0.3n+24*tper+0p} {vdd} {0.3n+24*tper+0p+40p} 0
++ {0.3n+25*tper+20p} 0 {0.3n+25*tper+20p+40p} {vdd}
++ {0.3n+27*tper+36p} {vdd} {0.3n+27*tper+36p+40p} 0
++ {0.3n+30*tper+60p} 0 {0.3n+30*tper+60p+40p} {vdd}
++ {0.3n+32*tper+76p} {vdd} {0.3n+32*tper+76p+40p} 0
++ {0.3n+33*tper+84p} 0 {0.3n+33*tper+84p+40p} {vdd}
++ {0.3n+34*tper+92p} {vdd} {0.3n+34*tper+92p+40p} 0
++ {0.3n+36*tper+108p} 0 {0.3n+36*tper+108p+40p} {vdd}
++ {0.3n+37*tper+116p} {vdd} {0.3n+37*tper+116p+40p} 0
++ {0.3n+38*tper+124p} 0 {0.3n+38*tper+124p+40p} {vdd}
++ {0.3n+41*tper+148p} {vdd} {0.3n+41*tper+148p+40p} 0
++ {0.3n+42*tper+156p} 0 {0.3n+42*tper+156p+40p} {vdd}
++ {0.3n+45*tper+180p} {vdd} {0.3n+45*tper+180p+40p} 0
++ {0.3n+47*tper+196p} 0 {0.3n+47*tper+196p+40p} {vdd}
++ {0.3n+49*tper+212p} {vdd} {0.3n+49*tper+212p+40p} 0
++ {0.3n+51*tper+228p} 0 {0.3n+51*tper+228p+40p} {vdd}
++ {0.3n+52*tper+236p} {vdd} {0.3n+52*tper+236p+40p} 0
++ {0.3n+53*tper+244p} 0 {0.3n+53*tper+244p+40p} {vdd}
++ {0.3n+54*tper+252p} {vdd} {0.3n+54*tper+252p+40p} 0
++ {0.3n+55*tper+260p} 0 {0.3n+55*tper+260p+40p} {vdd}
++ {0.3n+56*tper+268p} {vdd} {0.3n+56*tper+268p+40p} 0
++ {0.3n+57*tper+276p} 0 {0.3n+57*tper+276p+40p} {vdd}
++ {0.3n+64*tper+332p} {vdd} {0.3n+64*tper+332p+40p} 0
++ {0.3n+70*tper+440p} 0 {0.3n+70*tper+440p+40p} {vdd}
++ {0.3n+71*tper+460p} {vdd} {0.3n+71*tper+460p+40p} 0
++ {0.3n+76*tper+tper/2} 0 {0.3n+76*tper+tper/2+40p} {vdd}
++ {0.3n+78*tper+tper/2} {vdd} {0.3n+78*tper+tper/2+40p} 0
++ {0.3n+82*tper+tper/2} 0 {0.3n+82*tper+tper/2+40p} {vdd}
++ {0.3n+83*tper+tper/2} {vdd} {0.3n+83*tper+tper/2+40p} 0
++ {0.3n+84*tper+tper/2} 0 {0.3n+84*tper+tper/2+40p} {vdd}
++ {0.3n+85*tper+tper/2} {vdd} {0.3n+85*tper+tper/2+40p} 0)
+vlsb_r src_lsb_r 0 pwl(0 0 {0.3n+6*tper+tper/2} 0 {0.3n+6*tper+tper/2+40p} {vdd}
++ {0.3n+7*tper+tper/2} {vdd} {0.3n+7*tper+tper/2+40p} 0
++ {0.3n+12*tper+tper/2} 0 {0.3n+12*tper+tper/2+40p} {vdd}
++ {0.3n+14*tper+tper/2} {vdd} {0.3n+14*tper+tper/2+40p} 0
++ {0.3n+18*tper-120p} 0 {0.3n+18*tper-120p+40p} {vdd}
++ {0.3n+19*tper-100p} {vdd} {0.3n+19*tper-100p+40p} 0
++ {0.3n+20*tper-80p} 0 {0.3n+20*tper-80p+40p} {vdd}
++ {0.3n+21*tper-60p} {vdd} {0.3n+21*tper-60p+40p} 0
++ {0.3n+24*tper+0p} 0 {0.3n+24*tper+0p+40p} {vdd}
++ {0.3n+28*tper+44p} {vdd} {0.3n+28*tper+44p+40p} 0
++ {0.3n+30*tper+60p} 0 {0.3n+30*tper+60p+40p} {vdd}
++ {0.3n+31*tper+68p} {vdd} {0.3n+31*tper+68p+40p} 0
++ {0.3n+34*tper+92p} 0 {0.3n+34*tper+92p+40p} {vdd}
++ {0.3n+35*tper+100p} {vdd} {0.3n+35*tper+100p+40p} 0
++ {0.3n+36*tper+108p} 0 {0.3n+36*tper+108p+40p} {vdd}
++ {0.3n+38*tper+124p} {vdd} {0.3n+38*tper+124p+40p} 0
++ {0.3n+40*tper+140p} 0 {0.3n+40*tper+140p+40p} {vdd}
++ {0.3n+43*tper+164p} {vdd} {0.3n+43*tper+164p+40p} 0
++ {0.3n+44*tper+172p} 0 {0.3n+44*tper+172p+40p} {vdd}
++ {0.3n+45*tper+180p} {vdd} {0.3n+45*tper+180p+40p} 0
++ {0.3n+46*tper+188p} 0 {0.3n+46*tper+188p+40p} {vdd}
++ {0.3n+47*tper+196p} {vdd} {0.3n+47*tper+196p+40p} 0
++ {0.3n+49*tper+212p} 0 {0.3n+49*tper+212p+40p} {vdd}
++ {0.3n+54*tper+252p} {vdd} {0.3n+54*tper+252p+40p} 0
++ {0.3n+55*tper+260p} 0 {0.3n+55*tper+260p+40p} {vdd}
++ {0.3n+56*tper+268p} {vdd} {0.3n+56*tper+268p+40p} 0
++ {0.3n+60*tper+300p} 0 {0.3n+60*tper+300p+40p} {vdd}
++ {0.3n+63*tper+324p} {vdd} {0.3n+63*tper+324p+40p} 0
++ {0.3n+66*tper+360p} 0 {0.3n+66*tper+360p+40p} {vdd}
++ {0.3n+67*tper+380p} {vdd} {0.3n+67*tper+380p+40p} 0
++ {0.3n+69*tper+420p} 0 {0.3n+69*tper+420p+40p} {vdd}
++ {0.3n+70*tper+440p} {vdd} {0.3n+70*tper+440p+40p} 0
++ {0.3n+72*tper+480p} 0 {0.3n+72*tper+480p+40p} {vdd}
++ {0.3n+74*tper+520p} {vdd} {0.3n+74*tper+520p+40p} 0
++ {0.3n+75*tper+540p} 0 {0.3n+75*tper+540p+40p} {vdd}
++ {0.3n+77*tper+tper/2} {vdd} {0.3n+77*tper+tper/2+40p} 0
++ {0.3n+78*tper+tper/2} 0 {0.3n+78*tper+tper/2+40p} {vdd}
++ {0.3n+79*tper+tper/2} {vdd} {0.3n+79*tper+tper/2+40p} 0
++ {0.3n+80*tper+tper/2} 0 {0.3n+80*tper+tper/2+40p} {vdd}
++ {0.3n+82*tper+tper/2} {vdd} {0.3n+82*tper+tper/2+40p} 0
++ {0.3n+83*tper+tper/2} 0 {0.3n+83*tper+tper/2+40p} {vdd}
++ {0.3n+87*tper+tper/2} {vdd} {0.3n+87*tper+tper/2+40p} 0)
+vmsb_f src_msb_f 0 pwl(0 0 {0.3n+tper/2+3*tper+tper/2} 0 {0.3n+tper/2+3*tper+tper/2+40p} {vdd}
++ {0.3n+tper/2+4*tper+tper/2} {vdd} {0.3n+tper/2+4*tper+tper/2+40p} 0
++ {0.3n+tper/2+6*tper+tper/2} 0 {0.3n+tper/2+6*tper+tper/2+40p} {vdd}
++ {0.3n+tper/2+7*tper+tper/2} {vdd} {0.3n+tper/2+7*tper+tper/2+40p} 0
++ {0.3n+tper/2+9*tper+tper/2} 0 {0.3n+tper/2+9*tper+tper/2+40p} {vdd}
++ {0.3n+tper/2+11*tper+tper/2} {vdd} {0.3n+tper/2+11*tper+tper/2+40p} 0
++ {0.3n+tper/2+12*tper+tper/2} 0 {0.3n+tper/2+12*tper+tper/2+40p} {vdd}
++ {0.3n+tper/2+14*tper+tper/2} {vdd} {0.3n+tper/2+14*tper+tper/2+40p} 0
++ {0.3n+tper/2+15*tper+tper/2} 0 {0.3n+tper/2+15*tper+tper/2+40p} {vdd}
++ {0.3n+tper/2+16*tper-160p} {vdd} {0.3n+tper/2+16*tper-160p+40p} 0
++ {0.3n+tper/2+17*tper-140p} 0 {0.3n+tper/2+17*tper-140p+40p} {vdd}
++ {0.3n+tper/2+19*tper-100p} {vdd} {0.3n+tper/2+19*tper-100p+40p} 0
++ {0.3n+tper/2+20*tper-80p} 0 {0.3n+tper/2+20*tper-80p+40p} {vdd}
++ {0.3n+tper/2+24*tper+0p} {vdd} {0.3n+tper/2+24*tper+0p+40p} 0
++ {0.3n+tper/2+25*tper+20p} 0 {0.3n+tper/2+25*tper+20p+40p} {vdd}
++ {0.3n+tper/2+27*tper+36p} {vdd} {0.3n+tper/2+27*tper+36p+40p} 0
++ {0.3n+tper/2+30*tper+60p} 0 {0.3n+tper/2+30*tper+60p+40p} {vdd}
++ {0.3n+tper/2+32*tper+76p} {vdd} {0.3n+tper/2+32*tper+76p+40p} 0
++ {0.3n+tper/2+33*tper+84p} 0 {0.3n+tper/2+33*tper+84p+40p} {vdd}
++ {0.3n+tper/2+34*tper+92p} {vdd} {0.3n+tper/2+34*tper+92p+40p} 0
++ {0.3n+tper/2+36*tper+108p} 0 {0.3n+tper/2+36*tper+108p+40p} {vdd}
++ {0.3n+tper/2+37*tper+116p} {vdd} {0.3n+tper/2+37*tper+116p+40p} 0
++ {0.3n+tper/2+38*tper+124p} 0 {0.3n+tper/2+38*tper+124p+40p} {vdd}
++ {0.3n+tper/2+41*tper+148p} {vdd} {0.3n+tper/2+41*tper+148p+40p} 0
++ {0.3n+tper/2+42*tper+156p} 0 {0.3n+tper/2+42*tper+156p+40p} {vdd}
++ {0.3n+tper/2+45*tper+180p} {vdd} {0.3n+tper/2+45*tper+180p+40p} 0
++ {0.3n+tper/2+47*tper+196p} 0 {0.3n+tper/2+47*tper+196p+40p} {vdd}
++ {0.3n+tper/2+49*tper+212p} {vdd} {0.3n+tper/2+49*tper+212p+40p} 0
++ {0.3n+tper/2+51*tper+228p} 0 {0.3n+tper/2+51*tper+228p+40p} {vdd}
++ {0.3n+tper/2+52*tper+236p} {vdd} {0.3n+tper/2+52*tper+236p+40p} 0
++ {0.3n+tper/2+53*tper+244p} 0 {0.3n+tper/2+53*tper+244p+40p} {vdd}
++ {0.3n+tper/2+54*tper+252p} {vdd} {0.3n+tper/2+54*tper+252p+40p} 0
++ {0.3n+tper/2+55*tper+260p} 0 {0.3n+tper/2+55*tper+260p+40p} {vdd}
++ {0.3n+tper/2+56*tper+268p} {vdd} {0.3n+tper/2+56*tper+268p+40p} 0
++ {0.3n+tper/2+57*tper+276p} 0 {0.3n+tper/2+57*tper+276p+40p} {vdd}
++ {0.3n+tper/2+64*tper+332p} {vdd} {0.3n+tper/2+64*tper+332p+40p} 0
++ {0.3n+tper/2+70*tper+440p} 0 {0.3n+tper/2+70*tper+440p+40p} {vdd}
++ {0.3n+tper/2+71*tper+460p} {vdd} {0.3n+tper/2+71*tper+460p+40p} 0
++ {0.3n+tper/2+76*tper+tper/2} 0 {0.3n+tper/2+76*tper+tper/2+40p} {vdd}
++ {0.3n+tper/2+78*tper+tper/2} {vdd} {0.3n+tper/2+78*tper+tper/2+40p} 0
++ {0.3n+tper/2+82*tper+tper/2} 0 {0.3n+tper/2+82*tper+tper/2+40p} {vdd}
++ {0.3n+tper/2+83*tper+tper/2} {vdd} {0.3n+tper/2+83*tper+tper/2+40p} 0
++ {0.3n+tper/2+84*tper+tper/2} 0 {0.3n+tper/2+84*tper+tper/2+40p} {vdd}
++ {0.3n+tper/2+85*tper+tper/2} {vdd} {0.3n+tper/2+85*tper+tper/2+40p} 0)
+vlsb_f src_lsb_f 0 pwl(0 0 {0.3n+tper/2+6*tper+tper/2} 0 {0.3n+tper/2+6*tper+tper/2+40p} {vdd}
++ {0.3n+tper/2+7*tper+tper/2} {vdd} {0.3n+tper/2+7*tper+tper/2+40p} 0
++ {0.3n+tper/2+12*tper+tper/2} 0 {0.3n+tper/2+12*tper+tper/2+40p} {vdd}
++ {0.3n+tper/2+14*tper+tper/2} {vdd} {0.3n+tper/2+14*tper+tper/2+40p} 0
++ {0.3n+tper/2+18*tper-120p} 0 {0.3n+tper/2+18*tper-120p+40p} {vdd}
++ {0.3n+tper/2+19*tper-100p} {vdd} {0.3n+tper/2+19*tper-100p+40p} 0
++ {0.3n+tper/2+20*tper-80p} 0 {0.3n+tper/2+20*tper-80p+40p} {vdd}
++ {0.3n+tper/2+21*tper-60p} {vdd} {0.3n+tper/2+21*tper-60p+40p} 0
++ {0.3n+tper/2+24*tper+0p} 0 {0.3n+tper/2+24*tper+0p+40p} {vdd}
++ {0.3n+tper/2+28*tper+44p} {vdd} {0.3n+tper/2+28*tper+44p+40p} 0
++ {0.3n+tper/2+30*tper+60p} 0 {0.3n+tper/2+30*tper+60p+40p} {vdd}
++ {0.3n+tper/2+31*tper+68p} {vdd} {0.3n+tper/2+31*tper+68p+40p} 0
++ {0.3n+tper/2+34*tper+92p} 0 {0.3n+tper/2+34*tper+92p+40p} {vdd}
++ {0.3n+tper/2+35*tper+100p} {vdd} {0.3n+tper/2+35*tper+100p+40p} 0
++ {0.3n+tper/2+36*tper+108p} 0 {0.3n+tper/2+36*tper+108p+40p} {vdd}
++ {0.3n+tper/2+38*tper+124p} {vdd} {0.3n+tper/2+38*tper+124p+40p} 0
++ {0.3n+tper/2+40*tper+140p} 0 {0.3n+tper/2+40*tper+140p+40p} {vdd}
++ {0.3n+tper/2+43*tper+164p} {vdd} {0.3n+tper/2+43*tper+164p+40p} 0
++ {0.3n+tper/2+44*tper+172p} 0 {0.3n+tper/2+44*tper+172p+40p} {vdd}
++ {0.3n+tper/2+45*tper+180p} {vdd} {0.3n+tper/2+45*tper+180p+40p} 0
++ {0.3n+tper/2+46*tper+188p} 0 {0.3n+tper/2+46*tper+188p+40p} {vdd}
++ {0.3n+tper/2+47*tper+196p} {vdd} {0.3n+tper/2+47*tper+196p+40p} 0
++ {0.3n+tper/2+49*tper+212p} 0 {0.3n+tper/2+49*tper+212p+40p} {vdd}
++ {0.3n+tper/2+54*tper+252p} {vdd} {0.3n+tper/2+54*tper+252p+40p} 0
++ {0.3n+tper/2+55*tper+260p} 0 {0.3n+tper/2+55*tper+260p+40p} {vdd}
++ {0.3n+tper/2+56*tper+268p} {vdd} {0.3n+tper/2+56*tper+268p+40p} 0
++ {0.3n+tper/2+60*tper+300p} 0 {0.3n+tper/2+60*tper+300p+40p} {vdd}
++ {0.3n+tper/2+63*tper+324p} {vdd} {0.3n+tper/2+63*tper+324p+40p} 0
++ {0.3n+tper/2+66*tper+360p} 0 {0.3n+tper/2+66*tper+360p+40p} {vdd}
++ {0.3n+tper/2+67*tper+380p} {vdd} {0.3n+tper/2+67*tper+380p+40p} 0
++ {0.3n+tper/2+69*tper+420p} 0 {0.3n+tper/2+69*tper+420p+40p} {vdd}
++ {0.3n+tper/2+70*tper+440p} {vdd} {0.3n+tper/2+70*tper+440p+40p} 0
++ {0.3n+tper/2+72*tper+480p} 0 {0.3n+tper/2+72*tper+480p+40p} {vdd}
++ {0.3n+tper/2+74*tper+520p} {vdd} {0.3n+tper/2+74*tper+520p+40p} 0
++ {0.3n+tper/2+75*tper+540p} 0 {0.3n+tper/2+75*tper+540p+40p} {vdd}
++ {0.3n+tper/2+77*tper+tper/2} {vdd} {0.3n+tper/2+77*tper+tper/2+40p} 0
++ {0.3n+tper/2+78*tper+tper/2} 0 {0.3n+tper/2+78*tper+tper/2+40p} {vdd}
++ {0.3n+tper/2+79*tper+tper/2} {vdd} {0.3n+tper/2+79*tper+tper/2+40p} 0
++ {0.3n+tper/2+80*tper+tper/2} 0 {0.3n+tper/2+80*tper+tper/2+40p} {vdd}
++ {0.3n+tper/2+82*tper+tper/2} {vdd} {0.3n+tper/2+82*tper+tper/2+40p} 0
++ {0.3n+tper/2+83*tper+tper/2} 0 {0.3n+tper/2+83*tper+tper/2+40p} {vdd}
++ {0.3n+tper/2+87*tper+tper/2} {vdd} {0.3n+tper/2+87*tper+tper/2+40p} 0)
+Xmsb_r1 src_msb_r msb_r_b vdd_aux vss tb_inv wn=0.42 wp=0.84
+Xmsb_r2 msb_r_b msb_r vdd_aux vss tb_inv wn=0.84 wp=1.68
+Xlsb_r1 src_lsb_r lsb_r_b vdd_aux vss tb_inv wn=0.42 wp=0.84
+Xlsb_r2 lsb_r_b lsb_r vdd_aux vss tb_inv wn=0.84 wp=1.68
+Xmsb_f1 src_msb_f msb_f_b vdd_aux vss tb_inv wn=0.42 wp=0.84
+Xmsb_f2 msb_f_b msb_f vdd_aux vss tb_inv wn=0.84 wp=1.68
+Xlsb_f1 src_lsb_f lsb_f_b vdd_aux vss tb_inv wn=0.42 wp=0.84
+Xlsb_f2 lsb_f_b lsb_f vdd_aux vss tb_inv wn=0.84 wp=1.68
+cw_msb_r msb_r 0 10f
+cw_lsb_r lsb_r 0 10f
+cw_msb_f msb_f 0 10f
+cw_lsb_f lsb_f 0 10f
 
 * DEVICES UNDER TEST
-* Both take the same symbols, one on each edge, and together load clk_fix, clk2 and clk4 as the
-* two banks do.
-Xrise msb lsb clk_fix vss clk2 clk4 r7 r6 r5 r4 r3 r2 r1 r0 vdd_rise vss demux14
-Xfall msb lsb clk_fix vdd_fall clk2 clk4 f7 f6 f5 f4 f3 f2 f1 f0 vdd_fall vss demux14
+* Together they load clk_fix, clk2 and clk4 as the two banks do.
+Xrise msb_r lsb_r clk_fix vss clk2 clk4 r7 r6 r5 r4 r3 r2 r1 r0 vdd_rise vss demux14
+Xfall msb_f lsb_f clk_fix vdd_fall clk2 clk4 f7 f6 f5 f4 f3 f2 f1 f0 vdd_fall vss demux14
 
 * OUTPUT LOADS
 * A logic flop input and wire on every bit
@@ -134,436 +264,381 @@ cw_f0 f0 0 10f
 .control
 set num_threads=1
 option klu
-op
-set vdd_value = "$&v(vdd_aux)"
-destroy
-let vh = $vdd_value/2
-let tper = 1.6n
+save clk_fix clk4 vdd_aux msb_r lsb_r msb_f lsb_f src_msb_r src_lsb_r src_msb_f src_lsb_f
+save r7 r6 r5 r4 r3 r2 r1 r0 f7 f6 f5 f4 f3 f2 f1 f0
+save vsup_rise#branch vsup_fall#branch vsup_div#branch
+tran 5p 150n
 
-* PATTERN
-* The symbols of the sources as 2*msb + lsb
-compose first_half values 0 0 0 2 0 0 3 0 0 2 2 0 3 3 0 2 0 2 3 0 3 2 2 2 1 3 3 1 0 0 3 2 0 2 1 0 3 1 2 2 3 1 3 2 3 0 1 2 2 1
-compose second_half values 1 3 1 3 0 3 0 2 2 2 3 3 3 2 0 0 1 0 0 1 2 0 1 1 0 1 3 2 1 0 1 1 2 1 3 1 1 0 3 3 2 2 0 1 3 0 1 0 2 1
-let nsym = 100
-let expect = vector(nsym)
+* CPU TIME
+* ngspice's own analysis time is wall-clock time, so the CPU time (user and system, whole
+* seconds, parsing included) is read from ps for this ngspice process.
+set ngspice_pid = $$
+shell ps -o cputimes -p $ngspice_pid | sed -n "2s/^ */cpu_seconds = /p"
+
+* Everything below reads the waveforms on a uniform 5 ps grid. A crossing is interpolated
+* between the two grid points around it.
+linearize
+let grid_step = time[1] - time[0]
+let n = length(time)
+let later = time[1,n-1]
+let vh = v(vdd_aux)[0]/2
+let t_end = time[n-1]
+
+* CLOCK EDGES AT THE DEMUX PINS
+let hi = v(clk_fix) gt vh
+let turn = hi[1,n-1] - hi[0,n-2]
+let pick = (turn eq 1)*(later gt 10n)
+let k = floor(vecmin(later + 1 - pick)/grid_step + 0.5)
+let rise_a = time[k-1] + grid_step*(vh - v(clk_fix)[k-1])/(v(clk_fix)[k] - v(clk_fix)[k-1])
+let pick = (turn eq 1)*(later gt rise_a + 40n)
+let k = floor(vecmin(later + 1 - pick)/grid_step + 0.5)
+let rise_b = time[k-1] + grid_step*(vh - v(clk_fix)[k-1])/(v(clk_fix)[k] - v(clk_fix)[k-1])
+let pick = (turn eq -1)*(later gt rise_a)
+let k = floor(vecmin(later + 1 - pick)/grid_step + 0.5)
+let fall_a = time[k-1] + grid_step*(vh - v(clk_fix)[k-1])/(v(clk_fix)[k] - v(clk_fix)[k-1])
+if rise_b ge t_end or fall_a ge t_end
+  echo "error: clk_fix has no edges"
+  quit 1
+end
+let pick = (turn eq 1)*(later gt rise_a + 0.1n)
+let k = floor(vecmin(later + 1 - pick)/grid_step + 0.5)
+let tper = time[k-1] + grid_step*(vh - v(clk_fix)[k-1])/(v(clk_fix)[k] - v(clk_fix)[k-1]) - rise_a
+let tper = (rise_b - rise_a)/floor((rise_b - rise_a)/tper + 0.5)
+let high_time = fall_a - rise_a
+let rise_0 = rise_a - tper*floor((rise_a - 0.3n)/tper + 0.5)
+let fall_0 = rise_0 + high_time
+
+* DATA DELAY
+* From the source to the demux pin, for both directions of every data input. The source
+* crosses half vdd 20 ps into its 40 ps edge.
+let delays = vector(8)*0
+let count = 0
+foreach name msb_r lsb_r msb_f lsb_f
+  let dir = 1
+  while dir ge -1
+    let hi = v(src_$name) gt vh
+    let turn = hi[1,n-1] - hi[0,n-2]
+    let pick = (turn eq dir)*(later gt 10n)
+    let k = floor(vecmin(later + 1 - pick)/grid_step + 0.5)
+    let t_src = time[k-1] + grid_step*(vh - v(src_$name)[k-1])/(v(src_$name)[k] - v(src_$name)[k-1])
+    let hi = v($name) gt vh
+    let turn = hi[1,n-1] - hi[0,n-2]
+    let pick = (turn eq dir)*(later gt t_src)
+    let k = floor(vecmin(later + 1 - pick)/grid_step + 0.5)
+    if k ge n - 1
+      echo "error: no data edge on $name"
+      quit 1
+    end
+    let t_pin = time[k-1] + grid_step*(vh - v($name)[k-1])/(v($name)[k] - v($name)[k-1])
+    let delays[count] = t_pin - t_src
+    let count = count + 1
+    let dir = dir - 2
+  end
+end
+let spread = vecmax(delays) - vecmin(delays)
+
+* x is the data change at the pin after the capture-side clk_fix edge at the pin.
+let offset = vector(2)
+let offset[0] = 0.32n + mean(delays[0,3]) - rise_0
+let offset[1] = 0.32n + tper/2 + mean(delays[4,7]) - fall_0
+
+* PATTERN AND SWEEP
+let nsym = 88
+compose part0 values 0 0 0 2 0 0 3 0 0 2 2 0 3 3 0 2 0 2 3 0 3 2 2 2 1 3 3 1 0 0
+compose part1 values 3 2 0 2 1 0 3 1 2 2 3 1 3 2 3 0 1 2 2 1 1 3 1 3 0 3 0 2 2 2
+compose part2 values 3 3 3 2 0 0 1 0 0 1 2 0 1 1 0 1 3 2 1 0 1 1 2 1 3 1 1 0
+let sym = vector(nsym)*0
+let xs = vector(nsym)*0
 let k = 0
-while k lt 50
-  let expect[k] = first_half[k]
-  let expect[k + 50] = second_half[k]
+while k lt nsym
+  if k lt 30
+    let sym[k] = part0[k]
+  else
+    if k lt 60
+      let sym[k] = part1[k - 30]
+    else
+      let sym[k] = part2[k - 60]
+    end
+  end
+  let xs[k] = tper/2
+  if k ge 16 and k le 25
+    let xs[k] = -160p + 20p*(k - 16)
+  end
+  if k ge 26 and k le 65
+    let xs[k] = 28p + 8p*(k - 26)
+  end
+  if k ge 66 and k le 75
+    let xs[k] = 360p + 20p*(k - 66)
+  end
   let k = k + 1
 end
 
-* RUN PLAN
-* Run 0 moves the data change 25 ps later each symbol over 86 checked symbols (2.15 ns), so
-* that every bad zone is crossed at least once with ten good symbols on each side. Runs 1 and 2
-* step 5 ps a symbol through the zone of edge = 0 and of edge = 1.
-let t0s = vector(3)*0 + 1n
-let tss = vector(3)*0 + 1.625n
-let nwords = vector(3)*0 + 10
-let nwords[0] = 22
-let runlen = 10
-let gmax = 88
-let got = vector(2*gmax)*0
-let tw1s = vector(3)*0
-let dbufs = vector(3)*0
-let trefs = vector(3)*0
-let spread = vector(2)*0
-let power = vector(2)*0
-
-* zones per run and side: start, stop (change time against clk_fix), wrong symbols, count, and
-* for run 0 the slot and change time of the last early symbol
-let zlo = vector(6)*0
-let zhi = vector(6)*0
-let zwrong = vector(6)*0
-let zcount = vector(6)*0
-let zslot = vector(2)*0
-let ztime = vector(2)*0
-let zx = vector(2)*0
-let occlo = vector(8)
-let occhi = vector(8)
-let occwrong = vector(8)
-let segstart = vector(24)
-let segend = vector(24)
-let segoff = vector(24)
-
-let trial = 0
-while trial lt 3
-  let t0v = t0s[trial]
-  let tsv = tss[trial]
-  let nword = nwords[trial]
-  let nslot = 4*nword
-  let tstop = 20n + nword*4*tper + 0.5n
-  if trial gt 0
-    alterparam t0=$&t0v
-    alterparam ts=$&tsv
-    reset
-    option klu
+* WORDS
+* Read at every clk4 rising edge from 16 ns on, where the logic reads them; slot 4w holds
+* d1:d0 of word w.
+let hi = v(clk4) gt vh
+let turn = hi[1,n-1] - hi[0,n-2]
+let wmax = 40
+let reads = vector(wmax)*0
+let nword = 0
+let since = 16n
+while nword lt wmax
+  let pick = (turn eq 1)*(later gt since)
+  let k = floor(vecmin(later + 1 - pick)/grid_step + 0.5)
+  if k ge n - 1
+    break
   end
-  save clk_fix clk4 msb lsb r7 r6 r5 r4 r3 r2 r1 r0 f7 f6 f5 f4 f3 f2 f1 f0 vsup_rise#branch vsup_fall#branch
-  tran 5p $&tstop
-
-  * DATA CHANGE TIME
-  * The buffer delay is taken from one edge of each kind on msb and lsb against the source grid.
-  let tr = -1
-  let em_r = -1
-  let em_f = -1
-  let el_r = -1
-  let el_f = -1
-  meas tran tr when v(clk_fix)=$&vh rise=1 td=20n
-  meas tran em_r when v(msb)=$&vh rise=1 td=20n
-  meas tran em_f when v(msb)=$&vh fall=1 td=20n
-  meas tran el_r when v(lsb)=$&vh rise=1 td=20n
-  meas tran el_f when v(lsb)=$&vh fall=1 td=20n
-  if tr lt 0 or em_r lt 0 or em_f lt 0 or el_r lt 0 or el_f lt 0
-    echo "error: missing clock or data edge in run $&trial"
-    quit 1
-  end
-  let edges = vector(4)
-  let edges[0] = em_r
-  let edges[1] = em_f
-  let edges[2] = el_r
-  let edges[3] = el_f
-  let delays = vector(4)
-  let k = 0
-  while k lt 4
-    let sym = floor((edges[k] - t0v - 20p)/tsv + 0.5) + 1
-    let delays[k] = edges[k] - (t0v + (sym - 1)*tsv + 20p)
-    let k = k + 1
-  end
-  let dbufs[trial] = mean(delays)
-  let trefs[trial] = tr
-  if vecmax(delays) - vecmin(delays) gt spread[0]
-    let spread[0] = vecmax(delays) - vecmin(delays)
-  end
-
-  * WORDS
-  * Slot 4w + p holds the symbol in d(2p+1):d(2p) of word w, read at a clk4 rising edge. A bit
-  * within 30% of vdd of mid-rail reads as wrong.
-  let side = 0
-  while side lt 2
-    if side = 0
-      set pre = "r"
-    else
-      set pre = "f"
+  let reads[nword] = time[k-1] + grid_step*(vh - v(clk4)[k-1])/(v(clk4)[k] - v(clk4)[k-1])
+  let since = reads[nword] + 1n
+  let nword = nword + 1
+end
+if nword lt 20
+  echo "error: only $&nword clk4 edges"
+  quit 1
+end
+let nword = nword - 1
+let nslot = 4*nword
+let got = vector(2*nslot)*0
+let unclear = 0
+let side = 0
+foreach dut r f
+  let w = 0
+  while w lt nword
+    let k = floor(reads[w]/grid_step + 0.5)
+    let p = 0
+    while p lt 4
+      let upper = v({$dut}7)[k]
+      let lower = v({$dut}6)[k]
+      if p = 0
+        let upper = v({$dut}1)[k]
+        let lower = v({$dut}0)[k]
+      end
+      if p = 1
+        let upper = v({$dut}3)[k]
+        let lower = v({$dut}2)[k]
+      end
+      if p = 2
+        let upper = v({$dut}5)[k]
+        let lower = v({$dut}4)[k]
+      end
+      if abs(upper - vh) lt 0.6*vh or abs(lower - vh) lt 0.6*vh
+        let unclear = unclear + 1
+      end
+      let got[side*nslot + 4*w + p] = 2*(upper gt vh) + (lower gt vh)
+      let p = p + 1
     end
-    let w = 0
-    while w lt nword
-      let wn = w + 1
-      let tw = -1
-      meas tran tw when v(clk4)=$&vh rise=$&wn td=20n
-      if tw lt 0
-        echo "error: missing clk4 edge in run $&trial"
-        quit 1
-      end
-      if w = 0
-        let tw1s[trial] = tw
-      end
-      let pos = 0
-      while pos lt 4
-        let hi = 2*pos + 1
-        let lo = 2*pos
-        let vm = -1
-        let vl = -1
-        meas tran vm find v($pre$&hi) at=$&tw
-        meas tran vl find v($pre$&lo) at=$&tw
-        if vm lt -0.5 or vl lt -0.5
-          echo "error: output read failed in run $&trial"
-          quit 1
-        end
-        let slot = side*gmax + 4*w + pos
-        let got[slot] = 2*(vm gt vh) + (vl gt vh)
-        if abs(vm - vh) lt 0.6*vh or abs(vl - vh) lt 0.6*vh
-          let got[slot] = -1
-        end
-        let pos = pos + 1
-      end
-      let w = w + 1
-    end
-    let side = side + 1
+    let w = w + 1
   end
+  let side = side + 1
+end
+if unclear gt 0
+  echo "error: $&unclear word bits between logic levels at the clk4 edge"
+  quit 1
+end
 
-  * POWER
-  * Averaged over 20 clk4 periods of run 0
-  if trial = 0
-    let i_rise = 0
-    let i_fall = 0
-    let tp0 = tw1s[0]
-    let tp1 = tw1s[0] + 20*4*tper
-    meas tran i_rise avg i(vsup_rise) from=$&tp0 to=$&tp1
-    meas tran i_fall avg i(vsup_fall) from=$&tp0 to=$&tp1
-    if i_rise ge 0 or i_fall ge 0
-      echo "error: supply current read failed"
-      quit 1
-    end
-    let power[0] = -i_rise*$vdd_value
-    let power[1] = -i_fall*$vdd_value
-  end
-  destroy
-
-  * SLIPS
-  * A segment is a stretch of at least runlen slots that hold consecutive symbols at one
-  * offset (slot n holds symbol n + offset). As the data moves later, the offset drops by one
-  * where the retiming flop moves to the next clk_fix edge. The zone between two segments runs
-  * from the last symbol known to make the earlier edge (it differs from its neighbour) to the
-  * first symbol known to miss it.
-  let dlt = tsv - tper
-  let side = 0
-  while side lt 2
-    let base = side*gmax
-    let nseg = 0
-    let start = 0
-    while start le nslot - runlen
-      let found = -1
-      let offset = -1
-      let n = start
-      while n le nslot - runlen
-        let j = 0
-        while j le nsym - n - runlen
-          let good = 1
-          let m = 0
-          while m lt runlen
-            if got[base + n + m] ne expect[n + m + j]
-              let good = 0
-              break
-            end
-            let m = m + 1
-          end
-          if good = 1
-            let found = n
-            let offset = j
-            break
-          end
-          let j = j + 1
-        end
-        if found ge 0
-          break
-        end
-        let n = n + 1
-      end
-      if found lt 0
+* CAPTURE
+* The symbol that changes x after capture edge k is taken at that edge when x lies before the
+* capture instant, or else the symbol before it is taken again. Each bit that changes is thus
+* made or missed at its x. The bad zone runs from the latest x made to the earliest x missed
+* (or the other way round where they overlap). A bit that does not change must come out right,
+* and at the half-period x every symbol must.
+let zone_lo = vector(2)
+let zone_hi = vector(2)
+let mixed = vector(2)*0
+let wrong = vector(2)*0
+let checked = vector(2)*0
+let latency = vector(2)*0
+let side = 0
+while side lt 2
+  let base = side*nslot
+  let lag = -1
+  let j = 1
+  while j lt nsym - 8 and lag lt 0
+    let good = 1
+    let m = 0
+    while m lt 8
+      if got[base + m] ne sym[m + j - 1]
+        let good = 0
         break
       end
-      let n = found + runlen
-      while n lt nslot
-        if n + offset ge nsym
-          break
-        end
-        if got[base + n] ne expect[n + offset]
-          break
-        end
-        let n = n + 1
-      end
-      if nseg lt 24
-        let segstart[nseg] = found
-        let segend[nseg] = n - 1
-        let segoff[nseg] = offset
-        let nseg = nseg + 1
-      end
-      let start = n
+      let m = m + 1
     end
-    if nseg = 0
-      echo "error: no run of correct words in run $&trial for edge = $&side"
-      quit 1
+    if good = 1
+      let lag = j
     end
-
-    let nocc = 0
-    let sg = 0
-    while sg lt nseg - 1
-      let ja = segoff[sg]
-      let jb = segoff[sg + 1]
-      if jb ne ja - 1
-        echo "error: offset steps from $&ja to $&jb in run $&trial for edge = $&side"
-        quit 1
-      end
-      let early = -1
-      let n = segend[sg]
-      while n ge segstart[sg] and early lt 0
-        if got[base + n] ne expect[n + jb]
-          let early = n
+    let j = j + 1
+  end
+  if lag lt 0
+    echo "error: the first words of edge = $&side match no stretch of the pattern"
+    quit 1
+  end
+  let latency[side] = (reads[0] - rise_0 - side*high_time - (lag + 3)*tper)/tper
+  let made_max = -1
+  let missed_min = 1
+  let m = 0
+  while m lt nslot and m + lag lt nsym
+    let new = sym[m + lag]
+    let old = sym[m + lag - 1]
+    let g = got[base + m]
+    let x = xs[m + lag] + offset[side]
+    let fails = 0
+    let verdicts = 0
+    let made = 0
+    let bit = 0
+    while bit lt 2
+      let weight = 2 - bit
+      let b_new = floor(new/weight) - 2*floor(new/(2*weight))
+      let b_old = floor(old/weight) - 2*floor(old/(2*weight))
+      let b_got = floor(g/weight) - 2*floor(g/(2*weight))
+      if b_new = b_old
+        if b_got ne b_new
+          let fails = 1
         end
-        let n = n - 1
-      end
-      let late = -1
-      let n = segstart[sg + 1]
-      while n le segend[sg + 1] and late lt 0
-        if n + ja ge nsym
-          let late = n
+      else
+        let verdicts = verdicts + 1
+        if b_got = b_new
+          let made = made + 1
+          if x gt made_max
+            let made_max = x
+          end
         else
-          if got[base + n] ne expect[n + ja]
-            let late = n
+          if x lt missed_min
+            let missed_min = x
           end
         end
-        let n = n + 1
       end
-      if early lt 0 or late lt 0
-        echo "error: slip cannot be placed in run $&trial for edge = $&side"
-        quit 1
-      end
-      let kearly = early + ja
-      let klate = late + ja
-      let tearly = t0v + (kearly - 1)*tsv + 20p + dbufs[trial]
-      let xe = tearly - trefs[trial]
-      let xe = xe - tper*floor(xe/tper)
-      if nocc lt 8
-        let occlo[nocc] = xe
-        let occhi[nocc] = xe + (klate - kearly)*dlt
-        let wrong = 0
-        let n = segend[sg] + 1
-        while n lt segstart[sg + 1]
-          if got[base + n] ne expect[n + ja] and got[base + n] ne expect[n + jb]
-            let wrong = wrong + 1
-          end
-          let n = n + 1
-        end
-        let occwrong[nocc] = wrong
-        if trial = 0 and nocc = 0
-          let zslot[side] = early
-          let ztime[side] = tearly
-          let zx[side] = xe
-        end
-        let nocc = nocc + 1
-      end
-      let sg = sg + 1
+      let bit = bit + 1
     end
-
-    * Two crossings of one zone lie a period apart; their union is kept.
-    let cell = 2*trial + side
-    let zcount[cell] = nocc
-    if nocc gt 0
-      let zlo[cell] = occlo[0]
-      let zhi[cell] = occhi[0]
-      let zwrong[cell] = occwrong[0]
-      let q = 1
-      while q lt nocc
-        let turns = tper*floor((occlo[q] - occlo[0])/tper + 0.5)
-        if abs(occlo[q] - turns - occlo[0]) gt 50p
-          let za = 1e12*occlo[0]
-          let zb = 1e12*occlo[q]
-          echo "error: two bad zones in run $&trial for edge = $&side, at $&za ps and $&zb ps"
-          quit 1
-        end
-        if occlo[q] - turns lt zlo[cell]
-          let zlo[cell] = occlo[q] - turns
-        end
-        if occhi[q] - turns gt zhi[cell]
-          let zhi[cell] = occhi[q] - turns
-        end
-        if occwrong[q] gt zwrong[cell]
-          let zwrong[cell] = occwrong[q]
-        end
-        let q = q + 1
-      end
+    if verdicts = 2 and made = 1
+      let mixed[side] = mixed[side] + 1
     end
-    let side = side + 1
+    if xs[m + lag] = tper/2 and g ne old
+      let fails = 1
+    end
+    let wrong[side] = wrong[side] + fails
+    let checked[side] = checked[side] + 1
+    let m = m + 1
   end
-
-  * FINE RUNS
-  * Each fine run puts the centre of the coarse zone on its middle slot, taking the symbol in a
-  * slot to change one clk_fix period later than the one in the slot before.
-  if trial = 0
-    let side = 0
-    while side lt 2
-      if zcount[side] = 0
-        echo "error: no bad zone for edge = $&side in the coarse run"
-        quit 1
-      end
-      let width = zhi[side] - zlo[side]
-      let tsf = tper + 5p
-      if width gt 100p
-        let tsf = tper + 1p*floor(width/20p + 1)
-      end
-      let tmid = ztime[side] + (2*nwords[side + 1] - zslot[side])*tper + (zlo[side] + zhi[side])/2 - zx[side]
-      let kmid = floor((tmid - 20p - dbufs[0] - t0s[0])/tper + 0.5) + 1
-      let t0f = tmid - 20p - dbufs[0] - (kmid - 1)*tsf
-      while t0f lt 0.2n
-        let t0f = t0f + tsf
-      end
-      while t0f ge 0.2n + tsf
-        let t0f = t0f - tsf
-      end
-      let t0s[side + 1] = t0f
-      let tss[side + 1] = tsf
-      let side = side + 1
-    end
-  end
-  let trial = trial + 1
-end
-
-* BAD ZONES
-* The fine zone must lie within the coarse one, give or take a coarse step.
-let side = 0
-while side lt 2
-  let cell = 2*(side + 1) + side
-  if zcount[cell] = 0
-    echo "error: the fine run missed the bad zone for edge = $&side"
+  if made_max lt -0.5 or missed_min gt 0.5
+    echo "error: edge = $&side never made or never missed a change"
     quit 1
   end
-  let turns = tper*floor((zlo[cell] - zlo[side])/tper + 0.5)
-  let zlo[cell] = zlo[cell] - turns
-  let zhi[cell] = zhi[cell] - turns
-  if zlo[cell] lt zlo[side] - 25p or zhi[cell] gt zhi[side] + 25p
-    echo "error: fine and coarse bad zones disagree for edge = $&side"
+  let zone_lo[side] = made_max
+  let zone_hi[side] = missed_min
+  if missed_min lt made_max
+    let zone_lo[side] = missed_min
+    let zone_hi[side] = made_max
+  end
+  if zone_lo[side] le xs[16] + offset[side] or zone_hi[side] ge xs[75] + offset[side]
+    echo "error: the bad zone of edge = $&side is not inside the sweep"
     quit 1
   end
   let side = side + 1
 end
-let zstart = vector(2)
-let zstop = vector(2)
-let zstart[0] = zlo[2]
-let zstop[0] = zhi[2]
-let zstart[1] = zlo[5]
-let zstop[1] = zhi[5]
-let side = 0
-while side lt 2
-  let turns = tper*floor((zstart[side] + 400p)/tper)
-  let zstart[side] = zstart[side] - turns
-  let zstop[side] = zstop[side] - turns
-  let side = side + 1
-end
 
-* MARGIN
-* For each change time on a 1 ps grid the better edge keeps the larger distance to its own zone.
-let grid = vector(1600)*1p
-let centre = (zstart[0] + zstop[0])/2
-let half = (zstop[0] - zstart[0])/2
+* BETTER EDGE
+* Zones against the clk_fix rising edge; for each x on a 1 ps grid the better edge keeps the
+* larger distance to its own zone.
+let zone_lo[1] = zone_lo[1] + high_time
+let zone_hi[1] = zone_hi[1] + high_time
+let grid = vector(floor(tper/1p))*1p
+let centre = (zone_lo[0] + zone_hi[0])/2
+let half = (zone_hi[0] - zone_lo[0])/2
 let phase = grid - centre - tper*floor((grid - centre)/tper)
 let gap = phase*(phase le tper - phase) + (tper - phase)*(phase gt tper - phase)
 let m_rise = (gap - half)*(gap gt half)
-let centre = (zstart[1] + zstop[1])/2
-let half = (zstop[1] - zstart[1])/2
+let centre = (zone_lo[1] + zone_hi[1])/2
+let half = (zone_hi[1] - zone_lo[1])/2
 let phase = grid - centre - tper*floor((grid - centre)/tper)
 let gap = phase*(phase le tper - phase) + (tper - phase)*(phase gt tper - phase)
 let m_fall = (gap - half)*(gap gt half)
 let better = m_rise*(m_rise ge m_fall) + m_fall*(m_fall gt m_rise)
-let worst = 1e12*vecmin(better)
+let worst = vecmin(better)
 
-let rise_start = 1e12*zstart[0]
-let rise_stop = 1e12*zstop[0]
-let fall_start = 1e12*zstart[1]
-let fall_stop = 1e12*zstop[1]
-let rise_wrong = zwrong[2]
-let fall_wrong = zwrong[5]
-let coarse_rise_start = 1e12*zlo[0]
-let coarse_rise_stop = 1e12*zhi[0]
-let coarse_fall_start = 1e12*zlo[1]
-let coarse_fall_stop = 1e12*zhi[1]
-let p_rise = 1e6*power[0]
-let p_fall = 1e6*power[1]
-let spread_ps = 1e12*spread[0]
-echo "bad_zone_rise_start_ps = $&rise_start"
-echo "bad_zone_rise_stop_ps = $&rise_stop"
-echo "bad_zone_rise_wrong_symbols = $&rise_wrong"
-echo "bad_zone_fall_start_ps = $&fall_start"
-echo "bad_zone_fall_stop_ps = $&fall_stop"
-echo "bad_zone_fall_wrong_symbols = $&fall_wrong"
-echo "coarse_zone_rise_start_ps = $&coarse_rise_start"
-echo "coarse_zone_rise_stop_ps = $&coarse_rise_stop"
-echo "coarse_zone_fall_start_ps = $&coarse_fall_start"
-echo "coarse_zone_fall_stop_ps = $&coarse_fall_stop"
-echo "better_edge_margin_min_ps = $&worst"
-echo "data_change_spread_ps = $&spread_ps"
-echo "demux_power_edge0_uw = $&p_rise"
-echo "demux_power_edge1_uw = $&p_fall"
+* WORD TIMING
+* Setup is the clk4 rising edge less the last output change before it, hold the first change
+* after it less the edge, over every read word.
+let setup_time = vector(2)
+let hold_time = vector(2)
+let side = 0
+foreach dut r f
+  let moved = later*0
+  foreach bit 7 6 5 4 3 2 1 0
+    let hi = v({$dut}$bit) gt vh
+    let moved = moved + (hi[1,n-1] ne hi[0,n-2])
+  end
+  let moved = moved gt 0
+  let setup_time[side] = 1
+  let hold_time[side] = 1
+  let w = 1
+  while w lt nword
+    let ahead = vecmax(later*moved*(later lt reads[w])*(later gt reads[w - 1]))
+    if ahead gt 0 and reads[w] - ahead lt setup_time[side]
+      let setup_time[side] = reads[w] - ahead
+    end
+    let behind = vecmin(later + 1 - moved*(later gt reads[w])*(later lt reads[w + 1])) - grid_step
+    if behind lt 1 - grid_step and behind - reads[w] lt hold_time[side]
+      let hold_time[side] = behind - reads[w]
+    end
+    let w = w + 1
+  end
+  let side = side + 1
+end
+
+* POWER
+* Over whole clk4 periods of the read words
+let k0 = floor(reads[0]/grid_step + 0.5)
+let k1 = floor(reads[nword]/grid_step + 0.5)
+let p_rise = -mean(i(vsup_rise)[k0,k1])*2*vh
+let p_fall = -mean(i(vsup_fall)[k0,k1])*2*vh
+let p_div = -mean(i(vsup_div)[k0,k1])*2*vh
+
+let figure = 1e12*zone_lo[0]
+echo "bad_zone_rise_start_ps = $&figure"
+let figure = 1e12*zone_hi[0]
+echo "bad_zone_rise_stop_ps = $&figure"
+let figure = 1e12*zone_lo[1]
+echo "bad_zone_fall_start_ps = $&figure"
+let figure = 1e12*zone_hi[1]
+echo "bad_zone_fall_stop_ps = $&figure"
+let figure = mixed[0]
+echo "bad_zone_rise_mixed_symbols = $&figure"
+let figure = mixed[1]
+echo "bad_zone_fall_mixed_symbols = $&figure"
+let figure = 1e12*worst
+echo "better_edge_margin_min_ps = $&figure"
+let figure = 1e12*spread
+echo "data_change_spread_ps = $&figure"
+let figure = 1e12*mean(delays)
+echo "data_delay_ps = $&figure"
+let figure = wrong[0]
+echo "word_errors_edge0 = $&figure"
+let figure = wrong[1]
+echo "word_errors_edge1 = $&figure"
+let figure = checked[0]
+echo "symbols_checked_edge0 = $&figure"
+let figure = checked[1]
+echo "symbols_checked_edge1 = $&figure"
+let figure = latency[0]
+echo "word_latency_edge0_periods = $&figure"
+let figure = latency[1]
+echo "word_latency_edge1_periods = $&figure"
+let figure = 1e12*setup_time[0]
+echo "word_setup_edge0_ps = $&figure"
+let figure = 1e12*hold_time[0]
+echo "word_hold_edge0_ps = $&figure"
+let figure = 1e12*setup_time[1]
+echo "word_setup_edge1_ps = $&figure"
+let figure = 1e12*hold_time[1]
+echo "word_hold_edge1_ps = $&figure"
+let figure = 1e6*p_rise
+echo "demux_power_edge0_uw = $&figure"
+let figure = 1e6*p_fall
+echo "demux_power_edge1_uw = $&figure"
+let figure = 1e6*p_div
+echo "clk_div_power_uw = $&figure"
+let figure = 1e6*(p_rise + p_fall + p_div)
+echo "demux_pair_with_div_uw = $&figure"
 quit 0
 .endc
 .end

@@ -1,11 +1,26 @@
-* slicer testbench: resolution, offset, kickback and power
-.param vcm=1.2 rsrc=2k
+slicer block testbench
+.param rsrc=2k vicm=0.9
 
 * SUPPLIES
 vsup vdd 0 {vdd}
 vsup_clk vdd_clk 0 {vdd}
 vsup_bank vdd_bank 0 {vdd}
 vss vss 0 0
+vsup_ctle vdd_ctle 0 {vdd}
+iref vdd_ctle iref 50u
+xbias iref ib_ctle ib_comp ib_pulse ib_ring ib_buf ib_th0 ib_th1 ib_th2 ib_th3 ib_th4 ib_th5 vdd_ctle vss bias
+
+* CTLE FOR CM_REF
+* Driver common mode behind 50 ohm a side, no signal. The slicer input common mode is set to the
+* operating point of cm_ref in the control section.
+vsrc_p src_ctle_p 0 {vicm}
+vsrc_n src_ctle_n 0 {vicm}
+rsrc_ctle_p src_ctle_p pad_p 50
+rsrc_ctle_n src_ctle_n pad_n 50
+xterm pad_p pad_n ctle_in_p ctle_in_n vdd_ctle vss rx_term
+xctle ctle_in_p ctle_in_n cp cn ib_ctle cm_ref vdd_ctle vss ctle
+cw_cp cp vss 30f
+cw_cn cn vss 30f
 
 * CLOCK DRIVER
 .subckt tb_inv a y vdd vss wn=0.5 wp=1
@@ -29,7 +44,7 @@ Xdemux_clk clk demux_clk_b vdd_clk vss tb_inv wn=1 wp=2
 * Sample k is taken at 0.8n + k*1.6n. The input moves 0.4 ns before each sample:
 * cycles 0-7 alternate +-2 mV, 8-11 alternate +-100 mV, 12-51 ramp up from -1 mV
 * by 50 uV a cycle, 52-91 ramp down from +1 mV.
-vcm cm 0 {vcm}
+vcm cm 0 1.2
 vdp src_p cm pwl(0 1m
 + 2.0n 1m 2.02n -1m 3.6n -1m 3.62n 1m 5.2n 1m 5.22n -1m 6.8n -1m 6.82n 1m
 + 8.4n 1m 8.42n -1m 10.0n -1m 10.02n 1m 11.6n 1m 11.62n -1m
@@ -47,8 +62,7 @@ cw_in_n in_n 0 30f
 
 * THRESHOLD DAC AT CODE ZERO
 vsup_dac vdd_dac 0 {vdd}
-ibias vdd_dac ibias 10u
-Xdac vss vss vss vss vss vss vss vss ibias th_p th_n vdd_dac vss th_dac
+Xdac vss vss vss vss vss vss vss vss vss ib_th0 cm_ref th_p th_n vdd_dac vss th_dac
 
 * DEVICE UNDER TEST
 Xdut in_p in_n th_p th_n clk q qb vdd vss slicer
@@ -61,7 +75,13 @@ cw_qb qb 0 5f
 
 .control
 set num_threads=1
-tran 1p 147n
+op
+set cm_ref_value = "$&v(cm_ref)"
+destroy
+let cm_ref_v = $cm_ref_value
+alter vcm dc = $&cm_ref_v
+echo "slicer_input_cm_v = $&cm_ref_v"
+tran 2p 147n
 let step = 0.05m
 let vh = mean(v(vdd))/2
 let tc0 = -1

@@ -1,0 +1,229 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from sim import ROOT, BenchError, rails, run  # noqa: E402
+from fixtures import driver  # noqa: E402
+from measure.wave import crossings, read_wrdata  # noqa: E402
+
+# Solver of every clock-path run. The ring's frequency and locked phase must hold against a
+# 2 ps maximum step before any of these is changed (tool notes).
+SOLVER = {"options": "reltol=1e-3 klu", "step": 2e-12, "max_step": 20e-12}
+
+SEED = 0x7F
+LAUNCH = 5e-9             # first driver edge; the ring leaves its operating point before it
+CTLE_WIRE = 30e-15
+PHASE_WIRE = 10e-15
+CLOCK_WIRE = 20e-15
+# Input capacitance of one slicer clocked at 625 MHz, at a 1.2 V input common mode
+# (notes/clock-lock-bench-slicer-load.md)
+SLICER_INPUT = {"tt": 3.35e-15, "ss_hot": 3.17e-15, "ss_cold": 3.34e-15, "ff_cold": 3.51e-15}
+PHASES = ["ph0p", "ph0n", "ph45p", "ph45n", "ph90p", "ph90n", "ph135p", "ph135n"]
+CODE_WIDTHS = {"ring": 9, "inj": 4, "pw": 3, "pdtrim": 4, "sel": 3, "fine": 3}
+
+FREE_DETUNE = 0.03        # data rate below the baud in the free-running runs
+FREE_FROM = 22e-9         # the ring's swing loop settles in about 20 ns
+FREE_STOP = 40e-9
+SEARCH_STEPS = 6
+
+
+# DECK
+
+def subckt_ports(cells, name):
+    """Port names of subcircuit `name` in the cells text or in the files that it includes."""
+    texts = [cells] + [Path(path).read_text() for path in re.findall(r"^\.include\s+(\S+)", cells, re.M | re.I)]
+    for text in texts:
+        joined = re.sub(r"\n\+", " ", text)
+        match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)", joined, re.M | re.I)
+        if match:
+            return [port for port in match.group(1).split() if "=" not in port]
+    raise BenchError(f"no subcircuit {name} in the cells")
+
+
+def instance(cells, label, name, nets):
+    """An instance line wired by port name, so that a block's port order can change freely."""
+    ports = subckt_ports(cells, name)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise BenchError(f"{label}: ports {', '.join(missing)} of {name} are not wired")
+    return f"{label} {' '.join(nets[port] for port in ports)} {name}"
+
+
+def bus(prefix, value, width):
+    """Code bits prefix{width-1}..prefix0 tied to the rails."""
+    return dict(zip((f"{prefix}{bit}" for bit in range(width - 1, -1, -1)), rails(value, width).split()))
+
+
+def deck(env, cells, codes, baud, symbols, saves, wave):
+    """Deck of the clock path at the corner: (deck text, driver launch time).
+
+    The bench driver sends `symbols` PRBS7 PAM4 symbols at `baud` through the channel, rx_term and
+    the CTLE, whose outputs carry their wire and the measured input capacitance of six clocked
+    slicers (SLICER_INPUT). ct_comp, pulse_gen, v2i, ring_osc, phase_det, clk_buf and clk_div follow
+    with the slice's routing loads. codes holds ring, inj, pw, pdtrim, sel and fine, each tied to the
+    rails. The run writes the `saves` vectors to `wave` (wrdata, one time column).
+    """
+    missing = [key for key in CODE_WIDTHS if key not in codes]
+    if missing:
+        raise BenchError(f"codes lack {', '.join(missing)}")
+    for key, width in CODE_WIDTHS.items():
+        if not 0 <= codes[key] < 1 << width:
+            raise BenchError(f"code {key} = {codes[key]} does not fit {width} bits")
+    if env["name"] not in SLICER_INPUT:
+        raise BenchError(f"no slicer input capacitance measured at {env['name']}")
+    slicer_input = SLICER_INPUT[env["name"]]
+    wave = Path(wave)
+    source = wave.with_name(f"{wave.stem}_driver.sp")
+    launch = driver.write_driver(source, int(symbols), baud=baud, seed=SEED, start=LAUNCH).start
+    stop = launch + symbols / baud
+    phases = {phase: phase for phase in PHASES}
+    supply = {"vdd": "vdd", "vss": "0"}
+
+    lines = [
+        f"crux-ring clock path {wave.stem}",
+        f".include {env['header']}",
+        cells,
+        f".include {ROOT / 'benches/fixtures/channel.sp'}",
+        f".include {source}",
+        f".option {SOLVER['options']}",
+        "",
+        "* SUPPLY AND BIAS",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 50u",
+        instance(cells, "xbias", "bias", {
+            "iref": "iref", "ib_ctle": "ib_ctle", "ib_comp": "ib_comp", "ib_pulse": "ib_pulse",
+            "ib_ring": "ib_ring", "ib_buf": "ib_buf", **{f"ib_th{k}": f"ib_th{k}" for k in range(6)},
+            **supply}),
+        "",
+        "* DRIVER AND CHANNEL",
+        "xdrv tx_p tx_n 0 pam4_driver",
+        "xchan tx_p tx_n pad_p pad_n 0 channel",
+        "",
+        "* FRONT END",
+        instance(cells, "xterm", "rx_term", {"pad_p": "pad_p", "pad_n": "pad_n", "out_p": "in_p",
+                                             "out_n": "in_n", **supply}),
+        instance(cells, "xctle", "ctle", {"in_p": "in_p", "in_n": "in_n", "out_p": "cp", "out_n": "cn",
+                                          "ibias": "ib_ctle", "cm_ref": "cm_ref", **supply}),
+        f"cw_cp cp 0 {CTLE_WIRE:.3e}",
+        f"cw_cn cn 0 {CTLE_WIRE:.3e}",
+        "",
+        "* SLICER INPUTS",
+        f"cslicers_p cp 0 {6 * slicer_input:.3e}",
+        f"cslicers_n cn 0 {6 * slicer_input:.3e}",
+        "",
+        "* EDGE PATH AND INJECTION",
+        instance(cells, "xcomp", "ct_comp", {"in_p": "cp", "in_n": "cn", "out_p": "comp_p",
+                                             "out_n": "comp_n", "ibias": "ib_comp", **supply}),
+        instance(cells, "xpulse", "pulse_gen", {
+            "in_p": "comp_p", "in_n": "comp_n", **bus("pw", codes["pw"], 3), "iring_pg": "iring_pg",
+            "pulse_p": "pulse_p", "pulse_n": "pulse_n", "tap_p": "tap_p", **supply}),
+        instance(cells, "xv2i", "v2i", {
+            "pulse_p": "pulse_p", "pulse_n": "pulse_n", **bus("inj", codes["inj"], 4), "iring": "iring",
+            **phases, "tail2": "tail2", **supply}),
+        "",
+        "* RING AND PHASE DETECTOR",
+        instance(cells, "xring", "ring_osc", {
+            **bus("ring", codes["ring"], 9), "ibias": "ib_ring", "iring": "iring", "iring_pg": "iring_pg",
+            "tail2": "tail2", **phases, **supply}),
+        *(f"cw_{phase} {phase} 0 {PHASE_WIRE:.3e}" for phase in PHASES),
+        instance(cells, "xpd", "phase_det", {
+            "tap_p": "tap_p", **bus("pdtrim", codes["pdtrim"], 4), "ibias": "ib_pulse", **phases, "early": "early",
+            **supply}),
+        "",
+        "* CLOCKS",
+        instance(cells, "xbuf", "clk_buf", {
+            **phases, **bus("sel", codes["sel"], 3), **bus("fine", codes["fine"], 3), "ibias": "ib_buf",
+            "clk_e": "clk_e", "clk_o": "clk_o", "clk_fix": "clk_fix", **supply}),
+        instance(cells, "xdiv", "clk_div", {"clk": "clk_fix", "clk2": "clk2", "clk_sym": "clk_sym",
+                                            "clk_word": "clk_word", **supply}),
+        f"cw_clk_e clk_e 0 {CLOCK_WIRE:.3e}",
+        f"cw_clk_o clk_o 0 {CLOCK_WIRE:.3e}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(saves)}",
+        f"tran {SOLVER['step']:.3e} {stop:.6e} 0 {SOLVER['max_step']:.3e}",
+        f"wrdata {wave} {' '.join(saves)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", launch
+
+
+# FREE-RUNNING FREQUENCY
+
+def ring_rising(wave):
+    """Rising crossings of ph0p - ph0n in a wave file."""
+    record = read_wrdata(wave, ["ph0p", "ph0n"])
+    t, positive = record["ph0p"]
+    return crossings(t, positive - np.interp(t, *record["ph0n"]), 0.0, "rise")
+
+
+def free_running(env, cells, codes, log, stop=FREE_STOP, start=FREE_FROM):
+    """Free-running frequency (Hz) of the ring at codes['ring'] with injection off.
+
+    inj is forced to 0 while PRBS7 edges run at FREE_DETUNE below the baud, so the edge path
+    switches as it does in a lock and the solver sees the same activity; with a still input the
+    ring reads up to 1 % fast. The detuning keeps the edge path's residual kicks from pulling it.
+    """
+    codes = {**codes, "inj": 0}
+    name = f"free_{codes['ring']}"
+    wave = env["dir"] / f"{name}.txt"
+    baud = env["baud"] * (1 - FREE_DETUNE)
+    symbols = int(np.ceil((stop - LAUNCH) * baud))
+    text, _ = deck(env, cells, codes, baud, symbols, ["ph0p", "ph0n"], wave)
+    run(text, name, env, log)
+    times = ring_rising(wave)
+    times = times[times >= start]
+    if len(times) < 4:
+        raise BenchError(f"ring code {codes['ring']}: {len(times)} rising crossings after "
+                         f"{start * 1e9:.0f} ns, the ring did not start by itself")
+    periods = np.diff(times)
+    if periods.max() > 1.2 * periods.min():
+        raise BenchError(f"ring code {codes['ring']}: periods from {periods.min() * 1e12:.0f} to "
+                         f"{periods.max() * 1e12:.0f} ps, not a steady oscillation")
+    frequency = (len(times) - 1) / (times[-1] - times[0])
+    log(f"ring code {codes['ring']}: {frequency / 1e6:.3f} MHz free running")
+    return frequency
+
+
+def search_code(env, cells, codes, target, log, pool):
+    """(ring code, its free-running frequency) nearest target, by secant steps on the code.
+
+    The codes 0 and 511 bracket the target first; each step then measures the code interpolated
+    between the bracket ends and keeps the side that still holds the target.
+    """
+    found = {}
+
+    def measure(ring_codes):
+        ring_codes = [code for code in ring_codes if code not in found]
+        runs = pool.map(lambda code: free_running(env, cells, {**codes, "ring": code}, log), ring_codes)
+        found.update(zip(ring_codes, runs))
+
+    measure([0, 511])
+    if not found[0] <= target <= found[511]:
+        raise BenchError(f"ring spans {found[0] / 1e6:.1f} to {found[511] / 1e6:.1f} MHz and misses "
+                         f"{target / 1e6:.1f} MHz")
+    low, high = 0, 511
+    for _ in range(SEARCH_STEPS):
+        if high - low <= 1:
+            break
+        guess = low + (target - found[low]) / (found[high] - found[low]) * (high - low)
+        code = int(np.clip(round(guess), low + 1, high - 1))
+        if code in found:
+            break
+        measure([code])
+        if found[code] < target:
+            low = code
+        else:
+            high = code
+    best = min(found, key=lambda code: abs(found[code] - target))
+    log(f"search: {len(found)} runs, code {best} at {found[best] / 1e6:.3f} MHz for "
+        f"{target / 1e6:.3f} MHz")
+    return best, found[best]

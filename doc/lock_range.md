@@ -8,48 +8,87 @@ Stage 2 is half an injection period from stage 0, so the two pulls add while the
 cancel, and the free-running frequency does not move when injection is switched on.
 
 I_inj is inj/16 of the iring current, and iring is one eighth of a stage's tail current, so
-I_inj = inj/128 of the tail current and the lock range follows the ring current over codes and
-corners. The default is inj = 15.
+I_inj = inj/128 of the tail current. pulse_gen starves on iring_pg, a second copy of the same current,
+so the pulse width follows the ring period as well. The default is inj = 15 (benches/defaults.py).
 
 ## How the lock bench measures it
 
-`benches/lock.py` runs ct_comp, pulse_gen, v2i, ring_osc, phase_det and bias on the corner's
-netlist. It finds the ring code nearest 625 MHz and measures f0 at that code with inj = 0, then
-drives PRBS7 PAM4 at the CTLE output (200 mV outer level, 1 kohm a side, raised-cosine edges of
-0.3 UI 10-90 %, 1.2 V common mode) at 2 f0 (1 + 1.05 %) and 2 f0 (1 - 1.05 %). A side holds when the
-ring's ph0 crossings show no slip and the mean phases of the three pattern periods after 150 UI lie
-within 0.03 UI of each other. range_pct then comes from the two locked phases (sin theta = offset /
-range). If a side is lost the bench prints held = 0 and, as range_pct, the larger of 1.05 and
-0.5 % at which both sides held (0 if neither did).
+`benches/lock.py` builds every run from `benches/clock_path.py`, the deck that the lane's ring search
+shares:
 
-f0 and the code search are run with the same PRBS edges running at 3 % below the baud, because the
-solver reads the ring about 1 % fast with a still input at the bench's 10 ps steps
-(notes/clock-lock-bench-f0.md).
+- the bench PAM4 driver (PRBS7, seed 0x7F) through the package channel, rx_term and the CTLE, with
+  30 fF of wire and the measured input capacitance of six clocked slicers on each CTLE output
+  (notes/clock-lock-bench-slicer-load.md)
+- ct_comp, pulse_gen, v2i, ring_osc and phase_det, with 10 fF of routing on every ring phase
+- clk_buf at sel 0, fine 0 and clk_div behind clk_fix, with 20 fF on clk_e and clk_o
+- the bias block fed 50 uA into iref, every code tied to vdd or ground, and no source on any ring
+  node: the ring starts from its operating point by itself
+
+Every run uses KLU, reltol 1e-3 and a 20 ps maximum step (SOLVER in clock_path.py).
+
+The bench first searches the ring code nearest 625 MHz by secant steps from codes 0 and 511, each run
+with inj = 0 and the PRBS edges running 3 % below the baud (notes/clock-lock-bench-f0.md); f0 is the
+reading of the chosen code. It then runs three trials at inj: the data rate at 2 f0, at
+2 f0 (1 + 1.05 %) and at 2 f0 (1 - 1.05 %).
+
+| trial | settle (UI) | window | purpose |
+|---|---|---|---|
+| 0 % | 150 | one PRBS7 period | reference phase, pd_balance |
+| +1.05 % | 150 | three PRBS7 periods | hold, phase above f0 |
+| -1.05 % | 150 | three PRBS7 periods | hold, phase below f0 |
+
+A trial holds when the ring's ph0 crossings show no slip, a peak-to-peak phase below 0.3 UI over the
+window and mean phases of the pattern periods within 0.03 UI of each other. The ring phase is taken
+against pulse_p's rising edges, so the data-to-pulse delay drops out. The three phases fix the half
+width and the centre of the lock window by Adler's relation, and each side is read from them
+(notes/clock-lock-bench-range.md). pd_balance is the fraction of pulses after which phase_det reads
+early in the zero-offset trial, read at the start of the next pulse.
+
+| figure | meaning |
+|---|---|
+| ring_code, f0_mhz | code of the search and its free-running frequency |
+| held | 1 when all three trials held |
+| range_above_pct, range_below_pct | lock range on each side of f0 |
+| range_pct | the smaller side |
+| pd_balance | early fraction at zero offset (0.5 is balanced) |
+| cpu_min | ngspice CPU of the whole bench |
+
+When a side is lost, held is 0, that side prints the larger of 1.05 and 0.5 % at which it held (0 if
+neither did), and a side that held prints 1.05. Both are measured bounds, not fits.
 
 ## Results at the default code
 
-Schematic, `signoff sim signoff/crux_ring.toml lock --corner <corner>`, inj 15, pw 3. The phase
-spread is the peak-to-peak ph0 crossing phase over the 381 held UI, and early is the mean of
-phase_det's output over the same window.
+Schematic as it stood at 11:19 (the new ring_osc and pulse_gen ports, the phase_det of that time),
+`benches/lock.py --corner tt --workers 1` in build/h_lock/final/tt_inj15, inj 15, pw 3, pdtrim 8. The
+-1.05 % trial was run by the same lock_trial in a second process (build/h_lock/final/tt_inj15_minus)
+so that the two sides ran side by side, and the figures were read from the three waves by
+trial_result and side_ranges_pct.
 
-| corner | ring code | f0 (MHz) | held | range_pct | spread +/- (UI) | early at +1.05 / -1.05 % | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 194 | 625.01 | 1 | 1.403 | 0.117 / 0.179 | 0.80 / 0.16 | 343 |
-| ss_hot | 124 | 624.37 | 1 | 1.458 | 0.129 / 0.187 | 0.78 / 0.18 | 404 |
-| ss_cold | 219 | 623.90 | 1 | 1.574 | 0.096 / 0.198 | 0.75 / 0.15 | 351 |
-| ff_cold | 303 | 624.86 | 1 | 1.221 | 0.146 / 0.166 | 0.84 / 0.04 | 381 |
+| corner | ring code | f0 (MHz) | held | range above / below (%) | range_pct | pd_balance | pulse_p width (ps) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 200 | 624.73 | 1 | 1.536 / 2.111 | 1.536 | 0.000 | 306 | 32.8 |
 
-The range is above the 1.1 to 1.2 % aimed at in the plan at tt and the slow corners. A lower code
-was tried with the phase detector of that time: inj 12 gave 1.14 % at tt, 1.25 % at ss_hot and
-1.37 % at ss_cold, but lost +0.95 % at ff_cold, and inj 14 still lost +1.05 % at ff_cold (its phase
-moved 0.032 UI over the three periods). The spread of the range over corners follows pulse_gen's
-pulse width (267 ps at ff_cold against 342 ps at ss_hot at pw 3) more than the ring current, so a
-single code cannot hold 1.1 to 1.2 % at every corner; this is left open.
+The fit puts the half width at 1.82 % and the window's centre 0.29 % below the measured f0, which is
+about the scatter of the free-running reading (notes/clock-lock-bench-f0.md). The symmetric formula
+of the earlier bench would have printed 1.78 % for the same phases. The phase spread over the
+window was 0.117 UI above and 0.129 UI below, and the period means moved by 0.0012 UI.
 
-With v2i's patch tests/faults/v2i_differential.patch applied to a copy (differential injection on
-stage 0's outputs, none on stage 2), the ring held at none of +-1.05, +-0.95 and +-0.5 % at tt
-(schematic, lock bench run by hand on the patched copy, 832 s of ngspice CPU), and the bench
-printed held = 0 and range_pct = 0.
+phase_det read late after every pulse of the zero-offset trial, and its output stayed low for the
+whole run, so pd_balance = 0 does not measure a balance. phase_det changed again at 11:54 (its trim
+stage now has a buffer that recharges the delay node within the short tap_p low time), after these
+runs had taken their netlist.
+
+The searches also ran at ss_cold (code 321, 623.39 MHz, 488 CPU s) and ff_cold (code 190,
+625.04 MHz, 433 CPU s). At ss_cold the zero-offset trial held (spread 0.060 UI, pulse_p 385 ps wide,
+339 CPU s); its offset trials and every ff_cold trial were stopped unfinished at the deadline, and
+ss_hot was not run.
+
+## Injection code
+
+Adler's half width is proportional to I_inj, so inj 15 at tt (1.82 %) puts a half width of 1.1 to
+1.3 % at inj 9 or 10. With the window 0.29 % off centre as in this run, the printed smaller side
+would be 1.17 % at inj 12 and 1.29 % at inj 13. Neither is simulated, and no other corner has a
+range yet, so no code is proposed for every corner.
 
 ## Long bisection
 

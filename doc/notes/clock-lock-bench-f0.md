@@ -14,5 +14,16 @@ same solver as in its lock trials and the edge path cannot pull it. The lock win
 at tt and inj 15 both sides held, range_pct 1.44 %, against a lost +0.5 % before.
 
 The same deck also failed to start (time step too small at 1e-22 s) under the project's ngspice
-settings once KLU and a `.ic` on the ring were combined, so the ring is now started by a 20 uA,
-300 ps current pulse into ph0p.
+settings once KLU and a `.ic` on the ring were combined, and the ring was then started by a 20 uA,
+300 ps current pulse into ph0p. That ideal source on a ring node broke the kit-only rule (FL-11).
+The clock-path deck (benches/clock_path.py) has no `.ic` and no source on the ring, and the ring
+leaves its operating point by itself: every free-running run of the searches at tt, ss_cold and
+ff_cold, codes 0 to 511, oscillated from 22 ns on (build/h_lock/final, inj 15).
+
+The clock-path deck keeps the edges running in its free-running runs, now at a 20 ps maximum step
+with KLU. Its reading still scatters: at tt, code 200 read 624.75 MHz from 22 ns and 626.39 MHz from
+30 ns of the same run, and code 201 read 628.77 MHz (least-squares fits of the crossings of
+build/h_lock/final/tt_inj15). The ring moves by 8 to 35 ps from period to period under the edge
+path's kicks, and its swing loop is still settling at 22 ns. The scatter, about 0.3 %, moves the
+lock window off centre, which the three-phase fit of the range takes out
+(clock-lock-bench-range.md).

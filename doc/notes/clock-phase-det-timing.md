@@ -12,3 +12,6 @@ In the lock bench at tt (inj 15, schematic) early averages 0.80 at +1.05 % and 0
 the balance lies within about 0.1 % of the free-running frequency there. The sign holds at every
 corner (see lock_range.md), but the balance point moves with the pulse path's delay over the
 corners; a delay that follows the pulse path is left open.
+
+The samplers have since moved off pulse_p. They are clocked by pulse_gen's centre tap through a
+trim delay and take stage 2 and stage 0 crossed (clock-phase-det-trim.md).

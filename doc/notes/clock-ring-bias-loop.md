@@ -26,3 +26,6 @@ start from the operating point, so every frequency measurement skips the first 2
 
 Lowering the swing reference further (22 and 14 um divider arms) ran the amplifier out of range at
 ss_cold full code (swing 0.93 Vpp, 465 MHz), so the divider stays at 21 and 15 um.
+
+The divider has since been replaced by a fixed drop from ibias through a resistor, which does not
+follow the supply (clock-ring-supply.md).

@@ -22,3 +22,6 @@ held near 0.5 Vpp and the frequency follows the tail current almost in proportio
 real neighbours the full-code frequency is 765 MHz (ff_cold) to 885 MHz (ss_hot), and the swing
 0.40 to 0.70 Vpp (scratch sweep, all four corners). The swing reference scales with vdd, so the
 larger supply at ff_cold also brings a larger swing, which slows that corner and narrows the spread.
+
+The swing reference is now a fixed drop from ibias through a resistor, not a share of vdd, so the
+full-code figures above belong to the divider version (clock-ring-supply.md).

@@ -20,3 +20,7 @@ idle.
 Every capacitor now sits behind a pass switch on its gate side, and an NMOS clamp driven by the
 inverted code bit holds an idle capacitor at ground. The rising and falling widths now agree
 within 1 ps at every code and corner (benches/blocks/pulse_gen_tb.sp).
+
+The capacitors have since lost their pass switches. Their gates sit on the starved node and their
+source and drain take the inverted code bit, so an idle capacitor is held at vdd and none floats
+(edge-pulse-gen-tracking.md).

@@ -18,3 +18,6 @@ line; both took it from moderate inversion to near threshold, where its current 
 The starving devices went back to the rails, at 0.5/0.3 (PMOS) and 0.5/0.5 (NMOS) so that they
 run with more overdrive, and both bias lines got 4/4 gate capacitors. The charge shared from the
 internal node at turn-on is kept small by the small starving devices.
+
+The PMOS side is no longer starved. Each starved stage now discharges its node with the NMOS
+current only and a plain inverter follows it (edge-pulse-gen-tracking.md).

@@ -1,4 +1,4 @@
-# Channel ladder: loss shape and S-parameter overflow
+# Channel ladders: loss shape, second channel and S-parameter overflow
 
 ## Loss shape
 
@@ -30,6 +30,36 @@ Note that the driver's outer level arrives at the receiver near 200 mV rather th
 a low-loss channel would give, and the unequalised eye is already open (about 118 mV an eye at the best
 phase, from an ngspice transient of the bench driver and the channel into 50 ohm and 200 fF a side,
 254 symbols at 1.25 GBd, linear elements only so no corner applies).
+
+## Second channel
+
+The package trace's loss is mostly flat (5.65 dB at DC, 7.03 dB at 625 MHz), so it tests the CTLE
+on a mild shape and gives a low outer level. The eye bench therefore also runs a conventional trace
+(cell `trace`, `benches/fixtures/trace.sp`) of the same loss at 625 MHz, with no more than 3.5 dB
+at DC. Both ladders come from `benches/fixtures/channel.py`, which holds each trace as one `Trace`
+record, and both sit between the same 200 fF pads (the driver's and rx_term's).
+
+| | package trace (`channel`) | conventional trace (`trace`) |
+|---|---|---|
+| copper, smooth | 4 um x 4 um | 16 um x 12 um |
+| laminate | er 3.3, tan d 0.015 | er 3.3, tan d 0.02 |
+| length, delay | 85 mm, 515 ps | 510 mm, 3.09 ns |
+| skin corner | 2.18 GHz | 186 MHz |
+| loss at DC, 625 MHz, 1.25 GHz, 3 GHz (dB) | 5.65, 7.03, 7.83, 9.40 | 3.27, 7.00, 9.58, 16.75 |
+| sections a side, skin branches | 30, 2 | 120, 3 |
+| ladder against the distributed line | 0.14 dB to 3 GHz | 0.18 dB to 2 GHz |
+
+The conventional trace is close to the last row of the first table: a 7 dB loss at 625 MHz with
+little flat resistance needs half a metre of line. Its ladder first had 200 sections and four skin
+branches to hold 0.2 dB to 3 GHz, but with it the eye deck of the second channel took about half
+as much CPU again as the first channel's (tt, schematic, `build/h_eye/new_tt`, read from the
+process times while both ran). With 120 sections and three branches it holds 0.18 dB to 2 GHz,
+where the line already loses 12.4 dB, and 0.52 dB at 3 GHz on 16.2 dB. The loss curves of both
+channels are in `doc/plots/channel_loss.png`.
+
+`tests/test_channel.py` runs every check on both ladders: S21 from ngspice against scikit-rf, the
+pulse response from ngspice against an FFT of S21, the loss at 625 MHz, the section count against
+the distributed line (with half the sections failing it) and the skin and dielectric fits.
 
 ## S-parameter overflow
 

@@ -30,23 +30,24 @@ point) with vdd up. Both runs divide by 2, 4 and 8 at every corner.
 
 ## demux14
 
-demux14 runs entirely on the fixed clocks. clk is clk_fix, the same clock as clk_div's input, and
-clk4 is clk_sym. A retiming flop takes msb and lsb on the clk rising edge (edge = 0) or falling
-edge (edge = 1), a hand-off flop passes them on at the next clk rising edge, a 4-deep shift
-register for msb and one for lsb shift on the clk falling edge, and an output register loads on the
-falling edge of clk4. d is then steady for half a clk4 period on each side of the clk4 rising edge
-at which the logic samples it. d7:d6 hold the newest symbol and d1:d0 the oldest. clk2 is a port
-but is not used, since clk4 alone cuts the word.
+demux14 runs entirely on the fixed clocks: clk is clk_fix, the same clock as clk_div's input, and
+clk2 and clk4 (clk_sym) come from clk_div. A master-slave retiming flop takes msb and lsb on the clk
+rising edge (edge = 0) or falling edge (edge = 1). The rest is static latches, each open while clk
+is low in one of the four clk periods of a clk4 period: three pairs of symbol latches hold the older
+symbols, and eight word latches load the word from them and from the retiming flop. d7:d6 hold the
+newest symbol and d1:d0 the oldest. The word latches close a clk rising edge before clk4 falls, so d
+is steady for about two clk periods before the clk4 rising edge, at which the logic reads it, and
+1.5 periods after it.
 
 | port | direction | level |
 |---|---|---|
 | msb, lsb | in | therm_dec outputs, held for a bank period by the slicers' SR latches |
 | clk | in | clk_fix, CMOS, 625 MHz |
 | edge | in | static CMOS bit, 0 captures on the clk rising edge, 1 on the falling edge |
-| clk2, clk4 | in | clk_div outputs (clk2 unused) |
-| d7 ... d0 | out | CMOS, loaded on the clk4 falling edge |
+| clk2, clk4 | in | clk_div outputs (312.5 and 156.25 MHz) |
+| d7 ... d0 | out | CMOS, loaded while clk is low in the clk period before clk4 falls |
 
-Because the clk4 load and the shift register both run from clk_fix through fixed delays, only the
-retiming flop has a timing window that depends on the bank's phase. That window, the bad zone of
-the data change time against clk_fix for each value of edge, and the demux power are measured by
-`benches/blocks/demux14_tb.sp` and given in `slice-demux-retiming.md` (tt and ss_hot).
+The block has 194 MOSFETs, against 342 in the previous design of twenty master-slave flops (for each
+bit a retiming flop, a hand-off flop and a 4-deep shift register, and an 8-bit output register
+loaded on the clk4 falling edge). The timing, the bad zones of the retiming flop and the power are
+in `slice-demux-retiming.md`.

@@ -2,85 +2,113 @@
 
 ## Design
 
-The DAC is two 8-bit R-2R ladders of res_high_po (unit 84.5/0.35 um, about 80 kohm) driven by CMOS
+The DAC is two 8-bit R-2R ladders of res_high_po (unit 169/0.35 um, about 160 kohm) driven by CMOS
 inverters from vdd and vss. The positive ladder takes the code in offset binary and the negative
 ladder its complement. The end leg of the negative ladder returns to vdd instead of vss, which adds
-one LSB, so the two outputs are equal at code 0 and th_p - th_n = code x vdd/128 before scaling.
-Pull-up resistors to vdd lift the common mode to 2/3 of vdd, near the CTLE output, and a shunt
-between the outputs sets the step. Every resistor is the same type, so the step follows vdd and
-not the resistor corner. Dummy drivers put the same driver resistance in the end legs.
+one LSB, so the two outputs are equal at code 0. A shunt between the outputs sets the step. Every
+resistor is the same type, so the step follows vdd and not the resistor corner (2.40 to 2.62 mV at
+the DAC output over the corners).
 
-MIM caps hold the outputs (200 fF across the pair and 200 fF from each output to vss). Without
-them the slicer's threshold pair kicked th_p and th_n by about 150 mV in common mode every clock,
-which moved the threshold pair away from the signal pair's operating point (see below). ibias is
-terminated by a diode-connected NMOS and is not used; the bias block could drop these outputs and
-save 18 uW a DAC.
+The output common mode follows cm_ref, the CTLE's replica of its own output common mode
+(afe-ctle-cm-ref.md). The ladders alone put the outputs near 0.6 vdd. A servo senses the mean of the
+outputs between two 2R legs and compares it with cm_ref in a 0.5 uA NMOS OTA, whose output drives two
+matched PMOS sources (LVT, 12/1 um) into th_p and th_n. cm_ref sees only the OTA gate, so the six
+DACs load it with a few fF. The OTA output carries a 1.8 pF MIM to vdd, which keeps the servo well
+below the output pole. The injection current is the same on both sides, so it moves the common mode
+and not the threshold; a mismatch between the two sources shows as slicer offset, which training
+removes. ibias (10 uA) is now used: a 20-unit diode mirrors 0.5 uA into the OTA tail.
+
+The range bit adds a 4R leg from each output to a NAND driver. At range 0 both legs are high and only
+add to the common mode. At range 1 they are driven apart in the direction of the code's sign, which
+shifts the threshold by 128 R / 4R = 32 LSB away from zero (30.4 to 30.7 LSB measured, with the
+driver resistance). The middle slicers' DACs have range tied to vss. With range 1 a positive code
+covers about 31 to 158 steps and a negative code -31 to -159 steps. The low end of that window is
+about 75 mV, which is A/3 for A = 225 mV, so training can run on range 0 until the outer code
+reaches the rail and then switch to range 1 and drop the code by 31.
+
+MIM caps hold the outputs (72 fF across the pair and 72 fF from each output to vss) against the
+slicer's kickback.
 
 | port | direction | level |
 |---|---|---|
 | code7 ... code0 | in | two's complement, static CMOS |
-| ibias | in | 10 uA, terminated |
-| th_p, th_n | out | common mode 2/3 vdd, output resistance about 16 kohm a side |
+| range | in | static CMOS, outer slicers only, vss on the middle ones |
+| ibias | in | 10 uA from the bias block |
+| cm_ref | in | CTLE output common mode, a gate |
+| th_p, th_n | out | common mode cm_ref, about 29 kohm a side |
 
-## Transfer
+## Results
 
-The effective threshold at the slicer input is
-
-    threshold = G x code x S
-
-where S is the DAC output step (2.54 mV at tt, proportional to vdd) and G the slicer gain from the
-threshold pair to the signal pair. G is 1 for equal common modes and no kickback, but it is not 1
-in practice (table below), so training must absorb it. The transfer is monotonic at the DAC output
-at every corner (the smallest step is 0.83 of the mean, at the MSB change).
-
-A bench can take the transfer quickly in two parts, as `benches/blocks/th_dac_tb.sp` does. The
-DAC output for all 256 codes comes from 256 operating points (a few seconds). G comes from a few
-transient ramps with the slicer: at codes -128 and 127 the input ramps through the expected
-threshold, first 240 mV wide in 4 mV samples, then 6 mV wide in 0.1 mV samples, up and then down.
-The up and down results give the threshold after a run of lows and after a run of highs, and their
-difference is the kickback memory of the DAC output.
-
-Schematic, `benches/blocks/th_dac_tb.sp`, one slicer, input common mode 1.2 V through 2 kohm and
-30 fF a side:
+Schematic, `benches/blocks/th_dac_tb.sp`. The bias block feeds the CTLE and the DAC. A source at
+0.9 V common mode behind 50 ohm a side drives rx_term and the CTLE, whose output drives the slicer's
+signal pair (with 30 fF of wire and 60 fF for the other slicers and ct_comp a side), so the slicer
+sits at the corner's own CTLE common mode and cm_ref comes from the CTLE itself. The slicer is
+clocked at 625 MHz. The DAC output comes from an operating point at each of the 256 codes, at range
+0 and at range 1. The threshold at the slicer comes from ramps at codes -128, 0 and 127 (range 0) and
+-128 and 127 (range 1). The ratio is the threshold at the slicer over the DAC output at that code,
+and the step at the slicer is the largest DAC output step times the ratio over the full scale.
+Power is the DAC's own supply plus its 10 uA of ibias, at the worst code and range.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| DAC output step, mean (mV) | 2.54 | 2.41 | 2.41 | 2.67 |
-| common mode (V) | 1.20 | 1.14 | 1.14 | 1.26 |
-| slicer gain G | 1.10 | 0.92 | 0.90 | failed |
-| step at the slicer input, mean (mV) | 2.80 | 2.21 | 2.18 | failed |
-| threshold at code 127 (mV) | 355 | 280 | 277 | failed |
-| threshold at code -128 (mV) | -358 | -283 | -279 | failed |
-| threshold at code 0 (mV) | -0.25 | -0.22 | -0.18 | failed |
-| deviation at code +-64 from the straight line (LSB) | 2.5 | 0.1 | 1.7 | failed |
-| memory at code 127 (mV) | -0.15 | -0.15 | -0.05 | failed |
-| settling of one LSB to 90% (ns) | 24.9 | 33.3 | 30.5 | not run |
-| supply power incl. 18 uW of ibias (uW) | 102 | 82 | 88 | 127 |
-
-At ff_cold the fine ramp at code -128 started above the threshold that the coarse ramp had found,
-so the bench stopped with an error and gave no slicer-referred figures there. The DAC-output figures
-at ff_cold come from the same run.
+| CTLE common mode, cm_ref (V) | 1.289 | 1.114 | 1.175 | 1.454 |
+| DAC output common mode minus cm_ref, worst code (mV) | 5.2 | 5.0 | 4.9 | 10.4 |
+| DAC output step, mean (mV) | 2.53 | 2.42 | 2.40 | 2.62 |
+| DAC output step, max (mV) | 2.53 | 2.43 | 2.41 | 2.63 |
+| DAC output step, min (mV) | 2.40 | 2.27 | 2.30 | 2.51 |
+| range 1 offset (LSB) | 30.5 | 30.7 | 30.4 | 29.6 |
+| threshold ratio, code 127 | 1.038 | 1.011 | 0.990 | 1.086 |
+| threshold ratio, code -128 | 1.037 | 1.010 | 0.988 | 1.086 |
+| threshold ratio, range 1, code 127 | 1.025 | 0.982 | 0.951 | 1.068 |
+| threshold ratio, range 1, code -128 | 1.024 | 0.980 | 0.950 | 1.066 |
+| step at the slicer, mean (mV) | 2.62 | 2.44 | 2.38 | 2.85 |
+| step at the slicer, max, range 0 (mV) | 2.63 | 2.45 | 2.38 | 2.86 |
+| step at the slicer, max, range 1 (mV) | 2.57 | 2.36 | 2.27 | 2.78 |
+| threshold at code 127, range 0 (mV) | 332.9 | 310.5 | 302.2 | 361.7 |
+| threshold at code -128, range 0 (mV) | -335.3 | -312.6 | -304.0 | -364.7 |
+| threshold at code 0 (mV) | -0.12 | -0.03 | -0.01 | -0.01 |
+| threshold at code 127, range 1 (mV) | 407.6 | 374.4 | 359.8 | 438.7 |
+| threshold at code -128, range 1 (mV) | -409.9 | -376.2 | -361.5 | -440.7 |
+| decision memory, worst of the five codes (mV) | 0.66 | 2.44 | 0.85 | 1.19 |
+| one LSB to 90% (ns) | 28.6 | 39.7 | 36.2 | 20.3 |
+| major carry to within one LSB (ns) | 33.0 | 45.8 | 41.7 | 23.4 |
+| power with ibias, worst code (uW) | 65 | 53 | 56 | 81 |
+| six DACs at that power (mW) | 0.39 | 0.32 | 0.34 | 0.49 |
+| CPU time of the run (s) | 346 | 395 | 478 | 457 |
 
 ## Failures met and fixed
 
-- The first ladder (unit 40 kohm) drew 185 uW. The unit is now 80 kohm.
-- A driver resistance of 1.5% of a leg gave a DNL of -0.5 LSB at the MSB change and an offset of
-  -0.8 mV at code 0. Wider drivers, doubled legs and driver-matched end legs bring these to -0.17
-  LSB and -0.22 mV.
-- With caps only across the pair, the threshold pair's common-mode kickback (about 150 mV on 16
-  kohm) moved the threshold at code -128 by more than 20 mV. The caps to vss fixed it.
+- The first cut of this design kept the 80 kohm unit and 200 fF caps. The ladders then drew 14 to
+  48 uA depending on the code, and the DAC took 111 uW with ibias at tt, 0.67 mW for six (schematic,
+  `th_dac_tb.sp` at tt). Doubling every resistor and shrinking the caps brought it to 65 uW at tt.
+- An OTA output on a standard PMOS source ran out of room at ff_cold: the PMOS needed 1.17 V of gate
+  drive, the OTA output sat 50 mV above its tail, and the common mode came out 10 mV low at range 0
+  and 27 mV low at range 1 (op run at ff_cold). LVT sources need about 0.6 V and leave the OTA in
+  saturation.
+- With the slicer input driven from an ideal source through 2 kohm and 30 fF a side, as the old
+  bench did, the threshold at tt came out 1.12 (code -128) and 1.13 (code 127) of the DAC output,
+  and the decision memory at code -128 was 3.7 mV (unit 160 kohm, 7 x 7 um caps). The signal pins on
+  30 fF are kicked much harder than the CTLE output is, so that bench overstated the gain. The bench
+  now drives the slicer from the CTLE itself, with 60 fF a side for the other slicers and ct_comp.
+  The same DAC then read 1.02 to 1.03 and 0.5 mV of memory at tt.
+- With 7 x 7 um caps one LSB took 33.9 ns to reach 90% at tt and the major carry 38.5 ns to stay
+  within one LSB, too close to 40 ns for the slow corners. The caps are now 6 x 6 um.
 
 ## Open items
 
-- G depends on the common mode of the CTLE output against 2/3 vdd, and on the kickback at the
-  signal pins. At ss_cold it read 0.89 with the input at 1.2 V (DAC at 1.14 V) and 1.16 with the
-  input at 1.14 V, before the last slicer change. With the input common mode unknown the step and
-  span at the slicer input cannot both be held over corners: the step must stay within 2.76 to
-  3.0 mV for an 8-bit span of +-350 mV, and vdd alone moves it by +-5%.
-- G grows with the code (about 2.5 LSB of bow at +-64), because the signal pins are kicked harder
-  than the held DAC outputs at large differential inputs. The transfer stays monotonic.
-- The ff_cold slicer-referred run failed (above); the likely cause is a larger gain or memory at
-  code -128 than the 3 mV half-width of the fine ramp allows, and it has not been looked into.
-- Power is 82 to 127 uW a DAC with the 18 uW of ibias, against 100 uW; without ibias it is 64 to
-  109 uW.
-- One LSB settles to 90% in about 25 ns, so a training loop must wait two word clocks a step.
+- At ss_cold the range 1 threshold reaches 359.8 mV (code 127) and -361.5 mV (code -128) against
+  the 362 mV that the second channel needs there. The ratio falls from 0.99 at range 0 to 0.95 at
+  range 1 at that corner. A larger step does not fit, because ff_cold already reads 2.86 mV a step
+  at the slicer (ratio 1.086). A larger range offset does: range legs of 3.5R instead of 4R add about
+  5 LSB, or 12 mV at ss_cold, and raise the low end of the range 1 window to about 85 mV. This has
+  not been run.
+- The major carry (code -1 to 0) stays within one LSB only after 41.7 ns at ss_cold and 45.8 ns at
+  ss_hot, against 40 ns; one LSB reaches 90% in 36 to 40 ns at the slow corners. A training step is
+  one LSB, but a code that crosses zero (middle slicers) sees the carry. Smaller hold caps (5 x 5 um)
+  would cut it by about a fifth at some cost in memory. This has not been run.
+- The decision memory at ss_hot is 2.44 mV at one of the range 1 codes (1.19 mV at code -128 with
+  range 0), above the 2 mV budget. It is below 1 mV at tt and ss_cold.
+- The servo's OTA leaves the output common mode 5 to 10 mV above cm_ref (ctle_tb.sp). Longer
+  devices in the OTA would reduce it. The effect on the ratio is about 1%.
+- The bias block still delivers 10 uA to each DAC, of which 0.5 uA is used. A 1 uA output would save
+  about 100 uW over the six.
