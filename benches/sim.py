@@ -32,21 +32,6 @@ def corner():
     }
 
 
-def netlist(env, standins=()):
-    """The corner's cells, with the named blocks swapped for their behavioural stand-ins."""
-    text = env["netlist"].read_text()
-    if not standins:
-        return f".include {env['netlist']}\n"
-    for name in standins:
-        pattern = re.compile(rf"^\.subckt\s+{name}\s.*?^\.ends[^\n]*\n", re.S | re.M | re.I)
-        text, count = pattern.subn("", text)
-        if count != 1:
-            raise BenchError(f"cell {name} is not in the netlist once")
-    path = env["dir"] / "cells_standins.spice"
-    path.write_text(text)
-    return f".include {path}\n.include {ROOT / 'benches/standins/standins.sp'}\n"
-
-
 def bits(value, width):
     """MSB-first list of 0/1 for an unsigned or two's-complement value."""
     value = int(value) & ((1 << width) - 1)

@@ -43,12 +43,12 @@ vdd vdd 0 {{vdd}}
 vring vdd_ring 0 {{vdd}}
 iref vdd iref 50u
 xbias iref ib_ctle ib_comp ib_pulse ib_ring ib_buf ib_th0 ib_th1 ib_th2 ib_th3 ib_th4 ib_th5 vdd 0 bias
-xring {rails(code, 9)} ib_ring iring tail2 {' '.join(PHASES)} vdd_ring 0 ring_osc
-xv2i 0 vdd 0 0 0 0 iring ph135p ph135n ph0p ph0n tail2 vdd 0 v2i
-xpd 0 vdd {' '.join(PHASES)} early vdd 0 phase_det
+xring {rails(code, 9)} ib_ring iring iring_pg tail2 {' '.join(PHASES)} vdd_ring 0 ring_osc
+xpulse vdd 0 0 vdd vdd iring_pg pulse_p pulse_n tap_p vdd 0 pulse_gen
+xv2i pulse_p pulse_n 0 0 0 0 iring ph135p ph135n ph0p ph0n tail2 vdd 0 v2i
+xpd tap_p vdd 0 0 0 ib_pulse {' '.join(PHASES)} early vdd 0 phase_det
 {loads}
 cflop early 0 5f
-ikick 0 ph0p pwl(0 0 10p 20u 300p 20u 310p 0)
 
 .control
 set num_threads=1

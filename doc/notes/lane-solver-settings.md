@@ -1,0 +1,27 @@
+# Lane: solver settings
+
+Every bench now runs with `.option reltol=1e-3 klu` and `tran 2p STOP 0 20p` (a 20 ps maximum step),
+set once in `benches/clock_path.py` (SOLVER). We took the setting from a lock trial of the clock
+path as it stood before this round of repairs (ct_comp, pulse_gen, v2i, ring_osc, phase_det and bias
+at tt, ring code 194, 300 symbols of PRBS7 PAM4 from an ideal source through 1 kohm), run once with
+the edge path's data detuned 3% and injection off (free-running frequency after 60 ns) and once at
+1.25 GBd with inj 15 (locked phase on the data grid). Schematic, `build/lead/solver/solver.py`.
+
+| setting | free running (MHz) | against 2 ps | locked phase (UI) | against 2 ps |
+|---|---|---|---|---|
+| 2 ps, sparse (reference) | 622.068 | | 0.7550 | |
+| 20 ps, KLU | 621.331 | -0.12% | 0.7660 | +0.011 |
+| 20 ps, sparse | 621.331 | -0.12% | 0.7660 | +0.011 |
+| 10 ps, KLU | 623.951 | +0.30% | 0.7235 | -0.032 |
+| 5 ps, KLU | 623.311 | +0.20% | 0.7382 | -0.017 |
+
+- KLU gives the same figures as the sparse solver to the last digit, so it changes only the speed.
+- The frequency moves by less than 0.4% at every setting, but no setting holds the locked phase to
+  0.01 UI: 20 ps misses by 0.001 UI, and 10 and 5 ps miss by more. The locked phase follows the
+  free-running offset through Adler's relation (0.12% at a 1.4% range is 0.014 UI), so the phase
+  criterion asks for about 0.09% of frequency agreement on this trial. We took 20 ps, the closest
+  setting, and note the 0.001 UI miss here.
+- The lane and lock benches measure the ring's free-running frequency with the same setting and
+  centre the ring on it, so the offset that moves the locked phase above is not carried into them.
+- With KLU and 20 ps the final lane deck costs 1.14 CPU s a simulated bit at tt (752 bits, 859 CPU s,
+  lane bench of this round), against about 4 s before.
