@@ -23,11 +23,14 @@ PHASE_SYMBOLS = 170   # clock-path run: the ring locks in about 110, the eye and
 PHASE_WINDOW = (110, 162)
 FINE_STOP = 40e-9
 FINE_FROM = 22e-9     # the ring's swing loop settles in about 20 ns from the operating point
-RAMP_CYCLES = 400
+RAMP_CYCLES = 500
 TRANSFER_CODE = 80
 STEP_DROP = 0.05      # supply step of --supply-step: 50 mV in 1 ns, in the counted window
 STEP_AT = 40          # symbols after lock
 EDGE_FROM_UI = 0.76   # data changes from here to one UI later are retimed on clk_fix rising
+# The whole slice takes the sparse solver: with KLU its operating point failed every stepping method
+# at tt and ss_cold and fell back on a transient op that ran for over 30 CPU minutes.
+SLICE_OPTIONS = "reltol=1e-3"
 
 
 # DECKS
@@ -66,7 +69,7 @@ def slice_deck(env, cells, codes, symbols, saves, name, t_step=None):
 .include {ROOT / 'benches/fixtures/channel.sp'}
 .include {tx}
 .include {ROOT / 'blocks/rx_slice.sp'}
-.option {SOLVER['options']}
+.option {SLICE_OPTIONS}
 
 * SUPPLY, REFERENCE AND DRIVER
 {supply(env, t_step)}iref vdd iref 50u
@@ -220,9 +223,11 @@ def fine_table(env, cells, ring_code, log):
 
 def slicer_threshold(env, cells, code, log):
     """CTLE output (differential) at which a slicer with its th_dac at `code` flips."""
-    guess = code * 2.5e-3
-    # the CTLE's gain lies between 0.5 and 1.2 at every corner, so this input span holds the flip
-    span = (min((guess - 0.06) / 0.5, (guess - 0.06) / 1.2), max((guess + 0.06) / 0.5, (guess + 0.06) / 1.2))
+    guess = code * 2.7e-3
+    # The termination halves the source's open-circuit swing and the CTLE's gain lies between 0.5
+    # and 1.2 at every corner, so this source span holds the flip.
+    low, high = guess - 0.06, guess + 0.06
+    span = (2 * min(low / 0.5, low / 1.2), 2 * max(high / 0.5, high / 1.2))
     name = f"threshold_{code & 0xFF}"
     deck, start, stop = transfer_deck(env, cells, code, span, name)
     run(deck, name, env, log)

@@ -260,7 +260,9 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
      - pulse_gen starves on iring_pg, a copy of the ring's tail current. The default injection code
        puts the range inside 1.1 to 1.3% at every corner, and a row of our own fails the lock
        bench above 1.3%.
-     - FL1_COVER
+     - pulse_gen_tb and the lock bench at every corner. Not met yet: the width does not follow the ring
+       period (doc/notes/edge-pulse-gen-tracking.md), and the range at inj 15 is above 1.3% at tt.
+       Listed in signoff/pending with the row lock_range_ceiling.
    * - FL-2
      - The lock bench fed ct_comp from an ideal source and loaded the ring with 15 fF, so it
        centred the ring 30 to 50 codes away from the lane, and its symmetric range formula printed
@@ -270,7 +272,8 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
        driver, channel, rx_term, ctle, six slicers and their DACs, the edge path, the ring,
        phase_det, clk_buf and clk_div. Each side's range comes from its own phase shift against a
        zero-offset trial, referred to pulse_p.
-     - FL2_COVER
+     - tests/test_measure_lock.py (an off-centre window with a true 1.2% smaller side reads 1.2, both
+       orders of unequal sides, the pulse delay dropping out); the lock bench at every corner.
    * - FL-3
      - phase_det sampled about 40 ps after the pulse start while the injection balances on the
        pulse centre, and its preamplifiers added 31 to 51 ps over the corners, so a RUN loop would
@@ -278,7 +281,9 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
      - breaks the RUN loop
      - phase_det samples on tap_p, the middle of pulse_gen's delay line, through a 4-bit trim
        (pdtrim).
-     - FL3_COVER
+     - phase_det_tb at every corner. Not met yet: the trim range is short and the decision late at the
+       slow corners, and the block draws 0.13 to 0.17 mW (doc/notes/clock-phase-det-trim.md).
+       Listed in signoff/pending; the logic case comes with the logic.
    * - FL-4
      - The settling check compared one ring crossing with the window mean, so a settled ring
        failed on its own DDJ (0.022 UI at 1.6 GBd with zero errors).
@@ -299,14 +304,17 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
      - lane at ff_cold, threshold error
      - ctle gives cm_ref, a replica of its output common mode, and each th_dac takes its common
        mode from it. The outer DACs gain a range bit (CP-4).
-     - FL6_COVER
+     - th_dac_tb, slicer_tb and ctle_tb at every corner (ratio 0.95 to 1.09, hysteresis at most
+       0.15 mV). The eye bench's threshold_span row. Misses at ss (span 360 mV against 362, carry
+       settling 46 ns) are listed in signoff/pending.
    * - FL-7
      - The channel had only 1.4 dB of slope, so the CTLE and the outer level were tested on the
        mildest channel shape.
      - eye and DAC span pass on one shape only
      - The eye bench also runs a conventional trace of equal loss at 625 MHz with at most 3.5 dB
        at DC, with rows of our own on its eye and on the outer level against the DAC span.
-     - FL7_COVER
+     - The eye bench at every corner with the rows trace_eye and threshold_span;
+       tests/test_channel.py checks both ladders against scikit-rf and an FFT of S21.
    * - FL-8
      - A threshold step at the slicer rate against a DAC that settles in 25 to 33 ns makes the
        sign-based walk cycle by 6 to 9 codes.
@@ -324,13 +332,16 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
      - a row can pass on a broken measurement
      - A no-slip case beyond the spread limit, two open runs of unequal width in both orders, and
        a known-answer PRBS7 sequence from 0x7F.
-     - FL10_COVER
+     - tests/test_measure_eye.py (two runs of unequal width in both orders), tests/test_measure_prbs.py
+       (known answer from 0x7F) and tests/test_measure_lock.py (a held phase beyond the spread
+       limit). Each fails on its planted change, run on a copy.
    * - FL-11
      - Ideal sources stood in for IP blocks: rl.sp biased the CTLE from an ideal 10 uA, eye.py set
        the thresholds from an ideal 1.2 V, lock.py kicked the ring with an ideal current.
      - breaks the no-ideal-source rule
      - The bias block in rl, the th_dacs at their codes in eye, and a ring that starts by itself.
-     - FL11_COVER
+     - rl.sp on the bias block, eye.py on the th_dacs fed by cm_ref, and clock_path.py with no source
+       on a ring node. tests/test_blocks_kit_only.py is not extended to the bench decks yet (pending).
    * - FL-12
      - The lane read the demux words at the clk_sym falling edge, where demux14 loads the next
        word, with 225 to 277 ps of margin.
@@ -341,21 +352,27 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
    * - FL-13
      - ngspice found no operating point for the whole slice at ff_cold inside tran.
      - the lane cannot run at ff_cold
-     - FL13_FIX
-     - FL13_COVER
+     - The failure followed KLU: the whole-slice deck converges at once by dynamic gmin stepping with
+       the sparse solver, so the lane's slice deck uses it (doc/notes/clkbuf-ff-cold-op.md).
+     - The lane at ff_cold.
    * - FL-14
      - A lane corner took about 80 minutes and CI 96 of its 120, with more benches to come.
      - a check that cannot run
      - No whole-slice training run: the lane takes its codes from a clock-path run, a fine table
        and threshold ramps. KLU and a 20 ps maximum step where they hold against a 2 ps
        reference, and a lighter demux14.
-     - FL14_COVER
+     - Each bench prints cpu_min and .ci/run prints the CPU total; the lane prints cpu_s_bit.
+       doc/notes/lane-solver-settings.md holds the solver trial. The lock and eye benches are over
+       their CPU plan (pending).
    * - FL-15
      - A 50 mV, 1 ns drop of vdd drove the ring to 669 MHz for 13 ns and left it 1 to 2% slow, so
        the lane counted 47 errors in 160 symbols.
      - breaks the lane under supply noise
-     - FL15_FIX
-     - FL15_COVER
+     - The swing reference is a copy of the bias current through a resistor, held by a MIM to vdd, and the
+       DAC sums under a cascode (doc/notes/clock-ring-supply.md).
+     - ring_osc_tb at every corner. Not met yet: the step moves the ring 2.0 to 3.8% and the static
+       sensitivity is 0.32 to 0.35%/% at ss. Listed in signoff/pending with the lane run with the
+       step (make lane-step).
 
 Review of the changed plan
 --------------------------
@@ -394,9 +411,9 @@ Review of the changed plan
        A + 50 mV.
      - TRAIN_FAIL at a rail
      - A range bit on the outer slicers' DACs, with the span stated at the slicer.
-     - CP4_COVER
+     - th_dac_tb at every corner and the eye bench's threshold_span row on both channels.
    * - CP-5
      - The lane's final deck alone costs about 50 CPU minutes, above its budget.
      - a check that cannot run
      - KLU, a 20 ps maximum step, a lighter demux14, and the CPU minutes printed by each bench.
-     - CP5_COVER
+     - The lane's cpu_min and cpu_s_bit in the CI log.

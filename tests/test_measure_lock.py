@@ -189,3 +189,15 @@ def test_sampled_fraction():
         sampled_fraction(t, v, [], 0.9)
     with pytest.raises(MeasureError):
         sampled_fraction(t, v, [11e-9], 0.9)
+
+
+def test_wander_beyond_the_spread_is_not_held():
+    # 0.4 UI of slow wander, never half a UI from its start, so no slip is counted
+    index = np.arange(700)
+    phase = 0.3 + 0.2 * np.sin(2 * np.pi * index / 350)
+    times = (2 * index + phase) * UI
+    ok, count, spread = held(times, UI, 0.0, 100 * UI, times[-1], 0.3)
+    assert count == 0
+    assert spread == pytest.approx(0.4, abs=0.01)
+    assert not ok
+    assert held(times, UI, 0.0, 100 * UI, times[-1], 0.45)[0]

@@ -84,3 +84,19 @@ cannot be relied on.
 The next step is to bisect the rest of the slice with clk_buf held as in ff5_op_tied, since
 dynamic gmin stepping already fails there and converges at tt. The blocks are being revised by
 others, so that bisection belongs to the revised netlist.
+
+## The solver, not the circuit
+
+On the revised blocks the whole lane deck lost its operating point at tt and ss_cold as well, with
+KLU: dynamic gmin, true gmin and source stepping failed (singular matrix at xslice.xbuf.ac45n at tt,
+xbuf.ac90n at ss_cold) and the transient op then ran for more than 30 CPU minutes without finishing
+(`build/lane/tt_final`, `build/lane/ss_cold`). The same deck at tt as an op-only run converged at
+once by dynamic gmin stepping with the sparse solver and the stock settings, and also with KLU when
+its DC iteration limit was raised to 1000 (`build/lane/tt_final/op_d`, `op_e`). The failure follows
+the linear solver, and no node of clk_buf had to change.
+
+The lane's whole-slice deck now uses the sparse solver with the stock stepping (SLICE_OPTIONS in
+benches/lane.py). No convergence aid (nodeset, initial condition, shunt resistance) is used. It costs
+about 15% more CPU than KLU on that deck. The smaller decks of the clock path, the eye and the
+thresholds keep KLU, whose operating points converged by dynamic gmin stepping at every corner run.
+Whether the slice now converges at ff_cold is shown by the lane run there.
