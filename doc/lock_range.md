@@ -9,7 +9,7 @@ cancel, and the free-running frequency does not move when injection is switched 
 
 I_inj is inj/16 of the iring current, and iring is one eighth of a stage's tail current, so
 I_inj = inj/128 of the tail current. pulse_gen starves on iring_pg, a second copy of the same current,
-so the pulse width follows the ring period as well. The default is inj = 15 (benches/defaults.py).
+so the pulse width follows the ring period as well. The default is inj = 12 (benches/defaults.py, notes/clock-injection-code.md).
 
 ## How the lock bench measures it
 
