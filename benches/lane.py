@@ -236,7 +236,8 @@ def slicer_threshold(env, cells, code, log):
     edges = edges[(edges > start) & (edges < stop)]
     period = 2 / env["baud"]
     t, q = data["q"]
-    decided = errors.logic_bits(wave.sample(t, q, edges + period / 4), env["vdd"])
+    # q is read just before the next clock edge, so a slow decision near the flip has settled
+    decided = errors.logic_bits(wave.sample(t, q, edges + 0.9 * period), env["vdd"])
     flips = np.flatnonzero(np.diff(decided) != 0)
     if len(flips) != 1 or decided[0] != 0:
         raise BenchError(f"slicer at code {code} does not flip once over the ramp ({len(flips)} flips)")
