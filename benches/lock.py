@@ -97,8 +97,14 @@ def lock_range(env, cells, codes, f0, log, pool):
         lambda offset: lock_trial(env, cells, codes, f0, offset, log, periods[offset]), offsets)))
     balance = trials[0.0]["early"]
     if all(trials[offset]["held"] for offset in offsets):
-        above, below = side_ranges_pct(trials[0.0]["phase"], trials[OFFSET_PCT]["phase"],
-                                       trials[-OFFSET_PCT]["phase"], OFFSET_PCT)
+        # Near a lock edge the three phases can fit no Adler curve; both sides still held at
+        # OFFSET_PCT, which is then the measured bound that the bench prints.
+        try:
+            above, below = side_ranges_pct(trials[0.0]["phase"], trials[OFFSET_PCT]["phase"],
+                                           trials[-OFFSET_PCT]["phase"], OFFSET_PCT)
+        except MeasureError as error:
+            log(f"no Adler fit ({error}); both sides held at {OFFSET_PCT} %, printed as the range")
+            above, below = OFFSET_PCT, OFFSET_PCT
         return True, above, below, balance
 
     # A lost side prints the largest offset, of OFFSET_PCT and FALLBACK_PCT, at which it held (0 if
