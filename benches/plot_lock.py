@@ -26,7 +26,7 @@ def unit_interval(pulses):
 
 
 def trace(wave, vdd):
-    """(time, phase in UI) of every ring crossing after the latest pulse, unwrapped."""
+    """(time in UI, phase in UI from -0.5 to 0.5) of every ring crossing after the latest pulse."""
     record = read_wrdata(wave, ["ph0p", "ph0n", "pulse_p"])
     t, positive = record["ph0p"]
     ring = crossings(t, positive - np.interp(t, *record["ph0n"]), 0.0, "rise")
@@ -34,7 +34,7 @@ def trace(wave, vdd):
     ui = unit_interval(pulses)
     ring = ring[ring > pulses[0]]
     before = pulses[np.searchsorted(pulses, ring) - 1]
-    phase = np.unwrap(np.mod((ring - before) / ui, 1.0), period=1.0)
+    phase = np.mod((ring - before) / ui + 0.5, 1.0) - 0.5
     return (ring - ring[0]) / ui, phase
 
 
@@ -57,9 +57,9 @@ def main():
     for wave in waves:
         offset = TRIAL.search(wave.name).group(2).replace("p", ".")
         time, phase = trace(wave, args.vdd)
-        axes.plot(time, phase - phase[-1], linewidth=0.8, label=f"{float(offset):+.2f}% data offset")
+        axes.plot(time, phase, ".", markersize=2, label=f"{float(offset):+.2f}% data offset")
     axes.set_xlabel("time (UI)")
-    axes.set_ylabel("ring phase after pulses, from its end (UI)")
+    axes.set_ylabel("ring phase after pulse_p (UI)")
     axes.set_title(args.title, fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)

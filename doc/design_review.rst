@@ -354,7 +354,8 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
      - the lane cannot run at ff_cold
      - The failure followed KLU: the whole-slice deck converges at once by dynamic gmin stepping with
        the sparse solver, so the lane's slice deck uses it (doc/notes/clkbuf-ff-cold-op.md).
-     - The lane at ff_cold.
+     - The lane at ff_cold: 0 errors in 160 symbols in the CI run of 4e6f749. A second DC state of
+       the ring at ss_cold, code 340, is open (doc/notes/clock-ring-latch-ss-cold.md).
    * - FL-14
      - A lane corner took about 80 minutes and CI 96 of its 120, with more benches to come.
      - a check that cannot run
