@@ -58,6 +58,13 @@ def bus(prefix, value, width):
     return dict(zip((f"{prefix}{bit}" for bit in range(width - 1, -1, -1)), rails(value, width).split()))
 
 
+def bias_instance(cells):
+    """The bias block fed from iref, every output on a net of its own name."""
+    outputs = ["ib_ctle", "ib_comp", "ib_pulse", "ib_ring", "ib_buf"] + [f"ib_th{k}" for k in range(6)]
+    return instance(cells, "xbias", "bias", {"iref": "iref", **{name: name for name in outputs},
+                                             "vdd": "vdd", "vss": "0"})
+
+
 def deck(env, cells, codes, baud, symbols, saves, wave):
     """Deck of the clock path at the corner: (deck text, driver launch time).
 
@@ -94,10 +101,7 @@ def deck(env, cells, codes, baud, symbols, saves, wave):
         "* SUPPLY AND BIAS",
         "vdd vdd 0 {vdd}",
         "iref vdd iref 50u",
-        instance(cells, "xbias", "bias", {
-            "iref": "iref", "ib_ctle": "ib_ctle", "ib_comp": "ib_comp", "ib_pulse": "ib_pulse",
-            "ib_ring": "ib_ring", "ib_buf": "ib_buf", **{f"ib_th{k}": f"ib_th{k}" for k in range(6)},
-            **supply}),
+        bias_instance(cells),
         "",
         "* DRIVER AND CHANNEL",
         "xdrv tx_p tx_n 0 pam4_driver",

@@ -104,10 +104,7 @@ def ring_deck(env, cells, code, fine, name):
         f".option {SOLVER['options']}",
         supply(env),
         "iref vdd iref 50u",
-        instance(cells, "xbias", "bias", {
-            "iref": "iref", "ib_ctle": "ib_ctle", "ib_comp": "ib_comp", "ib_pulse": "ib_pulse",
-            "ib_ring": "ib_ring", "ib_buf": "ib_buf", **{f"ib_th{k}": f"ib_th{k}" for k in range(6)},
-            **supply_nets}),
+        clock_path.bias_instance(cells),
         instance(cells, "xpulse", "pulse_gen", {
             "in_p": "vdd", "in_n": "0", **clock_path.bus("pw", DEFAULTS["pw"], 3), "iring_pg": "iring_pg",
             "pulse_p": "pulse_p", "pulse_n": "pulse_n", "tap_p": "tap_p", **supply_nets}),
@@ -155,10 +152,7 @@ def transfer_deck(env, cells, code, span, name):
         f".option {SOLVER['options']}",
         supply(env),
         "iref vdd iref 50u",
-        instance(cells, "xbias", "bias", {
-            "iref": "iref", "ib_ctle": "ib_ctle", "ib_comp": "ib_comp", "ib_pulse": "ib_pulse",
-            "ib_ring": "ib_ring", "ib_buf": "ib_buf", **{f"ib_th{k}": f"ib_th{k}" for k in range(6)},
-            **supply_nets}),
+        clock_path.bias_instance(cells),
         f"vinp src_p 0 pwl(0 {common + low / 2} {start} {common + low / 2} {stop} {common + high / 2})",
         f"vinn src_n 0 pwl(0 {common - low / 2} {start} {common - low / 2} {stop} {common - high / 2})",
         f"rinp src_p pad_p {driver.SOURCE_RESISTANCE:g}",
