@@ -8,12 +8,17 @@ there for the whole 40 ns run: no crossing, so both benches stopped with "no ris
 codes 317 to 319 at ss_cold oscillated from its operating point in the ring testbench and in an
 earlier lane run.
 
-A four-stage ring with one crossing has no static solution in which every stage is linear, so a DC
-state with a full differential on ph0 means a second operating point in which the ring's bias (the
-swing loop or the cascoded DAC of the FL-15 revision) sits in another state. A ring that can come up
-latched would also stay latched on silicon after power-up, so this is a design fault, not a solver
-artefact.
+The run's log shows how it got there: with KLU, dynamic gmin, true gmin and source stepping all
+failed (singular matrix at the drain of the CTLE replica's tail), and ngspice's transient op, its
+last fallback, finished in the latched state. The same deck then gave the balanced operating point
+(every ring phase at 1.548 V) in two other ways: as an op-only run with KLU, where source stepping
+completed, and as a transient with the sparse solver, where dynamic gmin stepping converged at once
+(`/tmp` copies of `free_340.sp`, run by hand after the CI run). So the latched state is reached
+through the transient op, as the whole-slice deck's failures at tt and ss_cold were
+(notes/clkbuf-ff-cold-op.md), and not from a second stable state that stepping finds.
 
-Open: find the second state from an op of ring_osc alone at ss_cold, code 340, with the clock-path
-loads, and make the bias unique (a start-up path on the swing loop). The rows lock_range and the
-lane rows at ss_cold stay on the pending list until then.
+A ring that can come up latched would stay latched on silicon after power-up, so we still treat it
+as a fault to close, not only as a solver choice: the next step is to move the clock-path deck to
+the sparse solver, as the slice deck already is, and to run the ring from a supply ramp to see that
+no latched state survives a power-up. The rows lock_range and the lane rows at ss_cold stay on the
+pending list until then.
