@@ -90,6 +90,24 @@ Adler's half width is proportional to I_inj, so inj 15 at tt (1.82 %) puts a hal
 would be 1.17 % at inj 12 and 1.29 % at inj 13. Neither is simulated, and no other corner has a
 range yet, so no code is proposed for every corner.
 
+## At inj 12, every corner
+
+Schematic, CI run of commit 4e6f749 (`signoff run`, lock bench, inj 12, pw 3, pdtrim 8).
+
+| corner | ring code | f0 (MHz) | held | above (%) | below (%) | range_pct | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| tt | 204 | 625.865 | 1 | 1.079 | 2.270 | 1.079 | 37.1 |
+| ss_hot | 236 | 624.702 | 1 | 1.061 | 2.201 | 1.061 | 34.8 |
+| ss_cold | no figure: the search's code 340 came up latched (notes/clock-ring-latch-ss-cold.md) | | | | | | |
+| ff_cold | 186 | 625.981 | 1 | held at 1.05 | held at 1.05 | none printed: the Adler fit raised | |
+
+The window sits about 0.6% below f0 at tt and ss_hot, so the upper side is the smaller one and
+lies under the 1.1 to 1.3% aimed at, while the lower side is twice as wide. At ff_cold both sides
+held at +-1.05% for 150 UI and three pattern periods, but the three phases (0.956, 0.179 and 0.861
+UI after pulse_p) fit no Adler curve, the upper one being close to a quarter period from the
+zero-offset phase, that is close to the edge. The bench now prints the held 1.05% in that case.
+doc/plots/lock_trace_tt.png shows the three tt trials.
+
 ## Long bisection
 
 `make lock-bisect LOCK_CORNER=<corner> LOCK_INJ=<inj>` bisects each lock edge between 0.5 and 2.5 %
