@@ -110,3 +110,12 @@ Against the budgets: power, code 0, the 625 MHz codes (188 to 317), the step nea
 to 0.15 % a code between the search points) and 910 MHz at ff_cold full code are met. The supply
 step is missed at every corner, by four to eight times, and the static sensitivity (0.25 % per %)
 is missed at ss_hot and ss_cold.
+
+## The lane with the step
+
+We ran the whole lane at tt with vdd dropping 50 mV in 1 ns at symbol 240, 40 symbols into the
+counted window, on the codes that the CI run of commit 4e6f749 found at tt (ring 204, inj 12,
+sel 3, fine 1). It counted 38 errors in 160 symbols, and the ring phase spread over the window
+(resultant 0.43), so the ring slipped after the step, as it did before this repair (47 errors).
+The ring's excursion through the step (2.9% at tt in ring_osc_tb) is still twice the lock range.
+Schematic, 752 bits, 1715 CPU s (`build/lead/final_step.py`, the deck of `make lane-step`).
