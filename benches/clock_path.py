@@ -65,6 +65,20 @@ def bias_instance(cells):
                                              "vdd": "vdd", "vss": "0"})
 
 
+def clock_instances(cells, sel, fine):
+    """clk_buf at sel and fine, clk_div behind clk_fix, and the routing on clk_e and clk_o."""
+    supply = {"vdd": "vdd", "vss": "0"}
+    return [
+        instance(cells, "xbuf", "clk_buf", {
+            **{phase: phase for phase in PHASES}, **bus("sel", sel, 3), **bus("fine", fine, 3),
+            "ibias": "ib_buf", "clk_e": "clk_e", "clk_o": "clk_o", "clk_fix": "clk_fix", **supply}),
+        instance(cells, "xdiv", "clk_div", {"clk": "clk_fix", "clk2": "clk2", "clk_sym": "clk_sym",
+                                            "clk_word": "clk_word", **supply}),
+        f"cw_clk_e clk_e 0 {CLOCK_WIRE:.3e}",
+        f"cw_clk_o clk_o 0 {CLOCK_WIRE:.3e}",
+    ]
+
+
 def deck(env, cells, codes, baud, symbols, saves, wave):
     """Deck of the clock path at the corner: (deck text, driver launch time).
 
@@ -139,13 +153,7 @@ def deck(env, cells, codes, baud, symbols, saves, wave):
             **supply}),
         "",
         "* CLOCKS",
-        instance(cells, "xbuf", "clk_buf", {
-            **phases, **bus("sel", codes["sel"], 3), **bus("fine", codes["fine"], 3), "ibias": "ib_buf",
-            "clk_e": "clk_e", "clk_o": "clk_o", "clk_fix": "clk_fix", **supply}),
-        instance(cells, "xdiv", "clk_div", {"clk": "clk_fix", "clk2": "clk2", "clk_sym": "clk_sym",
-                                            "clk_word": "clk_word", **supply}),
-        f"cw_clk_e clk_e 0 {CLOCK_WIRE:.3e}",
-        f"cw_clk_o clk_o 0 {CLOCK_WIRE:.3e}",
+        *clock_instances(cells, codes["sel"], codes["fine"]),
         "",
         ".control",
         "set num_threads=1",

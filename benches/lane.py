@@ -93,18 +93,19 @@ xbank_o cp cn cm_ref clk_o clk_fix {rails(codes['edge_o'], 1)} clk2 clk_sym
     return deck, t_launch, stop
 
 
+def small_deck_head(env, cells):
+    """Models, cells, solver, supply and the bias block fed 50 uA, for the decks without the slice."""
+    return [f".include {env['header']}", cells, f".option {SOLVER['options']}", supply(env),
+            "iref vdd iref 50u", clock_path.bias_instance(cells)]
+
+
 def ring_deck(env, cells, code, fine, name):
     """The ring running free with its real neighbours: idle edge path, phase detector, clocks."""
     supply_nets = {"vdd": "vdd", "vss": "0"}
     phases = {phase: phase for phase in clock_path.PHASES}
     lines = [
         f"crux-ring fine table {name}",
-        f".include {env['header']}",
-        cells,
-        f".option {SOLVER['options']}",
-        supply(env),
-        "iref vdd iref 50u",
-        clock_path.bias_instance(cells),
+        *small_deck_head(env, cells),
         instance(cells, "xpulse", "pulse_gen", {
             "in_p": "vdd", "in_n": "0", **clock_path.bus("pw", DEFAULTS["pw"], 3), "iring_pg": "iring_pg",
             "pulse_p": "pulse_p", "pulse_n": "pulse_n", "tap_p": "tap_p", **supply_nets}),
@@ -118,13 +119,7 @@ def ring_deck(env, cells, code, fine, name):
         instance(cells, "xpd", "phase_det", {
             "tap_p": "tap_p", **clock_path.bus("pdtrim", DEFAULTS["pdtrim"], 4), "ibias": "ib_pulse",
             **phases, "early": "early", **supply_nets}),
-        instance(cells, "xbuf", "clk_buf", {
-            **phases, **clock_path.bus("sel", 0, 3), **clock_path.bus("fine", fine, 3), "ibias": "ib_buf",
-            "clk_e": "clk_e", "clk_o": "clk_o", "clk_fix": "clk_fix", **supply_nets}),
-        instance(cells, "xdiv", "clk_div", {"clk": "clk_fix", "clk2": "clk2", "clk_sym": "clk_sym",
-                                            "clk_word": "clk_word", **supply_nets}),
-        f"cw_clk_e clk_e 0 {clock_path.CLOCK_WIRE:.3e}",
-        f"cw_clk_o clk_o 0 {clock_path.CLOCK_WIRE:.3e}",
+        *clock_path.clock_instances(cells, 0, fine),
         "cl_clk_e clk_e 0 60f",
         "cl_clk_o clk_o 0 60f",
         transient(FINE_STOP, ["ph0p", "ph0n", "clk_e"], env["dir"] / f"{name}.dat"),
@@ -147,12 +142,7 @@ def transfer_deck(env, cells, code, span, name):
     low, high = span
     lines = [
         f"crux-ring threshold transfer {name}",
-        f".include {env['header']}",
-        cells,
-        f".option {SOLVER['options']}",
-        supply(env),
-        "iref vdd iref 50u",
-        clock_path.bias_instance(cells),
+        *small_deck_head(env, cells),
         f"vinp src_p 0 pwl(0 {common + low / 2} {start} {common + low / 2} {stop} {common + high / 2})",
         f"vinn src_n 0 pwl(0 {common - low / 2} {start} {common - low / 2} {stop} {common - high / 2})",
         f"rinp src_p pad_p {driver.SOURCE_RESISTANCE:g}",
