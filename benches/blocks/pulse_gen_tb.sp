@@ -3,8 +3,9 @@ pulse_gen block testbench
 * Three pulse generators at pw = 0, 3 and 7 get the same complementary CMOS edges. The first four
 * edges are two UI apart, the density of middle crossings in PRBS7 PAM4; the next eight come
 * every UI, the worst case for recovery and power. Each generator takes its starving current
-* from its own ring, which runs at the corner's 625 MHz code with its slice loads, and the edges
-* start once the ring's load bias loop has settled.
+* from its own ring, which runs at the corner's 625 MHz code with the loads it has in the slice
+* (phase_det, v2i, clk_buf with clk_div, routing), and the edges start once the ring's load bias
+* loop has settled.
 .param ui={1/baud} t0=26n tedge=60p
 .csparam half={vdd/2}
 .csparam vdd_s={vdd}
@@ -66,22 +67,29 @@ cw_in_n7 in_n7 0 10f
 
 * RINGS WITH THEIR SLICE LOADS
 * Each ring has its own bias block, an idle injector, a phase detector that samples on the
-* generator's tap, and 15 fF of clock buffer on every phase. The unused bias outputs are left
-* open, which only idles their mirrors.
+* generator's tap, clk_buf at select 0 and fine 0 with clk_div behind it, and 10 fF of routing on
+* every phase, as in the ring's own testbench. The unused bias outputs are left open, which only
+* idles their mirrors.
 iref0 vdd iref0 50u
 xbias0 iref0 ib_ctle0 ib_comp0 ibp0 ibr0 ib_buf0 ib_th0_0 ib_th1_0 ib_th2_0 ib_th3_0 ib_th4_0 ib_th5_0 vdd 0 bias
 xring0 ring8 ring7 ring6 ring5 ring4 ring3 ring2 ring1 ring0 ibr0 iring0 iring_pg0 tail2_0 ph0p_0 ph0n_0 ph45p_0 ph45n_0 ph90p_0 ph90n_0 ph135p_0 ph135n_0 vdd 0 ring_osc
 xv2i0 0 vdd 0 0 0 0 iring0 ph135p_0 ph135n_0 ph0p_0 ph0n_0 tail2_0 vdd 0 v2i
 xpd0 tp0 0 0 0 0 ibp0 ph0p_0 ph0n_0 ph45p_0 ph45n_0 ph90p_0 ph90n_0 ph135p_0 ph135n_0 early0 vdd 0 phase_det
 cflop0 early0 0 5f
-cbuf_ph0p_0 ph0p_0 0 15f
-cbuf_ph0n_0 ph0n_0 0 15f
-cbuf_ph45p_0 ph45p_0 0 15f
-cbuf_ph45n_0 ph45n_0 0 15f
-cbuf_ph90p_0 ph90p_0 0 15f
-cbuf_ph90n_0 ph90n_0 0 15f
-cbuf_ph135p_0 ph135p_0 0 15f
-cbuf_ph135n_0 ph135n_0 0 15f
+xbuf0 ph0p_0 ph0n_0 ph45p_0 ph45n_0 ph90p_0 ph90n_0 ph135p_0 ph135n_0 0 0 0 0 0 0 ib_buf0
++ clk_e0 clk_o0 clk_fix0 vdd 0 clk_buf
+xdiv0 clk_fix0 clk2_0 clk_sym0 clk_word0 vdd 0 clk_div
+cw_clk_e0 clk_e0 0 20f
+cw_clk_o0 clk_o0 0 20f
+cw_clk_fix0 clk_fix0 0 40f
+cw_ph0p_0 ph0p_0 0 10f
+cw_ph0n_0 ph0n_0 0 10f
+cw_ph45p_0 ph45p_0 0 10f
+cw_ph45n_0 ph45n_0 0 10f
+cw_ph90p_0 ph90p_0 0 10f
+cw_ph90n_0 ph90n_0 0 10f
+cw_ph135p_0 ph135p_0 0 10f
+cw_ph135n_0 ph135n_0 0 10f
 .ic v(ph0p_0)=1.6 v(ph0n_0)=1.1
 
 iref3 vdd iref3 50u
@@ -90,14 +98,20 @@ xring3 ring8 ring7 ring6 ring5 ring4 ring3 ring2 ring1 ring0 ibr3 iring3 iring_p
 xv2i3 0 vdd 0 0 0 0 iring3 ph135p_3 ph135n_3 ph0p_3 ph0n_3 tail2_3 vdd 0 v2i
 xpd3 tp3 0 0 0 0 ibp3 ph0p_3 ph0n_3 ph45p_3 ph45n_3 ph90p_3 ph90n_3 ph135p_3 ph135n_3 early3 vdd 0 phase_det
 cflop3 early3 0 5f
-cbuf_ph0p_3 ph0p_3 0 15f
-cbuf_ph0n_3 ph0n_3 0 15f
-cbuf_ph45p_3 ph45p_3 0 15f
-cbuf_ph45n_3 ph45n_3 0 15f
-cbuf_ph90p_3 ph90p_3 0 15f
-cbuf_ph90n_3 ph90n_3 0 15f
-cbuf_ph135p_3 ph135p_3 0 15f
-cbuf_ph135n_3 ph135n_3 0 15f
+xbuf3 ph0p_3 ph0n_3 ph45p_3 ph45n_3 ph90p_3 ph90n_3 ph135p_3 ph135n_3 0 0 0 0 0 0 ib_buf3
++ clk_e3 clk_o3 clk_fix3 vdd 0 clk_buf
+xdiv3 clk_fix3 clk2_3 clk_sym3 clk_word3 vdd 0 clk_div
+cw_clk_e3 clk_e3 0 20f
+cw_clk_o3 clk_o3 0 20f
+cw_clk_fix3 clk_fix3 0 40f
+cw_ph0p_3 ph0p_3 0 10f
+cw_ph0n_3 ph0n_3 0 10f
+cw_ph45p_3 ph45p_3 0 10f
+cw_ph45n_3 ph45n_3 0 10f
+cw_ph90p_3 ph90p_3 0 10f
+cw_ph90n_3 ph90n_3 0 10f
+cw_ph135p_3 ph135p_3 0 10f
+cw_ph135n_3 ph135n_3 0 10f
 .ic v(ph0p_3)=1.6 v(ph0n_3)=1.1
 
 iref7 vdd iref7 50u
@@ -106,14 +120,20 @@ xring7 ring8 ring7 ring6 ring5 ring4 ring3 ring2 ring1 ring0 ibr7 iring7 iring_p
 xv2i7 0 vdd 0 0 0 0 iring7 ph135p_7 ph135n_7 ph0p_7 ph0n_7 tail2_7 vdd 0 v2i
 xpd7 tp7 0 0 0 0 ibp7 ph0p_7 ph0n_7 ph45p_7 ph45n_7 ph90p_7 ph90n_7 ph135p_7 ph135n_7 early7 vdd 0 phase_det
 cflop7 early7 0 5f
-cbuf_ph0p_7 ph0p_7 0 15f
-cbuf_ph0n_7 ph0n_7 0 15f
-cbuf_ph45p_7 ph45p_7 0 15f
-cbuf_ph45n_7 ph45n_7 0 15f
-cbuf_ph90p_7 ph90p_7 0 15f
-cbuf_ph90n_7 ph90n_7 0 15f
-cbuf_ph135p_7 ph135p_7 0 15f
-cbuf_ph135n_7 ph135n_7 0 15f
+xbuf7 ph0p_7 ph0n_7 ph45p_7 ph45n_7 ph90p_7 ph90n_7 ph135p_7 ph135n_7 0 0 0 0 0 0 ib_buf7
++ clk_e7 clk_o7 clk_fix7 vdd 0 clk_buf
+xdiv7 clk_fix7 clk2_7 clk_sym7 clk_word7 vdd 0 clk_div
+cw_clk_e7 clk_e7 0 20f
+cw_clk_o7 clk_o7 0 20f
+cw_clk_fix7 clk_fix7 0 40f
+cw_ph0p_7 ph0p_7 0 10f
+cw_ph0n_7 ph0n_7 0 10f
+cw_ph45p_7 ph45p_7 0 10f
+cw_ph45n_7 ph45n_7 0 10f
+cw_ph90p_7 ph90p_7 0 10f
+cw_ph90n_7 ph90n_7 0 10f
+cw_ph135p_7 ph135p_7 0 10f
+cw_ph135n_7 ph135n_7 0 10f
 .ic v(ph0p_7)=1.6 v(ph0n_7)=1.1
 
 * DEVICES UNDER TEST
@@ -136,17 +156,18 @@ cw_tp7 tp7 0 5f
 set num_threads=1
 
 * RING CODE
+* The 625 MHz codes found by ring_osc_tb.sp, whose loads these rings carry.
 op
 let temp_c = v(tsense)
-let code = 194
+let code = 200
 if vdd_s > 1.85
-  let code = 303
+  let code = 188
 end
 if vdd_s < 1.75
   if temp_c > 50
-    let code = 124
+    let code = 242
   else
-    let code = 219
+    let code = 317
   end
 end
 let rest = code
@@ -156,7 +177,7 @@ foreach b 8 7 6 5 4 3 2 1 0
     let rest = rest - 2^$b
   end
 end
-set ring_code = "$&code"
+set ring_code = $&code
 
 tran 2p $&tstop
 let din = v(in_p0) - v(in_n0)

@@ -95,3 +95,128 @@ come from the measure lines of that run, and it printed no power. The pw 3 width
 the period measured in the same run the pw 3 share spans 0.191 to 0.209 (9%), but only because
 the rings themselves ran between 519 and 693 MHz at their nominal codes. Against 1600 ps, which is
 what the lane sees at 625 MHz, the spread is 40%.
+
+## Second attempt
+
+### Testbench at 625 MHz
+
+The first attempt's rings did not run at 625 MHz because the code table in
+benches/blocks/pulse_gen_tb.sp (194, 124, 219, 303) was found on the ring before its swing
+reference became a resistor drop, and because 15 fF per phase loads the ring more than clk_buf
+does. At tt and code 200 the same ring ran at 594.9 MHz with 15 fF per phase and at 621.3 MHz with
+clk_buf, clk_div and 10 fF of routing (scratch ring decks `build/scratch/ringload*_tb.sp`,
+schematic). The testbench now loads each ring as ring_osc_tb.sp does and takes that testbench's
+625 MHz codes (200, 242, 317, 188). Its rings then run at 620.7 to 626.7 MHz. The testbench also
+printed an empty ring code and an error line, which run_tb.py counted as a failed run. Both are
+fixed.
+
+The ring now needs more current at ss_hot and less at ff_cold, which is the opposite of what the
+first attempt assumed from the older ring. Ring decks as above (schematic, 5 ps maximum step),
+where swing is ph0p peak to peak and the reference is vdd - vref:
+
+| corner | code | ring (MHz) | iring_pg (uA) | swing (V) | reference (V) | iring_pg per volt of swing, against tt |
+|---|---|---|---|---|---|---|
+| tt | 200 | 621.3 | 6.81 | 0.401 | 0.936 | 1.00 |
+| ss_hot | 242 | 626.0 | 7.47 | 0.394 | 1.041 | 1.12 |
+| ss_cold | 317 | 620.9 | 6.99 | 0.443 | 1.009 | 0.93 |
+| ff_cold | 188 | 624.0 | 6.48 | 0.412 | 0.836 | 0.93 |
+
+The current per volt of swing moves by 19% over the corners, so the ring stage's delay is not its
+capacitance times its swing over its current with a fixed factor. It also carries the speed of its
+devices. A pulse stage that copied the ring's swing and current, but not its devices, would still
+miss by about that much.
+
+### Committed block at 625 MHz
+
+Block testbench benches/blocks/pulse_gen_tb.sp as changed above, schematic, runs
+`build/pg2/base_<corner>` (the block is the first attempt's, unchanged). Widths are rising and
+falling data edges; share is the pw 3 width over 1600 ps and, in brackets, over the period
+measured in the same run.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| ring code, frequency | 200, 621.4 MHz | 242, 626.7 MHz | 317, 620.7 MHz | 188, 626.2 MHz |
+| width pw 0 (ps) | 214.7 / 214.8 | 259.2 / 259.2 | 266.7 / 266.8 | 194.8 / 194.9 |
+| width pw 3 (ps) | 323.8 / 324.1 | 372.9 / 373.0 | 383.1 / 383.6 | 305.2 / 305.7 |
+| width pw 7 (ps) | 486.5 / 487.8 | 521.8 / 522.4 | 554.1 / 556.0 | 480.1 / 482.0 |
+| pw 3 share | 0.2025 (0.2013) | 0.2331 (0.2337) | 0.2396 (0.2380) | 0.1909 (0.1913) |
+| pw 3 in UI | 0.405 | 0.466 | 0.479 | 0.382 |
+| tap_p against the centre, pw 0 / 3 / 7 (ps) | -18 / +1 / +8 | no tap in the pulse / -10 / +9 | -1 / +15 / +29 | +7 / +16 / +21 |
+| pulse_p-pulse_n width difference (ps) | 12.0 | 7.4 | 75.5 | 15.8 |
+| power, PRBS density / every UI (mW) | 0.484 / 0.944 | 0.448 / 0.865 | 0.428 / 0.824 | 0.526 / 1.027 |
+
+The pw 3 share spans 0.191 to 0.240, a spread of 24% of tt against the 10% target. Width range,
+code order and power hold at every corner. At ss_hot and pw 0, tap_p rose only after the pulse
+(the testbench printed 713 ps, which it does not flag), so the tap fails there.
+
+### Where the corner dependence comes from
+
+We timed the nodes of one line for a single rising edge after 4 ns of idle, at pw 3, with an ideal
+sink at the ring's iring_pg (`build/scratch/nodes_tb.sp`, schematic). In the committed block each
+stage spends about as long discharging its node to vdd/2 as its restoring inverter then takes to
+switch (85 and 83 ps at tt), and both grow at ss_cold (101 and 108 ps).
+
+- The 1.5 um switch in series with the starving devices limits the discharge at ss_hot. At 4 um
+  the ss_hot width came within 1% of tt (variant D below).
+- A restoring inverter driven by a slow ramp is slowest at ss_cold, where 1.71 V is little more
+  than the sum of the two thresholds at -40 C, so near its switching point neither device
+  conducts much. Low-threshold devices in the restoring inverters removed most of this (variant I).
+- The ramp itself follows the ring. From 90% to 50% of vdd it took 34.2, 35.8, 36.1 and 35.3 ps at
+  tt, ss_hot, ss_cold and ff_cold (variant D).
+
+### Tries
+
+Same single-edge deck, pw 3. Spread is (max - min) / tt.
+
+| variant | change | tt | ss_hot | ss_cold | ff_cold | spread |
+|---|---|---|---|---|---|---|
+| committed | | 321.7 | 372.1 | 380.6 | 301.8 | 24.5% |
+| A | restoring inverters 4 / 0.42 um (P / N) | 241.4 | 278.8 | 284.5 | 221.9 | 25.9% |
+| B | A, input buffers 4 / 2 um | 243.5 | 291.0 | 279.8 | 215.8 | 30.9% |
+| C | B, 70 starving devices, capacitors 2 x 0.8 um | 307.3 | 397.5 | 352.4 | 251.0 | 47.7% |
+| D | B, switch 4 um | 203.9 | 204.3 | 250.3 | 190.8 | 29.2% |
+| E | D, capacitors 2 x 0.8 um | 370.9 | 353.9 | 463.8 | 359.4 | 29.6% |
+| F | E, a pull-down on the stage node, gated by the stage input and the inverter output | 393.6 | 377.0 | 490.4 | 380.5 | 28.8% |
+| G | D, three inverters in place of each restoring inverter | 392 | 473 | 509 | 341 | 42.9% |
+| H | stages inverted: PMOS copies of the iring_pg diode charge NMOS capacitors, NMOS side detects | 330.5 | 428.4 | 404.3 | 266.2 | 49.1% |
+| I | E, low-threshold restoring inverters (PMOS 4 / 0.35, NMOS 0.84 / 0.15 um) | 350.3 | 369.1 | 376.2 | 338.6 | 10.7% |
+| J | I, capacitors 2.5 x 0.8 um | 427.8 | 434.3 | 460.3 | 420.4 | 9.3% |
+| K | J, low-threshold switch | 396.5 | 403.6 | 424.3 | 397.0 | 7.0% |
+| L | I with the committed input buffers and a low-threshold switch | 308.9 | 315.7 | 337.0 | 314.2 | 9.1% |
+
+K and L meet the spread on a single edge but fail in the block deck with twelve edges and ideal
+sinks (`build/scratch/pg_ideal_tb.sp`, tt, schematic), which reproduces the block testbench's tt
+widths within 0.1 ps on the committed block:
+
+- K: the pw 7 pulses (699 ps on a single edge) run into the next edge one UI later and the run
+  stops. With a fixed 2 x 2.25 x 0.8 um capacitor and 1 x 0.8 um code steps, pw 0 / 3 / 7 came to
+  260 / 330 / 370 ps with 159 ps of spread over the edge pattern and 0.676 mW.
+- L: pw 0 / 3 / 7 came to 147 / 288 / 267 ps, no longer in code order, with 441 ps of pattern
+  spread, no tap at pw 0 and 0.662 mW.
+- K with a 3 um precharge device, a fixed 2 x 2.5 x 0.8 um capacitor and 1.25 x 0.8 um code
+  steps: 323 / 445 / 606 ps, 47 ps of pattern spread, tap 40 ps late, 0.716 mW.
+
+The larger nodes are not recharged within one UI, so an edge that follows another by one UI starts
+from a partly discharged line. The capacitance that the spread needs also costs 0.18 to 0.23 mW
+over the committed block, which breaks the 0.6 mW budget.
+
+### Cause of the miss
+
+The width follows the ring only where it is made by the ramp. The switch and the restoring
+inverters behave like logic and slow down by 25 to 30% at the ss corners, where the ring reaches
+625 MHz with only 3 to 10% more current. Pushing the ramp to most of the width brings the spread under 10%, but the
+capacitance it takes costs power beyond the budget and leaves too little time to recharge the
+line between edges one UI apart. The block is therefore left as it was.
+
+### Next
+
+- Keep the stage of L (low-threshold restoring inverters, a wide low-threshold switch) and win
+  back the rest: a precharge sized so that the line recovers within one UI at pw 7, a fixed
+  capacitor with smaller code steps so that pw 7 stays near 0.7 UI, and a power breakdown of the
+  committed block (input buffers, XOR, output drivers) to find the 0.1 mW that the ramp needs.
+- Proposed interface change, for review: ring_osc exports its load bias (vload) to pulse_gen.
+  The delay line is then built from one-eighth copies of the ring stage (the same pair and PMOS
+  loads at vload, tails from iring_pg, loads scaled to an eighth of a ring phase), so the width
+  follows the ring's capacitance, swing, current and device speed by construction. Only the
+  converter from the last stage to CMOS adds a delay of its own. Exporting the swing reference
+  alone would not be enough, by the table at the top of this section.
