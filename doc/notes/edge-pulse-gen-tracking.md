@@ -166,7 +166,7 @@ switch (85 and 83 ps at tt), and both grow at ss_cold (101 and 108 ps).
 
 ### Tries
 
-Same single-edge deck, pw 3. Spread is (max - min) / tt.
+Same single-edge deck, pw 3, widths in ps. Spread is (max - min) / tt.
 
 | variant | change | tt | ss_hot | ss_cold | ff_cold | spread |
 |---|---|---|---|---|---|---|
@@ -204,16 +204,17 @@ over the committed block, which breaks the 0.6 mW budget.
 
 The width follows the ring only where it is made by the ramp. The switch and the restoring
 inverters behave like logic and slow down by 25 to 30% at the ss corners, where the ring reaches
-625 MHz with only 3 to 10% more current. Pushing the ramp to most of the width brings the spread under 10%, but the
-capacitance it takes costs power beyond the budget and leaves too little time to recharge the
-line between edges one UI apart. The block is therefore left as it was.
+625 MHz with only 3 to 10% more current. Pushing the ramp to most of the width brings the spread
+under 10%, but the capacitance it takes costs power beyond the budget and leaves too little time
+to recharge the line between edges one UI apart. The block is therefore left as it was.
 
 ### Next
 
 - Keep the stage of L (low-threshold restoring inverters, a wide low-threshold switch) and win
   back the rest: a precharge sized so that the line recovers within one UI at pw 7, a fixed
   capacitor with smaller code steps so that pw 7 stays near 0.7 UI, and a power breakdown of the
-  committed block (input buffers, XOR, output drivers) to find the 0.1 mW that the ramp needs.
+  committed block (input buffers, XOR, output drivers) to find the 0.1 to 0.2 mW that the larger
+  ramp needs.
 - Proposed interface change, for review: ring_osc exports its load bias (vload) to pulse_gen.
   The delay line is then built from one-eighth copies of the ring stage (the same pair and PMOS
   loads at vload, tails from iring_pg, loads scaled to an eighth of a ring phase), so the width
