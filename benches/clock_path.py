@@ -11,8 +11,9 @@ from fixtures import driver  # noqa: E402
 from measure.wave import crossings, read_wrdata  # noqa: E402
 
 # Solver of every clock-path run. The ring's frequency and locked phase must hold against a
-# 2 ps maximum step before any of these is changed (tool notes).
-SOLVER = {"options": "reltol=1e-3 klu", "step": 2e-12, "max_step": 20e-12}
+# 2 ps maximum step before any of these is changed (tool notes). The sparse solver, because KLU's
+# gmin stepping fails on this deck and its fallbacks once left the ring latched at ss_cold.
+SOLVER = {"options": "reltol=1e-3", "step": 2e-12, "max_step": 20e-12}
 
 SEED = 0x7F
 LAUNCH = 5e-9             # first driver edge; the ring leaves its operating point before it
@@ -29,6 +30,7 @@ FREE_DETUNE = 0.03        # data rate below the baud in the free-running runs
 FREE_FROM = 22e-9         # the ring's swing loop settles in about 20 ns
 FREE_STOP = 40e-9
 SEARCH_STEPS = 6
+BRACKET = (150, 350)      # the 625 MHz codes lie between 188 and 317 at the four corners
 
 
 # DECK
@@ -208,8 +210,9 @@ def free_running(env, cells, codes, log, stop=FREE_STOP, start=FREE_FROM):
 def search_code(env, cells, codes, target, log, pool):
     """(ring code, its free-running frequency) nearest target, by secant steps on the code.
 
-    The codes 0 and 511 bracket the target first; each step then measures the code interpolated
-    between the bracket ends and keeps the side that still holds the target.
+    BRACKET holds the 625 MHz codes of every corner and brackets the target first, widened to code
+    0 or 511 where it does not; each step then measures the code interpolated between the bracket
+    ends and keeps the side that still holds the target.
     """
     found = {}
 
@@ -218,11 +221,16 @@ def search_code(env, cells, codes, target, log, pool):
         runs = pool.map(lambda code: free_running(env, cells, {**codes, "ring": code}, log), ring_codes)
         found.update(zip(ring_codes, runs))
 
-    measure([0, 511])
-    if not found[0] <= target <= found[511]:
-        raise BenchError(f"ring spans {found[0] / 1e6:.1f} to {found[511] / 1e6:.1f} MHz and misses "
-                         f"{target / 1e6:.1f} MHz")
-    low, high = 0, 511
+    low, high = BRACKET
+    measure([low, high])
+    if found[low] > target:
+        low, high = 0, low
+    elif found[high] < target:
+        low, high = high, 511
+    measure([low, high])
+    if not found[low] <= target <= found[high]:
+        raise BenchError(f"ring codes {low} to {high} span {found[low] / 1e6:.1f} to {found[high] / 1e6:.1f} "
+                         f"MHz and miss {target / 1e6:.1f} MHz")
     for _ in range(SEARCH_STEPS):
         if high - low <= 1:
             break

@@ -23,7 +23,7 @@ PHASE_SYMBOLS = 170   # clock-path run: the ring locks in about 110, the eye and
 PHASE_WINDOW = (110, 162)
 FINE_STOP = 40e-9
 FINE_FROM = 22e-9     # the ring's swing loop settles in about 20 ns from the operating point
-RAMP_CYCLES = 500
+RAMP_CYCLES = 250
 TRANSFER_CODE = 80
 STEP_DROP = 0.05      # supply step of --supply-step: 50 mV in 1 ns, in the counted window
 STEP_AT = 40          # symbols after lock
@@ -231,8 +231,8 @@ def slicer_threshold(env, cells, code, log):
 
 
 def threshold_transfer(env, cells, log):
-    """(volts a code, volts at code 0) of the threshold at the slicer input, from three codes."""
-    codes = [-TRANSFER_CODE, 0, TRANSFER_CODE]
+    """(volts a code, volts at code 0) of the threshold at the slicer input, from two codes."""
+    codes = [-TRANSFER_CODE, TRANSFER_CODE]
     found = [slicer_threshold(env, cells, code, log) for code in codes]
     slope, offset = np.polyfit(codes, found, 1)
     log("threshold transfer: " + ", ".join(f"code {c}: {v * 1e3:.1f} mV" for c, v in zip(codes, found))

@@ -19,6 +19,7 @@ from measure.wave import crossings, read_wrdata  # noqa: E402
 
 OFFSET_PCT = 1.05         # data rate offset from 2 f0 on each side
 FALLBACK_PCT = 0.5
+BOUND_PCT = 1.3           # top of the band that inj is set for (1.1 to 1.3% at every corner)
 SETTLE_UI = 150
 HOLD_PERIODS = 3
 ZERO_PERIODS = 1          # the zero-offset trial gives the reference phase and pd_balance only
@@ -103,8 +104,8 @@ def lock_range(env, cells, codes, f0, log, pool):
             above, below = side_ranges_pct(trials[0.0]["phase"], trials[OFFSET_PCT]["phase"],
                                            trials[-OFFSET_PCT]["phase"], OFFSET_PCT)
         except MeasureError as error:
-            log(f"no Adler fit ({error}); both sides held at {OFFSET_PCT} %, printed as the range")
-            above, below = OFFSET_PCT, OFFSET_PCT
+            log(f"no Adler fit ({error})")
+            above = below = bounded_side(env, cells, codes, f0, trials, log)
         return True, above, below, balance
 
     # A lost side prints the largest offset, of OFFSET_PCT and FALLBACK_PCT, at which it held (0 if
@@ -116,6 +117,22 @@ def lock_range(env, cells, codes, f0, log, pool):
         lambda sign: lock_trial(env, cells, codes, f0, sign * FALLBACK_PCT, log)["held"], lost)))
     sides = [OFFSET_PCT if sign not in lost else (FALLBACK_PCT if fallback[sign] else 0.0) for sign in (1, -1)]
     return False, sides[0], sides[1], balance
+
+
+def bounded_side(env, cells, codes, f0, trials, log):
+    """Held bound (%) of the smaller side where both sides held at OFFSET_PCT but no fit was found.
+
+    Each side is tried at BOUND_PCT, the side whose phase moved further first. A side lost there
+    lies between OFFSET_PCT and BOUND_PCT, and OFFSET_PCT is printed; a lock that holds at BOUND_PCT
+    on both sides has no figure.
+    """
+    zero = trials[0.0]["phase"]
+    shift = {sign: abs((trials[sign * OFFSET_PCT]["phase"] - zero + 0.5) % 1.0 - 0.5) for sign in (1, -1)}
+    for sign in sorted(shift, key=lambda side: -shift[side]):
+        if not lock_trial(env, cells, codes, f0, sign * BOUND_PCT, log)["held"]:
+            log(f"lost at {sign * BOUND_PCT:+.2f} %: that side lies between {OFFSET_PCT} and {BOUND_PCT} %")
+            return OFFSET_PCT
+    raise BenchError(f"both sides held at {OFFSET_PCT} and {BOUND_PCT} % and the phases fit no Adler curve")
 
 
 def bisect(env, cells, codes, f0, log, pool):

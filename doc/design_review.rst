@@ -341,7 +341,13 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
      - breaks the no-ideal-source rule
      - The bias block in rl, the th_dacs at their codes in eye, and a ring that starts by itself.
      - rl.sp on the bias block, eye.py on the th_dacs fed by cm_ref, and clock_path.py with no source
-       on a ring node. tests/test_blocks_kit_only.py is not extended to the bench decks yet (pending).
+       on a ring node. tests/test_deck_sources.py builds every deck of the lane, eye, lock and rl
+       benches at tt and fails on a bench source that reaches an IP port; planted decks with a
+       current on a ring phase and sources on a th_dac output fail it. Six decks still break the
+       rule and are listed in the test and in signoff/pending: the eye decks clock their slicers
+       from pulse sources, the threshold-ramp and span decks drive a slicer clock (and the span deck
+       the slicer inputs) from sources, the fine-table deck ties pulse_gen's inputs to the rails and
+       the phase run ties two decoder inputs to the rails.
    * - FL-12
      - The lane read the demux words at the clk_sym falling edge, where demux14 loads the next
        word, with 225 to 277 ps of margin.

@@ -22,3 +22,19 @@ as a fault to close, not only as a solver choice: the next step is to move the c
 the sparse solver, as the slice deck already is, and to run the ring from a supply ramp to see that
 no latched state survives a power-up. The rows lock_range and the lane rows at ss_cold stay on the
 pending list until then.
+
+## Fix
+
+The clock-path deck (the ring search, the lock trials, the fine table and the threshold ramps) now
+takes the sparse solver, as the whole-slice deck already did. On it dynamic gmin stepping converges at
+once to the balanced operating point, where KLU's gmin stepping fails and its later fallbacks decide
+the state. Run again by hand at ss_cold, code 340 (`build/try/free.py`, schematic, 20 ps): 639.3 MHz
+on the sparse solver (40 CPU s), and 641.1 MHz with KLU, whose source stepping completed this time
+(47 CPU s). The sparse solver costs no more here.
+
+With it the lock bench at ss_cold (`python3 benches/lock.py --corner ss_cold`) searched code 316
+(624.5 MHz) in seven runs and held at zero offset and at +-1.05%: 1.186% above and 2.565% below,
+pd_balance 0.143, 34.6 CPU minutes. The lane at ss_cold is in notes/lane-ss-cold.md.
+
+Whether the ring can come up latched from a supply ramp is checked on the ring's own testbench
+(notes/clock-ring-supply.md).

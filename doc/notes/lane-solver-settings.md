@@ -25,3 +25,28 @@ the edge path's data detuned 3% and injection off (free-running frequency after 
   centre the ring on it, so the offset that moves the locked phase above is not carried into them.
 - With KLU and 20 ps the final lane deck costs 1.14 CPU s a simulated bit at tt (752 bits, 859 CPU s,
   lane bench of this round), against about 4 s before.
+
+## KLU from the sparse operating point (second attempt at the lane's CPU)
+
+The final lane deck takes the sparse solver because KLU's operating point of the whole slice falls
+back on a transient op. We tried to keep KLU's speed for the transient alone: an op-only run of the
+lane deck on the sparse solver wrote every node, and a KLU run of the same deck started from those
+values as `.nodeset`, so its Newton iteration began at the solution and needed no stepping. The deck
+was the tt lane deck of `make lane-step` (rx_slice, two rx_bank, driver and channel), cut short,
+schematic, run beside other simulations on the machine (`build/try/klu`).
+
+| run | operating point | 30 ns (CPU s) | 120 ns (CPU s) |
+|---|---|---|---|
+| sparse | dynamic gmin, about 80 s | 221 | 801 |
+| KLU, no nodeset | true gmin after dynamic gmin failed | 197 | |
+| KLU with the sparse op as nodeset | direct | 222 | 622 |
+
+The KLU transient is about 15% faster, and the sparse op that it needs costs the same 80 s, so
+the whole deck gains under 10%. The 1.14 CPU s a bit that KLU gave before the slice's split and the
+lighter demux14 could not be repeated. The lane keeps the sparse solver. The clock-path decks move to
+it too (notes/clock-ring-latch-ss-cold.md), where it was no slower: 40 against 47 CPU s for the
+free-running run at ss_cold, code 340.
+
+The other savings of this round are in the code search: the ring search starts from codes 150 and
+350, which hold the 625 MHz code of every corner, and widens to 0 or 511 only where they do not, and
+the threshold transfer takes two codes on a 250-cycle ramp instead of three on 500 cycles.
