@@ -2,8 +2,8 @@
 + ph135p ph135n early vdd vss
 
 * BIAS
-xbias_n ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdec_n vss ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias_n ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdec_n vss ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ holds ibias against the ramp's start
 cw_ibias ibias vss 2f  $ estimated wire load
 
 * TRIM CODE
@@ -17,38 +17,45 @@ xcode1_n trim1_b pdtrim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xcode0_p trim0_b pdtrim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcode0_n trim0_b pdtrim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* TRIM DELAY
-* tap_p rises at the pulse centre and stays low for only about half a pulse width, so a buffer
-* drives the trim stage and a wide PMOS recharges dly in that time. The starved NMOS discharges
-* dly from vdd to the threshold of the clock inverter with about 60 uA from six copies of ibias,
-* and each 0.42 x 0.18 um capacitor unit is one step. The switch sits below the starving device,
-* so dly shares no charge with its source at the start.
-xin1_p tap_b tap_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xin1_n tap_b tap_p vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xin2_p tap_d tap_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin2_n tap_d tap_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdly_p dly tap_d vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdly_s dly ibias sx vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdly_n sx tap_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcap0 trim0_b dly trim0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1 trim1_b dly trim1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2 trim2_b dly trim2_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3 trim3_b dly trim3_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_tap_d tap_d vss 1f  $ estimated wire load
+* RAMP
+* The rising tap_p starts a constant-current discharge of dly, and the sample clock stops it and
+* recharges dly as soon as it fires, so dly has the rest of the period to recover whatever the
+* width of the tap's low phase. The switches sit above the current source, so its source stays
+* at vss and the mirror holds its ratio.
+xramp_d dly clk_b rt vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xramp_t rt tap_p rs vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xramp_s rs ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=11 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 27.5 uA
+xpre_t dly tap_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpre_d dly clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xfix vss dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ sets the delay at code 0
+* One trim unit makes about 8 to 10 ps of ramp at 27.5 uA. The units of bits 0 to 2 are 0.7% wider
+* than bit 3's, which evens out the step from code 7 to code 8.
+xcap0 trim0_b dly trim0_b vss sky130_fd_pr__nfet_01v8 w=0.453 l=0.15 ad=0.1314 as=0.1314 pd=1.49 ps=1.49
+xcap1 trim1_b dly trim1_b vss sky130_fd_pr__nfet_01v8 w=0.453 l=0.15 m=2 ad=0.1314 as=0.1314 pd=1.49 ps=1.49
+xcap2 trim2_b dly trim2_b vss sky130_fd_pr__nfet_01v8 w=0.453 l=0.15 m=4 ad=0.1314 as=0.1314 pd=1.49 ps=1.49
+xcap3 trim3_b dly trim3_b vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 m=8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 cw_dly dly vss 1f  $ estimated wire load
 
 * SAMPLE CLOCK
-xck1_p clk1 dly vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ puts the threshold near vdd/2 at every corner
-xck1_n clk1 dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xck2_p clk_b clk1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xck2_n clk_b clk1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xck3_p clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xck3_n clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* det turns the ramp into an edge. clk_b = not (tap_p and (det or clk)), so the clock rises when
+* dly crosses det's threshold, holds while dly recovers, and is cleared by tap_p itself, since the
+* tap's low phase can be shorter than 150 ps. Low-threshold devices on det keep it switching
+* promptly on the slow ramp at ss_cold.
+xdet_p det dly vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=3.98 ps=3.98
+xdet_n det dly vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, to limit the through current on the slow ramp
+xck_rp clk_b tap_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xck_dp clk_b det cu vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xck_hp cu clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xck_rn clk_b tap_p cm vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xck_dn cm det vss vss sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xck_hn cm clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xck_p clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xck_n clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 cw_clk clk vss 2f  $ estimated wire load
 
 * SAMPLERS
-* At the middle trim code the samplers decide about three ring stages after the pulse centre, so
-* they take stage 3 (ph135) and stage 5, which is stage 1 crossed. In lock a stage is exactly
+* At the middle trim code the samplers decide three ring stages after the pulse centre, so they
+* take stage 3 (ph135) and stage 5, which is stage 1 crossed. In lock a stage is exactly
 * 0.25 UI, so early balances where stage 0 crosses at the pulse centre. a is high when stage 3
 * is above its crossing, b when stage 1 is below its own.
 xsa ph135p ph135n clk a ab vdd vss phase_det_sampler
@@ -76,15 +83,15 @@ xxn4 x4 b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 
 * StrongARM latch with an SR latch behind it; q is high when inp > inn at the clock's rising edge
 .subckt phase_det_sampler inp inn clk q qb vdd vss
-xt t clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt t clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xip dp inp t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xin dn inn t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnp on op dp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnn op on dn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpp on op vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpn op on vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrp on clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrn op clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnp on op dp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnn op on dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp on op vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpn op on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp on clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrn op clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SR LATCH
 * on falls when inp wins, which sets q

@@ -23,85 +23,104 @@ cw_tap_mid tap_mid 0 20f
 * RING-LIKE PHASES
 * Trapezoids behind 5 kohm, about the ring's load resistance, so edges at the pins are real.
 * Stage 5 (stage 1 crossed) follows stage 3 by two stages. The trim DUTs see stage 3 change sign
-* 400 ps before each tap, so early toggles at every tap.
+* 400 ps before each tap, so early toggles at every tap. Each DUT has its own 5 kohm and 10 fF,
+* as each ring node drives one detector, so that no sampler's kickback reaches another's input.
 vph_t_p ph_t_ps 0 pulse(0.85 1.45 2.2n 100p 100p {period-100p} {2*period})
 vph_t_n ph_t_ns 0 pulse(1.45 0.85 2.2n 100p 100p {period-100p} {2*period})
-rph_t_p ph_t_ps ph_t_p 5k
-rph_t_n ph_t_ns ph_t_n 5k
 vph_s_p ph_s_p 0 1.45
 vph_s_n ph_s_n 0 0.85
-rph_s_p ph_s_p ph_sp 5k
-rph_s_n ph_s_n ph_sn 5k
-cw_ph_t_p ph_t_p 0 10f
-cw_ph_t_n ph_t_n 0 10f
-cw_ph_sp ph_sp 0 10f
-cw_ph_sn ph_sn 0 10f
+.subckt tb_phases tps tns sps sns tp tn sp sn
+rtp tps tp 5k
+rtn tns tn 5k
+rsp sps sp 5k
+rsn sns sn 5k
+ctp tp 0 10f
+ctn tn 0 10f
+csp sp 0 10f
+csn sn 0 10f
+.ends tb_phases
 
 * TRIM DUTS, CODES 0 TO 15
 vbias_src vbias_src 0 {vdd}
 xtapd0 tap_mid tap0 vdd 0 tb_inv wn=0.5 wp=1
 ibias0 vbias_src ib0 10u
-xdut0 tap0 0 0 0 0 ib0 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early0 vdd 0 phase_det
+xph0 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p0 ph_t_n0 ph_sp0 ph_sn0 tb_phases
+xdut0 tap0 0 0 0 0 ib0 ph_sn0 ph_sp0 ph_sn0 ph_sp0 ph_sn0 ph_sp0 ph_t_p0 ph_t_n0 early0 vdd 0 phase_det
 cflop0 early0 0 5f
 xtapd1 tap_mid tap1 vdd 0 tb_inv wn=0.5 wp=1
 ibias1 vbias_src ib1 10u
-xdut1 tap1 0 0 0 vdd ib1 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early1 vdd 0 phase_det
+xph1 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p1 ph_t_n1 ph_sp1 ph_sn1 tb_phases
+xdut1 tap1 0 0 0 vdd ib1 ph_sn1 ph_sp1 ph_sn1 ph_sp1 ph_sn1 ph_sp1 ph_t_p1 ph_t_n1 early1 vdd 0 phase_det
 cflop1 early1 0 5f
 xtapd2 tap_mid tap2 vdd 0 tb_inv wn=0.5 wp=1
 ibias2 vbias_src ib2 10u
-xdut2 tap2 0 0 vdd 0 ib2 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early2 vdd 0 phase_det
+xph2 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p2 ph_t_n2 ph_sp2 ph_sn2 tb_phases
+xdut2 tap2 0 0 vdd 0 ib2 ph_sn2 ph_sp2 ph_sn2 ph_sp2 ph_sn2 ph_sp2 ph_t_p2 ph_t_n2 early2 vdd 0 phase_det
 cflop2 early2 0 5f
 xtapd3 tap_mid tap3 vdd 0 tb_inv wn=0.5 wp=1
 ibias3 vbias_src ib3 10u
-xdut3 tap3 0 0 vdd vdd ib3 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early3 vdd 0 phase_det
+xph3 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p3 ph_t_n3 ph_sp3 ph_sn3 tb_phases
+xdut3 tap3 0 0 vdd vdd ib3 ph_sn3 ph_sp3 ph_sn3 ph_sp3 ph_sn3 ph_sp3 ph_t_p3 ph_t_n3 early3 vdd 0 phase_det
 cflop3 early3 0 5f
 xtapd4 tap_mid tap4 vdd 0 tb_inv wn=0.5 wp=1
 ibias4 vbias_src ib4 10u
-xdut4 tap4 0 vdd 0 0 ib4 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early4 vdd 0 phase_det
+xph4 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p4 ph_t_n4 ph_sp4 ph_sn4 tb_phases
+xdut4 tap4 0 vdd 0 0 ib4 ph_sn4 ph_sp4 ph_sn4 ph_sp4 ph_sn4 ph_sp4 ph_t_p4 ph_t_n4 early4 vdd 0 phase_det
 cflop4 early4 0 5f
 xtapd5 tap_mid tap5 vdd 0 tb_inv wn=0.5 wp=1
 ibias5 vbias_src ib5 10u
-xdut5 tap5 0 vdd 0 vdd ib5 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early5 vdd 0 phase_det
+xph5 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p5 ph_t_n5 ph_sp5 ph_sn5 tb_phases
+xdut5 tap5 0 vdd 0 vdd ib5 ph_sn5 ph_sp5 ph_sn5 ph_sp5 ph_sn5 ph_sp5 ph_t_p5 ph_t_n5 early5 vdd 0 phase_det
 cflop5 early5 0 5f
 xtapd6 tap_mid tap6 vdd 0 tb_inv wn=0.5 wp=1
 ibias6 vbias_src ib6 10u
-xdut6 tap6 0 vdd vdd 0 ib6 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early6 vdd 0 phase_det
+xph6 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p6 ph_t_n6 ph_sp6 ph_sn6 tb_phases
+xdut6 tap6 0 vdd vdd 0 ib6 ph_sn6 ph_sp6 ph_sn6 ph_sp6 ph_sn6 ph_sp6 ph_t_p6 ph_t_n6 early6 vdd 0 phase_det
 cflop6 early6 0 5f
 xtapd7 tap_mid tap7 vdd 0 tb_inv wn=0.5 wp=1
 ibias7 vbias_src ib7 10u
-xdut7 tap7 0 vdd vdd vdd ib7 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early7 vdd 0 phase_det
+xph7 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p7 ph_t_n7 ph_sp7 ph_sn7 tb_phases
+xdut7 tap7 0 vdd vdd vdd ib7 ph_sn7 ph_sp7 ph_sn7 ph_sp7 ph_sn7 ph_sp7 ph_t_p7 ph_t_n7 early7 vdd 0 phase_det
 cflop7 early7 0 5f
 xtapd8 tap_mid tap8 vdd 0 tb_inv wn=0.5 wp=1
 ibias8 vbias_src ib8 10u
-xdut8 tap8 vdd 0 0 0 ib8 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early8 vdd 0 phase_det
+xph8 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p8 ph_t_n8 ph_sp8 ph_sn8 tb_phases
+xdut8 tap8 vdd 0 0 0 ib8 ph_sn8 ph_sp8 ph_sn8 ph_sp8 ph_sn8 ph_sp8 ph_t_p8 ph_t_n8 early8 vdd 0 phase_det
 cflop8 early8 0 5f
 xtapd9 tap_mid tap9 vdd 0 tb_inv wn=0.5 wp=1
 ibias9 vbias_src ib9 10u
-xdut9 tap9 vdd 0 0 vdd ib9 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early9 vdd 0 phase_det
+xph9 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p9 ph_t_n9 ph_sp9 ph_sn9 tb_phases
+xdut9 tap9 vdd 0 0 vdd ib9 ph_sn9 ph_sp9 ph_sn9 ph_sp9 ph_sn9 ph_sp9 ph_t_p9 ph_t_n9 early9 vdd 0 phase_det
 cflop9 early9 0 5f
 xtapd10 tap_mid tap10 vdd 0 tb_inv wn=0.5 wp=1
 ibias10 vbias_src ib10 10u
-xdut10 tap10 vdd 0 vdd 0 ib10 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early10 vdd 0 phase_det
+xph10 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p10 ph_t_n10 ph_sp10 ph_sn10 tb_phases
+xdut10 tap10 vdd 0 vdd 0 ib10 ph_sn10 ph_sp10 ph_sn10 ph_sp10 ph_sn10 ph_sp10 ph_t_p10 ph_t_n10 early10 vdd 0 phase_det
 cflop10 early10 0 5f
 xtapd11 tap_mid tap11 vdd 0 tb_inv wn=0.5 wp=1
 ibias11 vbias_src ib11 10u
-xdut11 tap11 vdd 0 vdd vdd ib11 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early11 vdd 0 phase_det
+xph11 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p11 ph_t_n11 ph_sp11 ph_sn11 tb_phases
+xdut11 tap11 vdd 0 vdd vdd ib11 ph_sn11 ph_sp11 ph_sn11 ph_sp11 ph_sn11 ph_sp11 ph_t_p11 ph_t_n11 early11 vdd 0 phase_det
 cflop11 early11 0 5f
 xtapd12 tap_mid tap12 vdd 0 tb_inv wn=0.5 wp=1
 ibias12 vbias_src ib12 10u
-xdut12 tap12 vdd vdd 0 0 ib12 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early12 vdd 0 phase_det
+xph12 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p12 ph_t_n12 ph_sp12 ph_sn12 tb_phases
+xdut12 tap12 vdd vdd 0 0 ib12 ph_sn12 ph_sp12 ph_sn12 ph_sp12 ph_sn12 ph_sp12 ph_t_p12 ph_t_n12 early12 vdd 0 phase_det
 cflop12 early12 0 5f
 xtapd13 tap_mid tap13 vdd 0 tb_inv wn=0.5 wp=1
 ibias13 vbias_src ib13 10u
-xdut13 tap13 vdd vdd 0 vdd ib13 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early13 vdd 0 phase_det
+xph13 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p13 ph_t_n13 ph_sp13 ph_sn13 tb_phases
+xdut13 tap13 vdd vdd 0 vdd ib13 ph_sn13 ph_sp13 ph_sn13 ph_sp13 ph_sn13 ph_sp13 ph_t_p13 ph_t_n13 early13 vdd 0 phase_det
 cflop13 early13 0 5f
 xtapd14 tap_mid tap14 vdd 0 tb_inv wn=0.5 wp=1
 ibias14 vbias_src ib14 10u
-xdut14 tap14 vdd vdd vdd 0 ib14 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early14 vdd 0 phase_det
+xph14 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p14 ph_t_n14 ph_sp14 ph_sn14 tb_phases
+xdut14 tap14 vdd vdd vdd 0 ib14 ph_sn14 ph_sp14 ph_sn14 ph_sp14 ph_sn14 ph_sp14 ph_t_p14 ph_t_n14 early14 vdd 0 phase_det
 cflop14 early14 0 5f
 xtapd15 tap_mid tap15 vdd 0 tb_inv wn=0.5 wp=1
 ibias15 vbias_src ib15 10u
-xdut15 tap15 vdd vdd vdd vdd ib15 ph_sn ph_sp ph_sn ph_sp ph_sn ph_sp ph_t_p ph_t_n early15 vdd 0 phase_det
+xph15 ph_t_ps ph_t_ns ph_s_p ph_s_n ph_t_p15 ph_t_n15 ph_sp15 ph_sn15 tb_phases
+xdut15 tap15 vdd vdd vdd vdd ib15 ph_sn15 ph_sp15 ph_sn15 ph_sp15 ph_sn15 ph_sp15 ph_t_p15 ph_t_n15 early15 vdd 0 phase_det
 cflop15 early15 0 5f
 
 * EARLY AND LATE CASES AT CODE 8

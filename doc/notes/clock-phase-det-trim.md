@@ -90,3 +90,104 @@ than 1 ns after tap_p, past the second crossing of the late cases, so both read 
 is short of 120 ps at the slow corners, where the smallest steps (about 4 ps) suggest that the trim
 node is still not fully recharged in the short low phase of tap_p. The power is over the 0.1 mW
 budget at every corner with a figure. None of the three fixes above was tried in the time given.
+
+## Second attempt
+
+### Design
+
+The trim delay is now one current ramp on the node dly, started by tap_p and stopped by the
+sample clock. While tap_p is low, dly sits at vdd. The rising tap_p connects dly to a copy of
+ibias (11 devices against a 4-device diode, 27.5 uA nominal), and dly falls through the threshold
+of det, an inverter of low-threshold devices. A set-reset gate, clk_b = not (tap_p and (det or
+clk)), raises the samplers' clock at that crossing and holds it until tap_p falls. As soon as clk_b
+falls it also stops the discharge and recharges dly, so the recharge no longer depends on the
+tap's low phase, and dly swings by about 1 V instead of the full supply.
+
+The trim capacitors are NMOS gates on dly switched by their channel side, as before: 15 binary
+units of 0.453 x 0.15 um (bits 0 to 2) and 0.45 x 0.15 um (bit 3), with one 0.42 x 0.35 um fixed
+unit. The samplers still take stage 3 and stage 5 (stage 1 crossed), the SR latches and the XNOR
+are unchanged, and the samplers' clocked devices are smaller (tail 0.42 um, latch and reset
+devices 0.42 um) for power.
+
+| load | first attempt | second attempt |
+|---|---|---|
+| gate on each of ph0p .. ph135n | 0.42 x 0.15 um (0.063 um2) | 0.42 x 0.15 um (0.063 um2), unchanged |
+| gate on tap_p | 2.25 um of width, 0.34 um2 | 3.10 um of width, 0.47 um2 |
+
+### Causes of the first attempt's misses
+
+- Range and step at the slow corners: dly was recharged only while tap_p was low (130 to 190 ps),
+  so at ss the codes above 0 started from a lower voltage and the steps shrank to 3.6 ps.
+- Power: dly was discharged to ground every period at 60 uA, and a 4/2 um buffer and a 6 um
+  recharge PMOS switched every period, 132 to 170 uW against 100.
+- Wrong decisions at ss: the fixed delay was long (560 to 660 ps) and made of inverters driven by
+  slow ramps, so it moved by about 150 ps over the corners and put the sampling instant past the
+  bench's window.
+- Steps above 10 ps at tt and ff_cold: the 0.42 x 0.18 um units at 60 uA gave 9.1 and 9.5 ps a
+  step on average there, so the spread of the steps, which the bench's shared phase nodes widen
+  (next line), reached 10.3 and 10.5 ps.
+- The bench itself: the 16 trim DUTs shared one 5 kohm and 10 fF pair of phase nodes, so each
+  sampler's kickback reached the inputs of the others at code-dependent times. On the first
+  version of the new block at tt this read the steps as 9.5 falling to 8.4 ps over the codes and
+  the range 8 ps long (136 ps against 128 ps with a node pair for each DUT, phase_det_tb.sp at tt,
+  schematic).
+  The bench now gives each DUT its own 5 kohm and 10 fF, as each ring node drives one detector.
+
+### Results
+
+Block testbench benches/blocks/phase_det_tb.sp with a node pair for each DUT, schematic, one run
+a corner. Delay is from tap_p to the change of early; power is one detector at code 8 with a tap
+every ring period, its 10 uA bias included. The sampling instant is where early flips at code 8,
+against the stage 3 crossing after the tap source's edge, from a one-DUT scratch deck
+(build/pd2/window.py) with the bench's tap path; the bench's cases are right for 550 to 750 ps.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| range, code 0 to 15 | 138 ps | 122 ps | 145 ps | 143 ps |
+| step, smallest / largest | 8.9 / 9.4 ps | 7.7 / 8.4 ps | 9.4 / 9.9 ps | 9.3 / 9.8 ps |
+| delay, code 0 / 8 / 15 | 758 / 831 / 896 ps | 961 / 1026 / 1083 ps | 1005 / 1081 / 1150 ps | 648 / 723 / 791 ps |
+| power at code 8 | 90 uW | 85 uW | 80 uW | 99 uW |
+| wrong decisions of 4 | 0 | 0 | 2 (both late cases) | 0 |
+| sampling instant at code 8 | 633 ps | 733 ps | 789 ps | 573 ps |
+
+Range, step and power meet their targets at every corner. At ss_cold the late cases read early:
+the sampling instant lies 789 ps after the tap, beyond the 750 ps edge of the window.
+
+### What still fails
+
+The sampling instant at code 8 spreads over 216 ps across the corners, more than the 200 ps
+window of the bench, so no placement of the fixed delay meets every corner. We placed it for
+about equal margins at ff_cold (23 ps) and ss_hot (17 ps). The parts of the spread, from the same
+window.py runs, as times after the tap source's edge:
+
+| part | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| tap_p at the pin (bench's tap path) | 120 ps | 134 ps | 127 ps | 106 ps |
+| samplers' clock | 614 ps | 684 ps | 741 ps | 573 ps |
+| of which det to clock | 114 ps | 154 ps | 144 ps | 91 ps |
+| dly where det switches | 0.85 V | 0.80 V | 0.68 V | 0.91 V |
+| sampling instant less clock | 19 ps | 49 ps | 48 ps | 1 ps |
+
+From ff_cold to ss_cold, 21 ps of the 216 are the bench's tap path, 53 ps the clock gate and buffer
+after det, 94 ps the ramp, and 47 ps the samplers:
+
+- The ramp falls at 2.1 to 2.7 mV/ps and ends where det switches, which on a slow input happens late
+  when det is slow: at 0.68 V on dly at ss_cold against 0.91 V at ff_cold. The lower supply at
+  ss_cold, which would shorten the ramp, is more than lost to this.
+- The samplers decide later relative to their clock at the slow corners, since their small
+  clocked devices integrate slowly at 1.71 V. Low-threshold input, tail and latch devices in the
+  samplers cut the total spread from 216 to 200 ps (window.py at the four corners, on the first
+  version of the new block), not enough on their own.
+
+### Next
+
+- Split the delay in two: a fixed ramp ending at an NMOS threshold, which is shorter at the slow
+  corners and so offsets the gates and the samplers, followed by the trim ramp ending at det,
+  whose step should not follow the process. One ramp cannot do both, since its step grows with
+  the same voltage swing that sets its fixed part.
+- Low-threshold sampler devices, with the power they add found elsewhere (ff_cold is at 99 uW).
+- Sample stage 1 with a fixed part of about 200 ps, which shortens the gates' share; the bench's
+  cases would then move with the sampled stages.
+
+The block meets every target but the ss_cold decision and is better than the first attempt on
+every row, so it can be merged as the second attempt while FL-3 stays open.
