@@ -3,10 +3,10 @@
 
 * DELAY STAGES
 * Stage 0 takes ph135 crossed, so four non-inverting stages close the ring.
-x0 ph135n ph135p ph0p ph0n tail0 vload vtail vdd vss ring_osc_stage
-x1 ph0p ph0n ph45p ph45n tail1 vload vtail vdd vss ring_osc_stage
-x2 ph45p ph45n ph90p ph90n tail2 vload vtail vdd vss ring_osc_stage
-x3 ph90p ph90n ph135p ph135n tail3 vload vtail vdd vss ring_osc_stage
+x0 ph135n ph135p ph0p ph0n tail0 vload vtail vcas vdd vss ring_osc_stage
+x1 ph0p ph0n ph45p ph45n tail1 vload vtail vcas vdd vss ring_osc_stage
+x2 ph45p ph45n ph90p ph90n tail2 vload vtail vcas vdd vss ring_osc_stage
+x3 ph90p ph90n ph135p ph135n tail3 vload vtail vcas vdd vss ring_osc_stage
 
 cw_ph0p ph0p vss 10f  ; estimated wire load
 cw_ph0n ph0n vss 10f  ; estimated wire load
@@ -44,58 +44,88 @@ xs2 s2 ring2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xs1 s1 ring1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs0 s0 ring0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* DAC CASCODE
-* The cascode keeps the units' drains off pdac, which follows vdd: without it their drain
-* capacitance held pdac back through a supply step and their output conductance set the tail
-* current by vdd. vcas comes from a resistor and a diode, not from pdac, because a bias copied
-* from pdac closed a loop that oscillated with a 25 ns period.
-xcas pdac vcas psum vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* CASCODE BIAS
+* One gate line for every cascode in the block. The long diode puts psum and the tail sources
+* near 0.25 V, so the weak-inversion units stay saturated; vcas comes from a resistor and a
+* diode, not from pdac, because a bias copied from pdac closed a loop that oscillated with a
+* 25 ns period.
 xrcas vdd vcas vss sky130_fd_pr__res_xhigh_po_0p35 l=60
-xcb_n vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcb_n vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcb_c vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2
+
+* DAC CASCODE
+* Keeps the units' drains off pdac, which follows vdd.
+xcas pdac vcas psum vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * TAIL MIRROR
-* Long devices, so the copy's drain voltage (vdd - vtail) moves its current little.
-xpd pdac pdac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
-xpc vtail pdac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+* 2 um channels, so the copy's drain voltage (vdd - vtail) moves its current little, and wide
+* enough to leave pdac 0.45 V for the cascode at ss_cold, code 511. The gate capacitor holds
+* vtail against the drain-gate kick of the mirror copy through a supply step.
+xpd pdac pdac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+xpc vtail pdac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
 xdac vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 xct vtail vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xct_m vss vtail vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4
 
-* TAIL COPY FOR V2I
-* iring sinks one eighth of a stage's tail current from the injector.
-xiring iring vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-xiring_pg iring_pg vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+* TAIL COPIES FOR V2I AND PULSE_GEN
+* Each sinks one eighth of a stage's tail current, cascoded like the stage tails.
+xiring_c iring vcas iring_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xiring iring_s vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xiring_pg_c iring_pg vcas iring_pg_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xiring_pg iring_pg_s vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 
 * SWING REPLICA
 * A quarter-size half stage carrying its full tail current. The amplifier below sets the load gate so
 * that this half stage drops the swing reference, which holds the swing at every code and corner.
+* xcr does for the replica what xcc does in each stage.
 xrl rep vload vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xrn rep vdd rtail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xrt rtail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xrtc rtail vcas rsrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xrt rsrc vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xcr vdd rsrc sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 
 * SWING REFERENCE
 * vdd - vref is a copy of ibias through a resistor, so the swing does not follow the supply. The
-* capacitor to vdd carries vref with a supply step at once, so the load bias loop is not
-* disturbed.
+* sink is cascoded so that vref's drain swing stays off the ibias line. The capacitor to vdd
+* carries vref through a supply step; it is kept small so that vref follows a change of ibias
+* in about 20 ns, as the tail currents do, and the ratio of tail current to swing holds.
+* xrtilt draws vref / R from the reference, so the swing grows by about 0.25 % per % of vdd.
+* That cancels most of the rise of frequency with vdd at a fixed swing (0.24 %/% at tt and
+* 0.35 %/% at ss_cold without it), which comes from the tail copies and the load capacitance.
 xrref vdd vref vss sky130_fd_pr__res_xhigh_po_0p35 l=29
-xsink vref ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=150
-xcref vdd vref sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xsink_c vref vcas sinks vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink sinks ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=158
+xrtilt vref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=190
+xcref vdd vref sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * LOAD BIAS AMPLIFIER
-* The pair's drain on the vref side is the load gate itself; with inputs near 0.75 V there is no
-* room for a mirror, and the weak-inversion tail keeps 0.1 V of headroom at ss_cold. The pair is
-* low-threshold because vref sits near 0.7 V at ss_cold, where the resistor runs high.
-xot otail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=300
-xoa vload vref otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xob vdd rep otail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS pair, so the tail sits between vdd and nodes that follow vdd and nothing on a ground
+* referenced bias line sees the supply step. ampb is mirrored into the load diode; the pair
+* runs unbalanced by 0.1 to 0.3 V, as the NMOS pair before it did, and the swing reference is
+* sized for the offset.
+xab_n abs ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40
+xab_c apd vcas abs vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xab_p apd apd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xat atail apd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xpa ampa vref atail atail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb ampb rep atail atail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna ampa ampa vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd ampb ampb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnm vload ampb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld vload vload vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* The dominant pole of the loop, well below the replica's own
 xcl vload vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .ends ring_osc
 
-.subckt ring_osc_stage inp inn outp outn tail vload vtail vdd vss
+.subckt ring_osc_stage inp inn outp outn tail vload vtail vcas vdd vss
+
+* A supply step moves tail and both outputs with vdd, and the charge that their ground
+* capacitance gives up would come out of the pair current. xcc takes the same charge from vdd
+* into the cascode source, so the pair current holds through the edge.
 xin outn inp tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=4
 xip outp inn tail vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=4
 xlp outp vload vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4
 xln outn vload vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4
-xt tail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
+xtc tail vcas tsrc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16  ; wide and short for 0.2 V at tsrc, ss_cold
+xt tsrc vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
+xcc vdd tsrc sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ends ring_osc_stage

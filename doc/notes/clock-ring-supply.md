@@ -119,3 +119,155 @@ sel 3, fine 1). It counted 38 errors in 160 symbols, and the ring phase spread o
 (resultant 0.43), so the ring slipped after the step, as it did before this repair (47 errors).
 The ring's excursion through the step (2.9% at tt in ring_osc_tb) is still twice the lock range.
 Schematic, 752 bits, 1715 CPU s (`build/lead/final_step.py`, the deck of `make lane-step`).
+
+## Second attempt
+
+### What moved the frequency
+
+We first looked inside the landed ring through the step (scratch deck: ring_osc_tb's netlist at
+tt, code 200, the step at 30 ns, cycle frequencies and bias nodes averaged over each cycle; 5 ps
+maximum step, schematic). Four things moved, in this order of size:
+
+- The output nodes and the tail nodes must fall 50 mV with vdd, and their capacitance to ground
+  gives up its charge into the tail current source. The pair current drops for the length of the
+  edge and the swing with it (peak differential 0.43 V to 0.39 V for one half cycle), so the cycle
+  after the edge ran about 3 % fast. No bias node is involved, and the replica loop is far too slow
+  to see it.
+- vtail fell 2.6 mV in the first nanosecond and stayed 1.3 mV low. pdac lagged vdd by 5 mV, and
+  the DAC units sat at psum = 0.09 V, at the edge of saturation, so the 3 mV that psum moved with
+  vcas (fed by a resistor from vdd) changed their current.
+- ibias fell 0.45 mV at the edge: the drains of the swing sink (150 units) and of the amplifier
+  tail (300 units) follow vdd and kick the shared gate line through their overlap capacitance. In
+  weak inversion that is 1.3 % of every current in the block. With both moved off the line
+  (variant 1 below) ibias fell 0.2 mV, which is the bias block's own output moving.
+- The load bias amplifier sits at an offset that depends on its own tail current, so any change
+  of that current moves the swing until the loop, whose gain is low, catches up.
+
+### Design
+
+The delay stages, the DAC and the replica loop keep their structure; what changed holds the
+currents where they are made and keeps ground-referenced bias lines away from nodes that follow vdd.
+
+- One cascode gate line (vcas, about 0.96 V from a resistor into a 0.42/4 um diode) serves a
+  cascode under every stage tail, the replica tail, iring, iring_pg, the swing sink and the DAC.
+  psum and the tail sources now sit at 0.15 to 0.3 V, so the units are saturated and the drains
+  that follow vdd no longer touch vtail or ibias. tail2 is still the top of stage 2's tail, where
+  v2i injects.
+- The PMOS mirror from pdac to vtail is 8/2 um x 8 (was 8/1 x 2), which keeps pdac at 0.45 V at
+  ss_cold, code 511, and a 4 x 10/10 um gate capacitor on vtail holds it against the kick of the
+  mirror copy.
+- The load bias amplifier has a PMOS low-threshold pair with its tail fed from vdd, so its tail
+  current does not move with the step, and ampb is mirrored into the load diode.
+- Each stage has a 7 x 7 um MIM capacitor (98 fF) from vdd to the source of its tail cascode.
+  On a supply edge it draws from vdd the charge that the tail and output nodes give up, so the
+  pair current holds through the edge (1.8 x 1.8 um on the replica).
+- The swing reference keeps its resistor, but its capacitor to vdd is 8 x 8 um (was 30 x 30) so
+  that vref follows a change of ibias in about 20 ns, as the tail currents do: both follow the
+  bias block, whose output moved about 0.5 % through the step, and their ratio holds.
+- A 190 um xhigh_po resistor from vref to ground (xrtilt) makes the swing grow with vdd by about
+  0.25 % per %. With the currents held, the frequency at a fixed swing still rose 0.24 %/% at tt
+  and 0.35 %/% at ss_cold (tail copies, load capacitance, the neighbours), and the tilt cancels
+  most of it. The sink is 158 units (was 150) so that the swing at 1.8 V stays where it was.
+
+### Tries
+
+Scratch deck as above (step at 30 ns); peak is the largest cycle deviation within 20 ns of the
+step and "at 50 ns" the mean of the last three cycles there. Schematic, 5 ps maximum step.
+
+| variant | change | tt: peak + / - (%) | tt: at 50 ns (%) | ss_cold: peak + / - (%) | ss_cold: at 50 ns (%) |
+|---|---|---|---|---|---|
+| old ring, code 200 | none | +2.79 / -0.63 | -0.29 | | |
+| 1 | cascodes, vcas at 0.96 V, 8/2 mirror, amplifier tail on its own filtered line | +2.42 / -0.45 | -0.40 | +2.74 / -1.33 | -1.25 |
+| 2 | 1 with the DAC gate line behind 29 kohm | +3.07 / -0.42 | -0.37 | +3.59 / -1.33 | -1.26 |
+| 4a | 2 with 50 fF from vdd to each tail cascode source (a quarter of it on the replica) | +1.73 / -0.39 | -0.33 | | |
+| 4b | 2 with 98 fF | +0.90 / -0.23 | -0.16 | | |
+| 5 | 162 fF, DAC line behind 143 kohm | +1.89 / -1.99 | -0.01 | +1.66 / -2.27 | -0.61 |
+| 6 | PMOS amplifier, 128 fF | +1.78 / -1.28 | -0.04 | +1.36 / -1.02 | -0.43 |
+| 8 | 6 with vcas from a PMOS copy, 98 fF | +1.60 / -0.34 | -0.27 | +1.25 / -0.85 | -0.73 |
+| 10 | 6 without the DAC line resistor, 8 x 8 um on vref | +1.14 / -0.79 | +0.02 | +1.78 / -1.52 | -0.33 |
+| 11 | 10 with 8 kohm, or 16 kohm, in series with the 128 fF | | | +3.22 / -0.80, +3.34 / -0.53 | -0.36, -0.39 |
+| 12 | 10 with 98 fF, 195-unit sink | +1.37 / -0.10 | +0.05 | +0.71 / -0.35 | -0.24 |
+
+f0 moved with each change, and with it the point of the cycle where the edge falls, so one row
+against another is a rough guide only.
+
+- A filtered gate line for the DAC (variants 2 and 5) made things worse: behind a resistor the
+  line integrated the kick of psum through the units' overlap capacitance.
+- With the old NMOS amplifier on a separate gate line (variants 1 to 5), its tail took the kick of
+  its own drain, and the loop settled 0.5 to 0.7 % slow over 30 ns.
+- A resistor in series with the compensation capacitor (variant 11), meant to spread its current
+  over the time the outputs take to follow, doubled the peak.
+- vcas from a PMOS copy of ibias (variant 8) lagged the edge through the copy's drain capacitance
+  and moved vcas more than the resistor does. A low-threshold cascode on that copy, gated from
+  ibias, left it 30 mV of drain voltage. Not kept.
+- Sizing the load diode to balance the PMOS pair does not work: between 0.42/0.15 and 0.42/0.3 um
+  the offset goes from -0.17 to +0.21 V, because the pair runs out of range on either side.
+
+### Results
+
+Block testbench (benches/blocks/ring_osc_tb.sp, unchanged), schematic, 5 ps maximum step. Each
+corner's full deck ran at a code near 625 MHz (two codes at ff_cold); the code for 625 MHz is
+interpolated between that run and a second code (short runs of the same deck, checks = 0, cut at 42 ns, except at
+ss_cold, where the second point is the start-up run below).
+
+| corner | code for 625 MHz | code run | f0 (MHz) | static (%/%) | step peak (%) | end (%) | power (mW) | iring_pg (uA) | swing (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 178 | 174 | 621.4 | +0.07 | 1.17 | -0.27 | 0.49 | 6.55 | 0.40 |
+| ss_hot | 228 | 226 | 623.9 | +0.11 | 1.29 | -0.22 | 0.52 | 7.42 | 0.41 |
+| ss_cold | 297 | 314 | 637.1 | +0.21 | 1.32 | -0.63 | 0.51 | 7.20 | 0.46 |
+| ff_cold | 138 | 138 | 624.9 | -0.00 | 1.44 | -0.12 | 0.46 | 5.88 | 0.38 |
+
+The second points are tt 634.7 MHz at code 190, ss_hot 633.4 MHz at code 240, ss_cold 627.1 MHz
+at code 300 and ff_cold 631.4 MHz at code 145 (full deck), which gives 0.13, 0.11, 0.11 and 0.15 %
+a code near 625 MHz. Code 511 at ff_cold runs at 944.4 MHz (short run). The full deck at ff_cold,
+code 145, gave a step peak of 1.88 %, -0.12 % at the end and +0.00 %/%, so the peak moves by about
+0.4 % with the point of the cycle where the edge falls.
+
+Against the first attempt (its table above, at codes 200, 242, 317 and 188): the peak through the
+step is 2.5, 2.1, 2.8 and 1.4 times smaller (1.05 at ff_cold, code 145), the end of the run is within 0.63 % where it was
+1.7 to 3.4 %, and the static sensitivity now meets 0.25 %/% at every corner (it was 0.32 and 0.35
+at ss_hot and ss_cold). A rerun of the first attempt's ring at tt, code 200, in the same
+testbench today gave 623.4 MHz, a peak of 3.18 %, -2.22 % at the end and +0.21 %/%, so its
+figures still stand. Power, iring_pg (within 9 % of the first attempt's at each corner), the
+swing and the code ranges hold. The phases keep their levels: at tt ph0p swings 1.38 to 1.78 V
+at code 174, where the old ring swung 1.38 to 1.78 V at code 200 (scratch runs), and at ss_cold
+1.24 to 1.70 V at code 300.
+
+The step target (0.5 %) is missed at every corner, by 2.3 to 2.9 times. What is left is the
+first cycle or two after the edge: the compensation capacitor puts its charge into whichever side
+of the pair is conducting, while the outputs give up theirs over the next 1 to 2 ns, so one cycle
+runs fast and the next slow (scratch variants 4 to 12). The slow part, which the first attempt
+left at 1.7 to 3.4 %, is now 0.1 to 0.6 %, most of it the static sensitivity.
+
+### Start-up
+
+From the operating point with `.option reltol=1e-3` and the sparse solver (the tb's netlist, no
+step, 45 ns, 5 ps maximum step), every phase sat at one voltage (1.642 V at tt, code 174; 1.553 V
+at ss_cold, code 300) and the ring oscillated from it, at 621.6 and 627.1 MHz. ss_hot and
+ff_cold were not run this way; their full decks above started from the operating point with the
+default options.
+
+For power-up we ramped both supplies from 0 V to 1.71 V in 10 ns at ss_cold, code 300 (same
+options, 20 ps maximum step, 1 us). The ring does start by itself, but late: vcas charges its
+gate capacitor through the 60 um resistor and reaches 0.9 V only after about 500 ns, until then
+the amplifier holds the load gate at vdd and the outputs sit near 0.1 to 0.55 V, and the loop then
+brings the load gate down over another 400 ns. The first cycles came at about 950 ns, and the
+last 20 ns ran at 631.8 MHz. A smaller capacitor on vcas would shorten this.
+
+### What to try next
+
+- Put the edge compensation on the outputs, where the charge comes from, not on the tail: a
+  capacitor from vdd to a common-mode node of each stage, or loads with a lower common-mode
+  impedance (a diode-connected device beside each load), so that the outputs follow vdd within
+  the edge. Either changes the swing and needs the swing reference redone.
+- Raise the gain of the load bias loop (its amplifier has a diode load and a gain near one), so
+  that the swing no longer depends on the amplifier's tail current.
+- Make vcas independent of vdd without the lag of a PMOS copy; with the tilt resistor in place
+  the static figures already meet the limit, so this matters for the end of the step run only.
+
+We committed the block because it meets the static limit at every corner, brings the end of the
+step run within 0.63 % and cuts the step peak 1.4 to 2.8 times at the 625 MHz codes, with the
+port list, the tail copies, the code range, the code step, the full-code frequency, power, swing
+and common mode held. It should be merged, with two points for the lead: at ff_cold the peak gain
+is small (1.44 % at code 138, 1.88 % at code 145, against 1.97 %), and after power-up the ring
+takes about 1 us to start. The step limit of FL-15 is still missed, so the row stays open.
