@@ -30,7 +30,7 @@ FREE_DETUNE = 0.03        # data rate below the baud in the free-running runs
 FREE_FROM = 22e-9         # the ring's swing loop settles in about 20 ns
 FREE_STOP = 40e-9
 SEARCH_STEPS = 6
-BRACKET = (150, 350)      # the 625 MHz codes lie between 188 and 317 at the four corners
+BRACKET = (120, 320)      # the 625 MHz codes lie between 138 and 297 at the four corners
 
 
 # DECK
