@@ -51,7 +51,7 @@ xs0 s0 ring0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * 25 ns period.
 xrcas vdd vcas vss sky130_fd_pr__res_xhigh_po_0p35 l=60
 xcb_n vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcb_c vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2
+xcb_c vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 
 * DAC CASCODE
 * Keeps the units' drains off pdac, which follows vdd.
@@ -65,7 +65,7 @@ xpd pdac pdac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 xpc vtail pdac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
 xdac vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
 xct vtail vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xct_m vss vtail vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=4
+xct_m vss vtail vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 
 * TAIL COPIES FOR V2I AND PULSE_GEN
 * Each sinks one eighth of a stage's tail current, cascoded like the stage tails.

@@ -260,9 +260,10 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
      - pulse_gen starves on iring_pg, a copy of the ring's tail current. The default injection code
        puts the range inside 1.1 to 1.3% at every corner, and a row of our own fails the lock
        bench above 1.3%.
-     - pulse_gen_tb and the lock bench at every corner. Not met yet: the width does not follow the ring
-       period (doc/notes/edge-pulse-gen-tracking.md), and the range at inj 15 is above 1.3% at tt.
-       Listed in signoff/pending with the row lock_range_ceiling.
+     - pulse_gen_tb and the lock bench at every corner. Not met after two recorded attempts: the width
+       at pw 3 is 0.19 to 0.24 of the period over the corners (doc/notes/edge-pulse-gen-tracking.md),
+       and at inj 12 the smaller side is 1.06 to 1.08% at tt and ss_hot, under the band. Listed in
+       signoff/pending.
    * - FL-2
      - The lock bench fed ct_comp from an ideal source and loaded the ring with 15 fF, so it
        centred the ring 30 to 50 codes away from the lane, and its symmetric range formula printed
@@ -281,8 +282,9 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
      - breaks the RUN loop
      - phase_det samples on tap_p, the middle of pulse_gen's delay line, through a 4-bit trim
        (pdtrim).
-     - phase_det_tb at every corner. Not met yet: the trim range is short and the decision late at the
-       slow corners, and the block draws 0.13 to 0.17 mW (doc/notes/clock-phase-det-trim.md).
+     - phase_det_tb at every corner. After the second attempt the trim range, step and power are met,
+       but the sampling instant spreads 216 ps over the corners and the decision is wrong in 2 of 4
+       cases at ss_cold (doc/notes/clock-phase-det-trim.md, signoff/pending).
        Listed in signoff/pending; the logic case comes with the logic.
    * - FL-4
      - The settling check compared one ring crossing with the window mean, so a settled ring
@@ -369,17 +371,20 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
        and threshold ramps. KLU and a 20 ps maximum step where they hold against a 2 ps
        reference, and a lighter demux14.
      - Each bench prints cpu_min and .ci/run prints the CPU total; the lane prints cpu_s_bit.
-       doc/notes/lane-solver-settings.md holds the solver trial. The lock and eye benches are over
-       their CPU plan (pending).
+       doc/notes/lane-solver-settings.md holds the solver trials, including KLU started from the
+       sparse operating point, which gained under 10%. The ring search starts from an inner bracket
+       and the threshold transfer takes two codes; the lane then took 56 CPU minutes at tt. The lock
+       and eye benches are over their CPU plan (pending).
    * - FL-15
      - A 50 mV, 1 ns drop of vdd drove the ring to 669 MHz for 13 ns and left it 1 to 2% slow, so
        the lane counted 47 errors in 160 symbols.
      - breaks the lane under supply noise
      - The swing reference is a copy of the bias current through a resistor, held by a MIM to vdd, and the
        DAC sums under a cascode (doc/notes/clock-ring-supply.md).
-     - ring_osc_tb at every corner. Not met yet: the step moves the ring 2.0 to 3.8% and the static
-       sensitivity is 0.32 to 0.35%/% at ss. Listed in signoff/pending with the lane run with the
-       step (make lane-step).
+     - ring_osc_tb at every corner. After the second attempt (cascoded tails and DAC, a capacitor
+       from vdd to each tail cascode, a swing reference that tilts with vdd) the static sensitivity
+       is met (0.00 to 0.21%/%), but the step still moves the ring 1.17 to 1.44%. Listed in
+       signoff/pending with the lane run with the step (make lane-step), not run on this ring.
 
 Review of the changed plan
 --------------------------

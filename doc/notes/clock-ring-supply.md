@@ -271,3 +271,24 @@ port list, the tail copies, the code range, the code step, the full-code frequen
 and common mode held. It should be merged, with two points for the lead: at ff_cold the peak gain
 is small (1.44 % at code 138, 1.88 % at code 145, against 1.97 %), and after power-up the ring
 takes about 1 us to start. The step limit of FL-15 is still missed, so the row stays open.
+
+### The second ring in the lane and the lock bench at tt
+
+Before landing, the lane and the lock bench ran at tt on the second ring (`python3 benches/lane.py
+--corner tt` and `python3 benches/lock.py --corner tt`, schematic, inj 12, with the phase_det of its
+second attempt already in), against the same benches on the first ring the same afternoon:
+
+| figure at tt | first ring | second ring |
+|---|---|---|
+| ring code, free running | 204, 625.665 MHz | 181, 624.760 MHz |
+| lock range above / below | 1.079 / 2.270% (CI run of 4e6f749) | 1.347 / 1.296% |
+| errors in 160 counted symbols (752 bits) | 0 | 0 |
+| clock DDJ on clk_e and clk_o | 0.0590 UI | 0.0491 UI |
+| energy | 2.784 pJ/bit | 2.746 pJ/bit |
+| lane CPU | 56.0 min | 54.1 min |
+
+The lock window is now nearly centred on the free-running frequency. With the first ring an injected
+pulse also pulled the ring's bias, which moved the window 0.6% below f0 and made the smaller side
+the short one; the cascoded tails take that away, so the same inj gives a narrower window from edge
+to edge (2.64 against 3.35%) with a larger smaller side, and less DDJ. The lane with the supply step
+has not been run on this ring.

@@ -28,6 +28,9 @@ the pulse's time depend on the transition moves the clock. Two causes stand out 
   and large-overdrive crossings at the crossed corners, 0.09 to 0.12 UI, and its delay (243 to
   319 ps) is twice its plan at the slow corners.
 
-This run is the first attempt at clock_ddj at ss_cold. The second is a faster ct_comp with less
-delay spread (notes/lane-ddj-ss-cold.md); the plan's fallback, injecting only on symmetric
-transitions, is the third if that is not enough.
+This run is the first attempt at clock_ddj at ss_cold. The second, a faster ct_comp, is in
+notes/lane-ddj-ss-cold.md: on the clock-path deck the CTLE output's own zero crossings spread 82 ps
+over the transition types, ct_comp adds only 15 ps, and even an ideal comparator leaves 0.084 UI.
+The variant tried there (a cascoded input pair) read 0.0899 UI and was not landed. What is left is
+the injection strength at ss_cold, which the second ring (notes/clock-ring-supply.md) lowers and
+centres, and the plan's fallback of injecting only on symmetric transitions.
