@@ -262,8 +262,9 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
        bench above 1.3%.
      - pulse_gen_tb and the lock bench at every corner. Not met after two recorded attempts: the width
        at pw 3 is 0.19 to 0.24 of the period over the corners (doc/notes/edge-pulse-gen-tracking.md),
-       and at inj 12 the smaller side is 1.06 to 1.08% at tt and ss_hot, under the band. Listed in
-       signoff/pending.
+       and with the second ring at inj 12 the smaller side is 1.244, 1.064, 1.095 and 1.241% at tt,
+       ss_hot, ss_cold and ff_cold (CI run of 2ad56db), under the band at the two ss corners. Listed
+       in signoff/pending.
    * - FL-2
      - The lock bench fed ct_comp from an ideal source and loaded the ring with 15 fF, so it
        centred the ring 30 to 50 codes away from the lane, and its symmetric range formula printed

@@ -20,44 +20,38 @@ block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngsp
 ## Results
 
 All figures are from the schematic (no block is drawn yet), with junction areas on every device and
-estimated wire loads. Unless a row says otherwise they come from one clean-clone CI run
-(`bash .ci/run`) of commit 4e6f749, at injection code 12. The lane counts 160 symbols (320 bits)
-after 200 settling symbols at each corner, 752 bits simulated a run, so its error counts prove no
-low error rate.
+estimated wire loads. They come from one clean-clone CI run (`bash .ci/run`) of commit 2ad56db at
+injection code 12, unless a row says otherwise. The lane counts 160 symbols (320 bits) after 200
+settling symbols at each corner, 752 bits simulated a run, so its error counts prove no low error
+rate.
 
 | row (specification limit) | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors through the channel (0) | 0 | 0 (b) | no figure (a) | 0 | lane |
-| symbols counted after lock (at least 127) | 160 | 160 (b) | no figure (a) | 160 | lane |
-| clock DDJ on clk_e and clk_o, UI peak-to-peak (at most 0.08) | 0.059 | 0.0785 (b) | no figure (a) | 0.056 | lane |
-| energy per bit, pJ (stretch, at most 4) | 2.78 | 2.56 (b) | | 3.01 | lane |
-| PRBS7 at 1.6 GBd, errors in 160 symbols (stretch, tt) | 0 (DDJ 0.080 UI) | | | | lane at 1.6 GBd |
-| worst CTLE eye, package channel, mVppd (at least 50) | 131.7 | 152.7 | 155.3 | 110.3 | eye |
-| worst CTLE eye, conventional trace, mVppd (own row, at least 50) | 110.6 | 151.4 | 144.6 | 85.8 | eye |
-| threshold span less outer level plus 50 mV, mV (own row, at least 0) | 155.9 | 98.5 | 92.2 | 208.2 | eye |
-| lock range, smaller side, % of 625 MHz (at least 1.0; own row at most 1.3) | 1.079 | 1.061 | no figure (a) | held at +-1.05 (c) | lock |
-| differential return loss to 625 MHz, dB (at least 12) | 31.5 | 21.0 | 24.4 | 21.1 | rl |
-| CPU minutes of the lane bench (plan 60) | 68.9 | 45.4 (b) | | 74.9 | lane |
-| CPU minutes of the lock bench (plan 15) | 37.1 | 34.8 | | | lock |
-| CPU minutes of the eye bench, both channels (plan 4) | 12.2 | 11.7 | 12.4 | 12.5 | eye |
+| PRBS7 symbol errors through the channel (0) | 0 | 0 | 0 | no figure | lane |
+| symbols counted after lock (at least 127) | 160 | 160 | 160 | no figure | lane |
+| clock DDJ on clk_e and clk_o, UI peak-to-peak (at most 0.08) | 0.0600 | 0.0723 | 0.0709 | no figure | lane |
+| energy per bit, pJ (stretch, at most 4) | 2.778 | 2.580 | 2.439 | no figure | lane |
+| PRBS7 at 1.6 GBd, errors in 160 symbols (stretch, tt) | not finished at the time of writing (0 errors, 0.080 UI on the first ring, CI run of 4e6f749) | | | | lane at 1.6 GBd |
+| worst CTLE eye, package channel, mVppd (at least 50) | 131.73 | 152.69 | 155.27 | 110.28 | eye |
+| worst CTLE eye, conventional trace, mVppd (own row, at least 50) | 110.59 | 151.38 | 144.61 | 85.82 | eye |
+| threshold span less outer level plus 50 mV, mV (own row, at least 0) | 155.93 | 98.47 | 92.19 | 208.19 | eye |
+| lock range, smaller side, % of 625 MHz (at least 1.0; own row at most 1.3) | 1.244 | 1.064 | 1.095 | 1.241 | lock |
+| lock range above / below f0, % | 1.244 / 1.383 | 1.064 / 1.577 | 1.095 / 1.746 | 1.318 / 1.241 | lock |
+| differential return loss to 625 MHz, dB (at least 12) | 31.5 | 21.0 | 24.4 | 21.1 | rl, CI run of 4e6f749 (rx_term, ctle and bias unchanged since) |
+| CPU minutes of the lane bench (plan 60) | 80.6 | 77.8 | 81.0 | no figure | lane |
+| CPU minutes of the lock bench (plan 15) | 55.8 | 54.3 | 54.9 | 59.5 | lock |
+| CPU minutes of the eye bench, both channels (plan 4) | 13.17 | 12.75 | 13.46 | 13.48 | eye |
 
-(a) At ss_cold the ring code search of both the lane and the lock bench measured code 340, where
-the ring settled in a latched DC state and did not oscillate, so neither bench ran further
-(doc/notes/clock-ring-latch-ss-cold.md).
-(b) The CI run's ss_hot lane stopped in its threshold ramp on a slow slicer decision; the figures are
-from `python3 benches/lane.py --corner ss_hot` at commit 4c1d365, which reads the slicer just before
-the next clock edge.
-(c) Both sides held at +-1.05% for 150 UI and three pattern periods, but the three locked phases fit
-no Adler curve; the bench of 4c1d365 on reports the held bound, 1.05%.
+The ff_cold lane reached its final deck but passed the bench's 100-minute limit before it ended, with
+four lanes and four lock benches sharing 8 cores, so it has no figure in this run; the earlier
+configuration (first ring, CI run of 4e6f749) counted 0 errors there with 0.056 UI of DDJ. The lane
+and lock limits are now 110 and 75 minutes. CPU minutes are ngspice's, with the
+benches sharing the machine: the same tt lane took 54.1 CPU minutes alone (notes/clock-ring-supply.md).
 
 The eye of the lane at tt is in doc/plots/lane_eye_tt.png and the lock trials at tt in
-doc/plots/lock_trace_tt.png. The crossed corners (block testbenches at ss 1.89 V -40 C, ff 1.71 V
-125 C and passives against transistors) are in doc/crossed_corners.md and
-doc/crossed_corners_first_run.md, and were only partly run on the repaired blocks.
-
-That CI run took 80 minutes of wall time in `signoff run` on 8 cores (396 CPU minutes), while other
-runs shared the machine. The whole-slice deck of the lane costs 3.6 to 3.9 CPU seconds a simulated
-bit on the sparse solver under that load, and 1.7 to 2.0 where KLU's operating point converges.
+doc/plots/lock_trace_tt.png, both from the same CI run. The crossed corners (block testbenches at
+ss 1.89 V -40 C, ff 1.71 V 125 C and passives against transistors) are in doc/crossed_corners.md
+and, for the landed phase_det and ring_osc, doc/crossed_corners_clock.md.
 
 The lane searches its own codes at its corner on its own netlist: the ring code from free-running
 runs of the shared clock-path deck with data edges running, sel, fine and the demux edge bits from

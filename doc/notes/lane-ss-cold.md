@@ -34,3 +34,7 @@ over the transition types, ct_comp adds only 15 ps, and even an ideal comparator
 The variant tried there (a cascoded input pair) read 0.0899 UI and was not landed. What is left is
 the injection strength at ss_cold, which the second ring (notes/clock-ring-supply.md) lowers and
 centres, and the plan's fallback of injecting only on symmetric transitions.
+
+With the second ring landed, the CI run of 2ad56db measured at ss_cold 0 errors in 160 symbols and
+0.0709 UI of DDJ (ring code 296, lock range 1.095% above and 1.746% below), so the row is met there
+on this run. The lock window is narrower and nearly centred, as at tt.
