@@ -31,7 +31,7 @@ rate.
 | symbols counted after lock (at least 127) | 160 | 160 | 160 | no figure | lane |
 | clock DDJ on clk_e and clk_o, UI peak-to-peak (at most 0.08) | 0.0600 | 0.0723 | 0.0709 | no figure | lane |
 | energy per bit, pJ (stretch, at most 4) | 2.778 | 2.580 | 2.439 | no figure | lane |
-| PRBS7 at 1.6 GBd, errors in 160 symbols (stretch, tt) | not finished at the time of writing (0 errors, 0.080 UI on the first ring, CI run of 4e6f749) | | | | lane at 1.6 GBd |
+| PRBS7 at 1.6 GBd, errors in 160 symbols (stretch, tt) | 0 (DDJ 0.0631 UI) | | | | lane at 1.6 GBd |
 | worst CTLE eye, package channel, mVppd (at least 50) | 131.73 | 152.69 | 155.27 | 110.28 | eye |
 | worst CTLE eye, conventional trace, mVppd (own row, at least 50) | 110.59 | 151.38 | 144.61 | 85.82 | eye |
 | threshold span less outer level plus 50 mV, mV (own row, at least 0) | 155.93 | 98.47 | 92.19 | 208.19 | eye |
