@@ -227,7 +227,7 @@ def search_code(env, cells, codes, target, log, pool):
         low, high = 0, low
     elif found[high] < target:
         low, high = high, 511
-    measure([low, high])
+    measure([low, high])  # runs only the new end
     if not found[low] <= target <= found[high]:
         raise BenchError(f"ring codes {low} to {high} span {found[low] / 1e6:.1f} to {found[high] / 1e6:.1f} "
                          f"MHz and miss {target / 1e6:.1f} MHz")

@@ -13,7 +13,7 @@ import clock_path  # noqa: E402
 from sim import ROOT, BenchError, corner, logger, run  # noqa: E402
 from defaults import DEFAULTS  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from measure.lock import held, referred_phase_ui, sampled_fraction, side_ranges_pct  # noqa: E402
+from measure.lock import held, referred_phase_ui, sampled_fraction, side_ranges_pct, wrapped_ui  # noqa: E402
 from measure.prbs import PERIOD  # noqa: E402
 from measure.wave import crossings, read_wrdata  # noqa: E402
 
@@ -80,7 +80,7 @@ def trial_result(env, wave, launch, baud, periods, log):
         means, phase = None, None
     drift = None
     if means is not None:
-        offsets = [(mean - means[0] + 0.5) % 1.0 - 0.5 for mean in means]
+        offsets = [float(wrapped_ui(mean - means[0])) for mean in means]
         drift = max(offsets) - min(offsets)
     result = ok and drift is not None and drift <= SETTLED_UI
     log(f"{name}: {'held' if result else 'lost'}, {slip_count} slips, spread {spread:.3f} UI, "
@@ -127,7 +127,7 @@ def bounded_side(env, cells, codes, f0, trials, log):
     on both sides has no figure.
     """
     zero = trials[0.0]["phase"]
-    shift = {sign: abs((trials[sign * OFFSET_PCT]["phase"] - zero + 0.5) % 1.0 - 0.5) for sign in (1, -1)}
+    shift = {sign: abs(float(wrapped_ui(trials[sign * OFFSET_PCT]["phase"] - zero))) for sign in (1, -1)}
     for sign in sorted(shift, key=lambda side: -shift[side]):
         if not lock_trial(env, cells, codes, f0, sign * BOUND_PCT, log)["held"]:
             log(f"lost at {sign * BOUND_PCT:+.2f} %: that side lies between {OFFSET_PCT} and {BOUND_PCT} %")

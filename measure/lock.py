@@ -2,6 +2,11 @@ import numpy as np
 
 from measure import MeasureError
 
+
+def wrapped_ui(difference):
+    """A phase difference in UI, wrapped into [-0.5, 0.5)."""
+    return np.mod(np.asarray(difference, dtype=float) + 0.5, 1.0) - 0.5
+
 GAP_UI = 3.0  # 1.5 ring periods; a longer gap is a missing crossing or a stopped ring
 
 
@@ -82,7 +87,7 @@ def lock_range_pct(phase_plus_ui, phase_minus_ui, offset_pct, least_ui=1e-3):
         raise MeasureError(f"offset must be positive, not {offset_pct!r}")
     if not (np.isfinite(phase_plus_ui) and np.isfinite(phase_minus_ui)):
         raise MeasureError("locked phase is not finite")
-    difference = np.mod(phase_plus_ui - phase_minus_ui + 0.5, 1.0) - 0.5
+    difference = wrapped_ui(phase_plus_ui - phase_minus_ui)
     if difference == -0.5:
         difference = 0.5
     if abs(difference) < least_ui:
@@ -121,7 +126,7 @@ def side_ranges_pct(phase_zero_ui, phase_above_ui, phase_below_ui, offset_pct, l
     if not (np.isfinite(offset_pct) and offset_pct > 0):
         raise MeasureError(f"offset must be positive, not {offset_pct!r}")
     zero, above, below = 2 * np.pi * phases
-    shifts = np.mod(np.array([above - zero, below - zero]) / (2 * np.pi) + 0.5, 1.0) - 0.5
+    shifts = wrapped_ui(np.array([above - zero, below - zero]) / (2 * np.pi))
     if min(abs(shifts)) < least_ui:
         raise MeasureError(f"phase shifts {shifts[0]:.2g} and {shifts[1]:.2g} UI: the range is unresolved")
     if shifts[0] * shifts[1] > 0:

@@ -4,7 +4,7 @@ from scipy.integrate import solve_ivp
 
 from measure import MeasureError
 from measure.lock import (held, lock_range_pct, locked_phase_ui, phase_ui, referred_phase_ui, sampled_fraction,
-                          side_ranges_pct, slips)
+                          side_ranges_pct, slips, wrapped_ui)
 
 UI = 800e-12
 RANGE_PCT = 1.15
@@ -201,3 +201,11 @@ def test_wander_beyond_the_spread_is_not_held():
     assert spread == pytest.approx(0.4, abs=0.01)
     assert not ok
     assert held(times, UI, 0.0, 100 * UI, times[-1], 0.45)[0]
+
+
+def test_wrapped_ui_keeps_sign_and_wraps():
+    assert wrapped_ui(0.3) == pytest.approx(0.3)
+    assert wrapped_ui(-0.3) == pytest.approx(-0.3)
+    assert wrapped_ui(0.7) == pytest.approx(-0.3)
+    assert wrapped_ui(-0.7) == pytest.approx(0.3)
+    assert wrapped_ui(2.25) == pytest.approx(0.25)
