@@ -52,18 +52,24 @@ Xn_ser0 n0 n1 vss sky130_fd_pr__res_high_po_0p35 l=169
 
 * RANGE LEGS
 * Both legs sit high at range 0. At range 1 they are driven apart in the direction of the code's
-* sign, which adds 128 R/Rx = 32 LSB of offset for the outer slicers.
+* sign, which adds 128 R/3R = 43 LSB of offset for the outer slicers (39 to 41 measured, with the
+* NAND and the output load).
 Xsign code7 code7_b vdd vss th_dac_inv
 Xsel_p range code7 sel_p vdd vss th_dac_nand
 Xsel_n range code7_b sel_n vdd vss th_dac_nand
 Xr_p1 sel_p r_p vss th_dac_2r
-Xr_p2 r_p th_p vss th_dac_2r
+Xr_p2 r_p th_p vss sky130_fd_pr__res_high_po_0p35 l=169
 Xr_n1 sel_n r_n vss th_dac_2r
-Xr_n2 r_n th_n vss th_dac_2r
+Xr_n2 r_n th_n vss sky130_fd_pr__res_high_po_0p35 l=169
 
 * SCALING
 * The shunt sets the step. It is the same resistor type as the ladders, so the step follows vdd alone.
-Xshunt th_p th_n vss sky130_fd_pr__res_high_po_0p35 l=90
+* It is split in two halves (one head more, so 0.4 um shorter) around a node that only the common
+* mode moves. The cap there holds the common mode against the slicer's decision-dependent kick,
+* which the threshold pair follows one to one at range 1, and leaves the step and its settling alone.
+Xshunt_p th_p shunt_mid vss sky130_fd_pr__res_high_po_0p35 l=44.6
+Xshunt_n shunt_mid th_n vss sky130_fd_pr__res_high_po_0p35 l=44.6
+Xshunt_hold shunt_mid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * COMMON-MODE SERVO
 * The ladders alone put the outputs near 0.6 vdd. Two matched PMOS sources lift both outputs until
@@ -85,10 +91,11 @@ cw_servo servo vss 5f ; estimated wire load
 
 * DECOUPLING
 * The slicer's second pair kicks these nodes every clock, by about 150 mV in common mode and a few
-* mV by decision. Caps to vss and across the pair hold both to a few mV.
-Xdecouple th_p th_n sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-Xhold_p th_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-Xhold_n th_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* mV by decision. Caps to vss and across the pair hold both to a few mV. They are kept small because
+* the ladders' own poly capacitance already loads the outputs, and the major carry has to settle.
+Xdecouple th_p th_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Xhold_p th_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Xhold_n th_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 cw_th_p th_p vss 10f ; estimated wire load
 cw_th_n th_n vss 10f ; estimated wire load
 

@@ -112,3 +112,69 @@ Power is the DAC's own supply plus its 10 uA of ibias, at the worst code and ran
   devices in the OTA would reduce it. The effect on the ratio is about 1%.
 - The bias block still delivers 10 uA to each DAC, of which 0.5 uA is used. A 1 uA output would save
   about 100 uW over the six.
+
+## Second attempt
+
+Three changes close the open items on the span, the carry and the memory.
+
+- The range legs are 3R instead of 4R (the second 2R of each leg is now one unit). The range 1
+  offset rises from 30 to 39.2 to 40.7 LSB, so the range 1 window now starts near 100 mV at the DAC
+  output at tt (code 0). The extra load on the outputs takes 1.5% off the step, which also helps
+  ff_cold.
+- The hold caps are 5 x 5 um to vss and 4 x 4 um across (were 6 x 6 um). The poly capacitance of
+  the ladders, about 6 fF a unit, is as large as the caps, so the caps alone set only part of the
+  output pole. With both caps at 6 x 6 um and 3.5R legs the carry took 45.5 ns at ss_hot, and with
+  5 x 5 and 4 x 4 um it took 34.5 ns (scratch copy of the testbench, settling only, ss_hot).
+- The shunt is split into two halves of l = 44.6 um (one poly head more than the old l = 90) around
+  a node that carries a 30 x 30 um MIM to vss. The node sits on the virtual ground of the
+  differential mode, so the step and its settling do not change. It holds the common mode.
+
+The memory came from the common mode and not from the DAC's differential output. In a scratch copy
+of `th_dac_tb.sp` at ss_hot (range 1, code -128), the DAC's differential output at the flipping
+sample differed by 0.13 mV between the up and down ramps, while its common mode differed by
+1.5 mV. With ideal sources in place of the DAC, the memory at that code fell from 2.44 to 0.97 mV,
+and raising both ideal sources by 3 mV moved the threshold by 2.94 mV. At range 1 the weak device
+of the slicer's threshold pair is nearly off, so the threshold follows the common mode of th_p and
+th_n one to one, and the slicer's decision-dependent kick into the common mode shows as memory. The
+servo corrects it only over a few hundred ns, and the common-mode impedance of the outputs (about
+120 kohm a side before the servo acts) is four times the differential one. The cap at the shunt's
+middle puts 21 kohm and 1.8 pF on the common mode alone. A 0.3 uA common-mode step into both
+outputs at ss_hot (range 1, code -128, scratch deck) moved the common mode by 32 mV after 40 ns and
+37 mV at most on main, and by 14 mV after 40 ns and 21 mV at most with the cap. The shift also
+clears more slowly (after 400 ns it was 2.8 mV from its start on main and 10.6 mV with the cap),
+so a run of equal decisions much longer than the testbench's still sees about half of the old
+shift. The same step at ff_cold overshoots
+by 1.6 mV on a 12 mV excursion, so the servo stays stable with the cap. The slicer's own part,
+0.97 mV at ss_hot with the ideal DAC, is unchanged.
+
+Schematic, `benches/blocks/th_dac_tb.sp` at each corner with the block as committed:
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| threshold at code 127, range 1 (mV) | 422.8 | 389.3 | 372.2 | 455.6 | >= 362 at ss_cold |
+| threshold at code -128, range 1 (mV) | -424.8 | -391.4 | -373.9 | -457.7 | |
+| same on main (mV) | 407.6 / -409.9 | 374.4 / -376.2 | 359.8 / -361.5 | 438.7 / -440.7 | |
+| range 1 offset (LSB) | 40.4 | 40.7 | 40.3 | 39.2 | |
+| major carry to within one LSB (ns) | 24.5 | 34.2 | 31.2 | 17.2 | <= 40 |
+| same on main (ns) | 33.0 | 45.8 | 41.7 | 23.4 | |
+| one LSB to 90% (ns) | 21.7 | 30.5 | 27.8 | 15.1 | |
+| decision memory, worst of the five codes (mV) | 0.68 | 1.27 | 1.29 | 0.46 | <= 2 |
+| same on main (mV) | 0.66 | 2.44 | 0.85 | 1.19 | |
+| step at the slicer, max, range 0 (mV) | 2.59 | 2.43 | 2.35 | 2.81 | <= 3 |
+| step at the slicer, max, range 1 (mV) | 2.50 | 2.30 | 2.20 | 2.71 | <= 3 |
+| threshold ratio, code 127 and -128 | 1.034, 1.033 | 1.013, 1.012 | 0.987, 0.987 | 1.081, 1.080 | 0.9 to 1.1 |
+| threshold ratio, range 1, code 127 and -128 | 1.012, 1.010 | 0.971, 0.970 | 0.936, 0.935 | 1.057, 1.055 | 0.9 to 1.1 |
+| threshold at code 127 and -128, range 0 (mV) | 327.6, -330.0 | 307.7, -309.8 | 297.9, -300.3 | 356.0, -358.5 | |
+| DAC output common mode minus cm_ref, worst code (mV) | 5.2 | 5.4 | 5.1 | 10.4 | |
+| power with ibias, worst code (uW) | 66 | 53 | 57 | 82 | |
+| six DACs at that power (mW) | 0.40 | 0.32 | 0.34 | 0.49 | <= 0.6 |
+
+Every figure meets its limit at the four corners, and the port list is unchanged. The span at
+range 0 is 4 to 6 mV smaller than on main, because the step is 1.5% smaller and the smaller caps
+let more kick through (ratio 0.987 instead of 0.990 at ss_cold). The range 1 ratio at ss_cold fell
+from 0.95 to 0.94 for the same reason.
+
+With 3.5R legs the offset was 34.6 LSB and the threshold at ss_cold reached only 363.6 / -365.8 mV
+(same testbench, ss_cold, 5 x 5 and 4 x 4 um caps and the split shunt), which left 1.6 mV of
+margin, so the legs went to 3R. The eye bench still assumes a 32 LSB offset (`RANGE_OFFSET` in
+`benches/eye.py`), which should become 40 with this block. The crossed corners were not run.
