@@ -207,42 +207,61 @@ def free_running(env, cells, codes, log, stop=FREE_STOP, start=FREE_FROM):
     return frequency
 
 
-def search_code(env, cells, codes, target, log, pool):
-    """(ring code, its free-running frequency) nearest target, by secant steps on the code.
+def interpolated_code(found, target, low, high):
+    """Code between low and high at the target frequency, on a parabola through every measured code
+    once there are three (the ring's frequency bows with its code), else on the chord."""
+    if len(found) < 3:
+        return low + (target - found[low]) / (found[high] - found[low]) * (high - low)
+    codes = np.array(sorted(found), dtype=float)
+    scale = codes.max() - codes.min()
+    curve = np.polyfit((codes - low) / scale, [found[code] - target for code in sorted(found)], 2)
+    roots = [root.real * scale + low for root in np.roots(curve) if abs(root.imag) < 1e-12]
+    inside = [root for root in roots if low <= root <= high]
+    if not inside:
+        return low + (target - found[low]) / (found[high] - found[low]) * (high - low)
+    return inside[0]
 
-    BRACKET holds the 625 MHz codes of every corner and brackets the target first, widened to code
-    0 or 511 where it does not; each step then measures the code interpolated between the bracket
-    ends and keeps the side that still holds the target.
+
+def search_code(env, cells, codes, target, log, pool, width=2):
+    """(ring code, its free-running frequency) nearest target, by rounds of `width` runs at once.
+
+    The first round spreads its codes over BRACKET, which holds the 625 MHz codes of every corner,
+    and the bracket is widened to code 0 or 511 where it misses the target. Each later round
+    measures the code interpolated between the measured neighbours that hold the target, and the
+    codes next to it, until two adjacent codes hold it.
     """
     found = {}
 
     def measure(ring_codes):
-        ring_codes = [code for code in ring_codes if code not in found]
+        ring_codes = [code for code in dict.fromkeys(ring_codes) if code not in found]
         runs = pool.map(lambda code: free_running(env, cells, {**codes, "ring": code}, log), ring_codes)
         found.update(zip(ring_codes, runs))
+        return ring_codes
 
-    low, high = BRACKET
-    measure([low, high])
-    if found[low] > target:
-        low, high = 0, low
-    elif found[high] < target:
-        low, high = high, 511
-    measure([low, high])  # runs only the new end
-    if not found[low] <= target <= found[high]:
-        raise BenchError(f"ring codes {low} to {high} span {found[low] / 1e6:.1f} to {found[high] / 1e6:.1f} "
-                         f"MHz and miss {target / 1e6:.1f} MHz")
+    def holding():
+        ordered = sorted(found)
+        for low, high in zip(ordered, ordered[1:]):
+            if found[low] <= target <= found[high]:
+                return low, high
+        return None
+
+    measure(np.linspace(*BRACKET, max(width, 2)).round().astype(int).tolist())
+    if holding() is None:
+        measure([0] if min(found.values()) > target else [511])
+    if holding() is None:
+        low, high = min(found), max(found)
+        raise BenchError(f"ring codes {low} to {high} span {min(found.values()) / 1e6:.1f} to "
+                         f"{max(found.values()) / 1e6:.1f} MHz and miss {target / 1e6:.1f} MHz")
     for _ in range(SEARCH_STEPS):
+        low, high = holding()
         if high - low <= 1:
             break
-        guess = low + (target - found[low]) / (found[high] - found[low]) * (high - low)
-        code = int(np.clip(round(guess), low + 1, high - 1))
-        if code in found:
+        guess = interpolated_code(found, target, low, high)
+        centre = int(np.clip(round(guess), low + 1, high - 1))
+        toward = 1 if guess >= centre else -1
+        near = [centre + toward * ((k + 1) // 2) * (-1) ** (k + 1) for k in range(width)]
+        if not measure([code for code in near if low < code < high]):
             break
-        measure([code])
-        if found[code] < target:
-            low = code
-        else:
-            high = code
     best = min(found, key=lambda code: abs(found[code] - target))
     log(f"search: {len(found)} runs, code {best} at {found[best] / 1e6:.3f} MHz for "
         f"{target / 1e6:.3f} MHz")

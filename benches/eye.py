@@ -41,7 +41,7 @@ CHANNELS = (("", channel.PACKAGE), ("2", channel.TRACE))
 # through the step that the span run measures at the same corner. The outer levels are the tt
 # medians of each channel at the CTLE output.
 NOMINAL_OUTER = {"channel": 0.200, "trace": 0.236}
-RANGE_OFFSET = 32                   # LSB that range = 1 adds in the code's direction
+RANGE_OFFSET = 40                   # LSB that range = 1 adds in the code's direction (39 to 41 measured)
 FULL_CODE = 127
 SPAN_GUARD = 0.050                  # the outer level must sit this far inside the span
 

@@ -207,7 +207,8 @@ def main():
 
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         if args.ring is None:
-            codes["ring"], f0 = clock_path.search_code(env, cells, codes, env["baud"] / 2, log, pool)
+            codes["ring"], f0 = clock_path.search_code(env, cells, codes, env["baud"] / 2, log, pool,
+                                                          width=args.workers)
         else:
             codes["ring"] = args.ring
             f0 = clock_path.free_running(env, cells, codes, log)

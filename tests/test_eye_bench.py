@@ -73,7 +73,7 @@ def test_span_margin_rejects_bad_input(span, outers):
 
 def test_threshold_codes_at_the_level_midpoints():
     codes = eye.threshold_codes(0.300, 0.0025)
-    assert codes == {"hi": (48, True), "mid": (0, False), "lo": (-48, True)}
+    assert codes == {"hi": (40, True), "mid": (0, False), "lo": (-40, True)}
     assert codes["hi"][0] + eye.RANGE_OFFSET == pytest.approx(2 * 0.300 / 3 / 0.0025)
 
 

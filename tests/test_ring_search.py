@@ -10,7 +10,7 @@ import clock_path  # noqa: E402
 from sim import BenchError  # noqa: E402
 
 
-def search(monkeypatch, ring, target):
+def search(monkeypatch, ring, target, width=2):
     """search_code against a made-up ring: (code, frequency, codes measured)."""
     measured = []
 
@@ -19,8 +19,9 @@ def search(monkeypatch, ring, target):
         return ring(codes["ring"])
 
     monkeypatch.setattr(clock_path, "free_running", free_running)
-    with ThreadPoolExecutor(2) as pool:
-        code, frequency = clock_path.search_code({}, "", {"ring": 0}, target, lambda text: None, pool)
+    with ThreadPoolExecutor(width) as pool:
+        code, frequency = clock_path.search_code({}, "", {"ring": 0}, target, lambda text: None, pool,
+                                                 width)
     return code, frequency, measured
 
 
@@ -33,6 +34,32 @@ def test_nearest_code_inside_the_bracket(monkeypatch):
     best = min(range(512), key=lambda c: abs(bowed(c) - 625e6))
     assert code == best and frequency == bowed(best)
     assert len(measured) <= 6
+
+
+@pytest.mark.parametrize("width", [2, 3])
+def test_rounds_of_width_runs(monkeypatch, width):
+    rounds = []
+
+    def counted(code):
+        rounds.append(code)
+        return bowed(code)
+
+    code, _, measured = search(monkeypatch, counted, 625e6, width)
+    assert code == min(range(512), key=lambda c: abs(bowed(c) - 625e6))
+    assert len(measured) == len(set(measured)) <= 3 * width
+    if width == 3:
+        assert measured[:3] == [120, 220, 320]
+
+
+def test_stepped_ring_keeps_the_nearest_code(monkeypatch):
+    # a code step of the DAC that jumps past the target: 179 and 180 hold it, 181 is near
+    def stepped(code):
+        return bowed(code) + (3e6 if code >= 180 else 0.0)
+
+    target = bowed(179) + 1.2e6
+    code, frequency, _ = search(monkeypatch, stepped, target)
+    best = min(range(512), key=lambda c: abs(stepped(c) - target))
+    assert code == best and frequency == stepped(best)
 
 
 @pytest.mark.parametrize("target", [450e6, 760e6])

@@ -1,0 +1,43 @@
+# CI time and bench CPU
+
+CI must finish within 90 minutes on 8 cores with no bench timed out, and the lane should cost at most
+60 CPU minutes a corner. Neither is met yet. This note keeps the measurements and the cuts made so
+far; the solver trials are in lane-solver-settings.md and the lock bench's own costs in
+clock-lock-bench-cpu.md.
+
+## Where the time goes
+
+The clean-clone CI run of 2ad56db took about 127 minutes, and the landing run of 244282e 112
+minutes (6,704 s). From the file times of the 2ad56db run, signoff started the four lanes and four
+eye benches at once, then the four lock benches as the eyes ended (14 minutes in), and the 1.6 GBd
+lane, which signoff runs after the corner benches, only when a lock bench ended (60 minutes in). That
+lane then took 63 minutes. The landing run had the lock benches before the eye benches, which moved
+the 1.6 GBd lane's start but not the chain: a lock bench (about 45 minutes of wall time), an eye
+bench (14 minutes) and the 1.6 GBd lane (about 60 minutes) run one after the other.
+
+| bench | CPU min a corner in CI (2ad56db) | alone |
+|---|---|---|
+| lane, code finding | 26.6 (tt) | 18.0 (tt, this note's run) |
+| lane, final deck, 752 bits | 54.1 (tt, 4.31 s a bit) | about 33 (2.7 to 3.0 s a bit) |
+| lock | 54.3 to 59.5 | 35 (clock-ring-supply.md) |
+| eye | 12.8 to 13.5 | |
+
+A bench costs 40 to 60% more CPU in CI than alone. On this machine one free-running deck of the
+search (free_179 of the tt lane, 40 ns) took 63.5 CPU s alone, 72 to 76 s with eight copies at once
+and 78 s with sixteen copies at once (159 s of wall time). Running more ngspice processes than cores
+therefore costs only about 7% over running eight, so a limit on concurrent runs would not win back
+the difference; the rest comes from the shared cache and memory bandwidth of eight runs at once.
+
+## Cuts
+
+- Lock declared at symbol 128 instead of 200 (benches/lane.py). In the clock-path runs of the CI run
+  of 2ad56db, the mean ring phase over 16 crossings was within 0.014 UI of its final mean from symbol
+  90 at every corner, ff_cold being the slowest (0.034 UI at symbol 80). In the lane decks of that
+  run, the settling deviation at symbol 120 was 0.008 to 0.011 UI, and DDJ over 176 symbols starting
+  at symbol 100, 120, 140 or 160 differed from the figure at 200 by at most 0.004 UI at tt, ss_hot,
+  ss_cold and 1.6 GBd. The final deck shrinks from 376 to 304 symbols (19%), and the settling check
+  (mean of the 16 crossings after lock against the last 16, within 0.02 UI) is kept.
+- The ring search runs as many codes at once as the bench has workers: the first round spreads them
+  over codes 120 to 320, and each later round measures the code interpolated on a parabola through
+  the measured codes and its neighbours. The lock bench (three workers) finds its code in two rounds
+  of three runs instead of four rounds, and the lane (two workers) in three rounds.
