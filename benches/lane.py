@@ -18,7 +18,10 @@ from clock_path import SOLVER, instance
 # The clock-path runs of the CI run of 2ad56db held the ring phase within 0.014 UI of its final
 # mean from symbol 90 at every corner (ff_cold is the slowest), so lock is declared at 128.
 SETTLE = 128          # symbols before lock is declared
-COUNTED = 160         # symbols after lock
+# The settling check compares the 16 ring crossings after lock with the last 16. With 143 counted
+# and 16 flush symbols the two windows lie one pattern period (127 symbols) apart, so the pattern's
+# own wander of a 16-crossing mean (up to 0.018 UI) drops out and the check sees the settling alone.
+COUNTED = 143         # symbols after lock
 FLUSH = 16            # symbols that fill the demux pipeline at the end
 SEED = 0x7F
 PHASE_SYMBOLS = 170   # clock-path run: the ring locks in about 110, the eye and clocks come after
