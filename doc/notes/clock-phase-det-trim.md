@@ -191,3 +191,89 @@ after det, 94 ps the ramp, and 47 ps the samplers:
 
 The block meets every target but the ss_cold decision and is better than the first attempt on
 every row, so it can be merged as the second attempt while FL-3 stays open.
+
+## Third attempt
+
+### Design tried
+
+The variant keeps the second attempt's single ramp and moves its end to the NMOS threshold. det's
+NMOS is now a standard-threshold 0.84 x 0.15 um device against the same 1.2 x 0.35 um
+low-threshold PMOS, so det switches when dly comes down to about the NMOS threshold. The swing from
+vdd to that point is smaller where vdd is low and the threshold high, so the ramp is shorter at
+ss_cold and longer at ff_cold, which offsets the slower gates and samplers at the slow corners. The
+offset grows with the ramp's duration at a given slope, so the ramp was kept slow and lengthened
+with a larger fixed unit rather than sped up. The samplers got a low-threshold tail twice as wide,
+which cut their share of the spread the most.
+
+| device | second attempt | variant |
+|---|---|---|
+| xdet_n | nfet_01v8_lvt 0.42 x 0.7 um | nfet_01v8 0.84 x 0.15 um |
+| xfix | 0.42 x 0.35 um | 0.42 x 0.9 um |
+| xramp_s | m=11 (27.5 uA) | m=12 (30 uA) |
+| trim units | 0.453 um (bits 0 to 2), 0.45 um (bit 3) | 0.44 um, 0.437 um |
+| xck_n | 0.5 um | 0.84 um |
+| sampler tail xt | nfet_01v8 0.42 um | nfet_01v8_lvt 0.84 um |
+| sampler latch xnp, xnn | nfet_01v8 | nfet_01v8_lvt |
+
+The larger mirror and the narrower units hold the step at ff_cold, where the swing to the NMOS
+threshold is largest. The port list and order are unchanged.
+
+### Results
+
+Block testbench benches/blocks/phase_det_tb.sp, unchanged, schematic, one run a corner with the
+variant in place of blocks/phase_det.sp (netlist build/pd3/p6.sp).
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| range, code 0 to 15 | 136 ps | 124 ps | 127 ps | 143 ps |
+| step, smallest / largest | 8.8 / 9.3 ps | 7.9 / 8.5 ps | 8.3 / 8.6 ps | 9.3 / 9.8 ps |
+| delay, code 0 / 8 / 15 | 746 / 818 / 882 ps | 935 / 1001 / 1060 ps | 960 / 1027 / 1087 ps | 648 / 723 / 791 ps |
+| early, late rise / early rise / late fall / early fall | 0 / 1 / 0 / 1 | 0 / 1 / 0 / 1 | 0 / 1 / 0 / 1 | 0 / 1 / 0 / 1 |
+| wrong decisions of 4 | 0 | 0 | 0 | 0 |
+| power at code 8 | 99 uW | 92 uW | 84 uW | 110 uW |
+
+Every decision is right at every corner, and range and step meet their targets, but the power at
+ff_cold is 110 uW against the 0.1 mW budget, and tt has under 1 uW of margin. The variant therefore
+did not land, and blocks/phase_det.sp is still the second attempt.
+
+We placed the sampling instant with a scratch deck (build/pd3/window.py) that sweeps the bench's
+early rise case against the tap in 20 ps steps, on a version with low-threshold input pairs and the
+second attempt's units. Early changes sign 30, 70, 170 and 170 ps after the bench's early case at
+ff_cold, tt, ss_hot and ss_cold, against a window of 0 to 200 ps, so the spread over the corners fell
+from 216 to about 140 ps. The same deck at ss_cold on the second attempt gave no sign change up to
+240 ps. The change to standard-threshold input pairs, made for power, was not swept, but the bench
+above reads right at every corner with it.
+
+### What failed on the way
+
+- A separate fixed ramp ahead of the trim ramp, ending at an inverter with a strong NMOS, did not
+  work in scratch runs (build/pd3/v1.sp to v3.sp, one detector at code 8). At ss_cold its output
+  rose only when the ramp node was down to 0.3 V, where the 10 uA mirror had left saturation, so
+  the fixed part took 250 to 600 ps and moved the wrong way with the corner.
+- The sample clock is cleared only while tap_p is low, about 90 ps at the pin at ss_cold in this
+  bench. Any extra gate load on clk_b (a 2/1 um clock inverter, the fixed ramp's switches, or wider
+  clock gate devices at 1.2 and 1.0 um) left clk high through that phase at ss_cold, so the latch
+  stayed set and the next tap produced no decision. The variant adds only 0.34 um to clk_b.
+- A faster ramp gives less offset. At code 8 the clock's spread from ff_cold to ss_cold was 108 ps
+  at 27.5 uA and 139 ps at 32.5 uA with a smaller fixed unit (one-detector scratch deck), since the
+  swing offset scales with the ramp's duration while det's lag at ss_cold does not.
+- Low-threshold sampler input pairs cost about 14 uW at ff_cold in the one-detector deck, because
+  the tail and the drains of the pair settle higher while the clock is low. We went back to
+  standard devices there.
+
+### Power at ff_cold
+
+The 11 uW over the second attempt comes from the one-detector scratch deck at ff_cold, reverting
+one change at a time, as about 6 uW for the standard-threshold det NMOS (through current while the
+low-threshold PMOS turns on above it), 4 uW for the longer fixed unit, 3 uW for the wider sampler
+tail and 2 uW for the clock inverter's NMOS. Each of these also sets the timing, so none can go back
+alone.
+
+### Next
+
+- Limit det's through current without moving its switching point, for example a long PMOS above
+  det's PMOS that is only on while tap_p is high, or a smaller det pair with the fixed unit
+  making up the lost load.
+- Give the sample clock a reset that does not depend on the width of the tap's low phase, so the
+  clock path can be made faster. This also removes a margin that is thin on main at ss_cold.
+- Run the sampling-instant sweep on the variant itself at every corner before landing it.
