@@ -200,10 +200,11 @@ The variant keeps the second attempt's single ramp and moves its end to the NMOS
 NMOS is now a standard-threshold 0.84 x 0.15 um device against the same 1.2 x 0.35 um
 low-threshold PMOS, so det switches when dly comes down to about the NMOS threshold. The swing from
 vdd to that point is smaller where vdd is low and the threshold high, so the ramp is shorter at
-ss_cold and longer at ff_cold, which offsets the slower gates and samplers at the slow corners. The
-offset grows with the ramp's duration at a given slope, so the ramp was kept slow and lengthened
-with a larger fixed unit rather than sped up. The samplers got a low-threshold tail twice as wide,
-which cut their share of the spread the most.
+ss_cold and longer at ff_cold, which offsets the slower gates and samplers at the slow corners. In
+scratch runs the offset shrank when the ramp was made faster, so the ramp current was raised only
+as far as the step at ff_cold needed, and the delay was made up with a larger fixed unit. The
+samplers got a low-threshold tail twice as wide and low-threshold latch NMOS, which cut their share
+of the spread from ff_cold to ss_cold from 48 to 19 ps (sweep below).
 
 | device | second attempt | variant |
 |---|---|---|
@@ -247,33 +248,40 @@ above reads right at every corner with it.
 ### What failed on the way
 
 - A separate fixed ramp ahead of the trim ramp, ending at an inverter with a strong NMOS, did not
-  work in scratch runs (build/pd3/v1.sp to v3.sp, one detector at code 8). At ss_cold its output
-  rose only when the ramp node was down to 0.3 V, where the 10 uA mirror had left saturation, so
-  the fixed part took 250 to 600 ps and moved the wrong way with the corner.
+  work in scratch runs (build/pd3/v1.sp to v3.sp, one detector at code 8). With 10 uA the fixed
+  ramp took about 600 ps at ss_cold, and with 20 uA the inverter still switched only when the ramp
+  node was down to 0.3 V, where the mirror had left saturation. The time from the ramp's start to
+  the inverter's output grew from about 70 ps at ff_cold to about 80 ps at ss_hot, the wrong way.
 - The sample clock is cleared only while tap_p is low, about 90 ps at the pin at ss_cold in this
-  bench. Any extra gate load on clk_b (a 2/1 um clock inverter, the fixed ramp's switches, or wider
-  clock gate devices at 1.2 and 1.0 um) left clk high through that phase at ss_cold, so the latch
-  stayed set and the next tap produced no decision. The variant adds only 0.34 um to clk_b.
+  bench. Extra load on clk_b (a clock inverter PMOS of 1.4 or 2 um, the fixed ramp's switch gates,
+  or the clock gate NMOS widened to 1.2 and 1.0 um) left clk high through that phase at ss_cold, so
+  the latch stayed set and the next tap produced no decision. The variant adds only 0.34 um of gate
+  to clk_b.
 - A faster ramp gives less offset. At code 8 the clock's spread from ff_cold to ss_cold was 108 ps
-  at 27.5 uA and 139 ps at 32.5 uA with a smaller fixed unit (one-detector scratch deck), since the
-  swing offset scales with the ramp's duration while det's lag at ss_cold does not.
-- Low-threshold sampler input pairs cost about 14 uW at ff_cold in the one-detector deck, because
-  the tail and the drains of the pair settle higher while the clock is low. We went back to
-  standard devices there.
+  at 27.5 uA and 139 ps at 32.5 uA with a smaller fixed unit (one-detector scratch deck). We take it
+  that the swing offset scales with the ramp's duration while det's lag at ss_cold does not.
+- The version with low-threshold sampler input pairs and the second attempt's units read every
+  case right at ff_cold in the bench, but its largest step was 10.1 ps and its power 111.0 uW. The
+  narrower units fixed the step. Standard input pairs, which saved 14 uW in the one-detector deck
+  with static phases, saved only 0.5 uW in the bench.
 
 ### Power at ff_cold
 
-The 11 uW over the second attempt comes from the one-detector scratch deck at ff_cold, reverting
-one change at a time, as about 6 uW for the standard-threshold det NMOS (through current while the
-low-threshold PMOS turns on above it), 4 uW for the longer fixed unit, 3 uW for the wider sampler
-tail and 2 uW for the clock inverter's NMOS. Each of these also sets the timing, so none can go back
-alone.
+In the one-detector deck at ff_cold, reverting one change at a time saved about 6 uW for the
+standard-threshold det NMOS (probably through current while the low-threshold PMOS turns on above
+it), 4 uW for the longer fixed unit, 3 uW for the wider sampler tail and 2 uW for the clock
+inverter's NMOS. That deck has static phases, so these figures only rank the causes. Each change
+also sets the timing, and two trials that cut 6 to 8 uW there (a smaller det pair with a larger
+fixed unit, and a longer det PMOS) widened the clock's spread from ff_cold to ss_cold from 134 ps
+to 160 ps or more, so none was taken to the bench.
 
 ### Next
 
-- Limit det's through current without moving its switching point, for example a long PMOS above
-  det's PMOS that is only on while tap_p is high, or a smaller det pair with the fixed unit
-  making up the lost load.
+- Find about 12 uW at ff_cold without moving the sampling instant. The smaller det pairs tried
+  here saved power but added lag at ss_cold, so the saving should come from the ramp's swing (the
+  discharge runs on until clk_b falls, about 0.15 V below det's switching point) or from the
+  samplers.
 - Give the sample clock a reset that does not depend on the width of the tap's low phase, so the
-  clock path can be made faster. This also removes a margin that is thin on main at ss_cold.
+  clock path can be made faster. These trials show that the margin of the present reset at
+  ss_cold is small.
 - Run the sampling-instant sweep on the variant itself at every corner before landing it.
