@@ -159,15 +159,15 @@ set num_threads=1
 * The 625 MHz codes found by ring_osc_tb.sp, whose loads these rings carry.
 op
 let temp_c = v(tsense)
-let code = 200
+let code = 178
 if vdd_s > 1.85
-  let code = 188
+  let code = 138
 end
 if vdd_s < 1.75
   if temp_c > 50
-    let code = 242
+    let code = 228
   else
-    let code = 317
+    let code = 297
   end
 end
 let rest = code

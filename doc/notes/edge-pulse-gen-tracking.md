@@ -221,3 +221,156 @@ to recharge the line between edges one UI apart. The block is therefore left as 
   follows the ring's capacitance, swing, current and device speed by construction. Only the
   converter from the last stage to CMOS adds a delay of its own. Exporting the swing reference
   alone would not be enough, by the table at the top of this section.
+
+## Third attempt
+
+### Design tried
+
+We kept the stage of variant L and added a corner trim to the starving current (variant t4 below).
+Ports and their order are unchanged. Against the committed block:
+
+| part | committed | variant t4 |
+|---|---|---|
+| restoring inverters | 1.5 / 0.75 um | low-threshold, PMOS 2 / 0.35, NMOS 0.42 / 0.15 um |
+| switch in the starved stage | 1.5 um | low-threshold, 4 um |
+| precharge of the stage node | 1.5 um | 3 um |
+| stage load | binary 1 x 0.8 um NMOS capacitors | fixed 2 x 0.8 um plus binary 0.5 x 0.8 um |
+| input buffers | 1.5 / 0.75 um | 3 / 1.5 um |
+| corner trim | none | four NMOS of 0.42 x 8 um in series from vbn to ground, gates at vdd |
+| vbn decoupling | one 4 x 4 um gate | four |
+| pulse_n pull-up | 3 um | 4 um |
+
+The trim takes part of the ring copy away from the NMOS diode. Its current is set by mobility and
+by vdd, so it is meant to be small at ss_hot and large at cold and at ff_cold, and the line then
+gets relatively more of the ring's current where the ring needs more current for the same period.
+With two 20 um devices it took 1.31 uA at tt and 2.23 uA at ff_cold (op runs
+`build/s/op_<corner>`). The ss models fail their parameter check at 125 C for a length of 20 um,
+so the trim is a stack of 8 um devices. The fixed capacitor with small code steps keeps pw 7 under
+0.6 UI now that most of the width is ramp.
+
+### Scratch deck
+
+`build/s/mk.py` makes a deck from benches/blocks/pulse_gen_tb.sp without the rings. Each
+generator's iring_pg is an ideal sink at a ring's 625 MHz current, the edges start at 2 ns, and
+the share is taken against 1600 ps. The tries below used the currents of the table above (6.81,
+7.47, 6.99 and 6.48 uA), which belong to the first ring; the results further down also use those
+of the landed ring. On the committed block it gives the block testbench's pw 3 widths within 0.4 ps at every corner (323.9,
+372.9, 383.3 and 305.5 ps) and the same 75 ps pulse_p-pulse_n difference at ss_cold. Its tap_p
+carries 5 fF in place of phase_det, so its tap figures read earlier than the testbench's.
+
+### Tries
+
+Scratch deck, schematic, pw 3 width in ps (rising and falling edges averaged). Spread is
+(max - min) / tt.
+
+| variant | change | tt | ss_hot | ss_cold | ff_cold | spread |
+|---|---|---|---|---|---|---|
+| committed | | 323.9 | 372.9 | 383.3 | 305.5 | 24.0% |
+| v1 | stage as above, no trim, committed buffers and decoupling | 266.7 | 285.5 | 279.1 | 254.1 | 11.8% |
+| v4 | v1, trim of ten 8 um devices | 282.0 | 292.3 | 297.9 | 284.7 | 5.6% |
+| v5 | v4, input buffers 3 / 1.5 um | 296.3 | 321.0 | 306.8 | 289.7 | 10.5% |
+| v6 | v5, trim of six 8 um devices | 307.5 | 325.6 | 321.1 | 316.6 | 5.9% |
+| v8 | v6, vbn decoupling x 4, diode and its copy doubled | 318.3 | 332.3 | 333.3 | 334.4 | 5.1% |
+| v11 | v6, vbn decoupling x 4, pulse_n pull-up 4 um | 313.6 | 327.9 | 326.5 | 328.4 | 4.7% |
+| v11 with drain areas | v11, ad and pd of the changed devices as in the rest of the block | 283.8 | 319.2 | 302.5 | 278.7 | 14.3% |
+| t4 | the above, trim of four 8 um devices | 294.9 | 323.7 | 317.8 | 310.2 | 9.8% |
+
+In v4 the tap at ss_hot and pw 0 rose 58 ps before the pulse centre. The committed input buffers
+took 140 ps to swing the larger switch and precharge gates there, the line started as soon as
+the switch conducted, and the XOR saw the edge only at mid-supply. The 3 / 1.5 um buffers fixed
+the tap but lengthened the width at ss_hot.
+
+v1 to v11 left ad, as, pd and ps off the changed devices, which the model reads as no junction
+area. With the block's usual 0.29 um diffusion the spread went from 4.7 to 14.3%. The areas that
+matter are those of the stage: with them removed from the stage alone, v11 with drain areas came
+to 321.6 ps at tt and 337.9 ps at ss_hot (5.1%). The switch source and the 35 starving drains,
+about 11 square micrometres of junction on sn, sit at ground between edges and take charge from the stage node
+when the switch closes. That step is a head start of the ramp that does not follow the ring
+current, and it is larger at tt than at ss_hot.
+
+The width also drifts over a burst of edges. vbn rises by up to 20 mV during each discharge (v8,
+ff_cold), probably because the starving devices leave triode and give back gate charge, and
+between edges it settles about 0.5 mV lower each time. The pw 7 width of v8 then grew by 30 ps
+over the twelve edges at ff_cold, and that of v6 by 34 ps. Four decoupling gates with the single
+diode (v11) brought the pattern spread to 17.7 ps there. With drain areas t4's
+pattern spread is 7.3, 4.3, 9.9 and 16.6 ps at tt, ss_hot, ss_cold and ff_cold, against 12.1, 4.2,
+18.5 and 22.0 ps for the committed block in the same deck.
+
+One try put the switch below the starving devices, so that sn would not share charge with the
+stage node. It gave no pulse at all at tt and ss_hot and was not followed up.
+
+### The testbench's ring codes
+
+The block testbench still set the first ring's 625 MHz codes (200, 242, 317 and 188). The landed
+ring (FL-15 second attempt) reaches 625 MHz at codes 178, 228, 297 and 138 with iring_pg of 6.55,
+7.42, 7.20 and 5.88 uA (doc/notes/clock-ring-supply.md, ring_osc_tb.sp). Run `build/pg3/tt`
+(block testbench, t4, tt, schematic) found its ring at 642.3 MHz at code 200. The landed ring
+needs 13% more current than tt at ss_hot and 10% less at ff_cold, where the first ring needed
+10% more and 5% less, so the second attempt's figures (0.191 to 0.240, 24%) describe the first
+ring. The testbench now sets the landed ring's codes. The committed block ran in it at tt only
+(`build/pg3/base_tt`, schematic): code 178, ring at 623.6 MHz, pw 0 / 3 / 7 of 215.8 / 327.3 /
+495.2 ps, pw 3 at 0.204 of the measured period and 0.409 UI, tap -20 / +5 / +13 ps,
+pulse_p-pulse_n 12.2 ps, 0.486 mW at PRBS density. Its pw 3 width is within 0.5 ps of the scratch
+deck's at 6.55 uA. The other corners were not run at the new codes.
+
+### Results
+
+Scratch deck at the landed ring's currents, schematic, runs `build/s/r2base_<corner>` (committed
+block) and `build/s/r2t4_<corner>` (t4). Widths are pw 0 / 3 / 7, rising and falling edges
+averaged; share is against 1600 ps. Tap is tap_p's rise against the centre of pulse_p (5 fF in
+place of phase_det). Power is at PRBS density and with an edge every UI.
+
+| t4 | width (ps) | share | pw 3 in UI | power (mW) | tap (ps) | pulse_p-pulse_n width (ps) | pattern (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 244.9 / 300.7 / 380.1 | 0.153 / 0.188 / 0.238 | 0.376 | 0.534 / 1.044 | +6 / +12 / +18 | 6.5 | 7.7 |
+| ss_hot | 278.1 / 324.4 / 387.0 | 0.174 / 0.203 / 0.242 | 0.406 | 0.495 / 0.963 | -1 / +7 / +14 | 23.1 | 4.3 |
+| ss_cold | 251.2 / 311.9 / 396.6 | 0.157 / 0.195 / 0.248 | 0.390 | 0.466 / 0.908 | +10 / +16 / +23 | 14.2 | 9.3 |
+| ff_cold | 252.8 / 337.6 / 463.3 | 0.158 / 0.211 / 0.290 | 0.422 | 0.585 / 1.148 | +18 / +26 / +34 | 2.1 | 15.8 |
+
+| committed | width (ps) | share | pw 3 in UI | power (mW) | tap (ps) | pulse_p-pulse_n width (ps) | pattern (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 215.9 / 327.8 / 496.3 | 0.135 / 0.205 / 0.310 | 0.410 | 0.478 / 0.932 | -22 / -12 / -6 | 12.2 | 13.5 |
+| ss_hot | 259.3 / 373.3 / 523.1 | 0.162 / 0.233 / 0.327 | 0.467 | 0.444 / 0.857 | -66 / -20 / -7 | 7.6 | 4.5 |
+| ss_cold | 265.4 / 379.4 / 544.7 | 0.166 / 0.237 / 0.340 | 0.474 | 0.424 / 0.816 | -12 / -2 / +8 | 68.6 | 14.3 |
+| ff_cold | 198.8 / 317.1 / 507.4 | 0.124 / 0.198 / 0.317 | 0.396 | 0.517 / 1.013 | -5 / +2 / +7 | 15.9 | 26.5 |
+
+At the landed ring's currents the pw 3 share spans 0.188 to 0.211 for t4 (12.3% of tt) and 0.198
+to 0.237 for the committed block (19.0%). t4 keeps the codes in order, the pw 3 width at 0.38 to
+0.42 UI and every width between 0.30 and 0.58 UI, puts tap_p inside every pulse within 34 ps of
+its centre (the committed block's tap at ss_hot and pw 0 comes 66 ps early here and after the
+pulse in the testbench), cuts the pulse_p-pulse_n difference at ss_cold from 69 to 14 ps, and
+stays under 0.6 mW at PRBS density (0.585 mW at ff_cold, where the block testbench may read about
+8 uW more, as it did at tt). It misses the 10% spread.
+Against the first ring's currents the same block came to 9.8% (table of tries), so the margin
+was never more than a few percent.
+
+Block testbench, schematic, t4 at tt with the old code 200 (`build/pg3/tt`, ring at 642.3 MHz):
+pw 0 / 3 / 7 of 240.6 / 294.6 / 371.3 ps, 0.189 of the period measured in the run, 0.368 UI at
+pw 3, 0.542 mW at PRBS density and 1.059 mW with an edge every UI, tap +20 / +28 / +36 ps,
+pulse_p-pulse_n 6.5 ps, pattern 7.4 ps. Its widths agree with the scratch deck's at 6.81 uA
+within 0.4 ps. The other corners were stopped when the stale codes were found.
+
+A last try with larger restoring inverters (PMOS 3 / 0.35, NMOS 0.64 / 0.15 um) and a trim of five
+8 um devices (`build/s/r2t5_<corner>`) came to 255.6, 276.6, 259.0 and 284.8 ps at pw 3 (11.4%) and
+0.606 mW at ff_cold, over the budget.
+
+The block is left as on main.
+
+### Cause of the miss
+
+The trim's current follows mobility and vdd together. It shortens ss_hot only by also lengthening
+ff_cold, where the landed ring needs 10% less current than tt, so the two corners trade against
+each other, and the best trim we found leaves 11 to 12%. The charge that sn takes from the stage node
+when the switch closes gives a head start that does not follow the ring, and the part of the
+width made by logic (switch, restoring inverters, XOR) still slows down at ss_hot.
+
+### Next
+
+- A trim that follows temperature but not the supply, for example an NMOS gate set by a diode at
+  a fixed share of iring_pg, so that ss_hot can be corrected without moving ff_cold.
+- Less charge on sn: the switch below the starving devices (the one try gave no pulses and needs
+  a look at its idle state), or the starving devices drawn with shared drains and the areas
+  entered as drawn.
+- The testbench at the landed codes at ss_hot, ss_cold and ff_cold on the committed block, so
+  that the state on main is known at 625 MHz.
+- The vload proposal of the second attempt, after its review.
