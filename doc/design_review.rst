@@ -260,11 +260,11 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
      - pulse_gen starves on iring_pg, a copy of the ring's tail current. The default injection code
        puts the range inside 1.1 to 1.3% at every corner, and a row of our own fails the lock
        bench above 1.3%.
-     - pulse_gen_tb and the lock bench at every corner. Not met after two recorded attempts: the width
-       at pw 3 is 0.19 to 0.24 of the period over the corners (doc/notes/edge-pulse-gen-tracking.md),
-       and with the second ring at inj 12 the smaller side is 1.244, 1.064, 1.095 and 1.241% at tt,
-       ss_hot, ss_cold and ff_cold (CI run of 2ad56db), under the band at the two ss corners. Listed
-       in signoff/pending.
+     - pulse_gen_tb and the lock bench at every corner. Not met after three recorded attempts: the
+       width at pw 3 spreads 19% over the corners at the second ring's currents, and the third
+       attempt, not landed, reached 12.3% (doc/notes/edge-pulse-gen-tracking.md). With the second
+       ring at inj 12 the smaller side is 1.244, 1.064, 1.095 and 1.241% at tt, ss_hot, ss_cold and
+       ff_cold (CI run of 2ad56db), under the band at the two ss corners. Listed in signoff/pending.
    * - FL-2
      - The lock bench fed ct_comp from an ideal source and loaded the ring with 15 fF, so it
        centred the ring 30 to 50 codes away from the lane, and its symmetric range formula printed
@@ -285,13 +285,16 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
        (pdtrim).
      - phase_det_tb at every corner. After the second attempt the trim range, step and power are met,
        but the sampling instant spreads 216 ps over the corners and the decision is wrong in 2 of 4
-       cases at ss_cold (doc/notes/clock-phase-det-trim.md, signoff/pending).
-       Listed in signoff/pending; the logic case comes with the logic.
+       cases at ss_cold. A third attempt, not landed, gets every decision right and draws 110.5 uW
+       at ff_cold against 100 uW (doc/notes/clock-phase-det-trim.md). Listed in signoff/pending after
+       three attempts; the logic case comes with the logic.
    * - FL-4
      - The settling check compared one ring crossing with the window mean, so a settled ring
        failed on its own DDJ (0.022 UI at 1.6 GBd with zero errors).
      - lane fails at a random corner
-     - Means of the 16 crossings after symbol 200 and of the last 16, within 0.02 UI.
+     - Means of the 16 crossings after lock and of the last 16, within 0.02 UI. Lock is now declared
+       at symbol 128 and 143 symbols are counted, so the two windows lie one pattern period apart
+       and the pattern's own wander of a 16-crossing mean drops out (doc/notes/ci-time.md).
      - tests/test_measure_clock.py: a settled ring with 0.06 UI of pattern jitter passes and an
        acquisition tail fails with its sign.
    * - FL-5
@@ -307,9 +310,11 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
      - lane at ff_cold, threshold error
      - ctle gives cm_ref, a replica of its output common mode, and each th_dac takes its common
        mode from it. The outer DACs gain a range bit (CP-4).
-     - th_dac_tb, slicer_tb and ctle_tb at every corner (ratio 0.95 to 1.09, hysteresis at most
-       0.15 mV). The eye bench's threshold_span row. Misses at ss (span 360 mV against 362, carry
-       settling 46 ns) are listed in signoff/pending.
+     - th_dac_tb, slicer_tb and ctle_tb at every corner. The second th_dac (3R range legs, smaller
+       hold caps, a common-mode cap at the split shunt) reaches 372 mV at ss_cold with range 1,
+       settles its major carry in 17 to 34 ns, and holds decision memory to 1.29 mV, with ratios 0.94
+       to 1.08 (doc/notes/slice-th_dac.md). The eye bench's threshold_span row (margin 118 to 228 mV
+       on that block, `eye.py` at the four corners).
    * - FL-7
      - The channel had only 1.4 dB of slope, so the CTLE and the outer level were tested on the
        mildest channel shape.
@@ -384,8 +389,10 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
        DAC sums under a cascode (doc/notes/clock-ring-supply.md).
      - ring_osc_tb at every corner. After the second attempt (cascoded tails and DAC, a capacitor
        from vdd to each tail cascode, a swing reference that tilts with vdd) the static sensitivity
-       is met (0.00 to 0.21%/%), but the step still moves the ring 1.17 to 1.44%. Listed in
-       signoff/pending with the lane run with the step (make lane-step), not run on this ring.
+       is met (0.00 to 0.21%/%), but the step still moves the ring 1.17 to 1.44%. The lane with the
+       step (make lane-step) at tt counted 0 errors in 160 symbols on this ring. A third ring, not
+       landed, meets the step at three corners and reads 0.74% at ss_cold. Listed in
+       signoff/pending after three attempts.
 
 Review of the changed plan
 --------------------------

@@ -1,8 +1,18 @@
 # CI time and bench CPU
 
 CI must finish within 90 minutes on 8 cores with no bench timed out, and the lane should cost at most
-60 CPU minutes a corner. Neither is met yet. This note keeps the measurements and the cuts made so
-far; the solver trials are in lane-solver-settings.md and the lock bench's own costs in
+60 CPU minutes a corner. Three rounds of cuts have been made:
+
+1. No whole-slice training run (codes from the clock-path deck, a fine table and threshold ramps),
+   KLU and a 20 ps maximum step on the small decks, and a lighter demux14 (lane-solver-settings.md,
+   slice-demux-clk_div.md). The landing run of 4e6f749 took 80 minutes, while the ss_cold lane
+   stopped early on a latched ring.
+2. KLU from the sparse operating point on the slice deck (under 10%, not taken), the ring search
+   from an inner bracket and two threshold ramps instead of three. The CI run of 2ad56db took about
+   127 minutes and the landing run of 244282e 112 minutes, both with the ss_cold lane now running.
+3. Fewer settling and counted symbols and a ring search in parallel rounds (this note).
+
+The solver trials are in lane-solver-settings.md and the lock bench's own costs in
 clock-lock-bench-cpu.md.
 
 ## Where the time goes
@@ -30,14 +40,34 @@ the difference; the rest comes from the shared cache and memory bandwidth of eig
 
 ## Cuts
 
-- Lock declared at symbol 128 instead of 200 (benches/lane.py). In the clock-path runs of the CI run
-  of 2ad56db, the mean ring phase over 16 crossings was within 0.014 UI of its final mean from symbol
-  90 at every corner, ff_cold being the slowest (0.034 UI at symbol 80). In the lane decks of that
-  run, the settling deviation at symbol 120 was 0.008 to 0.011 UI, and DDJ over 176 symbols starting
-  at symbol 100, 120, 140 or 160 differed from the figure at 200 by at most 0.004 UI at tt, ss_hot,
-  ss_cold and 1.6 GBd. The final deck shrinks from 376 to 304 symbols (19%), and the settling check
-  (mean of the 16 crossings after lock against the last 16, within 0.02 UI) is kept.
+- Lock declared at symbol 128 instead of 200, and 143 symbols counted instead of 160
+  (benches/lane.py). In the clock-path runs of the CI run of 2ad56db, the mean ring phase over 16
+  crossings was within 0.014 UI of its final mean from symbol 90 at every corner, ff_cold being the
+  slowest (0.034 UI at symbol 80). DDJ over 176 symbols starting at symbol 100, 120, 140 or 160 of
+  that run's lane decks differed from the figure at 200 by at most 0.004 UI at tt, ss_hot, ss_cold and
+  1.6 GBd. The final deck shrinks from 376 to 287 symbols (24%).
+- The settling check (mean of the 16 crossings after lock against the last 16, within 0.02 UI) is
+  kept, but with 160 counted symbols its two windows covered different pattern positions, and a
+  16-crossing mean wanders with the pattern by up to 0.018 UI on a settled ring (2ad56db lane decks,
+  windows moved along the run). The first tt run with lock at 128 read 0.0147 UI. With 143 counted
+  and 16 flush symbols the windows lie exactly one pattern period apart, the wander drops out, and the
+  same 2ad56db decks read 0.002 to 0.008 UI at symbol 128, falling smoothly with the symbol.
 - The ring search runs as many codes at once as the bench has workers: the first round spreads them
   over codes 120 to 320, and each later round measures the code interpolated on a parabola through
   the measured codes and its neighbours. The lock bench (three workers) finds its code in two rounds
   of three runs instead of four rounds, and the lane (two workers) in three rounds.
+
+## Runs after the cuts
+
+Lane runs with `python3 benches/lane.py --corner C` (schematic), on a machine shared with a lock run,
+a crossed-corner run and four block testbenches:
+
+| run | errors / symbols | DDJ (UI) | settling (UI) | pJ/bit | CPU min (codes, final deck) |
+|---|---|---|---|---|---|
+| tt, lock at 128, 160 counted | 0 / 160 | 0.0520 | 0.0147 | 2.787 | 45.3 (18.0, 27.3) |
+| ff_cold, lock at 128, 160 counted | 0 / 160 | 0.0496 | 0.0110 | 2.963 | 51.8 (21.9, 29.9) |
+| the same two decks measured with 143 counted | 0 / 144 and 0 / 144 | 0.0512 and 0.0478 | 0.0076 and 0.0015 | 2.784 and 2.960 | |
+
+The final deck ran at 2.70 (tt) and 2.96 (ff_cold) CPU s a simulated bit. The lock bench at tt with
+the search in rounds of three (`python3 benches/lock.py --corner tt`) found code 180 in 6 runs and
+two rounds, read 1.230% above and 1.396% below, and took 38.7 CPU minutes.

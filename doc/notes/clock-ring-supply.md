@@ -292,3 +292,120 @@ pulse also pulled the ring's bias, which moved the window 0.6% below f0 and made
 the short one; the cascoded tails take that away, so the same inj gives a narrower window from edge
 to edge (2.64 against 3.35%) with a larger smaller side, and less DDJ. The lane with the supply step
 has not been run on this ring.
+
+## Third attempt
+
+### Design
+
+The delay stages, the DAC, the swing replica and the load bias loop keep their structure. Three
+things changed.
+
+- Output edge compensation. The second attempt's 98 fF from vdd to each tail cascode source
+  compensated the charge of the tail node and of both outputs, but all of it went into the side
+  of the pair that was conducting, so one cycle ran fast and the next slow. The capacitor to the
+  cascode source is now 4 x 4 um (32 fF), our estimate of the tail node's own ground capacitance.
+  The outputs' share goes through a pair of small cascodes (xca, xcb, gates on vcas) from outp and
+  outn to a common node cms, which a 7 x 7 um MIM capacitor couples to vdd. On a falling edge cms
+  drops and both outputs get the same extra sink current, whichever side conducts. A bleed of
+  three tail units (xcs, 3/16 of the stage tail current) keeps cms fast enough to follow a 1 ns
+  edge.
+- The bleed adds a little current to both sides of every stage, which raised the swing, so the
+  swing reference was resized: the sink is 112 units (was 158) and xrtilt 112 um (was 190). vdd -
+  vref now moves about 0.2 V per V of vdd (10 mV through the step at tt, scratch run E below),
+  against 0.13 V/V computed for the second ring.
+- vcas takes most of its diode current from a PMOS copy of apd (xvc, 4/2 um) and the rest from a
+  240 um resistor (was 60 um), which also starts the block, since apd carries no current until vcas
+  is up. A 10 x 10 um MIM capacitor from vdd to apd carries apd with a supply step, for xvc and the
+  amplifier tail. At ss_cold vcas now drops 1.7 mV at the edge and 0.3 mV after it (scratch run F
+  below), where it fell 2.9 mV over 30 ns with the resistor alone (run E).
+
+The port list, the tail copies and their cascodes are unchanged.
+
+We also looked at a local supply for the stages. A native NMOS follower (nfet_03v3_nvt, 32 x
+10/0.9 um, gate at vdd, 280 uA) drops 0.28 V at tt, 0.34 V at ss_cold and 0.31 V at ff_cold
+(DC operating point, schematic), because its body sits at vss and its source near 1.5 V. The
+phases would lose that much common mode, and a PMOS pass device in saturation would still take
+about 0.1 V, so no regulator was tried in the ring.
+
+### Tries
+
+The scratch deck is ring_osc_tb's netlist with the step at 36 ns, the run cut at 66 ns and no
+static runs (`build/scratch/ring_step_tb.sp`), schematic, 5 ps maximum step. Peak + and - are
+the largest cycle deviations after the step, end is the last cycle (28 ns after the step).
+
+| variant | change | corner, code | f0 (MHz) | swing (V) | peak + / - (%) | end (%) |
+|---|---|---|---|---|---|---|
+| second ring | none | tt, 174 | 621.4 | 0.396 | +1.79 / -0.47 | -0.07 |
+| A | xcc 4 x 4 um, output compensation 6 x 6 um, bleed 1 unit | tt, 174 | 583.2 | 0.419 | +0.68 / -0.05 | -0.05 |
+| B | A with 8 x 8 um, sink 160, xrtilt 317 um | tt, 174 | 603.4 | 0.397 | +0.71 / -0.78 | -0.09 |
+| C | 7 x 7 um, bleed 3 units, sink 144, xrtilt 317 um | tt, 174 | 596.5 | 0.405 | +0.29 / -0.14 | -0.04 |
+| C | | ss_cold, 330 | 600.4 | 0.491 | +0.31 / -0.69 | -0.69 |
+| E | C with sink 112, xrtilt 112 um | tt, 174 | 600.7 | 0.401 | +0.36 / -0.28 | +0.02 |
+| E | | ss_cold, 360 | 634.9 | 0.476 | +0.29 / -0.68 | -0.68 |
+| F (kept) | E with vcas from the apd copy | ss_cold, 360 | 607.3 | 0.480 | +0.35 / -0.67 | -0.67 |
+
+- With one bleed unit (A, B) cms recovered over 1 to 2 ns, so a larger capacitor moved the fast
+  cycle into a slow one after the edge (B). Three units made the recovery fast enough (C).
+- From C on, the first cycles after the edge stay within 0.2 to 0.35 % at tt and ss_cold. What is
+  left is slow: at tt the frequency rises about 0.3 % over 10 ns and returns, and at ss_cold it
+  falls steadily for 30 ns to -0.7 %, still falling at the end of the scratch run.
+- Neither the stronger tilt (E against C) nor a vcas that no longer follows vdd (F against E)
+  changed the ss_cold drift. Over the scratch run (F) vdd - vref fell 8.6 mV (1 %), vtail 0.5 mV
+  and vdd - vload 1.4 mV, and ibias moved 0.15 mV at the edge only. We have not found the node
+  behind the 20 to 30 ns drift; the load bias loop, whose gain is near one, is the next suspect.
+
+### Results
+
+Block testbench (benches/blocks/ring_osc_tb.sp, unchanged, only its code parameter set per run),
+schematic, 5 ps maximum step, variant F. The code for 625 MHz is interpolated between the two
+full runs at tt and ff_cold, at ss_cold between the full run and scratch run F (code 360, 607.3
+MHz), and at ss_hot from its one run with 0.1 % a code.
+
+| corner | code run | f0 (MHz) | step peak (%) | end (%) | static (%/%) | power (mW) | swing (V) | iring_pg (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 206 | 601.2 | 0.31 | -0.03 | -0.07 | 0.56 | 0.405 | 6.53 |
+| tt | 237 | 622.6 | 0.30 | -0.04 | -0.06 | 0.59 | 0.410 | 6.84 |
+| ss_hot | 298 | 631.3 | 0.25 | -0.20 | +0.01 | 0.65 | 0.443 | 8.06 |
+| ss_cold | 387 | 622.9 | 0.74 | -0.59 | +0.18 | 0.61 | 0.484 | 7.47 |
+| ff_cold | 190 | 606.5 | 0.29 | +0.07 | -0.12 | 0.54 | 0.387 | 5.87 |
+| ff_cold | 210 | 621.3 | 0.18 | +0.05 | -0.11 | 0.55 | 0.390 | 6.05 |
+
+| corner | code for 625 MHz | second ring: code, step peak, static |
+|---|---|---|
+| tt | 240 | 178, 1.17 %, +0.07 %/% |
+| ss_hot | 288 | 228, 1.29 %, +0.11 %/% |
+| ss_cold | 391 | 297, 1.32 %, +0.21 %/% |
+| ff_cold | 215 | 138, 1.44 %, -0.00 %/% |
+
+Short runs of the same deck (checks = 0, cut at 42 ns) at the ends of the code range: ss_cold
+oscillates at 367.5 MHz at code 0 and 690.5 MHz at code 511, and ff_cold runs at 820.2 MHz at
+code 511 (0.80 mW).
+
+The step target (0.5 %) is met at tt, ss_hot and ff_cold and missed at ss_cold (0.74 %), where
+the frequency drifts slow for tens of ns after the edge and the run ends at -0.59 %, near the
+static figure times the 2.8 % step. The fast part of the step, which the second ring left at 1.2
+to 1.4 %, is now within about 0.35 % at every corner. The static limit (0.25 %/%) is met at every
+corner. Against the second ring, power rises by 0.09 to 0.13 mW (bleed and the higher codes), the
+swing rises 3 to 8 % (most at ss_hot), iring_pg follows the higher codes, and the codes for 625 MHz
+move up by 60 to 94 but stay inside 32 to 479, with 0.12 % a code near 625 MHz at tt and ff_cold.
+
+Not run on this ring: the start-up runs (operating point with reltol 1e-3, and the supply ramp),
+code 0 at tt, ss_hot and ff_cold, code 511 at tt and ss_hot, the crossed corners, the lock bench
+and the lane. vcas sits about 50 mV lower than before at ss_cold (0.91 V), which takes that much
+headroom from the tail sources and psum.
+
+Its step figure is better than the second ring's at every corner (4 to 8 times smaller where it
+meets, 1.8 times at ss_cold), and the static figures, power, code range and tail copies hold. It was
+not landed: its 625 MHz codes lie above the search's first bracket at ss_cold, its start-up has not
+been run, and the larger swing at ss_hot and ss_cold can move the lock window, so the lane and the
+lock bench must run at every corner before it replaces the second ring. FL-15 stays open, with the
+second ring in the product.
+
+## The lane with the step on the second ring
+
+`python3 benches/lane.py --corner tt --supply-step` (schematic, inj 12, codes searched by the bench:
+ring 180, sel 2, fine 5, thresholds +-49), with vdd dropping 50 mV in 1 ns 40 symbols after lock at
+symbol 128, counted 0 errors in 160 symbols (608 bits simulated), where the first ring counted 38.
+The step moved the locked phase: the mean of the last 16 ring crossings sits 0.063 UI away from the
+16 after lock, so the run failed its settling check, and DDJ over the counted window, step included,
+read 0.0887 UI (0.0520 UI in the same run without the step). 47.9 CPU minutes.
