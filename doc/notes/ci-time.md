@@ -67,7 +67,9 @@ a crossed-corner run and four block testbenches:
 | tt, lock at 128, 160 counted | 0 / 160 | 0.0520 | 0.0147 | 2.787 | 45.3 (18.0, 27.3) |
 | ff_cold, lock at 128, 160 counted | 0 / 160 | 0.0496 | 0.0110 | 2.963 | 51.8 (21.9, 29.9) |
 | the same two decks measured with 143 counted | 0 / 144 and 0 / 144 | 0.0512 and 0.0478 | 0.0076 and 0.0015 | 2.784 and 2.960 | |
+| ss_hot, lock at 128, 143 counted, second th_dac | 0 / 144 | 0.0719 | 0.0063 | 2.585 | 36.7 (18.9, 17.8) |
+| ss_cold, lock at 128, 143 counted, second th_dac | 0 / 144 | 0.0616 | 0.0030 | 2.443 | 38.4 (19.0, 19.4) |
 
-The final deck ran at 2.70 (tt) and 2.96 (ff_cold) CPU s a simulated bit. The lock bench at tt with
+The final deck ran at 2.70 (tt), 2.96 (ff_cold), 1.86 (ss_hot) and 2.03 (ss_cold) CPU s a simulated bit, the last two with less else on the machine. The lock bench at tt with
 the search in rounds of three (`python3 benches/lock.py --corner tt`) found code 180 in 6 runs and
 two rounds, read 1.230% above and 1.396% below, and took 38.7 CPU minutes.
