@@ -263,8 +263,8 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
      - pulse_gen_tb and the lock bench at every corner. Not met after three recorded attempts: the
        width at pw 3 spreads 19% over the corners at the second ring's currents, and the third
        attempt, not landed, reached 12.3% (doc/notes/edge-pulse-gen-tracking.md). With the second
-       ring at inj 12 the smaller side is 1.244, 1.064, 1.095 and 1.241% at tt, ss_hot, ss_cold and
-       ff_cold (CI run of 2ad56db), under the band at the two ss corners. Listed in signoff/pending.
+       ring at inj 12 the smaller side is 1.244, 1.064, 1.300 and 1.232% at tt, ss_hot, ss_cold and
+       ff_cold (CI run of b3f6cb6), under the band at ss_hot. Listed in signoff/pending.
    * - FL-2
      - The lock bench fed ct_comp from an ideal source and loaded the ring with 15 fF, so it
        centred the ring 30 to 50 codes away from the lane, and its symmetric range formula printed
@@ -379,8 +379,11 @@ run with a step on the supply. Each fault is repaired as listed. None eases a re
      - Each bench prints cpu_min and .ci/run prints the CPU total; the lane prints cpu_s_bit.
        doc/notes/lane-solver-settings.md holds the solver trials, including KLU started from the
        sparse operating point, which gained under 10%. The ring search starts from an inner bracket
-       and the threshold transfer takes two codes; the lane then took 56 CPU minutes at tt. The lock
-       and eye benches are over their CPU plan (pending).
+       and the threshold transfer takes two codes; the lane then took 56 CPU minutes at tt. Lock is
+       declared at symbol 128 with 143 counted symbols, and the ring search runs in parallel rounds
+       (doc/notes/ci-time.md). In the CI run of b3f6cb6 the lane took 62.8 to 70.7 CPU minutes, the
+       lock bench 54 to 57 and the eye bench 11, and .ci/run 103 minutes. Listed in signoff/pending
+       after three rounds.
    * - FL-15
      - A 50 mV, 1 ns drop of vdd drove the ring to 669 MHz for 13 ns and left it 1 to 2% slow, so
        the lane counted 47 errors in 160 symbols.

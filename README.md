@@ -20,33 +20,31 @@ block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngsp
 ## Results
 
 All figures are from the schematic (no block is drawn yet), with junction areas on every device and
-estimated wire loads. They come from one clean-clone CI run (`bash .ci/run`) of commit 2ad56db at
-injection code 12, unless a row says otherwise. The lane counts 160 symbols (320 bits) after 200
-settling symbols at each corner, 752 bits simulated a run, so its error counts prove no low error
-rate.
+estimated wire loads. They come from one clean-clone CI run (`bash .ci/run`) of commit b3f6cb6 at
+injection code 12. The lane counts 143 symbols after 128 settling symbols at each corner, 574 bits
+simulated a run, so its error counts prove no low error rate.
 
 | row (specification limit) | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors through the channel (0) | 0 | 0 | 0 | no figure | lane |
-| symbols counted after lock (at least 127) | 160 | 160 | 160 | no figure | lane |
-| clock DDJ on clk_e and clk_o, UI peak-to-peak (at most 0.08) | 0.0600 | 0.0723 | 0.0709 | no figure | lane |
-| energy per bit, pJ (stretch, at most 4) | 2.778 | 2.580 | 2.439 | no figure | lane |
-| PRBS7 at 1.6 GBd, errors in 160 symbols (stretch, tt) | 0 (DDJ 0.0631 UI) | | | | lane at 1.6 GBd |
-| worst CTLE eye, package channel, mVppd (at least 50) | 131.73 | 152.69 | 155.27 | 110.28 | eye |
-| worst CTLE eye, conventional trace, mVppd (own row, at least 50) | 110.59 | 151.38 | 144.61 | 85.82 | eye |
-| threshold span less outer level plus 50 mV, mV (own row, at least 0) | 155.93 | 98.47 | 92.19 | 208.19 | eye |
-| lock range, smaller side, % of 625 MHz (at least 1.0; own row at most 1.3) | 1.244 | 1.064 | 1.095 | 1.241 | lock |
-| lock range above / below f0, % | 1.244 / 1.383 | 1.064 / 1.577 | 1.095 / 1.746 | 1.318 / 1.241 | lock |
-| differential return loss to 625 MHz, dB (at least 12) | 31.5 | 21.0 | 24.4 | 21.1 | rl, CI run of 4e6f749 (rx_term, ctle and bias unchanged since) |
-| CPU minutes of the lane bench (plan 60) | 80.6 | 77.8 | 81.0 | no figure | lane |
-| CPU minutes of the lock bench (plan 15) | 55.8 | 54.3 | 54.9 | 59.5 | lock |
-| CPU minutes of the eye bench, both channels (plan 4) | 13.17 | 12.75 | 13.46 | 13.48 | eye |
+| PRBS7 symbol errors through the channel (0) | 0 | 0 | 0 | 0 | lane |
+| symbols counted after lock (at least 127) | 144 | 144 | 144 | 144 | lane |
+| clock DDJ on clk_e and clk_o, UI peak-to-peak (at most 0.08) | 0.0585 | 0.0705 | 0.0476 | 0.0548 | lane |
+| energy per bit, pJ (stretch, at most 4) | 2.782 | 2.585 | 2.432 | 2.964 | lane |
+| PRBS7 at 1.6 GBd, errors (stretch, tt) | 0 in 144 symbols (DDJ 0.0812 UI) | | | | lane at 1.6 GBd |
+| worst CTLE eye, package channel, mVppd (at least 50) | 131.73 | 152.61 | 155.24 | 110.29 | eye |
+| worst CTLE eye, conventional trace, mVppd (own row, at least 50) | 110.60 | 151.40 | 144.62 | 85.84 | eye |
+| threshold span less outer level plus 50 mV, mV (own row, at least 0) | 179.92 | 121.82 | 117.19 | 229.18 | eye |
+| lock range, smaller side, % of 625 MHz (at least 1.0; own row at most 1.3) | 1.244 | 1.064 | 1.300 | 1.232 | lock |
+| lock range above / below f0, % | 1.244 / 1.383 | 1.064 / 1.577 | 1.300 / 1.550 | 1.232 / 1.315 | lock |
+| differential return loss to 625 MHz, dB (at least 12) | 31.5 | 21.0 | 24.4 | 21.1 | rl |
+| CPU minutes of the lane bench (plan 60) | 64.0 | 62.8 | 65.1 | 70.7 | lane |
+| CPU minutes of the lock bench (plan 15) | 54.1 | 54.4 | 57.0 | 57.4 | lock |
+| CPU minutes of the eye bench, both channels (plan 4) | 11.24 | 10.77 | 11.39 | 11.53 | eye |
 
-The ff_cold lane reached its final deck but passed the bench's 100-minute limit before it ended, with
-four lanes and four lock benches sharing 8 cores, so it has no figure in this run; the earlier
-configuration (first ring, CI run of 4e6f749) counted 0 errors there with 0.056 UI of DDJ. The lane
-and lock limits are now 110 and 75 minutes. CPU minutes are ngspice's, with the
-benches sharing the machine: the same tt lane took 54.1 CPU minutes alone (notes/clock-ring-supply.md).
+The whole CI run took 103 minutes on 8 cores, of which `signoff run` took 6,107 s of wall time and
+584 CPU minutes, with no bench timed out; the plan asks for 90 minutes (signoff/pending). CPU minutes
+are ngspice's, with the benches sharing the machine; outside CI the lane took 36.7 to 51.8 CPU
+minutes (doc/notes/ci-time.md).
 
 The eye of the lane at tt is in doc/plots/lane_eye_tt.png and the lock trials at tt in
 doc/plots/lock_trace_tt.png, both from the same CI run. The crossed corners (block testbenches at
