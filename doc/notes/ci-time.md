@@ -73,3 +73,24 @@ a crossed-corner run and four block testbenches:
 The final deck ran at 2.70 (tt), 2.96 (ff_cold), 1.86 (ss_hot) and 2.03 (ss_cold) CPU s a simulated bit, the last two with less else on the machine. The lock bench at tt with
 the search in rounds of three (`python3 benches/lock.py --corner tt`) found code 180 in 6 runs and
 two rounds, read 1.230% above and 1.396% below, and took 38.7 CPU minutes.
+
+## The CI run of b3f6cb6
+
+A clean-clone `bash .ci/run` with an empty HOME, nothing else on the machine, took 103 minutes
+(01:11 to 02:54 UTC; `signoff run` 6,107 s of wall time and 584 CPU minutes) and ended SIGNOFF OPEN.
+Times from the start of `signoff run` (file times of its run folders):
+
+| bench | start (min) | end (min) | CPU min a corner |
+|---|---|---|---|
+| eye, four corners | 0 | 12 | 10.8 to 11.5 |
+| lane, four corners | 0 | 81 to 87 | 62.8 to 70.7 |
+| lock, four corners | 11 to 13 | 57 to 60 | 54.1 to 57.4 |
+| rl, four corners | 57 | 57 | |
+| lane at 1.6 GBd | 57 | 102 | 52.7 |
+
+The chain that sets the run's length is an eye bench, a lock bench and then the 1.6 GBd lane, which
+signoff starts after every corner bench. The lock benches spent about a quarter of their time in the
+ring search (three rounds of three runs at ss_hot and ss_cold, where a run took about 5 minutes of
+wall time with twenty ngspice processes on eight cores) and the rest in the three trials. Cutting the
+lock bench is therefore what would bring the 1.6 GBd lane forward; the lane benches themselves end
+15 to 20 minutes before it.
