@@ -90,7 +90,7 @@ Times from the start of `signoff run` (file times of its run folders):
 
 The chain that sets the run's length is an eye bench, a lock bench and then the 1.6 GBd lane, which
 signoff starts after every corner bench. The lock benches spent about a quarter of their time in the
-ring search (three rounds of three runs at ss_hot and ss_cold, where a run took about 5 minutes of
+ring search (9.5 to 13.5 minutes: eight runs in three rounds at ss_hot and ss_cold, a run taking about 5 minutes of
 wall time with twenty ngspice processes on eight cores) and the rest in the three trials. Cutting the
 lock bench is therefore what would bring the 1.6 GBd lane forward; the lane benches themselves end
 15 to 20 minutes before it.
