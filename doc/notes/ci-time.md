@@ -76,7 +76,8 @@ two rounds, read 1.230% above and 1.396% below, and took 38.7 CPU minutes.
 
 ## The CI run of b3f6cb6
 
-A clean-clone `bash .ci/run` with an empty HOME, nothing else on the machine, took 103 minutes
+A clean-clone `bash .ci/run` with an empty HOME, with no other simulation on the machine (only short
+verilator, iverilog, yosys and g++ jobs beside it), took 103 minutes
 (01:11 to 02:54 UTC; `signoff run` 6,107 s of wall time and 584 CPU minutes) and ended SIGNOFF OPEN.
 Times from the start of `signoff run` (file times of its run folders):
 
