@@ -401,6 +401,26 @@ been run, and the larger swing at ss_hot and ss_cold can move the lock window, s
 lock bench must run at every corner before it replaces the second ring. FL-15 stays open, with the
 second ring in the product.
 
+### The third ring in the lane and the lock bench
+
+After the note above, the third ring ran in the benches of main at 1a90596 with only
+blocks/ring_osc.sp replaced (schematic, inj 12, `python3 benches/lane.py --corner C` and
+`python3 benches/lock.py --corner C --workers 2`, outside CI on a machine running the four at once):
+
+| figure | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| ring code found (MHz) | 243 (625.046) | 291 (625.546) | 391 (625.541) |
+| lane: errors / symbols, DDJ (UI) | 0 / 144, 0.0463 | | 0 / 144, 0.0542 |
+| lane: pJ/bit, settling (UI), CPU min | 2.790, 0.0085, 43.6 | | 2.477, 0.0070, 44.9 |
+| lock: smaller side (above / below, %) | | 1.236 (1.236 / 1.452) | 1.066 (1.066 / 1.736) |
+| lock: CPU min | | 35.4 | 38.1 |
+
+The search reached the ss_cold code by widening its bracket to 511. At ss_hot the ring's frequency
+is not monotonic near the code found (288 read 626.328 MHz and 291 625.546 MHz). Its window sits
+centred at ss_hot, where the second ring reads 1.064%, and off centre at ss_cold, where it reads
+1.066% against 1.300% for the second ring in the CI run of b3f6cb6. Its start-up, ff_cold and the
+lane with the step have not been run.
+
 ## The lane with the step on the second ring
 
 `python3 benches/lane.py --corner tt --supply-step` (schematic, inj 12, codes searched by the bench:
