@@ -210,16 +210,15 @@ def free_running(env, cells, codes, log, stop=FREE_STOP, start=FREE_FROM):
 def interpolated_code(found, target, low, high):
     """Code between low and high at the target frequency, on a parabola through every measured code
     once there are three (the ring's frequency bows with its code), else on the chord."""
+    chord = low + (target - found[low]) / (found[high] - found[low]) * (high - low)
     if len(found) < 3:
-        return low + (target - found[low]) / (found[high] - found[low]) * (high - low)
+        return chord
     codes = np.array(sorted(found), dtype=float)
     scale = codes.max() - codes.min()
     curve = np.polyfit((codes - low) / scale, [found[code] - target for code in sorted(found)], 2)
     roots = [root.real * scale + low for root in np.roots(curve) if abs(root.imag) < 1e-12]
     inside = [root for root in roots if low <= root <= high]
-    if not inside:
-        return low + (target - found[low]) / (found[high] - found[low]) * (high - low)
-    return inside[0]
+    return inside[0] if inside else chord
 
 
 def search_code(env, cells, codes, target, log, pool, width=2):

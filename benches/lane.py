@@ -18,11 +18,12 @@ from clock_path import SOLVER, instance
 # The clock-path runs of the CI run of 2ad56db held the ring phase within 0.014 UI of its final
 # mean from symbol 90 at every corner (ff_cold is the slowest), so lock is declared at 128.
 SETTLE = 128          # symbols before lock is declared
-# The settling check compares the 16 ring crossings after lock with the last 16. With 143 counted
-# and 16 flush symbols the two windows lie one pattern period (127 symbols) apart, so the pattern's
-# own wander of a 16-crossing mean (up to 0.018 UI) drops out and the check sees the settling alone.
-COUNTED = 143         # symbols after lock
 FLUSH = 16            # symbols that fill the demux pipeline at the end
+SETTLE_CROSSINGS = 16  # ring crossings, two symbols apart, in each window of the settling check
+# The settling check compares the crossings after lock with the last ones. Counting this many
+# symbols (143) puts the two windows one pattern period apart, so the pattern's own wander of a
+# 16-crossing mean (up to 0.018 UI) drops out and the check sees the settling alone.
+COUNTED = prbs.PERIOD + 2 * SETTLE_CROSSINGS - FLUSH
 SEED = 0x7F
 PHASE_SYMBOLS = 170   # clock-path run: the ring locks in about 110, the eye and clocks come after
 PHASE_WINDOW = (110, 162)
@@ -390,7 +391,8 @@ def lane(env, cells, codes, centre_delay, log, t_step_symbols=None):
     t_lock = t_launch + SETTLE * ui
     t, p = data["xslice.ph0p"]
     ring = wave.crossings(t, p - data["xslice.ph0n"][1], 0.0, "rise")
-    settled, deviation = clock.settle_check(ring - t_launch, ui, t_lock - t_launch, stop - t_launch)
+    settled, deviation = clock.settle_check(ring - t_launch, ui, t_lock - t_launch, stop - t_launch,
+                                            count=SETTLE_CROSSINGS)
     log(f"ring phase over the 16 crossings after symbol {SETTLE}: {deviation:+.4f} UI from the last 16")
 
     clk_e = rising(data, "clk_e", env["vdd"] / 2)
