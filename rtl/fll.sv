@@ -1,0 +1,285 @@
+// Ring frequency and phase loop: FREQ centring, pdtrim balance, RUN tracking and the lost-lock rule.
+module fll
+  import crux_pkg::*;
+#(
+  parameter logic [8:0]  RingMin      = 9'd32,
+  parameter int unsigned WindowWords  = 1024,
+  parameter int unsigned DetuneCounts = 3,   // 0.29%, at least 0.2% after one count of quantization
+  parameter int unsigned PdBand       = 32,  // early samples either side of half a window
+  parameter int unsigned MinCrossings = 16
+) (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+
+  input  fll_mode_e   mode_i,
+  input  logic [8:0]  ring_init_i,
+  input  logic [3:0]  pdtrim_init_i,
+  input  logic        track_en_i,
+
+  // reference count, Gray-coded on ref_clk
+  input  logic [15:0] ref_gray_i,
+  // phase_det, already through two flops
+  input  logic        early_i,
+  // deserialized word for the middle crossings
+  input  logic [31:0] word_i,
+
+  output logic [8:0]  ring_o,
+  output logic [3:0]  pdtrim_o,
+  output logic        tick_o,          // end of a reference window
+  output logic [15:0] ref_count_o,
+  output logic        centred_o,       // FREQ within one count
+  output logic        detuned_o,
+  output logic        lock_ok_o,       // LOCK within two counts for four windows, trim balanced
+  output logic        pdtrim_rail_o,
+  output logic        freq_lost_o      // RUN off by three counts in two windows in a row
+);
+
+  localparam int unsigned WindowWidth = $clog2(WindowWords);
+  localparam logic [15:0] Target      = 16'(WindowWords);
+  localparam logic [10:0] Half        = 11'(WindowWords / 2);
+
+  // REFERENCE COUNT
+  logic [15:0] ref_gray_sync, ref_binary, ref_start_q, ref_count_q, count;
+  logic [WindowWidth-1:0] window_q;
+  logic        tick, restart;
+  fll_mode_e   mode_q;
+
+  sync_2ff #(.Width(16)) u_ref_sync (
+    .clk_i  (clk_i),
+    .rst_ni (rst_ni),
+    .d_i    (ref_gray_i),
+    .q_o    (ref_gray_sync)
+  );
+
+  always_comb begin
+    for (int unsigned i = 0; i < 16; i++) begin
+      ref_binary[i] = ^(ref_gray_sync >> i);
+    end
+  end
+
+  // A mode change starts a fresh window, so no window mixes two modes.
+  assign restart = mode_i != mode_q;
+  assign tick    = !restart && window_q == WindowWidth'(WindowWords - 1);
+  assign count   = ref_binary - ref_start_q;
+
+  // count - 1024, and its size
+  logic signed [16:0] error;
+  logic        [15:0] error_abs;
+  assign error     = $signed({1'b0, count}) - $signed({1'b0, Target});
+  assign error_abs = error[16] ? 16'(-error) : error[15:0];
+
+  // EARLY AND CROSSING COUNTS
+  logic [10:0] early_q;
+  logic [4:0]  crossings_q, word_crossings;
+  logic [5:0]  crossings_sum;
+  logic        last_msb_q;
+
+  always_comb begin
+    logic previous;
+    previous       = last_msb_q;
+    word_crossings = '0;
+    for (int unsigned k = 0; k < 16; k++) begin
+      word_crossings = word_crossings + 5'(word_i[2*k+1] != previous);
+      previous       = word_i[2*k+1];
+    end
+  end
+
+  assign crossings_sum = 6'(crossings_q) + 6'(word_crossings);
+
+  // STEP SIZE IN FREQ
+  // An eighth of the error keeps the loop stable up to 16 counts a code, far beyond the ring's
+  // 2 counts a code near 625 MHz.
+  logic [8:0] freq_step;
+  assign freq_step = (error_abs[15:3] > 13'd255) ? 9'd255 :
+                     (error_abs[15:3] == 13'd0)  ? 9'd1 : 9'(error_abs[15:3]);
+
+  function automatic logic [8:0] clamp_ring(logic signed [10:0] code);
+    if (code < $signed({2'b00, RingMin})) begin
+      return RingMin;
+    end else if (code > 11'sd511) begin
+      return 9'd511;
+    end
+    return code[8:0];
+  endfunction
+
+  // LOOP
+  logic [8:0]  ring_q, ring_d, freq_code_q, freq_code_d;
+  logic [3:0]  pdtrim_q, pdtrim_d;
+  logic        centred_q, centred_d, detuned_q, detuned_d;
+  logic [2:0]  good_q, good_d;
+  logic        balanced_q, balanced_d, rail_q, rail_d;
+  logic        last_dir_q, last_dir_d, stepped_q, stepped_d;
+  logic        off_q, off_d, lost_q, lost_d;
+  logic        early_more, early_less, busy_enough;
+
+  assign early_more  = early_q > Half + 11'(PdBand);
+  assign early_less  = early_q < Half - 11'(PdBand);
+  assign busy_enough = crossings_q >= 5'(MinCrossings);
+
+  always_comb begin
+    logic signed [10:0] ring_wide;
+    ring_d      = ring_q;
+    freq_code_d = freq_code_q;
+    pdtrim_d    = pdtrim_q;
+    centred_d   = centred_q;
+    detuned_d   = detuned_q;
+    good_d      = good_q;
+    balanced_d  = balanced_q;
+    rail_d      = rail_q;
+    last_dir_d  = last_dir_q;
+    stepped_d   = stepped_q;
+    off_d       = off_q;
+    lost_d      = 1'b0;
+    ring_wide   = $signed({2'b00, ring_q});
+
+    if (restart) begin
+      centred_d  = 1'b0;
+      detuned_d  = 1'b0;
+      good_d     = '0;
+      balanced_d = 1'b0;
+      stepped_d  = 1'b0;
+      off_d      = 1'b0;
+      if (mode_i == FllLock) begin
+        ring_d = freq_code_q;
+      end
+    end
+
+    unique case (mode_i)
+      FllLoad: begin
+        ring_d      = clamp_ring($signed({2'b00, ring_init_i}));
+        freq_code_d = ring_d;
+        pdtrim_d    = pdtrim_init_i;
+        rail_d      = 1'b0;
+      end
+
+      // injection off: step toward 1024 counts
+      FllFreq: begin
+        if (tick && !centred_q) begin
+          if (error_abs <= 16'd1) begin
+            centred_d   = 1'b1;
+            freq_code_d = ring_q;
+          end else if (error[16]) begin
+            ring_d = clamp_ring(ring_wide - $signed({2'b00, freq_step}));
+          end else begin
+            ring_d = clamp_ring(ring_wide + $signed({2'b00, freq_step}));
+          end
+        end
+      end
+
+      // a faster ring reads fewer counts
+      FllDetune: begin
+        if (tick && !detuned_q) begin
+          if (count <= Target - 16'(DetuneCounts)) begin
+            detuned_d = 1'b1;
+          end else begin
+            ring_d = clamp_ring(ring_wide + 11'sd1);
+          end
+        end
+      end
+
+      // injection on at the FREQ code: trim phase_det until early and late balance
+      FllLock: begin
+        if (tick) begin
+          good_d = (error_abs <= 16'd2) ? ((good_q == 3'd4) ? good_q : good_q + 3'd1) : 3'd0;
+          if (busy_enough && !balanced_q) begin
+            if (early_more || early_less) begin
+              // early means the sample is ahead of the stage 0 crossing, so delay it
+              if (stepped_q && last_dir_q != early_more) begin
+                balanced_d = 1'b1;
+              end else if (early_more && pdtrim_q == 4'd15 || early_less && pdtrim_q == 4'd0) begin
+                rail_d     = 1'b1;
+                balanced_d = 1'b1;
+              end else begin
+                pdtrim_d   = early_more ? pdtrim_q + 4'd1 : pdtrim_q - 4'd1;
+                last_dir_d = early_more;
+                stepped_d  = 1'b1;
+              end
+            end else begin
+              balanced_d = 1'b1;
+            end
+          end
+        end
+      end
+
+      // follow phase_det one LSB a window: early means the ring lags, so speed it up
+      FllRun: begin
+        if (tick) begin
+          if (track_en_i && busy_enough) begin
+            if (early_more) begin
+              ring_d = clamp_ring(ring_wide + 11'sd1);
+            end else if (early_less) begin
+              ring_d = clamp_ring(ring_wide - 11'sd1);
+            end
+          end
+          off_d  = error_abs >= 16'd3;
+          lost_d = off_q && error_abs >= 16'd3;
+        end
+      end
+
+      default: ;
+    endcase
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      mode_q      <= FllHold;
+      window_q    <= '0;
+      ref_start_q <= '0;
+      ref_count_q <= '0;
+      early_q     <= '0;
+      crossings_q <= '0;
+      last_msb_q  <= 1'b0;
+      ring_q      <= RingMid;
+      freq_code_q <= RingMid;
+      pdtrim_q    <= 4'd8;
+      centred_q   <= 1'b0;
+      detuned_q   <= 1'b0;
+      good_q      <= '0;
+      balanced_q  <= 1'b0;
+      rail_q      <= 1'b0;
+      last_dir_q  <= 1'b0;
+      stepped_q   <= 1'b0;
+      off_q       <= 1'b0;
+      lost_q      <= 1'b0;
+    end else begin
+      mode_q     <= mode_i;
+      last_msb_q <= word_i[31];
+      if (restart || tick) begin
+        window_q    <= '0;
+        ref_start_q <= ref_binary;
+        early_q     <= '0;
+        crossings_q <= '0;
+      end else begin
+        window_q    <= window_q + 1'b1;
+        early_q     <= early_q + 11'(early_i);
+        crossings_q <= (crossings_sum > 6'(MinCrossings)) ? 5'(MinCrossings) : 5'(crossings_sum);
+      end
+      if (tick) begin
+        ref_count_q <= count;
+      end
+      ring_q      <= ring_d;
+      freq_code_q <= freq_code_d;
+      pdtrim_q    <= pdtrim_d;
+      centred_q   <= centred_d;
+      detuned_q   <= detuned_d;
+      good_q      <= good_d;
+      balanced_q  <= balanced_d;
+      rail_q      <= rail_d;
+      last_dir_q  <= last_dir_d;
+      stepped_q   <= stepped_d;
+      off_q       <= off_d;
+      lost_q      <= lost_d;
+    end
+  end
+
+  assign ring_o        = ring_q;
+  assign pdtrim_o      = pdtrim_q;
+  assign tick_o        = tick;
+  assign ref_count_o   = ref_count_q;
+  assign centred_o     = centred_q;
+  assign detuned_o     = detuned_q;
+  assign lock_ok_o     = good_q == 3'd4 && balanced_q;
+  assign pdtrim_rail_o = rail_q;
+  assign freq_lost_o   = lost_q;
+
+endmodule

@@ -1,0 +1,243 @@
+// PHASE sweep of phase_sel and fine that keeps the centre of the checker's error-free window.
+module phase_search #(
+  parameter int unsigned FineSteps = 7  // 7 fine steps of 0.035 UI fill one 0.25 UI sel step
+) (
+  input  logic              clk_i,
+  input  logic              rst_ni,
+
+  input  logic              load_i,
+  input  logic [2:0]        sel_init_i,
+  input  logic [2:0]        fine_init_i,
+  input  logic              start_i,       // level, held through the sweep
+  input  logic [7:0]        k_i,           // middle-slicer offset in LSB
+  input  logic [7:0]        settle_words_i,
+  input  logic [7:0]        relock_words_i,
+  input  logic [7:0]        dwell_words_i,
+
+  input  logic              locked_i,
+  input  logic [4:0]        word_errors_i,
+
+  output logic [2:0]        sel_o,
+  output logic [2:0]        fine_o,
+  output logic signed [7:0] mid_offset_o,
+  output logic              restart_o,     // checker relock
+  output logic              done_o,
+  output logic              fail_o
+);
+
+  localparam int unsigned Codes      = 8 * FineSteps;
+  localparam int unsigned IndexWidth = $clog2(2 * Codes);
+  localparam int unsigned PosWidth   = $clog2(Codes);
+
+  typedef enum logic [3:0] {
+    PhIdle,
+    PhSettle,
+    PhRelock,
+    PhDwell,
+    PhScan,
+    PhPick,
+    PhDone,
+    PhFail
+  } ph_state_e;
+
+  ph_state_e              state_q, state_d;
+  logic [IndexWidth-1:0]  index_q, index_d;
+  logic                   minus_q, minus_d;     // second pass of a code, offset -k
+  logic                   clean_q, clean_d;     // no error in either pass so far
+  logic [7:0]             wait_q, wait_d;
+  logic [Codes-1:0]       pass_q, pass_d;
+  logic [IndexWidth-1:0]  run_q, run_d, best_q, best_d, best_end_q, best_end_d;
+  logic [2:0]             sel_q, sel_d, fine_q, fine_d;
+  logic signed [7:0]      offset_q, offset_d;
+  logic                   restart_q, restart_d;
+
+  // INDEX TO CODE
+  function automatic logic [5:0] code_of(logic [IndexWidth-1:0] index);
+    logic [2:0] sel, fine;
+    sel  = 3'(index / IndexWidth'(FineSteps));
+    fine = 3'(index % IndexWidth'(FineSteps));
+    return {sel, fine};
+  endfunction
+
+  logic [PosWidth-1:0]   scan_position;
+  logic [IndexWidth-1:0] centre, centre_wrap;
+  logic                  scan_bit;
+  logic [5:0]            centre_code, index_code;
+
+  assign scan_position = PosWidth'((index_q >= IndexWidth'(Codes)) ? index_q - IndexWidth'(Codes) : index_q);
+  assign scan_bit      = pass_q[scan_position];
+  // centre of the longest run, the run ending at best_end_q
+  assign centre_wrap   = best_end_q + IndexWidth'(Codes) - ((best_q - 1'b1) >> 1);
+  assign centre        = (centre_wrap >= IndexWidth'(Codes)) ? centre_wrap - IndexWidth'(Codes) : centre_wrap;
+  assign centre_code   = code_of(centre);
+  assign index_code    = code_of(index_q);
+
+  always_comb begin
+    state_d    = state_q;
+    index_d    = index_q;
+    minus_d    = minus_q;
+    clean_d    = clean_q;
+    wait_d     = wait_q;
+    pass_d     = pass_q;
+    run_d      = run_q;
+    best_d     = best_q;
+    best_end_d = best_end_q;
+    sel_d      = sel_q;
+    fine_d     = fine_q;
+    offset_d   = offset_q;
+    restart_d  = 1'b0;
+
+    if (load_i) begin
+      sel_d  = sel_init_i;
+      fine_d = fine_init_i;
+    end
+
+    unique case (state_q)
+      PhIdle: begin
+        if (start_i) begin
+          state_d   = PhSettle;
+          index_d   = '0;
+          minus_d   = 1'b0;
+          clean_d   = 1'b1;
+          sel_d     = 3'd0;
+          fine_d    = 3'd0;
+          offset_d  = $signed(k_i);
+          wait_d    = settle_words_i;
+          restart_d = 1'b1;
+        end
+      end
+
+      // the checker relocks after each step, once the new code has reached it
+      PhSettle: begin
+        if (wait_q == '0) begin
+          state_d = PhRelock;
+          wait_d  = relock_words_i;
+        end else begin
+          wait_d    = wait_q - 1'b1;
+          restart_d = 1'b1;
+        end
+      end
+
+      PhRelock: begin
+        if (locked_i) begin
+          state_d = PhDwell;
+          wait_d  = dwell_words_i;
+        end else if (wait_q == '0) begin
+          clean_d = 1'b0;
+          state_d = PhDwell;
+          wait_d  = '0;
+        end else begin
+          wait_d = wait_q - 1'b1;
+        end
+      end
+
+      PhDwell: begin
+        if (!locked_i || word_errors_i != '0) begin
+          clean_d = 1'b0;
+        end
+        if (wait_q == '0 || !clean_d) begin
+          if (!minus_q) begin
+            minus_d  = 1'b1;
+            offset_d = -$signed(k_i);
+          end else begin
+            pass_d[PosWidth'(index_q)] = clean_d;
+            minus_d  = 1'b0;
+            clean_d  = 1'b1;
+            offset_d = $signed(k_i);
+            index_d  = index_q + 1'b1;
+          end
+          if (minus_q && index_q == IndexWidth'(Codes - 1)) begin
+            state_d  = PhScan;
+            index_d  = '0;
+            run_d    = '0;
+            best_d   = '0;
+            offset_d = '0;
+          end else begin
+            state_d   = PhSettle;
+            wait_d    = settle_words_i;
+            restart_d = 1'b1;
+            {sel_d, fine_d} = minus_q ? code_of(index_q + 1'b1) : index_code;
+          end
+        end else begin
+          wait_d = wait_q - 1'b1;
+        end
+      end
+
+      // longest run of clean codes, going round twice so a run may wrap
+      PhScan: begin
+        if (scan_bit) begin
+          run_d = (run_q == IndexWidth'(Codes)) ? run_q : run_q + 1'b1;
+          if (run_d > best_q) begin
+            best_d     = run_d;
+            best_end_d = IndexWidth'(scan_position);
+          end
+        end else begin
+          run_d = '0;
+        end
+        index_d = index_q + 1'b1;
+        if (index_q == IndexWidth'(2 * Codes - 1)) begin
+          state_d = PhPick;
+        end
+      end
+
+      PhPick: begin
+        if (best_q == '0) begin
+          state_d = PhFail;
+        end else begin
+          {sel_d, fine_d} = centre_code;
+          restart_d       = 1'b1;
+          state_d         = PhDone;
+        end
+      end
+
+      PhDone, PhFail: ;
+
+      default: state_d = PhIdle;
+    endcase
+
+    if (!start_i) begin
+      state_d  = PhIdle;
+      offset_d = '0;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q    <= PhIdle;
+      index_q    <= '0;
+      minus_q    <= 1'b0;
+      clean_q    <= 1'b1;
+      wait_q     <= '0;
+      pass_q     <= '0;
+      run_q      <= '0;
+      best_q     <= '0;
+      best_end_q <= '0;
+      sel_q      <= '0;
+      fine_q     <= '0;
+      offset_q   <= '0;
+      restart_q  <= 1'b0;
+    end else begin
+      state_q    <= state_d;
+      index_q    <= index_d;
+      minus_q    <= minus_d;
+      clean_q    <= clean_d;
+      wait_q     <= wait_d;
+      pass_q     <= pass_d;
+      run_q      <= run_d;
+      best_q     <= best_d;
+      best_end_q <= best_end_d;
+      sel_q      <= sel_d;
+      fine_q     <= fine_d;
+      offset_q   <= offset_d;
+      restart_q  <= restart_d;
+    end
+  end
+
+  assign sel_o        = sel_q;
+  assign fine_o       = fine_q;
+  assign mid_offset_o = offset_q;
+  assign restart_o    = restart_q;
+  assign done_o       = state_q == PhDone;
+  assign fail_o       = state_q == PhFail;
+
+endmodule

@@ -1,0 +1,160 @@
+// PRBS7 checker on the MSB stream of the Gray-coded PAM4 words, locking at any rotation.
+module prbs7_check #(
+  parameter int unsigned LockBits   = 48,  // matching MSBs in a row before lock
+  parameter int unsigned LossWords  = 16,  // words in one lock-loss window
+  parameter int unsigned LossErrors = 32   // MSB errors in a window that drop the lock
+) (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+
+  input  logic [31:0] word_i,
+  input  logic        restart_i,
+  input  logic        hold_i,      // keep the lock whatever the errors
+  input  logic        clear_i,
+
+  output logic        locked_o,
+  output logic        compare_o,   // received_o and expected_o hold a compared word
+  output logic [31:0] received_o,
+  output logic [31:0] expected_o,
+  output logic [4:0]  word_errors_o,
+  output logic [31:0] symbols_o,
+  output logic [31:0] errors_o
+);
+
+  // The MSB stream m obeys m[k] = m[k-6] ^ m[k-7], and the LSB of symbol k is m[k+64], because
+  // the LSB is bit 2k+1 of a sequence of period 127. LsbMask picks the state bits whose sum is
+  // m[k+64]. State bit 0 holds m[k-1] and bit 6 holds m[k-7].
+  function automatic logic [6:0] lsb_mask();
+    logic [6:0] mask, state;
+    for (int unsigned i = 0; i < 7; i++) begin
+      state = 7'(1 << i);
+      for (int unsigned step = 0; step < 64; step++) begin
+        state = {state[5:0], state[6] ^ state[5]};
+      end
+      mask[i] = state[6] ^ state[5];
+    end
+    return mask;
+  endfunction
+
+  localparam logic [6:0] LsbMask    = lsb_mask();
+  localparam int unsigned RunWidth  = $clog2(LockBits + 1);
+  localparam int unsigned LossWidth = $clog2(LossWords);
+
+  logic [6:0]          state_q, state_d;
+  logic [RunWidth-1:0] run_q, run_d;
+  logic                locked_q, locked_d;
+  logic [LossWidth-1:0] loss_words_q;
+  logic [9:0]          loss_errors_q, loss_errors_sum;
+  logic [31:0]         expected_d, received_q, expected_q;
+  logic [4:0]          msb_errors, symbol_errors, word_errors_q;
+  logic                compare_q;
+  logic [31:0]         symbols_q, errors_q;
+
+  // SYMBOL BY SYMBOL
+  always_comb begin
+    logic msb, lsb, predicted, predicted_lsb;
+    state_d       = state_q;
+    run_d         = run_q;
+    msb_errors    = '0;
+    symbol_errors = '0;
+    expected_d    = '0;
+    for (int unsigned k = 0; k < 16; k++) begin
+      msb           = word_i[2*k+1];
+      lsb           = word_i[2*k];
+      predicted     = state_d[6] ^ state_d[5];
+      predicted_lsb = ^(state_d & LsbMask);
+      expected_d[2*k+1] = predicted;
+      expected_d[2*k]   = predicted_lsb;
+      if (locked_q) begin
+        msb_errors    = msb_errors + 5'(msb != predicted);
+        symbol_errors = symbol_errors + 5'({msb, lsb} != {predicted, predicted_lsb});
+        state_d       = {state_d[5:0], predicted};
+      end else begin
+        if (msb != predicted) begin
+          run_d = '0;
+        end else if (run_d != RunWidth'(LockBits)) begin
+          run_d = run_d + 1'b1;
+        end
+        state_d = {state_d[5:0], msb};
+      end
+    end
+  end
+
+  // LOCK
+  assign loss_errors_sum = loss_errors_q + 10'(msb_errors);
+
+  always_comb begin
+    locked_d = locked_q;
+    if (restart_i) begin
+      locked_d = 1'b0;
+    end else if (!locked_q) begin
+      // an all-zero stream would match the all-zero state
+      locked_d = run_d == RunWidth'(LockBits) && state_d != '0;
+    end else if (!hold_i && loss_errors_sum >= 10'(LossErrors)) begin
+      locked_d = 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q       <= '0;
+      run_q         <= '0;
+      locked_q      <= 1'b0;
+      loss_words_q  <= '0;
+      loss_errors_q <= '0;
+    end else begin
+      state_q  <= restart_i ? '0 : state_d;
+      run_q    <= (restart_i || locked_d != locked_q) ? '0 : run_d;
+      locked_q <= locked_d;
+      if (!locked_q || restart_i) begin
+        loss_words_q  <= '0;
+        loss_errors_q <= '0;
+      end else begin
+        loss_words_q  <= loss_words_q + 1'b1;
+        loss_errors_q <= (loss_words_q == LossWidth'(LossWords - 1)) ? '0 : loss_errors_sum;
+      end
+    end
+  end
+
+  // COMPARED WORD
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      received_q    <= '0;
+      expected_q    <= '0;
+      compare_q     <= 1'b0;
+      word_errors_q <= '0;
+    end else begin
+      received_q    <= word_i;
+      expected_q    <= expected_d;
+      compare_q     <= locked_q && !restart_i;
+      word_errors_q <= locked_q ? msb_errors : '0;
+    end
+  end
+
+  // COUNTS
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      symbols_q <= '0;
+      errors_q  <= '0;
+    end else if (clear_i) begin
+      symbols_q <= '0;
+      errors_q  <= '0;
+    end else if (locked_q) begin
+      if (symbols_q < 32'hFFFF_FFF0) begin
+        symbols_q <= symbols_q + 32'd16;
+      end
+      if (errors_q < 32'hFFFF_FFE0) begin
+        errors_q <= errors_q + 32'(symbol_errors);
+      end
+    end
+  end
+
+  assign locked_o      = locked_q;
+  assign compare_o     = compare_q;
+  assign received_o    = received_q;
+  assign expected_o    = expected_q;
+  assign word_errors_o = word_errors_q;
+  assign symbols_o     = symbols_q;
+  assign errors_o      = errors_q;
+
+endmodule

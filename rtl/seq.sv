@@ -1,0 +1,222 @@
+// Bring-up sequencer of the slice: RESET, FREQ, OFFSET, LOCK, PHASE, TRAIN, RUN and FAIL.
+module seq
+  import crux_pkg::*;
+(
+  input  logic       clk_i,
+  input  logic       rst_ni,
+
+  // configuration
+  input  logic       enable_i,
+  input  logic       restart_i,      // any configuration write
+  input  logic       offset_en_i,
+  input  logic       thr_track_en_i,
+  input  logic [15:0] freq_timeout_i,
+  input  logic [15:0] offset_timeout_i,
+  input  logic [15:0] lock_timeout_i,
+  input  logic [15:0] phase_timeout_i,
+  input  logic [15:0] train_timeout_i,
+
+  // fll
+  input  logic       tick_i,
+  input  logic       centred_i,
+  input  logic       detuned_i,
+  input  logic       lock_ok_i,
+  input  logic       freq_lost_i,
+  output fll_mode_e  fll_mode_o,
+
+  // checker
+  input  logic       locked_i,
+  output logic       checker_hold_o,
+
+  // thresholds
+  input  logic       thr_done_i,
+  input  logic       thr_rail_i,
+  input  logic       thr_walk_fail_i,
+  output thr_mode_e  thr_mode_o,
+
+  // phase search
+  input  logic       phase_done_i,
+  input  logic       phase_fail_i,
+  output logic       phase_start_o,
+
+  output logic       load_o,
+  output logic       inj_en_o,
+  output seq_state_e state_o,
+  output fail_e      fail_o,
+  output logic       offset_done_o,
+  output logic       trained_o
+);
+
+  seq_state_e  state_q, state_d;
+  fail_e       fail_q, fail_d;
+  logic [15:0] windows_q;
+  logic        offset_done_q, offset_done_d, trained_q, trained_d;
+  logic        fail_inj_q, fail_inj_d;
+  logic        timed_out;
+
+  // TIME-OUT IN REFERENCE WINDOWS
+  always_comb begin
+    unique case (state_q)
+      SeqFreq:   timed_out = windows_q >= freq_timeout_i;
+      SeqOffset: timed_out = windows_q >= offset_timeout_i;
+      SeqLock:   timed_out = windows_q >= lock_timeout_i;
+      SeqPhase:  timed_out = windows_q >= phase_timeout_i;
+      SeqTrain:  timed_out = windows_q >= train_timeout_i;
+      default:   timed_out = 1'b0;
+    endcase
+  end
+
+  // NEXT STATE
+  always_comb begin
+    state_d       = state_q;
+    fail_d        = fail_q;
+    offset_done_d = offset_done_q;
+    trained_d     = trained_q;
+
+    unique case (state_q)
+      SeqReset: begin
+        fail_d        = FailNone;
+        offset_done_d = 1'b0;
+        trained_d     = 1'b0;
+        if (enable_i) begin
+          state_d = SeqFreq;
+        end
+      end
+
+      // injection off
+      SeqFreq: begin
+        if (centred_i) begin
+          state_d = (offset_en_i && !offset_done_q) ? SeqOffset : SeqLock;
+        end else if (timed_out) begin
+          state_d = SeqFail;
+          fail_d  = FailFreq;
+        end
+      end
+
+      // injection off, ring detuned so the sampling phase slips through every phase
+      SeqOffset: begin
+        if (thr_done_i) begin
+          state_d       = SeqLock;
+          offset_done_d = 1'b1;
+        end else if (thr_rail_i || thr_walk_fail_i) begin
+          state_d = SeqFail;
+          fail_d  = FailOffsetRail;
+        end else if (timed_out) begin
+          state_d = SeqFail;
+          fail_d  = FailOffset;
+        end
+      end
+
+      // after a return from RUN the phase and threshold codes are kept
+      SeqLock: begin
+        if (lock_ok_i && locked_i) begin
+          state_d = trained_q ? SeqRun : SeqPhase;
+        end else if (timed_out) begin
+          state_d = SeqFail;
+          fail_d  = FailLock;
+        end
+      end
+
+      SeqPhase: begin
+        if (phase_done_i) begin
+          state_d = SeqTrain;
+        end else if (phase_fail_i) begin
+          state_d = SeqFail;
+          fail_d  = FailPhaseWindow;
+        end else if (timed_out) begin
+          state_d = SeqFail;
+          fail_d  = FailPhase;
+        end
+      end
+
+      SeqTrain: begin
+        if (thr_done_i) begin
+          state_d   = SeqRun;
+          trained_d = 1'b1;
+        end else if (thr_rail_i) begin
+          state_d = SeqFail;
+          fail_d  = FailTrainRail;
+        end else if (thr_walk_fail_i) begin
+          state_d = SeqFail;
+          fail_d  = FailTrainWalk;
+        end else if (timed_out) begin
+          state_d = SeqFail;
+          fail_d  = FailTrain;
+        end
+      end
+
+      SeqRun: begin
+        if (freq_lost_i) begin
+          state_d = SeqFreq;
+        end
+      end
+
+      SeqFail: ;
+
+      default: state_d = SeqReset;
+    endcase
+
+    if (restart_i || !enable_i) begin
+      state_d = SeqReset;
+    end
+  end
+
+  // FAILED STATE KEEPS ITS INJECTION
+  assign fail_inj_d = (state_d == SeqFail && state_q != SeqFail) ?
+                      !(state_q == SeqFreq || state_q == SeqOffset) : fail_inj_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q       <= SeqReset;
+      fail_q        <= FailNone;
+      windows_q     <= '0;
+      offset_done_q <= 1'b0;
+      trained_q     <= 1'b0;
+      fail_inj_q    <= 1'b1;
+    end else begin
+      state_q       <= state_d;
+      fail_q        <= fail_d;
+      offset_done_q <= offset_done_d;
+      trained_q     <= trained_d;
+      fail_inj_q    <= fail_inj_d;
+      if (state_d != state_q) begin
+        windows_q <= '0;
+      end else if (tick_i && windows_q != 16'hFFFF) begin
+        windows_q <= windows_q + 16'd1;
+      end
+    end
+  end
+
+  // OUTPUTS
+  always_comb begin
+    fll_mode_o = FllHold;
+    thr_mode_o = ThrHold;
+    unique case (state_q)
+      SeqReset:  fll_mode_o = FllLoad;
+      SeqFreq:   fll_mode_o = FllFreq;
+      SeqOffset: begin
+        fll_mode_o = FllDetune;
+        thr_mode_o = detuned_i ? ThrOffset : ThrHold;
+      end
+      SeqLock:   fll_mode_o = FllLock;
+      SeqTrain:  thr_mode_o = ThrTrain;
+      SeqRun: begin
+        fll_mode_o = FllRun;
+        thr_mode_o = thr_track_en_i ? ThrTrack : ThrHold;
+      end
+      default: ;
+    endcase
+  end
+
+  assign phase_start_o  = state_q == SeqPhase;
+  assign load_o         = state_q == SeqReset;
+  assign inj_en_o       = (state_q == SeqFail) ? fail_inj_q :
+                          !(state_q == SeqFreq || state_q == SeqOffset);
+  // a training walk misreads half of one level on purpose
+  assign checker_hold_o = state_q == SeqTrain || state_q == SeqRun && thr_track_en_i;
+  assign state_o        = state_q;
+  assign fail_o         = fail_q;
+  assign offset_done_o  = offset_done_q;
+  assign trained_o      = trained_q;
+
+endmodule

@@ -1,0 +1,26 @@
+// Two-flop synchronizer for a level or a Gray-coded vector.
+module sync_2ff #(
+  parameter int unsigned    Width      = 1,
+  parameter logic [Width-1:0] ResetValue = '0
+) (
+  input  logic             clk_i,
+  input  logic             rst_ni,
+  input  logic [Width-1:0] d_i,
+  output logic [Width-1:0] q_o
+);
+
+  logic [Width-1:0] first_q, second_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      first_q  <= ResetValue;
+      second_q <= ResetValue;
+    end else begin
+      first_q  <= d_i;
+      second_q <= first_q;
+    end
+  end
+
+  assign q_o = second_q;
+
+endmodule

@@ -1,0 +1,275 @@
+// Threshold adaptation: middle-slicer offset by ones density, sign-based training, slow tracking.
+module thr_adapt
+  import crux_pkg::*;
+#(
+  parameter int unsigned OffsetWords  = 127,  // 1016 symbols of a bank, eight whole pattern periods
+  parameter int unsigned OffsetTarget = 512,  // 64/127 of 1016
+  parameter int unsigned TrackShift   = 4     // observation in RUN is 16 times longer
+) (
+  input  logic                  clk_i,
+  input  logic                  rst_ni,
+
+  input  thr_mode_e             mode_i,
+  input  logic                  load_i,
+  input  logic [5:0][7:0]       thr_init_i,
+  input  logic [7:0]            settle_words_i,
+  input  logic [7:0]            observe_words_i,
+  input  logic [9:0]            walk_limit_i,
+  input  logic                  odd_first_i,
+  input  logic signed [7:0]     mid_offset_i,
+
+  // raw word for OFFSET, compared word for TRAIN and RUN
+  input  logic [31:0]           word_i,
+  input  logic                  compare_i,
+  input  logic [31:0]           received_i,
+  input  logic [31:0]           expected_i,
+
+  output logic [5:0][7:0]       thr_o,
+  output logic                  done_o,
+  output logic                  rail_o,
+  output logic                  walk_fail_o
+);
+
+  typedef enum logic [2:0] {
+    ThrIdle,
+    ThrSettle,
+    ThrObserve,
+    ThrDecide,
+    ThrDone,
+    ThrRail,
+    ThrWalkFail
+  } thr_state_e;
+
+  thr_state_e            state_q, state_d;
+  thr_mode_e             mode_q;
+  logic [5:0][7:0]       code_q, code_d;
+  logic [2:0]            slicer_q, slicer_d;
+  logic                  below_q, below_d;          // second walk of a slicer, to the level below
+  logic signed [9:0]     above2_q, above2_d;        // twice the median of the level above
+  logic [11:0]           wait_q, wait_d;
+  logic signed [15:0]    vote_q, vote_d;
+  logic [1:0]            reversals_q, reversals_d;
+  logic                  dir_q, dir_d, moved_q, moved_d;
+  logic [7:0]            previous_q, previous_d;
+  logic [9:0]            steps_q, steps_d;
+
+  // SLICER UNDER WALK
+  // OFFSET walks only the middle slicers (1 and 4).
+  logic [2:0] first_slicer;
+  logic       offset_mode, track_mode;
+  assign offset_mode  = mode_i == ThrOffset;
+  assign track_mode   = mode_i == ThrTrack;
+  assign first_slicer = offset_mode ? 3'd1 : 3'd0;
+
+  logic [11:0] observe_words;
+  assign observe_words = offset_mode ? 12'(OffsetWords) :
+                         track_mode  ? 12'(observe_words_i) << TrackShift : 12'(observe_words_i);
+
+  // VOTES OF ONE WORD
+  // In TRAIN each slicer's output is rebuilt from msb and lsb on symbols whose sent level sits on
+  // the side of the walk: t_hi = ~lsb above the middle, t_mid = msb, t_lo = lsb below it.
+  logic signed [5:0] word_vote;
+  always_comb begin
+    logic       bank, odd_bank, upper, middle;
+    logic [1:0] target, sent, got;
+    logic       slicer_out;
+    odd_bank  = slicer_q >= 3'd3;
+    upper     = slicer_q == 3'd0 || slicer_q == 3'd3;
+    middle    = slicer_q == 3'd1 || slicer_q == 3'd4;
+    // Gray pairs (msb, lsb): 10 +3, 11 +1, 01 -1, 00 -3
+    if (upper) begin
+      target = below_q ? 2'b11 : 2'b10;
+    end else if (middle) begin
+      target = below_q ? 2'b01 : 2'b11;
+    end else begin
+      target = below_q ? 2'b00 : 2'b01;
+    end
+    word_vote = '0;
+    for (int unsigned k = 0; k < 16; k++) begin
+      bank = 1'(k) ^ odd_first_i;
+      sent       = expected_i[2*k +: 2];
+      got        = received_i[2*k +: 2];
+      slicer_out = upper ? ~got[0] : middle ? got[1] : got[0];
+      if (offset_mode) begin
+        if (bank == odd_bank && word_i[2*k+1]) begin
+          word_vote = word_vote + 6'sd1;
+        end
+      end else begin
+        if (bank == odd_bank && sent == target) begin
+          word_vote = slicer_out ? word_vote + 6'sd1 : word_vote - 6'sd1;
+        end
+      end
+    end
+  end
+
+  // WALK
+  logic signed [8:0] code_now, code_step;
+  logic signed [9:0] median2;
+  logic              vote_up;
+
+  assign code_now = $signed({code_q[slicer_q][7], code_q[slicer_q]});
+  assign vote_up  = vote_q > 16'sd0;
+  assign code_step = vote_up ? code_now + 9'sd1 : code_now - 9'sd1;
+  // twice the median: the mean of the two codes the walk turned between
+  assign median2  = (vote_q == 16'sd0) ? 10'(code_now) <<< 1 :
+                    10'(code_now) + $signed({{2{previous_q[7]}}, previous_q});
+
+  always_comb begin
+    state_d     = state_q;
+    code_d      = code_q;
+    slicer_d    = slicer_q;
+    below_d     = below_q;
+    above2_d    = above2_q;
+    wait_d      = wait_q;
+    vote_d      = vote_q;
+    reversals_d = reversals_q;
+    dir_d       = dir_q;
+    moved_d     = moved_q;
+    previous_d  = previous_q;
+    steps_d     = steps_q;
+
+    if (load_i) begin
+      code_d = thr_init_i;
+    end
+
+    unique case (state_q)
+      ThrIdle: begin
+        if (mode_i != ThrHold) begin
+          state_d     = ThrSettle;
+          slicer_d    = first_slicer;
+          below_d     = 1'b0;
+          wait_d      = 12'(settle_words_i);
+          reversals_d = '0;
+          moved_d     = 1'b0;
+          steps_d     = '0;
+        end
+      end
+
+      // words captured before the DAC and the slicer-to-logic latency have settled are discarded
+      ThrSettle: begin
+        if (wait_q == '0) begin
+          state_d = ThrObserve;
+          wait_d  = observe_words;
+          vote_d  = offset_mode ? -$signed(16'(OffsetTarget)) : '0;
+        end else begin
+          wait_d = wait_q - 1'b1;
+        end
+      end
+
+      ThrObserve: begin
+        if (offset_mode || compare_i) begin
+          vote_d = vote_q + 16'(word_vote);
+          wait_d = wait_q - 1'b1;
+          if (wait_q == 12'd1) begin
+            state_d = ThrDecide;
+          end
+        end
+      end
+
+      ThrDecide: begin
+        if (vote_q == 16'sd0 || moved_q && dir_q != vote_up && reversals_q == 2'd1) begin
+          // walk settled
+          if (offset_mode || below_q) begin
+            if (offset_mode) begin
+              code_d[slicer_q] = 8'((median2 + 10'sd1) >>> 1);
+            end else begin
+              code_d[slicer_q] = 8'((above2_q + median2 + 10'sd2) >>> 2);  // mean of two medians
+            end
+            below_d = 1'b0;
+            if (offset_mode && slicer_q == 3'd1) begin
+              slicer_d = 3'd4;
+            end else if (!offset_mode && slicer_q != 3'd5) begin
+              slicer_d = slicer_q + 3'd1;
+            end else begin
+              slicer_d = first_slicer;
+            end
+            if ((offset_mode && slicer_q == 3'd4 || !offset_mode && slicer_q == 3'd5) && !track_mode) begin
+              state_d = ThrDone;
+            end else begin
+              state_d = ThrSettle;
+            end
+          end else begin
+            above2_d = median2;
+            below_d  = 1'b1;
+            state_d  = ThrSettle;
+          end
+          reversals_d = '0;
+          moved_d     = 1'b0;
+          steps_d     = '0;
+        end else if (code_step > 9'sd127 || code_step < -9'sd128) begin
+          state_d = ThrRail;
+        end else if (steps_q == walk_limit_i) begin
+          state_d = ThrWalkFail;
+        end else begin
+          if (moved_q && dir_q != vote_up) begin
+            reversals_d = reversals_q + 2'd1;
+          end
+          previous_d       = code_q[slicer_q];
+          code_d[slicer_q] = 8'(code_step);
+          dir_d            = vote_up;
+          moved_d          = 1'b1;
+          steps_d          = steps_q + 1'b1;
+          state_d          = ThrSettle;
+        end
+        wait_d = 12'(settle_words_i);
+      end
+
+      ThrDone, ThrRail, ThrWalkFail: ;
+
+      default: state_d = ThrIdle;
+    endcase
+
+    // a change of mode ends the walk and keeps the codes
+    if (mode_i != mode_q || load_i) begin
+      state_d = ThrIdle;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q     <= ThrIdle;
+      mode_q      <= ThrHold;
+      code_q      <= '0;
+      slicer_q    <= '0;
+      below_q     <= 1'b0;
+      above2_q    <= '0;
+      wait_q      <= '0;
+      vote_q      <= '0;
+      reversals_q <= '0;
+      dir_q       <= 1'b0;
+      moved_q     <= 1'b0;
+      previous_q  <= '0;
+      steps_q     <= '0;
+    end else begin
+      state_q     <= state_d;
+      mode_q      <= mode_i;
+      code_q      <= code_d;
+      slicer_q    <= slicer_d;
+      below_q     <= below_d;
+      above2_q    <= above2_d;
+      wait_q      <= wait_d;
+      vote_q      <= vote_d;
+      reversals_q <= reversals_d;
+      dir_q       <= dir_d;
+      moved_q     <= moved_d;
+      previous_q  <= previous_d;
+      steps_q     <= steps_d;
+    end
+  end
+
+  // OUTPUT CODES
+  // PHASE offsets both middle slicers; the sum saturates at the DAC rails.
+  always_comb begin
+    logic signed [8:0] sum;
+    thr_o = code_q;
+    for (int unsigned i = 1; i < 6; i += 3) begin
+      sum = $signed({code_q[i][7], code_q[i]}) + $signed({mid_offset_i[7], mid_offset_i});
+      thr_o[i] = (sum > 9'sd127) ? 8'h7F : (sum < -9'sd128) ? 8'h80 : 8'(sum);
+    end
+  end
+
+  assign done_o      = state_q == ThrDone;
+  assign rail_o      = state_q == ThrRail;
+  assign walk_fail_o = state_q == ThrWalkFail;
+
+endmodule
