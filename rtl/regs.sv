@@ -44,35 +44,37 @@ module regs
   // RESET VALUES
   // inj, pw and pdtrim are the bench defaults (benches/defaults.py); edge_e and edge_o are the
   // lane's starting pair.
-  localparam cfg_t CfgReset = '{
-    seq_en:         1'b1,
-    offset_en:      1'b1,
-    table_en:       1'b1,
-    ring_track_en:  1'b1,
-    thr_track_en:   1'b0,
-    ring:           RingMid,
-    inj:            4'd12,
-    pw:             3'd3,
-    pdtrim:         4'd8,
-    sel:            3'd0,
-    fine:           3'd0,
-    edge_e:         1'b0,
-    edge_o:         1'b1,
-    odd_first:      1'b0,
-    phase_k:        8'd8,
-    thr:            '0,
-    range:          4'b0000,
-    freq_timeout:   16'd512,
-    offset_timeout: 16'd256,
-    lock_timeout:   16'd64,
-    phase_timeout:  16'd64,
-    train_timeout:  16'd256,
-    walk_limit:     10'd512,
-    settle_words:   8'd12,
-    observe_words:  8'd4,
-    dwell_words:    8'd8,
-    relock_words:   8'd16
-  };
+  function automatic cfg_t cfg_reset();
+    cfg_t cfg;
+    cfg.seq_en         = 1'b1;
+    cfg.offset_en      = 1'b1;
+    cfg.table_en       = 1'b1;
+    cfg.ring_track_en  = 1'b1;
+    cfg.thr_track_en   = 1'b0;
+    cfg.ring           = RingMid;
+    cfg.inj            = 4'd12;
+    cfg.pw             = 3'd3;
+    cfg.pdtrim         = 4'd8;
+    cfg.sel            = 3'd0;
+    cfg.fine           = 3'd0;
+    cfg.edge_e         = 1'b0;
+    cfg.edge_o         = 1'b1;
+    cfg.odd_first      = 1'b0;
+    cfg.phase_k        = 8'd8;
+    cfg.thr            = '0;
+    cfg.range          = 4'b0000;
+    cfg.freq_timeout   = 16'd512;
+    cfg.offset_timeout = 16'd256;
+    cfg.lock_timeout   = 16'd64;
+    cfg.phase_timeout  = 16'd64;
+    cfg.train_timeout  = 16'd256;
+    cfg.walk_limit     = 10'd512;
+    cfg.settle_words   = 8'd12;
+    cfg.observe_words  = 8'd4;
+    cfg.dwell_words    = 8'd8;
+    cfg.relock_words   = 8'd16;
+    return cfg;
+  endfunction
 
   cfg_t cfg_q, cfg_d;
   logic write, config_write, count_write, mapped;
@@ -151,7 +153,7 @@ module regs
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      cfg_q     <= CfgReset;
+      cfg_q     <= cfg_reset();
       restart_o <= 1'b0;
       clear_o   <= 1'b0;
     end else begin

@@ -303,26 +303,24 @@ module rx_logic
   );
 
   // STATUS
-  assign status = '{
-    state:       state,
-    fail:        fail,
-    locked:      locked,
-    pdtrim_rail: pdtrim_rail,
-    watchdog:    watchdog_seen,
-    offset_done: offset_done,
-    trained:     trained,
-    ring:        ring,
-    pdtrim:      pdtrim,
-    sel:         sel,
-    fine:        fine,
-    edge_e:      edge_e,
-    edge_o:      edge_o,
-    odd_first:   odd_first,
-    thr:         thr,
-    ref_count:   ref_count,
-    symbols:     symbols,
-    errors:      errors
-  };
+  assign status.state       = state;
+  assign status.fail        = fail;
+  assign status.locked      = locked;
+  assign status.pdtrim_rail = pdtrim_rail;
+  assign status.watchdog    = watchdog_seen;
+  assign status.offset_done = offset_done;
+  assign status.trained     = trained;
+  assign status.ring        = ring;
+  assign status.pdtrim      = pdtrim;
+  assign status.sel         = sel;
+  assign status.fine        = fine;
+  assign status.edge_e      = edge_e;
+  assign status.edge_o      = edge_o;
+  assign status.odd_first   = odd_first;
+  assign status.thr         = thr;
+  assign status.ref_count   = ref_count;
+  assign status.symbols     = symbols;
+  assign status.errors      = errors;
 
   // SLICE CODES
   assign ring_o   = ring;

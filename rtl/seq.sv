@@ -86,7 +86,11 @@ module seq
       // injection off
       SeqFreq: begin
         if (centred_i) begin
-          state_d = (offset_en_i && !offset_done_q) ? SeqOffset : SeqLock;
+          if (offset_en_i && !offset_done_q) begin
+            state_d = SeqOffset;
+          end else begin
+            state_d = SeqLock;
+          end
         end else if (timed_out) begin
           state_d = SeqFail;
           fail_d  = FailFreq;
@@ -110,7 +114,11 @@ module seq
       // after a return from RUN the phase and threshold codes are kept
       SeqLock: begin
         if (lock_ok_i && locked_i) begin
-          state_d = trained_q ? SeqRun : SeqPhase;
+          if (trained_q) begin
+            state_d = SeqRun;
+          end else begin
+            state_d = SeqPhase;
+          end
         end else if (timed_out) begin
           state_d = SeqFail;
           fail_d  = FailLock;
@@ -196,13 +204,17 @@ module seq
       SeqFreq:   fll_mode_o = FllFreq;
       SeqOffset: begin
         fll_mode_o = FllDetune;
-        thr_mode_o = detuned_i ? ThrOffset : ThrHold;
+        if (detuned_i) begin
+          thr_mode_o = ThrOffset;
+        end
       end
       SeqLock:   fll_mode_o = FllLock;
       SeqTrain:  thr_mode_o = ThrTrain;
       SeqRun: begin
         fll_mode_o = FllRun;
-        thr_mode_o = thr_track_en_i ? ThrTrack : ThrHold;
+        if (thr_track_en_i) begin
+          thr_mode_o = ThrTrack;
+        end
       end
       default: ;
     endcase

@@ -107,7 +107,9 @@ module thr_adapt
   logic signed [9:0] median2;
   logic              vote_up;
 
-  assign code_now = $signed({code_q[slicer_q][7], code_q[slicer_q]});
+  logic [7:0] code_walked;
+  assign code_walked = code_q[slicer_q];
+  assign code_now    = $signed({code_walked[7], code_walked});
   assign vote_up  = vote_q > 16'sd0;
   assign code_step = vote_up ? code_now + 9'sd1 : code_now - 9'sd1;
   // twice the median: the mean of the two codes the walk turned between
@@ -204,7 +206,7 @@ module thr_adapt
           if (moved_q && dir_q != vote_up) begin
             reversals_d = reversals_q + 2'd1;
           end
-          previous_d       = code_q[slicer_q];
+          previous_d       = code_walked;
           code_d[slicer_q] = 8'(code_step);
           dir_d            = vote_up;
           moved_d          = 1'b1;
@@ -260,12 +262,12 @@ module thr_adapt
   // OUTPUT CODES
   // PHASE offsets both middle slicers; the sum saturates at the DAC rails.
   always_comb begin
-    logic signed [8:0] sum;
-    thr_o = code_q;
-    for (int unsigned i = 1; i < 6; i += 3) begin
-      sum = $signed({code_q[i][7], code_q[i]}) + $signed({mid_offset_i[7], mid_offset_i});
-      thr_o[i] = (sum > 9'sd127) ? 8'h7F : (sum < -9'sd128) ? 8'h80 : 8'(sum);
-    end
+    logic signed [8:0] even_sum, odd_sum;
+    even_sum = $signed({code_q[1][7], code_q[1]}) + $signed({mid_offset_i[7], mid_offset_i});
+    odd_sum  = $signed({code_q[4][7], code_q[4]}) + $signed({mid_offset_i[7], mid_offset_i});
+    thr_o    = code_q;
+    thr_o[1] = (even_sum > 9'sd127) ? 8'h7F : (even_sum < -9'sd128) ? 8'h80 : 8'(even_sum);
+    thr_o[4] = (odd_sum > 9'sd127) ? 8'h7F : (odd_sum < -9'sd128) ? 8'h80 : 8'(odd_sum);
   end
 
   assign done_o      = state_q == ThrDone;
