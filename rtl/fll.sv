@@ -74,16 +74,15 @@ module fll
   logic [5:0]  crossings_sum;
   logic        last_msb_q;
 
+  logic [15:0] msb_change;
   always_comb begin
-    logic previous;
-    previous       = last_msb_q;
-    word_crossings = '0;
-    for (int unsigned k = 0; k < 16; k++) begin
-      word_crossings = word_crossings + 5'(word_i[2*k+1] != previous);
-      previous       = word_i[2*k+1];
+    msb_change[0] = word_i[1] != last_msb_q;
+    for (int unsigned k = 1; k < 16; k++) begin
+      msb_change[k] = word_i[2*k+1] != word_i[2*k-1];
     end
   end
 
+  assign word_crossings = 5'($countones(msb_change));
   assign crossings_sum = 6'(crossings_q) + 6'(word_crossings);
 
   // STEP SIZE IN FREQ

@@ -28,8 +28,9 @@ module phase_search #(
   localparam int unsigned Codes      = 8 * FineSteps;
   localparam int unsigned IndexWidth = $clog2(2 * Codes);
   localparam int unsigned PosWidth   = $clog2(Codes);
+  localparam logic [2:0]  FineLast   = 3'(FineSteps - 1);
 
-  typedef enum logic [3:0] {
+  typedef enum logic [2:0] {
     PhIdle,
     PhSettle,
     PhRelock,
@@ -40,56 +41,47 @@ module phase_search #(
     PhFail
   } ph_state_e;
 
-  ph_state_e              state_q, state_d;
-  logic [IndexWidth-1:0]  index_q, index_d;
-  logic                   minus_q, minus_d;     // second pass of a code, offset -k
-  logic                   clean_q, clean_d;     // no error in either pass so far
-  logic [7:0]             wait_q, wait_d;
-  logic [Codes-1:0]       pass_q, pass_d;
-  logic [IndexWidth-1:0]  run_q, run_d, best_q, best_d, best_end_q, best_end_d;
-  logic [2:0]             sel_q, sel_d, fine_q, fine_d;
-  logic signed [7:0]      offset_q, offset_d;
-  logic                   restart_q, restart_d;
-
-  // INDEX TO CODE
-  function automatic logic [5:0] code_of(logic [IndexWidth-1:0] index);
-    logic [2:0] sel, fine;
-    sel  = 3'(index / IndexWidth'(FineSteps));
-    fine = 3'(index % IndexWidth'(FineSteps));
-    return {sel, fine};
+  // CODE ORDER
+  // The sweep runs sel-major, so the delay grows with the index and wraps after 2 UI.
+  function automatic logic [5:0] next_code(logic [5:0] code);
+    return (code[2:0] == FineLast) ? {code[5:3] + 3'd1, 3'd0} : code + 6'd1;
   endfunction
 
-  logic [PosWidth-1:0]   scan_position;
-  logic [IndexWidth-1:0] centre, centre_wrap;
-  logic                  scan_bit;
-  logic [5:0]            centre_code, index_code;
+  function automatic logic [5:0] previous_code(logic [5:0] code);
+    return (code[2:0] == 3'd0) ? {code[5:3] - 3'd1, FineLast} : code - 6'd1;
+  endfunction
 
-  assign scan_position = PosWidth'((index_q >= IndexWidth'(Codes)) ? index_q - IndexWidth'(Codes) : index_q);
-  assign scan_bit      = pass_q[scan_position];
-  // centre of the longest run, the run ending at best_end_q
-  assign centre_wrap   = best_end_q + IndexWidth'(Codes) - ((best_q - 1'b1) >> 1);
-  assign centre        = (centre_wrap >= IndexWidth'(Codes)) ? centre_wrap - IndexWidth'(Codes) : centre_wrap;
-  assign centre_code   = code_of(centre);
-  assign index_code    = code_of(index_q);
+  ph_state_e             state_q, state_d;
+  logic [IndexWidth-1:0] index_q, index_d;
+  logic                  minus_q, minus_d;     // second pass of a code, offset -k
+  logic                  clean_q, clean_d;     // no error in either pass so far
+  logic [7:0]            wait_q, wait_d;
+  logic [Codes-1:0]      pass_q, pass_d;
+  logic [PosWidth:0]     run_q, run_d, best_q, best_d;
+  logic [5:0]            code_q, code_d, scan_code_q, scan_code_d, best_code_q, best_code_d;
+  logic signed [7:0]     offset_q, offset_d;
+  logic                  restart_q, restart_d;
+  logic [PosWidth-1:0]   position;
+
+  assign position = PosWidth'((index_q >= IndexWidth'(Codes)) ? index_q - IndexWidth'(Codes) : index_q);
 
   always_comb begin
-    state_d    = state_q;
-    index_d    = index_q;
-    minus_d    = minus_q;
-    clean_d    = clean_q;
-    wait_d     = wait_q;
-    pass_d     = pass_q;
-    run_d      = run_q;
-    best_d     = best_q;
-    best_end_d = best_end_q;
-    sel_d      = sel_q;
-    fine_d     = fine_q;
-    offset_d   = offset_q;
-    restart_d  = 1'b0;
+    state_d     = state_q;
+    index_d     = index_q;
+    minus_d     = minus_q;
+    clean_d     = clean_q;
+    wait_d      = wait_q;
+    pass_d      = pass_q;
+    run_d       = run_q;
+    best_d      = best_q;
+    code_d      = code_q;
+    scan_code_d = scan_code_q;
+    best_code_d = best_code_q;
+    offset_d    = offset_q;
+    restart_d   = 1'b0;
 
     if (load_i) begin
-      sel_d  = sel_init_i;
-      fine_d = fine_init_i;
+      code_d = {sel_init_i, fine_init_i};
     end
 
     unique case (state_q)
@@ -99,8 +91,7 @@ module phase_search #(
           index_d   = '0;
           minus_d   = 1'b0;
           clean_d   = 1'b1;
-          sel_d     = 3'd0;
-          fine_d    = 3'd0;
+          code_d    = '0;
           offset_d  = $signed(k_i);
           wait_d    = settle_words_i;
           restart_d = 1'b1;
@@ -136,6 +127,9 @@ module phase_search #(
           clean_d = 1'b0;
         end
         if (wait_q == '0 || !clean_d) begin
+          state_d   = PhSettle;
+          wait_d    = settle_words_i;
+          restart_d = 1'b1;
           if (!minus_q) begin
             minus_d  = 1'b1;
             offset_d = -$signed(k_i);
@@ -145,48 +139,52 @@ module phase_search #(
             clean_d  = 1'b1;
             offset_d = $signed(k_i);
             index_d  = index_q + 1'b1;
-          end
-          if (minus_q && index_q == IndexWidth'(Codes - 1)) begin
-            state_d  = PhScan;
-            index_d  = '0;
-            run_d    = '0;
-            best_d   = '0;
-            offset_d = '0;
-          end else begin
-            state_d   = PhSettle;
-            wait_d    = settle_words_i;
-            restart_d = 1'b1;
-            {sel_d, fine_d} = minus_q ? code_of(index_q + 1'b1) : index_code;
+            code_d   = next_code(code_q);
+            if (index_q == IndexWidth'(Codes - 1)) begin
+              state_d     = PhScan;
+              index_d     = '0;
+              run_d       = '0;
+              best_d      = '0;
+              scan_code_d = '0;
+              offset_d    = '0;
+              restart_d   = 1'b0;
+            end
           end
         end else begin
           wait_d = wait_q - 1'b1;
         end
       end
 
-      // longest run of clean codes, going round twice so a run may wrap
+      // longest run of clean codes, going round twice so that a run may wrap
       PhScan: begin
-        if (scan_bit) begin
-          run_d = (run_q == IndexWidth'(Codes)) ? run_q : run_q + 1'b1;
+        if (pass_q[position]) begin
+          run_d = (run_q == (PosWidth + 1)'(Codes)) ? run_q : run_q + 1'b1;
           if (run_d > best_q) begin
-            best_d     = run_d;
-            best_end_d = IndexWidth'(scan_position);
+            best_d      = run_d;
+            best_code_d = scan_code_q;
           end
         end else begin
           run_d = '0;
         end
-        index_d = index_q + 1'b1;
+        index_d     = index_q + 1'b1;
+        scan_code_d = (position == PosWidth'(Codes - 1)) ? 6'd0 : next_code(scan_code_q);
         if (index_q == IndexWidth'(2 * Codes - 1)) begin
           state_d = PhPick;
+          code_d  = best_code_d;
+          // steps back from the run's last code to its centre
+          run_d   = (best_d - 1'b1) >> 1;
         end
       end
 
       PhPick: begin
         if (best_q == '0) begin
           state_d = PhFail;
+        end else if (run_q == '0) begin
+          state_d   = PhDone;
+          restart_d = 1'b1;
         end else begin
-          {sel_d, fine_d} = centre_code;
-          restart_d       = 1'b1;
-          state_d         = PhDone;
+          code_d = previous_code(code_q);
+          run_d  = run_q - 1'b1;
         end
       end
 
@@ -203,38 +201,38 @@ module phase_search #(
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q    <= PhIdle;
-      index_q    <= '0;
-      minus_q    <= 1'b0;
-      clean_q    <= 1'b1;
-      wait_q     <= '0;
-      pass_q     <= '0;
-      run_q      <= '0;
-      best_q     <= '0;
-      best_end_q <= '0;
-      sel_q      <= '0;
-      fine_q     <= '0;
-      offset_q   <= '0;
-      restart_q  <= 1'b0;
+      state_q     <= PhIdle;
+      index_q     <= '0;
+      minus_q     <= 1'b0;
+      clean_q     <= 1'b1;
+      wait_q      <= '0;
+      pass_q      <= '0;
+      run_q       <= '0;
+      best_q      <= '0;
+      code_q      <= '0;
+      scan_code_q <= '0;
+      best_code_q <= '0;
+      offset_q    <= '0;
+      restart_q   <= 1'b0;
     end else begin
-      state_q    <= state_d;
-      index_q    <= index_d;
-      minus_q    <= minus_d;
-      clean_q    <= clean_d;
-      wait_q     <= wait_d;
-      pass_q     <= pass_d;
-      run_q      <= run_d;
-      best_q     <= best_d;
-      best_end_q <= best_end_d;
-      sel_q      <= sel_d;
-      fine_q     <= fine_d;
-      offset_q   <= offset_d;
-      restart_q  <= restart_d;
+      state_q     <= state_d;
+      index_q     <= index_d;
+      minus_q     <= minus_d;
+      clean_q     <= clean_d;
+      wait_q      <= wait_d;
+      pass_q      <= pass_d;
+      run_q       <= run_d;
+      best_q      <= best_d;
+      code_q      <= code_d;
+      scan_code_q <= scan_code_d;
+      best_code_q <= best_code_d;
+      offset_q    <= offset_d;
+      restart_q   <= restart_d;
     end
   end
 
-  assign sel_o        = sel_q;
-  assign fine_o       = fine_q;
+  assign sel_o        = code_q[5:3];
+  assign fine_o       = code_q[2:0];
   assign mid_offset_o = offset_q;
   assign restart_o    = restart_q;
   assign done_o       = state_q == PhDone;

@@ -51,34 +51,47 @@ module prbs7_check #(
   logic [31:0]         symbols_q, errors_q;
 
   // SYMBOL BY SYMBOL
+  // history[j] is m[j-7] for this word: the state, then the received MSBs in search or the
+  // checker's own sequence in lock. Only the XOR chain is serial; the comparisons and their
+  // counts are parallel.
+  logic [22:0] history;
+  logic [15:0] msb_wrong, symbol_wrong;
+  logic [RunWidth-1:0] tail;
+
   always_comb begin
-    logic msb, lsb, predicted, predicted_lsb;
-    state_d       = state_q;
-    run_d         = run_q;
-    msb_errors    = '0;
-    symbol_errors = '0;
-    expected_d    = '0;
+    logic [6:0] window;
+    for (int unsigned j = 0; j < 7; j++) begin
+      history[j] = state_q[6-j];
+    end
     for (int unsigned k = 0; k < 16; k++) begin
-      msb           = word_i[2*k+1];
-      lsb           = word_i[2*k];
-      predicted     = state_d[6] ^ state_d[5];
-      predicted_lsb = ^(state_d & LsbMask);
-      expected_d[2*k+1] = predicted;
-      expected_d[2*k]   = predicted_lsb;
-      if (locked_q) begin
-        msb_errors    = msb_errors + 5'(msb != predicted);
-        symbol_errors = symbol_errors + 5'({msb, lsb} != {predicted, predicted_lsb});
-        state_d       = {state_d[5:0], predicted};
-      end else begin
-        if (msb != predicted) begin
-          run_d = '0;
-        end else if (run_d != RunWidth'(LockBits)) begin
-          run_d = run_d + 1'b1;
-        end
-        state_d = {state_d[5:0], msb};
+      expected_d[2*k+1] = history[k] ^ history[k+1];
+      for (int unsigned i = 0; i < 7; i++) begin
+        window[i] = history[k+6-i];
+      end
+      expected_d[2*k] = ^(window & LsbMask);
+      history[k+7]    = locked_q ? expected_d[2*k+1] : word_i[2*k+1];
+      msb_wrong[k]    = word_i[2*k+1] != expected_d[2*k+1];
+      symbol_wrong[k] = word_i[2*k+1 -: 2] != expected_d[2*k+1 -: 2];
+    end
+    for (int unsigned j = 0; j < 7; j++) begin
+      state_d[j] = history[22-j];
+    end
+  end
+
+  // matching MSBs in a row, ending at the newest
+  always_comb begin
+    tail = RunWidth'(16);
+    for (int unsigned k = 0; k < 16; k++) begin
+      if (msb_wrong[k]) begin
+        tail = RunWidth'(15 - k);
       end
     end
   end
+
+  assign run_d         = (msb_wrong != '0) ? tail :
+                         (run_q >= RunWidth'(LockBits - 16)) ? RunWidth'(LockBits) : run_q + tail;
+  assign msb_errors    = locked_q ? 5'($countones(msb_wrong)) : '0;
+  assign symbol_errors = locked_q ? 5'($countones(symbol_wrong)) : '0;
 
   // LOCK
   assign loss_errors_sum = loss_errors_q + 10'(msb_errors);

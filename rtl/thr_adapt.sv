@@ -52,6 +52,7 @@ module thr_adapt
   logic                  dir_q, dir_d, moved_q, moved_d;
   logic [7:0]            previous_q, previous_d;
   logic [9:0]            steps_q, steps_d;
+  logic [7:0]            saved_q, saved_d;        // code before the slicer's walks
 
   // SLICER UNDER WALK
   // OFFSET walks only the middle slicers (1 and 4).
@@ -66,16 +67,18 @@ module thr_adapt
                          track_mode  ? 12'(observe_words_i) << TrackShift : 12'(observe_words_i);
 
   // VOTES OF ONE WORD
-  // In TRAIN each slicer's output is rebuilt from msb and lsb on symbols whose sent level sits on
-  // the side of the walk: t_hi = ~lsb above the middle, t_mid = msb, t_lo = lsb below it.
+  // In TRAIN each slicer's output is rebuilt from msb and lsb on symbols whose sent level is the
+  // walk's target: t_hi = ~lsb above the middle, t_mid = msb, t_lo = lsb below it. A vote is the
+  // ones less the zeros; in OFFSET it is the ones of the slicer's bank.
+  logic [15:0]       counted, ones;
   logic signed [5:0] word_vote;
+
   always_comb begin
-    logic       bank, odd_bank, upper, middle;
+    logic       odd_bank, upper, middle, slicer_out;
     logic [1:0] target, sent, got;
-    logic       slicer_out;
-    odd_bank  = slicer_q >= 3'd3;
-    upper     = slicer_q == 3'd0 || slicer_q == 3'd3;
-    middle    = slicer_q == 3'd1 || slicer_q == 3'd4;
+    odd_bank = slicer_q >= 3'd3;
+    upper    = slicer_q == 3'd0 || slicer_q == 3'd3;
+    middle   = slicer_q == 3'd1 || slicer_q == 3'd4;
     // Gray pairs (msb, lsb): 10 +3, 11 +1, 01 -1, 00 -3
     if (upper) begin
       target = below_q ? 2'b11 : 2'b10;
@@ -84,23 +87,26 @@ module thr_adapt
     end else begin
       target = below_q ? 2'b00 : 2'b01;
     end
-    word_vote = '0;
     for (int unsigned k = 0; k < 16; k++) begin
-      bank = 1'(k) ^ odd_first_i;
       sent       = expected_i[2*k +: 2];
       got        = received_i[2*k +: 2];
       slicer_out = upper ? ~got[0] : middle ? got[1] : got[0];
       if (offset_mode) begin
-        if (bank == odd_bank && word_i[2*k+1]) begin
-          word_vote = word_vote + 6'sd1;
-        end
+        counted[k] = 1'b0;
+        ones[k]    = (1'(k) ^ odd_first_i) == odd_bank && word_i[2*k+1];
       end else begin
-        if (bank == odd_bank && sent == target) begin
-          word_vote = slicer_out ? word_vote + 6'sd1 : word_vote - 6'sd1;
-        end
+        counted[k] = (1'(k) ^ odd_first_i) == odd_bank && sent == target;
+        ones[k]    = counted[k] && slicer_out;
       end
     end
   end
+
+  // at most eight symbols of a bank in a word, so six bits hold twice the ones
+  logic [4:0] ones_count, counted_count;
+  assign ones_count    = 5'($countones(ones));
+  assign counted_count = 5'($countones(counted));
+  assign word_vote     = offset_mode ? $signed({1'b0, ones_count}) :
+                         $signed({ones_count, 1'b0}) - $signed({1'b0, counted_count});
 
   // WALK
   logic signed [8:0] code_now, code_step;
@@ -129,6 +135,7 @@ module thr_adapt
     moved_d     = moved_q;
     previous_d  = previous_q;
     steps_d     = steps_q;
+    saved_d     = saved_q;
 
     if (load_i) begin
       code_d = thr_init_i;
@@ -221,9 +228,17 @@ module thr_adapt
       default: state_d = ThrIdle;
     endcase
 
-    // a change of mode ends the walk and keeps the codes
+    if (state_q == ThrIdle || slicer_d != slicer_q) begin
+      saved_d = code_q[slicer_d];
+    end
+
+    // A change of mode ends the walk. A slicer caught away from its mean (RUN returning to FREQ,
+    // or a time-out) gets back the code it had before its walks.
     if (mode_i != mode_q || load_i) begin
       state_d = ThrIdle;
+      if (!load_i && (state_q == ThrSettle || state_q == ThrObserve || state_q == ThrDecide)) begin
+        code_d[slicer_q] = saved_q;
+      end
     end
   end
 
@@ -242,6 +257,7 @@ module thr_adapt
       moved_q     <= 1'b0;
       previous_q  <= '0;
       steps_q     <= '0;
+      saved_q     <= '0;
     end else begin
       state_q     <= state_d;
       mode_q      <= mode_i;
@@ -256,6 +272,7 @@ module thr_adapt
       moved_q     <= moved_d;
       previous_q  <= previous_d;
       steps_q     <= steps_d;
+      saved_q     <= saved_d;
     end
   end
 
