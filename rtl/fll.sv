@@ -39,9 +39,9 @@ module fll
   localparam logic [10:0] Half        = 11'(WindowWords / 2);
 
   // REFERENCE COUNT
-  logic [15:0] ref_gray_sync, ref_binary, ref_start_q, ref_count_q, count;
+  logic [15:0] ref_gray_sync, ref_binary, ref_binary_q, ref_start_q, ref_count_q, count;
   logic [WindowWidth-1:0] window_q;
-  logic        tick, restart;
+  logic        tick, restart, decide, decide_q;
   fll_mode_e   mode_q;
 
   sync_2ff #(.Width(16)) u_ref_sync (
@@ -60,17 +60,21 @@ module fll
   // A mode change starts a fresh window, so no window mixes two modes.
   assign restart = mode_i != mode_q;
   assign tick    = !restart && window_q == WindowWidth'(WindowWords - 1);
-  assign count   = ref_binary - ref_start_q;
+  assign count   = ref_binary_q - ref_start_q;
+
+  // The loop acts one cycle after the window ends, on registered counts, to keep the Gray decode
+  // and the subtraction out of the ring code's path.
+  assign decide  = decide_q && !restart;
 
   // count - 1024, and its size
   logic signed [16:0] error;
   logic        [15:0] error_abs;
-  assign error     = $signed({1'b0, count}) - $signed({1'b0, Target});
+  assign error     = $signed({1'b0, ref_count_q}) - $signed({1'b0, Target});
   assign error_abs = error[16] ? 16'(-error) : error[15:0];
 
   // EARLY AND CROSSING COUNTS
-  logic [10:0] early_q;
-  logic [4:0]  crossings_q, word_crossings;
+  logic [10:0] early_q, early_last_q;
+  logic [4:0]  crossings_q, crossings_last_q, word_crossings;
   logic [5:0]  crossings_sum;
   logic        last_msb_q;
 
@@ -111,9 +115,9 @@ module fll
   logic        off_q, off_d, lost_q, lost_d;
   logic        early_more, early_less, busy_enough;
 
-  assign early_more  = early_q > Half + 11'(PdBand);
-  assign early_less  = early_q < Half - 11'(PdBand);
-  assign busy_enough = crossings_q >= 5'(MinCrossings);
+  assign early_more  = early_last_q > Half + 11'(PdBand);
+  assign early_less  = early_last_q < Half - 11'(PdBand);
+  assign busy_enough = crossings_last_q >= 5'(MinCrossings);
 
   always_comb begin
     logic signed [10:0] ring_wide;
@@ -153,7 +157,7 @@ module fll
 
       // injection off: step toward 1024 counts
       FllFreq: begin
-        if (tick && !centred_q) begin
+        if (decide && !centred_q) begin
           if (error_abs <= 16'd1) begin
             centred_d   = 1'b1;
             freq_code_d = ring_q;
@@ -167,8 +171,8 @@ module fll
 
       // a faster ring reads fewer counts
       FllDetune: begin
-        if (tick && !detuned_q) begin
-          if (count <= Target - 16'(DetuneCounts)) begin
+        if (decide && !detuned_q) begin
+          if (ref_count_q <= Target - 16'(DetuneCounts)) begin
             detuned_d = 1'b1;
           end else begin
             ring_d = clamp_ring(ring_wide + 11'sd1);
@@ -178,7 +182,7 @@ module fll
 
       // injection on at the FREQ code: trim phase_det until early and late balance
       FllLock: begin
-        if (tick) begin
+        if (decide) begin
           good_d = (error_abs <= 16'd2) ? ((good_q == 3'd4) ? good_q : good_q + 3'd1) : 3'd0;
           if (busy_enough && !balanced_q) begin
             if (early_more || early_less) begin
@@ -202,7 +206,7 @@ module fll
 
       // follow phase_det one LSB a window: early means the ring lags, so speed it up
       FllRun: begin
-        if (tick) begin
+        if (decide) begin
           if (track_en_i && busy_enough) begin
             if (early_more) begin
               ring_d = clamp_ring(ring_wide + 11'sd1);
@@ -221,31 +225,35 @@ module fll
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      mode_q      <= FllHold;
-      window_q    <= '0;
-      ref_start_q <= '0;
-      ref_count_q <= '0;
-      early_q     <= '0;
-      crossings_q <= '0;
-      last_msb_q  <= 1'b0;
-      ring_q      <= RingMid;
-      freq_code_q <= RingMid;
-      pdtrim_q    <= 4'd8;
-      centred_q   <= 1'b0;
-      detuned_q   <= 1'b0;
-      good_q      <= '0;
-      balanced_q  <= 1'b0;
-      rail_q      <= 1'b0;
-      last_dir_q  <= 1'b0;
-      stepped_q   <= 1'b0;
-      off_q       <= 1'b0;
-      lost_q      <= 1'b0;
+      mode_q           <= FllHold;
+      window_q         <= '0;
+      ref_start_q      <= '0;
+      ref_count_q      <= '0;
+      ref_binary_q     <= '0;
+      decide_q         <= 1'b0;
+      early_last_q     <= '0;
+      crossings_last_q <= '0;
+      early_q          <= '0;
+      crossings_q      <= '0;
+      last_msb_q       <= 1'b0;
+      ring_q           <= RingMid;
+      freq_code_q      <= RingMid;
+      pdtrim_q         <= 4'd8;
+      centred_q        <= 1'b0;
+      detuned_q        <= 1'b0;
+      good_q           <= '0;
+      balanced_q       <= 1'b0;
+      rail_q           <= 1'b0;
+      last_dir_q       <= 1'b0;
+      stepped_q        <= 1'b0;
+      off_q            <= 1'b0;
+      lost_q           <= 1'b0;
     end else begin
       mode_q     <= mode_i;
       last_msb_q <= word_i[31];
       if (restart || tick) begin
         window_q    <= '0;
-        ref_start_q <= ref_binary;
+        ref_start_q <= ref_binary_q;
         early_q     <= '0;
         crossings_q <= '0;
       end else begin
@@ -253,8 +261,12 @@ module fll
         early_q     <= early_q + 11'(early_i);
         crossings_q <= (crossings_sum > 6'(MinCrossings)) ? 5'(MinCrossings) : 5'(crossings_sum);
       end
+      ref_binary_q <= ref_binary;
+      decide_q     <= tick;
       if (tick) begin
-        ref_count_q <= count;
+        ref_count_q      <= count;
+        early_last_q     <= early_q;
+        crossings_last_q <= crossings_q;
       end
       ring_q      <= ring_d;
       freq_code_q <= freq_code_d;

@@ -46,7 +46,7 @@ module prbs7_check #(
   logic [LossWidth-1:0] loss_words_q;
   logic [9:0]          loss_errors_q, loss_errors_sum;
   logic [31:0]         expected_d, received_q, expected_q;
-  logic [4:0]          msb_errors, symbol_errors, word_errors_q;
+  logic [4:0]          msb_errors, symbol_errors, word_errors_q, symbol_errors_q;
   logic                compare_q;
   logic [31:0]         symbols_q, errors_q;
 
@@ -132,15 +132,17 @@ module prbs7_check #(
   // COMPARED WORD
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      received_q    <= '0;
-      expected_q    <= '0;
-      compare_q     <= 1'b0;
-      word_errors_q <= '0;
+      received_q      <= '0;
+      expected_q      <= '0;
+      compare_q       <= 1'b0;
+      word_errors_q   <= '0;
+      symbol_errors_q <= '0;
     end else begin
-      received_q    <= word_i;
-      expected_q    <= expected_d;
-      compare_q     <= locked_q && !restart_i;
-      word_errors_q <= locked_q ? msb_errors : '0;
+      received_q      <= word_i;
+      expected_q      <= expected_d;
+      compare_q       <= locked_q && !restart_i;
+      word_errors_q   <= msb_errors;
+      symbol_errors_q <= symbol_errors;
     end
   end
 
@@ -152,12 +154,12 @@ module prbs7_check #(
     end else if (clear_i) begin
       symbols_q <= '0;
       errors_q  <= '0;
-    end else if (locked_q) begin
+    end else if (compare_q) begin
       if (symbols_q < 32'hFFFF_FFF0) begin
         symbols_q <= symbols_q + 32'd16;
       end
       if (errors_q < 32'hFFFF_FFE0) begin
-        errors_q <= errors_q + 32'(symbol_errors);
+        errors_q <= errors_q + 32'(symbol_errors_q);
       end
     end
   end

@@ -108,6 +108,20 @@ module thr_adapt
   assign word_vote     = offset_mode ? $signed({1'b0, ones_count}) :
                          $signed({ones_count, 1'b0}) - $signed({1'b0, counted_count});
 
+  // registered, so the walk counts each word one cycle after it arrives
+  logic signed [5:0] word_vote_q;
+  logic              word_valid_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      word_vote_q  <= '0;
+      word_valid_q <= 1'b0;
+    end else begin
+      word_vote_q  <= word_vote;
+      word_valid_q <= offset_mode || compare_i;
+    end
+  end
+
   // WALK
   logic signed [8:0] code_now, code_step;
   logic signed [9:0] median2;
@@ -166,8 +180,8 @@ module thr_adapt
       end
 
       ThrObserve: begin
-        if (offset_mode || compare_i) begin
-          vote_d = vote_q + 16'(word_vote);
+        if (word_valid_q) begin
+          vote_d = vote_q + 16'(word_vote_q);
           wait_d = wait_q - 1'b1;
           if (wait_q == 12'd1) begin
             state_d = ThrDecide;
