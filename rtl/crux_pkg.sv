@@ -19,7 +19,7 @@ package crux_pkg;
   typedef enum logic [3:0] {
     FailNone        = 4'd0,
     FailFreq        = 4'd1,   // FREQ time-out
-    FailOffset      = 4'd2,   // OFFSET time-out
+    FailOffset      = 4'd2,   // OFFSET time-out or a walk that does not settle
     FailOffsetRail  = 4'd3,   // middle code at a DAC rail in OFFSET
     FailLock        = 4'd4,   // LOCK time-out
     FailPhase       = 4'd5,   // PHASE time-out

@@ -102,10 +102,10 @@ module seq
         if (thr_done_i) begin
           state_d       = SeqLock;
           offset_done_d = 1'b1;
-        end else if (thr_rail_i || thr_walk_fail_i) begin
+        end else if (thr_rail_i) begin
           state_d = SeqFail;
           fail_d  = FailOffsetRail;
-        end else if (timed_out) begin
+        end else if (thr_walk_fail_i || timed_out) begin
           state_d = SeqFail;
           fail_d  = FailOffset;
         end

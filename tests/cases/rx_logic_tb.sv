@@ -175,6 +175,7 @@ module rx_logic_tb;
 
   initial begin
     logic [31:0] value;
+    int code;
     #100000;
     rst_n = 1'b1;
 
@@ -191,6 +192,12 @@ module rx_logic_tb;
       failures++;
     end else begin
       near("ring code", int'(ring), Centre, 12);
+      // the eye centre lies 700 ps after a clk_fix edge, code 24.5 at 28.6 ps a code, and 1 UI later
+      code = int'(sel) * 7 + int'(fine);
+      if (!(code >= 22 && code <= 27 || code >= 50 && code <= 55)) begin
+        $display("FAIL PHASE chose sel %0d fine %0d, away from the eye centre", sel, fine);
+        failures++;
+      end
       near("even middle threshold", $signed(th_em), -OffsetEven, 3);
       near("odd middle threshold", $signed(th_om), -OffsetOdd, 3);
       near("even upper threshold", $signed(th_eh), 50, 6);
