@@ -1,4 +1,4 @@
-// Ring frequency and phase loop: FREQ centring, pdtrim balance, RUN tracking and the lost-lock rule.
+// Ring code loop: FREQ centring, the pdtrim balance in LOCK, RUN tracking and the return to FREQ.
 module fll
   import crux_pkg::*;
 #(
@@ -36,7 +36,8 @@ module fll
 
   localparam int unsigned WindowWidth = $clog2(WindowWords);
   localparam logic [15:0] Target      = 16'(WindowWords);
-  localparam logic [10:0] Half        = 11'(WindowWords / 2);
+  localparam int unsigned EarlyWidth  = $clog2(WindowWords + 1);
+  localparam logic [EarlyWidth-1:0] Half = EarlyWidth'(WindowWords / 2);
 
   // REFERENCE COUNT
   logic [15:0] ref_gray_sync, ref_binary, ref_binary_q, ref_start_q, ref_count_q, count;
@@ -73,7 +74,7 @@ module fll
   assign error_abs = error[16] ? 16'(-error) : error[15:0];
 
   // EARLY AND CROSSING COUNTS
-  logic [10:0] early_q, early_last_q;
+  logic [EarlyWidth-1:0] early_q, early_last_q;
   logic [4:0]  crossings_q, crossings_last_q, word_crossings;
   logic [5:0]  crossings_sum;
   logic        last_msb_q;
@@ -115,8 +116,8 @@ module fll
   logic        off_q, off_d, lost_q, lost_d;
   logic        early_more, early_less, busy_enough;
 
-  assign early_more  = early_last_q > Half + 11'(PdBand);
-  assign early_less  = early_last_q < Half - 11'(PdBand);
+  assign early_more  = early_last_q > Half + EarlyWidth'(PdBand);
+  assign early_less  = early_last_q < Half - EarlyWidth'(PdBand);
   assign busy_enough = crossings_last_q >= 5'(MinCrossings);
 
   always_comb begin
@@ -258,7 +259,7 @@ module fll
         crossings_q <= '0;
       end else begin
         window_q    <= window_q + 1'b1;
-        early_q     <= early_q + 11'(early_i);
+        early_q     <= early_q + EarlyWidth'(early_i);
         crossings_q <= (crossings_sum > 6'(MinCrossings)) ? 5'(MinCrossings) : 5'(crossings_sum);
       end
       ref_binary_q <= ref_binary;

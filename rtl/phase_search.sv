@@ -63,7 +63,8 @@ module phase_search #(
   logic                  restart_q, restart_d;
   logic [PosWidth-1:0]   position;
 
-  assign position = PosWidth'((index_q >= IndexWidth'(Codes)) ? index_q - IndexWidth'(Codes) : index_q);
+  assign position = PosWidth'((index_q >= IndexWidth'(Codes)) ? index_q - IndexWidth'(Codes)
+                                                               : index_q);
 
   always_comb begin
     state_d     = state_q;

@@ -56,11 +56,12 @@ module thr_adapt
 
   // SLICER UNDER WALK
   // OFFSET walks only the middle slicers (1 and 4).
-  logic [2:0] first_slicer;
+  logic [2:0] first_slicer, last_slicer;
   logic       offset_mode, track_mode;
   assign offset_mode  = mode_i == ThrOffset;
   assign track_mode   = mode_i == ThrTrack;
   assign first_slicer = offset_mode ? 3'd1 : 3'd0;
+  assign last_slicer  = offset_mode ? 3'd4 : 3'd5;
 
   logic [11:0] observe_words;
   assign observe_words = offset_mode ? 12'(OffsetWords) :
@@ -127,14 +128,15 @@ module thr_adapt
   logic signed [9:0] median2;
   logic              vote_up;
 
-  logic [7:0] code_walked;
+  logic [7:0]        code_walked;
+
   assign code_walked = code_q[slicer_q];
   assign code_now    = $signed({code_walked[7], code_walked});
-  assign vote_up  = vote_q > 16'sd0;
-  assign code_step = vote_up ? code_now + 9'sd1 : code_now - 9'sd1;
-  // twice the median: the mean of the two codes the walk turned between
-  assign median2  = (vote_q == 16'sd0) ? 10'(code_now) <<< 1 :
-                    10'(code_now) + $signed({{2{previous_q[7]}}, previous_q});
+  assign vote_up     = vote_q > 16'sd0;
+  assign code_step   = vote_up ? code_now + 9'sd1 : code_now - 9'sd1;
+  // twice the median, from the two codes the walk turned between
+  assign median2     = (vote_q == 16'sd0) ? 10'(code_now) <<< 1 :
+                       10'(code_now) + $signed({{2{previous_q[7]}}, previous_q});
 
   always_comb begin
     state_d     = state_q;
@@ -191,7 +193,7 @@ module thr_adapt
 
       ThrDecide: begin
         if (vote_q == 16'sd0 || moved_q && dir_q != vote_up && reversals_q == 2'd1) begin
-          // walk settled
+          // settled
           if (offset_mode || below_q) begin
             if (offset_mode) begin
               code_d[slicer_q] = 8'((median2 + 10'sd1) >>> 1);
@@ -199,14 +201,12 @@ module thr_adapt
               code_d[slicer_q] = 8'((above2_q + median2 + 10'sd2) >>> 2);  // mean of two medians
             end
             below_d = 1'b0;
-            if (offset_mode && slicer_q == 3'd1) begin
-              slicer_d = 3'd4;
-            end else if (!offset_mode && slicer_q != 3'd5) begin
-              slicer_d = slicer_q + 3'd1;
-            end else begin
+            if (slicer_q == last_slicer) begin
               slicer_d = first_slicer;
+            end else begin
+              slicer_d = offset_mode ? 3'd4 : slicer_q + 3'd1;
             end
-            if ((offset_mode && slicer_q == 3'd4 || !offset_mode && slicer_q == 3'd5) && !track_mode) begin
+            if (slicer_q == last_slicer && !track_mode) begin
               state_d = ThrDone;
             end else begin
               state_d = ThrSettle;
@@ -291,7 +291,7 @@ module thr_adapt
   end
 
   // OUTPUT CODES
-  // PHASE offsets both middle slicers; the sum saturates at the DAC rails.
+  // PHASE offsets both middle slicers, and the sum saturates at the DAC rails.
   always_comb begin
     logic signed [8:0] even_sum, odd_sum;
     even_sum = $signed({code_q[1][7], code_q[1]}) + $signed({mid_offset_i[7], mid_offset_i});
