@@ -16,7 +16,8 @@ module rx_logic_tb;
   real  half_ps = SymbolPs, ratio = 1.0;
   logic in_lock = 1'b0;
 
-  always #6400 ref_clk = ~ref_clk;
+  real  ref_half = 6400.0;
+  always #(ref_half) ref_clk = ~ref_clk;
   // In lock every clk_fix edge lands LockPs after a data edge, which puts the sample at sel 0 and
   // fine 0 at 0.625 UI, off the eye centre as on the slice.
   localparam real LockPs = 500.0;
@@ -156,8 +157,12 @@ module rx_logic_tb;
   int failures = 0;
   seq_state_e last_state = SeqReset;
 
+  int freq_visits = 0, other_visits = 0;  // other: OFFSET, PHASE and TRAIN
   always @(posedge clk_word) begin
     if (dut.u_seq.state_q != last_state) begin
+      if (dut.u_seq.state_q == SeqFreq) freq_visits++;
+      if (dut.u_seq.state_q == SeqOffset || dut.u_seq.state_q == SeqPhase
+          || dut.u_seq.state_q == SeqTrain) other_visits++;
       $display("%0.1f us: %s, ring %0d, pdtrim %0d, sel %0d, fine %0d, thresholds %0d %0d %0d / %0d %0d %0d",
                $realtime / 1e6, dut.u_seq.state_q.name(), ring, pdtrim, sel, fine,
                $signed(th_eh), $signed(th_em), $signed(th_el),
@@ -178,6 +183,10 @@ module rx_logic_tb;
     int code;
     #100000;
     rst_n = 1'b1;
+
+    // outer codes preset near their levels, as the thresh bench does, to shorten TRAIN
+    apb(1'b1, 8'h0C, {8'd0, 8'(-40), 8'd0, 8'd40}, value);
+    apb(1'b1, 8'h10, {8'd0, 8'(-40), 8'd0, 8'd40}, value);
 
     fork
       wait (dut.u_seq.state_q == SeqRun || dut.u_seq.state_q == SeqFail);
@@ -214,6 +223,43 @@ module rx_logic_tb;
       near("errors in RUN", int'(value), 0, 0);
       if (dut.u_seq.state_q != SeqRun) begin
         $display("FAIL left RUN for %s", dut.u_seq.state_q.name());
+        failures++;
+      end
+    end
+
+    // a reference 2% slow for a while takes RUN back to FREQ, and the return skips OFFSET, PHASE
+    // and TRAIN and keeps their codes
+    begin
+      logic [5:0]  phase_before;
+      logic [47:0] thresholds_before;
+      int          freq_before, other_before;
+      phase_before      = {sel, fine};
+      thresholds_before = {th_eh, th_em, th_el, th_oh, th_om, th_ol};
+      freq_before       = freq_visits;
+      other_before      = other_visits;
+      ref_half          = 6400.0 * 1.02;
+      fork
+        wait (dut.u_seq.state_q == SeqFreq);
+        #100000000;
+      join_any
+      disable fork;
+      ref_half = 6400.0;
+      fork
+        wait (dut.u_seq.state_q == SeqRun);
+        #300000000;
+      join_any
+      disable fork;
+      if (dut.u_seq.state_q != SeqRun || freq_visits != freq_before + 1) begin
+        $display("FAIL no return through FREQ to RUN: state %s", dut.u_seq.state_q.name());
+        failures++;
+      end
+      if (other_visits != other_before) begin
+        $display("FAIL the return from RUN went through OFFSET, PHASE or TRAIN");
+        failures++;
+      end
+      if ({sel, fine} != phase_before
+          || {th_eh, th_em, th_el, th_oh, th_om, th_ol} != thresholds_before) begin
+        $display("FAIL the return from RUN changed the phase or threshold codes");
         failures++;
       end
     end
