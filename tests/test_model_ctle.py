@@ -108,3 +108,12 @@ def test_coarse_step_is_refused():
     corner = Corner(CASES / "model_corner.txt")
     with pytest.raises(ModelError, match="too coarse"):
         ctle(corner, 100e-12, np.ones(10))
+
+
+def test_ami_blocks_carry_the_filter_state():
+    path = CASES / "model_corner.txt"
+    wave = pam4_wave(prbs.pam4_symbols(300))
+    ami = Ami(path, STEP, UI)
+    blocks = [ami.get_wave(block)[0] for block in np.array_split(wave, 7)]
+    ami.close()
+    assert np.max(np.abs(np.concatenate(blocks) - ctle(Corner(path), STEP, wave))) < 1e-12
