@@ -83,6 +83,13 @@ int crux_threshold_mv(const crux_corner *corner, int slicer, int code, int range
   }, 0);
 }
 
+int crux_decide(const crux_corner *corner, int slicer, int code, int range, double input_mv) {
+  return guarded([&] {
+    if (slicer < 0 || slicer >= crux::kSlicers) throw std::out_of_range("no such slicer");
+    return crux::decide(corner->corner, static_cast<crux::Slicer>(slicer), code, range != 0, input_mv) ? 1 : 0;
+  }, -1);
+}
+
 int crux_choose_edges(double handoff_ui, int *even, int *odd) {
   crux::Edges edges = crux::choose_edges(handoff_ui);
   *even = edges.even;

@@ -26,6 +26,7 @@ int crux_corner_get(const crux_corner *corner, const char *key, double *value);
 
 int crux_ctle_filter(const crux_corner *corner, double step, double *wave, long size);
 int crux_threshold_mv(const crux_corner *corner, int slicer, int code, int range, double *value);
+int crux_decide(const crux_corner *corner, int slicer, int code, int range, double input_mv);   // 1, 0 or -1
 int crux_choose_edges(double handoff_ui, int *even, int *odd);
 long crux_middle_crossings(const int *symbols, long count, double ui, double edge_ui, double *times,
                            long capacity);

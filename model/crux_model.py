@@ -48,6 +48,8 @@ def library():
             "crux_ctle_filter": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_double, _DOUBLES, ctypes.c_long]),
             "crux_threshold_mv": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_int,
                                                  ctypes.POINTER(ctypes.c_double)]),
+            "crux_decide": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_int,
+                                           ctypes.c_double]),
             "crux_choose_edges": (ctypes.c_int, [ctypes.c_double, ctypes.POINTER(ctypes.c_int),
                                                  ctypes.POINTER(ctypes.c_int)]),
             "crux_middle_crossings": (ctypes.c_long, [_INTS, ctypes.c_long, ctypes.c_double, ctypes.c_double,
@@ -117,6 +119,15 @@ def threshold_mv(corner, slicer, code, range_bit=False):
                                        ctypes.byref(value)):
         raise _failed()
     return value.value
+
+
+def decide(corner, slicer, code, range_bit, input_mv):
+    """The slicer's decision on a differential input (mV): True above its threshold."""
+    result = library().crux_decide(corner._handle, SLICERS.index(slicer), int(code), int(range_bit),
+                                   float(input_mv))
+    if result < 0:
+        raise _failed()
+    return bool(result)
 
 
 def choose_edges(handoff_ui):

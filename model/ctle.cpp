@@ -1,5 +1,6 @@
 #include "ctle.h"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -9,6 +10,14 @@ namespace {
 
 double time_constant(double frequency) {
   return std::isinf(frequency) ? 0.0 : 1.0 / (2 * M_PI * frequency);
+}
+
+double slower_pole(const Corner &corner) {
+  return std::max(time_constant(corner.ctle_pole1_hz), time_constant(corner.ctle_pole2_hz));
+}
+
+double faster_pole(const Corner &corner) {
+  return std::min(time_constant(corner.ctle_pole1_hz), time_constant(corner.ctle_pole2_hz));
 }
 
 }  // namespace
@@ -44,9 +53,8 @@ void Section::reset() { x1_ = y1_ = 0; }
 
 Ctle::Ctle(const Corner &corner, double step)
     : gain_(std::pow(10.0, corner.ctle_dc_gain_db / 20)),
-      first_(time_constant(corner.ctle_zero_hz),
-             time_constant(std::isinf(corner.ctle_pole1_hz) ? corner.ctle_pole2_hz : corner.ctle_pole1_hz), step),
-      second_(0, time_constant(std::isinf(corner.ctle_pole1_hz) ? INFINITY : corner.ctle_pole2_hz), step) {}
+      first_(time_constant(corner.ctle_zero_hz), slower_pole(corner), step),
+      second_(0, faster_pole(corner), step) {}
 
 double Ctle::operator()(double x) { return second_(first_(gain_ * x)); }
 

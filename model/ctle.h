@@ -28,8 +28,8 @@ class Ctle {
 
  private:
   double gain_;
-  Section first_;      // the zero over the first pole
-  Section second_;     // the second pole
+  Section first_;      // the zero over the slower pole
+  Section second_;     // the faster pole
 };
 
 }  // namespace crux

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import lane
-from model.crux_model import Corner, ModelError, choose_edges, threshold_mv
+from model.crux_model import Corner, ModelError, choose_edges, decide, threshold_mv
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -24,6 +24,12 @@ def corner():
 ])
 def test_threshold_at_the_slicer(corner, slicer, code, range_bit, expected):
     assert threshold_mv(corner, slicer, code, range_bit) == pytest.approx(expected, abs=1e-9)
+
+
+def test_decision_against_the_threshold(corner):
+    threshold = 0.98 * 2.5 * 70 + 2
+    assert decide(corner, "even_upper", 30, True, threshold + 0.01)
+    assert not decide(corner, "even_upper", 30, True, threshold - 0.01)
 
 
 @pytest.mark.parametrize("code", [-129, 128])

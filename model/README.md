@@ -1,0 +1,83 @@
+# Model core
+
+The model is a C++ library (`build/libcrux_model.so`, built by `make -C model`) with one header and
+source for each part of the receiver. Its parameters are one plain struct a corner (`corner.h`),
+read from a key = value file in which every key appears exactly once. Python reaches it through
+ctypes (`crux_model.py`), and an EDA tool through the IBIS-AMI entry points. DPI-C for the logic
+bench is still to come.
+
+## Parts
+
+| part | files | what it computes |
+|---|---|---|
+| CTLE | `ctle.h`, `ctle.cpp` | H(s) = 10^(G/20) (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)), w = 2 pi f, by the bilinear map s = (2/T)(1 - 1/z)/(1 + 1/z) on the waveform's step T, as two first-order sections |
+| thresholds | `thresholds.h`, `thresholds.cpp` | V_th = r(range) step (code + range sgn(code) N_range) + V_os at the slicer, sgn(0) = +1; a slicer decides 1 above V_th |
+| clock | `clock.h`, `clock.cpp` | ring phase per injected pulse, crossing dispersion, sampling instants and phase_det decisions (below) |
+| demux edge rule | `demux.h`, `demux.cpp` | even edge 0 (clk_fix rising) when 0.76 <= h mod 2 < 1.76 UI, else 1; odd edge the other one |
+| fronts | `ami.cpp`, `c_api.h`, `c_api.cpp`, `crux_model.py` | AMI_Init, AMI_GetWave, AMI_Close; C calls for ctypes |
+
+An absent pole or zero is written `inf`. The bilinear map moves a corner f by tan(pi f T) / (pi f T),
+so the CTLE refuses a step with f T above 0.25, and a step of UI/32 or finer is expected.
+
+## Clock
+
+The ring's phase phi is counted in UI of the injection grid, so one ring period is 2 UI and ph0
+rises at even phases. We take the equations as follows:
+
+- Between pulses, phi advances by 1 + x/100 a UI, with x the ring's free-running offset (2 f0
+  against the baud, positive when the ring is fast).
+- A middle crossing from symbol k at level a to symbol k + 1 at level b, on a linear edge of w UI,
+  falls at (k + 1 + w (a/(a - b) - 1/2)) UI, and its pulse reaches the ring t_pulse later.
+- The pulse meets a phase error e = phi - round(phi) and moves the ring by p - s sin(2 pi e).
+- s = (R_above + R_below) / (200 rho) and p = (R_above - R_below) / (200 rho), with rho = 64/127,
+  the middle crossings a symbol of the PRBS7 PAM4 data on which the lock bench measures both sides.
+- Averaged over the pattern this is Adler's lock, sin(2 pi e) = (x + c) / R with R the half width
+  and c = (R_above - R_below) / 2, so the ring holds for -R_above <= x <= R_below.
+- The even bank samples at phi = 2k + phase_sel/4 and the odd bank one UI later, each delayed by
+  t_clock + fine t_fine.
+- phase_det samples t_pd = pd_offset + pdtrim t_trim after the pulse and reads early when
+  wrap(e + t_pd (1 + x/100) / UI) > 0.
+
+A pulse does not move the ring back over an edge that it has already emitted, and an edge that a
+forward step skips is emitted at the pulse.
+
+## Parameter file
+
+| key | unit | meaning |
+|---|---|---|
+| ctle_dc_gain_db | dB | G |
+| ctle_zero_hz, ctle_pole1_hz, ctle_pole2_hz | Hz | corners, `inf` for none; a finite zero needs a finite pole |
+| slicer_offset_{even,odd}_{upper,middle,lower}_mv | mV | V_os of each slicer |
+| dac_step_mv | mV | step at the DAC output |
+| dac_range_offset_lsb | LSB | N_range |
+| dac_ratio, dac_ratio_range | | r(0) and r(1), 0.5 to 2 |
+| ring_offset_pct | % | x |
+| lock_range_above_pct, lock_range_below_pct | % | R_above (data above f0), R_below |
+| crossing_edge_ui | UI | w, for runs driven by symbols rather than a waveform |
+| pulse_delay_ps | ps | t_pulse, data crossing to the ring |
+| clock_delay_ps | ps | t_clock, ring phase to the sampling edge |
+| pd_offset_ps, pd_trim_step_ps | ps | phase_det instant at pdtrim 0, and its step |
+| fine_step_ps | ps | t_fine |
+
+`tests/cases/model_corner.txt` holds round test values, not a corner's. The make target that
+writes a corner's file from its block runs comes later.
+
+## IBIS-AMI
+
+AMI_Init reads `(corner_file "path")` and optionally `(phase_sel n)`, `(fine n)` and `(pdtrim n)`
+from the parameter tree, and passes every column of the impulse matrix through a CTLE at rest.
+AMI_GetWave filters the wave in place, keeping the filter state from call to call. Every zero
+crossing of the CTLE output, interpolated between samples, injects a pulse (ct_comp's offset and
+delay are not modelled apart from t_pulse). The clock times are the sampling instants of both banks
+less half a UI, as the IBIS-AMI convention places them, and the list ends with -1.
+
+## Open items
+
+- The ring's DDJ from the model is above the plan's per-edge figures. With both sides at 1.0, 1.2
+  and 1.6%, 0-100% edges of 0.6 UI and zero offset, both banks over six PRBS7 periods after six of
+  acquisition read 0.075, 0.086 and 0.103 UI (model, `measure.clock.ddj_banks_ui`), where the plan
+  gives 0.057, 0.066 and 0.085 UI. The plan's model and its conventions are not recorded, so the
+  cause is not known yet.
+- The single-pulse phase shift that the architecture names as the source of the injection strength
+  is s sin(2 pi e) here. The file takes the two sides of the lock range instead, which gives s and p
+  directly, until the make target that runs the blocks decides which it measures.
