@@ -1,12 +1,12 @@
 #include <algorithm>
 #include <cctype>
-#include <cmath>
 #include <map>
 #include <memory>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
+#include "ami.h"
 #include "clock.h"
 #include "corner.h"
 #include "ctle.h"

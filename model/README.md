@@ -14,7 +14,7 @@ bench is still to come.
 | thresholds | `thresholds.h`, `thresholds.cpp` | V_th = r(range) step (code + range sgn(code) N_range) + V_os at the slicer, sgn(0) = +1; a slicer decides 1 above V_th |
 | clock | `clock.h`, `clock.cpp` | ring phase per injected pulse, crossing dispersion, sampling instants and phase_det decisions (below) |
 | demux edge rule | `demux.h`, `demux.cpp` | even edge 0 (clk_fix rising) when 0.76 <= h mod 2 < 1.76 UI, else 1; odd edge the other one |
-| fronts | `ami.cpp`, `c_api.h`, `c_api.cpp`, `crux_model.py` | AMI_Init, AMI_GetWave, AMI_Close; C calls for ctypes |
+| fronts | `ami.h`, `ami.cpp`, `c_api.h`, `c_api.cpp`, `crux_model.py` | AMI_Init, AMI_GetWave, AMI_Close; C calls for ctypes |
 
 An absent pole or zero is written `inf`. The bilinear map moves a corner f by tan(pi f T) / (pi f T),
 so the CTLE refuses a step with f T above 0.25, and a step of UI/32 or finer is expected.
