@@ -5,7 +5,7 @@ import pytest
 
 from measure import prbs
 from measure.clock import ddj_banks_ui
-from measure.lock import locked_phase_ui, slips, wrapped_ui
+from measure.lock import locked_phase_ui, side_ranges_pct, slips, wrapped_ui
 from model.crux_model import Clock, Corner, middle_crossings
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -80,6 +80,22 @@ def test_each_side_has_its_own_range():
     assert slips(settled(run(corner(ring_offset_pct=0.9, **sides)).ring_edges()), UI, 0.0) == 0
     assert slips(settled(run(corner(ring_offset_pct=1.1, **sides)).ring_edges()), UI, 0.0) >= 2
     assert slips(settled(run(corner(ring_offset_pct=-1.5, **sides)).ring_edges()), UI, 0.0) >= 2
+
+
+@pytest.mark.parametrize("above, below", [(1.4, 1.0), (1.0, 1.4)])
+def test_lock_bench_fit_reads_the_sides(above, below):
+    """The lock bench's three-phase fit on the model, with data offsets of 0 and +-0.8%. The ring
+    drifts over the gaps between pulses (two UI on average), so its mean phase stands off the
+    Adler phase and the fit reads up to 15% off (1.61 and 0.94% for 1.4 and 1.0%)."""
+    phases = []
+    for data_pct in (0.0, 0.8, -0.8):
+        parameters = corner(ring_offset_pct=100 / (1 + data_pct / 100) - 100,
+                            lock_range_above_pct=above, lock_range_below_pct=below)
+        edges = settled(run(parameters, start_phase_ui=0.0).ring_edges())
+        phases.append(locked_phase_ui(edges, UI, parameters["pulse_delay_ps"] * 1e-12, edges[0], edges[-1]))
+    measured = side_ranges_pct(*phases, 0.8)
+    assert measured == pytest.approx((above, below), rel=0.2)
+    assert (measured[0] > measured[1]) == (above > below)
 
 
 def test_crossing_dispersion():

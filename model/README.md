@@ -81,3 +81,9 @@ less half a UI, as the IBIS-AMI convention places them, and the list ends with -
 - The single-pulse phase shift that the architecture names as the source of the injection strength
   is s sin(2 pi e) here. The file takes the two sides of the lock range instead, which gives s and p
   directly, until the make target that runs the blocks decides which it measures.
+- The lock bench's three-phase fit (`measure.lock.side_ranges_pct`) run on the model, with data
+  offsets of 0 and +-0.8% and no dispersion, reads 1.61 and 0.94% for a file of 1.4 and 1.0%, and
+  1.26 and 1.16% for 1.2 and 1.2% (model, six PRBS7 periods after six of acquisition). The ring
+  drifts over the gaps between pulses, so its mean phase stands off the averaged Adler phase by up
+  to 0.006 UI. The ranges in a corner's file will come from that same fit on the lock bench, so
+  the strength may need to be fitted to the bench's reading rather than taken from it directly.
