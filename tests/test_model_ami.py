@@ -51,6 +51,8 @@ def test_clock_times_sit_after_the_ctle_crossings_by_the_delays():
 
 
 def test_flat_front_end_clock_times(tmp_path):
+    """A +-1 edge crosses RAMP_UI / 2 after its boundary and the others spread evenly about it,
+    then come the pulse, clock and fine delays and a quarter UI for phase_sel 1."""
     lines = (CASES / "model_corner.txt").read_text()
     for key, value in (("ctle_zero_hz", "1e9"), ("ctle_pole1_hz", "1e9"), ("ctle_pole2_hz", "inf")):
         lines = "\n".join(f"{key} = {value}" if line.startswith(key + " ") else line
@@ -61,7 +63,7 @@ def test_flat_front_end_clock_times(tmp_path):
     late = instants[instants > 127 * 4 * UI]
     expected = RAMP_UI / 2 + (450 + 150 + 2 * 28) * 1e-12 / UI + 0.25
     phase = locked_phase_ui(late, UI, 0.0, late[0], late[-1])
-    assert wrapped_ui(phase - expected) == pytest.approx(0.0, abs=0.02)
+    assert wrapped_ui(phase - expected) == pytest.approx(0.0, abs=0.005)
 
 
 def test_init_refuses_a_garbled_corner():
