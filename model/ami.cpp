@@ -28,6 +28,7 @@ struct AmiModel {
 };
 
 thread_local std::string failure;
+char no_parameters[] = "(crux_ring)";
 
 // Leaves "(name value)" of an AMI parameter tree; a value may be quoted
 std::map<std::string, std::string> leaves(const std::string &tree) {
@@ -82,6 +83,7 @@ extern "C" long AMI_Init(double *impulse_matrix, long row_size, long aggressors,
                          double bit_time, char *AMI_parameters_in, char **AMI_parameters_out,
                          void **AMI_memory_handle, char **msg) {
   *AMI_memory_handle = nullptr;
+  *AMI_parameters_out = crux::no_parameters;
   try {
     auto found = crux::leaves(AMI_parameters_in ? AMI_parameters_in : "");
     if (!found.count("corner_file")) throw std::runtime_error("AMI parameters name no corner_file");
