@@ -43,6 +43,14 @@ const Key kKeys[] = {
     {"pd_offset_ps", &Corner::pd_offset_ps, kAny},
     {"pd_trim_step_ps", &Corner::pd_trim_step_ps, kPositive},
     {"fine_step_ps", &Corner::fine_step_ps, kPositive},
+    {"ring_ref_code", &Corner::ring_ref_code, kNonNegative},
+    {"ring_ref_mhz", &Corner::ring_ref_mhz, kPositive},
+    {"ring_slope_pct_per_code", &Corner::ring_slope_pct_per_code, kAny},
+    {"ring_stop_code", &Corner::ring_stop_code, kNonNegative},
+    {"eye_outer_mv", &Corner::eye_outer_mv, kPositive},
+    {"eye_inner_mv", &Corner::eye_inner_mv, kPositive},
+    {"eye_isi_mv", &Corner::eye_isi_mv, kNonNegative},
+    {"eye_width_ui", &Corner::eye_width_ui, kNonNegative},
 };
 
 const Key &find_key(const std::string &name) {

@@ -36,6 +36,18 @@ struct Corner {
   double pd_trim_step_ps;
   double fine_step_ps;
 
+  // RING AGAINST ITS CODE, injection off: f = ring_ref_mhz (1 + slope (code - ring_ref_code) / 100)
+  double ring_ref_code;
+  double ring_ref_mhz;
+  double ring_slope_pct_per_code;
+  double ring_stop_code;             // below this code the ring does not run
+
+  // EYE AT THE SLICER INPUTS, behind the channel and the CTLE, at the best common phase
+  double eye_outer_mv;               // mean of the +3 level, differential
+  double eye_inner_mv;               // mean of the +1 level
+  double eye_isi_mv;                 // half the peak-to-peak spread of a level from the pattern
+  double eye_width_ui;               // width of the worst eye at its threshold
+
   double slicer_offset_mv(Slicer slicer) const;
 };
 

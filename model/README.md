@@ -58,6 +58,12 @@ forward step skips is emitted at the pulse.
 | clock_delay_ps | ps | t_clock, ring phase to the sampling edge |
 | pd_offset_ps, pd_trim_step_ps | ps | phase_det instant at pdtrim 0, and its step |
 | fine_step_ps | ps | t_fine |
+| ring_ref_code, ring_ref_mhz | | a ring code and its free-running frequency, injection off |
+| ring_slope_pct_per_code | % | change of that frequency a code, f = f_ref (1 + slope (code - code_ref) / 100) |
+| ring_stop_code | | the lowest code at which the ring runs |
+| eye_outer_mv, eye_inner_mv | mV | mean +3 and +1 levels at the slicer inputs at the best common phase |
+| eye_isi_mv | mV | half the peak-to-peak spread of a level from the pattern |
+| eye_width_ui | UI | width of the worst eye at its threshold |
 
 `tests/cases/model_corner.txt` holds round test values, not a corner's. The make target that
 writes a corner's file from its block runs comes later.
