@@ -440,3 +440,100 @@ Review of the changed plan
      - a check that cannot run
      - KLU, a 20 ps maximum step, a lighter demux14, and the CPU minutes printed by each bench.
      - The lane's cpu_min and cpu_s_bit in the CI log.
+
+Review of the logic, the model's parameters and the lane's code flow
+--------------------------------------------------------------------
+
+Before the logic and the model were joined into the lane, the changed plan (the logic's added
+modules, the sequencer as built, the register map, the model's ring law and eye summary, and the
+lane taking its codes from the logic trained on the model) went to one reviewer with the
+specification and nothing else. The findings and what we do about each are below. A fix marked
+open is listed in signoff/pending until its case runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - LR-1
+     - LOCK waits for the full PAM4 checker before PHASE and TRAIN have run. With the default phase
+       code centred at tt, ss_cold samples about 0.19 UI off centre with untrained outer
+       thresholds, so the checker never locks and LOCK times out (code 4).
+     - blocks bring-up
+     - LOCK leaves on the count rule with pdtrim settled off its rails. PHASE judges each code on
+       the MSB stream alone, which is itself PRBS7, and the full checker is required on entry to
+       RUN.
+     - Open: the logic's first cut still waits for the checker in LOCK (pending arch_lock_before_phase).
+   * - LR-2
+     - Locked, the count follows the data, not the ring, so a ring that drifts 1% over 2 ms is not
+       seen by the count until it slips.
+     - loses lock
+     - The plan's RUN already follows phase_det one ring LSB a window and uses the count only to
+       detect a loss. The drift case must count zero errors, not only stay in RUN.
+     - The logic bench's drift case (1% over 2 ms, 0.1% data offset).
+   * - LR-3
+     - A two-number ring law fitted far from the lane's code puts the trained code outside the
+       lock range.
+     - blocks the lane
+     - The law's reference code is measured near 625 MHz on the netlist that the lane runs, at the
+       lane's solver settings, so it is used only a few codes from its reference. FREQ's walk
+       from the mid code needs only a monotonic law.
+     - The model bench's ring block run; the lane's lock and settling check.
+   * - LR-4
+     - One eye width and symmetric levels cannot place sel, fine and the outer thresholds, and a
+       40 ps model error moves the sampling point 0.05 UI.
+     - costs margin at the slow corners
+     - The clock delay is measured to the slicer's decision, so the aperture delay is in it. The
+       lane prints the model's eye height against the transistor eye (model_agreement) and its
+       own errors and settling.
+     - lane.model_err_pct, once the lane runs on the logic's codes.
+   * - LR-5
+     - A ring code below the ring's stop code stops clk_word; the watchdog resets the word domain,
+       its own flag with it, and the same walk repeats without end.
+     - blocks bring-up, hides the failure
+     - The watchdog's flag and fire count are kept on ref_clk, and a second fire ends in FAIL with
+       its own status code. RingMin sits above the stop code at every corner.
+     - Open: the logic bench's ring = 0 case.
+   * - LR-6
+     - A restart on any register write loops if the sequencer writes its own results there, and a
+       write of an enable bit in RUN drops the link.
+     - blocks bring-up
+     - Only writes to the code, threshold and time-out registers restart the sequencer. The
+       enables and TIMING act live, and writes to the counts never restart it.
+     - Open: a logic bench case writes CTRL in RUN.
+   * - LR-7
+     - A ring accepted one count low and data 0.1% fast can cancel a fixed detune, so OFFSET sees
+       no beat and walks on noise.
+     - blocks bring-up
+     - OFFSET runs with injection off and detunes until the count is 5 or more from 1024, counting
+       over whole pattern periods.
+     - Open: the logic bench's slicer-offset case.
+   * - LR-8
+     - A phase window that wraps from the last code to the first is split in two and the wrong
+       centre is kept.
+     - costs margin
+     - The search is circular over its 2 UI, and a tie goes to the lower code.
+     - Open: a phase_search unit case with a wrapped window.
+   * - LR-9
+     - If the phase error of the injection law were counted in ring cycles, pulses half a cycle
+       apart would cancel.
+     - costs margin
+     - The model counts the error in UI of the injection grid (model/README.md), so pulses one UI
+       apart add. No change.
+     - tests/test_model_clock.py (lock and slip against the two sides).
+   * - LR-10
+     - 128 settling symbols may end before lock near the unstable starting point.
+     - test gap
+     - The lane already fails unless the mean ring phase after symbol 128 is within 0.02 UI of the
+       last mean (settle_ui, 0.0025 to 0.0076 UI in CI).
+     - The lane's settling check.
+   * - LR-11
+     - Two-state Verilator hides unknown outputs, and committed parameter files can go stale.
+     - test gap
+     - An Icarus reset test fails on any unknown output. The model bench logs how far its fresh
+       file is from the committed one.
+     - tests/test_rtl_reset.py; the model bench's log.
