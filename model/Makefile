@@ -1,7 +1,7 @@
 CXX ?= g++
 CXXFLAGS := -O2 -std=c++17 -fPIC -Wall -Wextra
 BUILD := build
-SOURCES := corner.cpp ctle.cpp thresholds.cpp clock.cpp demux.cpp ami.cpp c_api.cpp
+SOURCES := corner.cpp ctle.cpp thresholds.cpp clock.cpp demux.cpp slice.cpp dpi.cpp ami.cpp c_api.cpp
 OBJECTS := $(SOURCES:%.cpp=$(BUILD)/%.o)
 LIBRARY := $(BUILD)/libcrux_model.so
 

@@ -106,6 +106,16 @@ module fll
     return code[8:0];
   endfunction
 
+  // TWO WINDOWS NEAR THE TARGET
+  logic              near_q, near_d;
+  logic signed [1:0] near_error_q, near_error_d;
+  logic signed [2:0] pair;
+  logic        [2:0] pair_abs;
+
+  assign pair     = (error_abs <= 16'd2) ? {near_error_q[1], near_error_q} + error[2:0] :
+                    error[16] ? -3'sd4 : 3'sd3;
+  assign pair_abs = pair[2] ? 3'(-pair) : pair;
+
   // LOOP
   logic [8:0]  ring_q, ring_d, freq_code_q, freq_code_d;
   logic [3:0]  pdtrim_q, pdtrim_d;
@@ -133,6 +143,8 @@ module fll
     last_dir_d  = last_dir_q;
     stepped_d   = stepped_q;
     off_d       = off_q;
+    near_d      = near_q;
+    near_error_d = near_error_q;
     lost_d      = 1'b0;
     ring_wide   = $signed({2'b00, ring_q});
 
@@ -143,6 +155,7 @@ module fll
       balanced_d = 1'b0;
       stepped_d  = 1'b0;
       off_d      = 1'b0;
+      near_d     = 1'b0;
       if (mode_i == FllLock) begin
         ring_d = freq_code_q;
       end
@@ -157,12 +170,18 @@ module fll
       end
 
       // injection off: step toward 1024 counts
+      // One window reads 1024 +- 1 up to 0.2% off, so a code that reads within one count is
+      // measured for a second window and kept only if the pair is within two counts of 2048.
       FllFreq: begin
         if (decide && !centred_q) begin
-          if (error_abs <= 16'd1) begin
+          near_d = 1'b0;
+          if (near_q && pair_abs <= 3'd2) begin
             centred_d   = 1'b1;
             freq_code_d = ring_q;
-          end else if (error[16]) begin
+          end else if (!near_q && error_abs <= 16'd1) begin
+            near_d       = 1'b1;
+            near_error_d = error[1:0];
+          end else if (near_q ? pair[2] : error[16]) begin
             ring_d = clamp_ring(ring_wide - $signed({2'b00, freq_step}));
           end else begin
             ring_d = clamp_ring(ring_wide + $signed({2'b00, freq_step}));
@@ -187,14 +206,14 @@ module fll
           good_d = (error_abs <= 16'd2) ? ((good_q == 3'd4) ? good_q : good_q + 3'd1) : 3'd0;
           if (busy_enough && !balanced_q) begin
             if (early_more || early_less) begin
-              // early means the sample is ahead of the stage 0 crossing, so delay it
+              // early means the ring's crossing came before the sample, so sample sooner
               if (stepped_q && last_dir_q != early_more) begin
                 balanced_d = 1'b1;
-              end else if (early_more && pdtrim_q == 4'd15 || early_less && pdtrim_q == 4'd0) begin
+              end else if (early_more && pdtrim_q == 4'd0 || early_less && pdtrim_q == 4'd15) begin
                 rail_d     = 1'b1;
                 balanced_d = 1'b1;
               end else begin
-                pdtrim_d   = early_more ? pdtrim_q + 4'd1 : pdtrim_q - 4'd1;
+                pdtrim_d   = early_more ? pdtrim_q - 4'd1 : pdtrim_q + 4'd1;
                 last_dir_d = early_more;
                 stepped_d  = 1'b1;
               end
@@ -205,14 +224,14 @@ module fll
         end
       end
 
-      // follow phase_det one LSB a window: early means the ring lags, so speed it up
+      // follow phase_det one LSB a window: early means the ring leads, so slow it down
       FllRun: begin
         if (decide) begin
           if (track_en_i && busy_enough) begin
             if (early_more) begin
-              ring_d = clamp_ring(ring_wide + 11'sd1);
-            end else if (early_less) begin
               ring_d = clamp_ring(ring_wide - 11'sd1);
+            end else if (early_less) begin
+              ring_d = clamp_ring(ring_wide + 11'sd1);
             end
           end
           off_d  = error_abs >= 16'd3;
@@ -248,6 +267,8 @@ module fll
       last_dir_q       <= 1'b0;
       stepped_q        <= 1'b0;
       off_q            <= 1'b0;
+      near_q           <= 1'b0;
+      near_error_q     <= '0;
       lost_q           <= 1'b0;
     end else begin
       mode_q     <= mode_i;
@@ -280,6 +301,8 @@ module fll
       last_dir_q  <= last_dir_d;
       stepped_q   <= stepped_d;
       off_q       <= off_d;
+      near_q      <= near_d;
+      near_error_q <= near_error_d;
       lost_q      <= lost_d;
     end
   end

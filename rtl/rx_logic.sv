@@ -122,7 +122,10 @@ module rx_logic
   );
 
   // PHASE CODE AND DEMUX EDGES
-  logic [2:0] sel, fine;
+  logic [2:0] sel, search_sel, fine;
+  logic       lock_hop;
+
+  assign sel = search_sel + {lock_hop, 1'b0};
   logic       table_edge_e, table_edge_o, table_odd_first;
   logic       edge_e, edge_o, odd_first;
 
@@ -254,7 +257,7 @@ module rx_logic
     .dwell_words_i  (cfg.dwell_words),
     .locked_i       (locked),
     .word_errors_i  (word_errors),
-    .sel_o          (sel),
+    .sel_o          (search_sel),
     .fine_o         (fine),
     .mid_offset_o   (mid_offset),
     .restart_o      (checker_restart),
@@ -294,6 +297,7 @@ module rx_logic
     .phase_done_i     (phase_done),
     .phase_fail_i     (phase_fail),
     .phase_start_o    (phase_start),
+    .lock_hop_o       (lock_hop),
     .load_o           (load),
     .inj_en_o         (inj_en),
     .state_o          (state),

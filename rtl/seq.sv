@@ -39,6 +39,7 @@ module seq
   input  logic       phase_fail_i,
   output logic       phase_start_o,
 
+  output logic       lock_hop_o,     // LOCK's half-UI sel hop while the checker finds no lock
   output logic       load_o,
   output logic       inj_en_o,
   output seq_state_e state_o,
@@ -52,6 +53,7 @@ module seq
   logic [15:0] windows_q;
   logic        offset_done_q, offset_done_d, trained_q, trained_d;
   logic        fail_inj_q, fail_inj_d;
+  logic        hop_q;
   logic        timed_out;
 
   // TIME-OUT IN REFERENCE WINDOWS
@@ -181,12 +183,20 @@ module seq
       offset_done_q <= 1'b0;
       trained_q     <= 1'b0;
       fail_inj_q    <= 1'b1;
+      hop_q         <= 1'b0;
     end else begin
       state_q       <= state_d;
       fail_q        <= fail_d;
       offset_done_q <= offset_done_d;
       trained_q     <= trained_d;
       fail_inj_q    <= fail_inj_d;
+      // At some corners the reset phase code samples on the data edge, where the checker cannot
+      // lock, so a first LOCK moves sel by half a UI in every window without lock.
+      if (state_d != SeqLock || trained_q) begin
+        hop_q <= 1'b0;
+      end else if (tick_i && !locked_i) begin
+        hop_q <= !hop_q;
+      end
       if (state_d != state_q) begin
         windows_q <= '0;
       end else if (tick_i && windows_q != 16'hFFFF) begin
@@ -222,6 +232,7 @@ module seq
 
   assign phase_start_o  = state_q == SeqPhase;
   assign load_o         = state_q == SeqReset;
+  assign lock_hop_o     = hop_q;
   assign inj_en_o       = (state_q == SeqFail) ? fail_inj_q :
                           !(state_q == SeqFreq || state_q == SeqOffset);
   // a training walk misreads half of one level on purpose

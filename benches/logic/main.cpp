@@ -1,0 +1,564 @@
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <memory>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "Vlogic_top.h"
+#include "corner.h"
+#include "slice.h"
+#include "thresholds.h"
+#include "verilated.h"
+
+namespace {
+
+using crux::Slice;
+
+// SEQUENCER STATES AND FAIL CODES (crux_pkg)
+enum State { kReset, kFreq, kOffset, kLock, kPhase, kTrain, kRun, kFail };
+const char *const kStateNames[] = {"RESET", "FREQ", "OFFSET", "LOCK", "PHASE", "TRAIN", "RUN", "FAIL"};
+enum FailCode { kFailLock = 4, kFailTrainRail = 8 };
+
+// REGISTERS
+constexpr uint8_t kAddrClock = 0x04, kAddrThrEven = 0x0C, kAddrThrOdd = 0x10, kAddrStatus = 0x40,
+                  kAddrCodes = 0x44, kAddrLiveEven = 0x48, kAddrLiveOdd = 0x4C, kAddrSymbols = 0x54,
+                  kAddrErrors = 0x58;
+
+constexpr double kUs = 1e-6;
+constexpr double kBringUpLimit = 6000 * kUs;
+constexpr int kRingMid = 256, kRingMin = 32;
+
+int signed_code(uint8_t code) { return static_cast<int8_t>(code); }
+
+struct Options {
+  std::string params, case_name, log, codes, trace;
+  double handoff_ui = 0.815;
+};
+
+class Bench {
+ public:
+  Bench(const Options &options)
+      : options_(options),
+        corner_(crux::read_corner(options.params)),
+        slice_(corner_, options.handoff_ui),
+        log_(options.log.empty() ? "/dev/null" : options.log, std::ios::app) {
+    crux::dpi_attach(&slice_);
+    context_.commandArgs(0, static_cast<const char **>(nullptr));
+    top_ = std::make_unique<Vlogic_top>(&context_);
+    if (!options.trace.empty()) {
+      trace_.open(options.trace);
+      trace_ << "time_us,state,ring,eh,em,el,oh,om,ol,sel,fine,pdtrim\n";
+    }
+    // The flops reset on a falling edge, so the clocks run at the slice's own codes until the reset
+    // synchronizers are out of reset, and then reset falls.
+    slice_.freeze_codes(true);
+    top_->rst_ni = 1;
+    run_for(0.5 * kUs);
+    top_->rst_ni = 0;
+    top_->eval();
+    slice_.freeze_codes(false);
+    run_for(0.2 * kUs);
+    top_->rst_ni = 1;
+  }
+
+  ~Bench() { top_->final(); }
+
+  Slice &slice() { return slice_; }
+  Vlogic_top &top() { return *top_; }
+  double now() const { return slice_.time(); }
+  int state() const { return top_->state_o; }
+  int visits(int state) const { return visits_[state]; }
+  long word_cycles() const { return word_cycles_; }
+  void reset(bool low) { top_->rst_ni = !low; top_->eval(); }
+
+  // EVENTS
+  void step() {
+    slice_.next_event();
+    const crux::SliceClocks &clocks = slice_.clocks();
+    bool word_rose = clocks.clk_word && !top_->clk_word_i;
+    top_->clk_sym_i = clocks.clk_sym;
+    top_->clk_word_i = clocks.clk_word;
+    top_->ref_clk_i = clocks.ref_clk;
+    context_.time(static_cast<uint64_t>(slice_.time() * 1e12));
+    top_->eval();
+    if (word_rose) on_word();
+  }
+
+  void run_for(double seconds) { run_until(now() + seconds, {}); }
+
+  // Runs until done() holds or the time is reached; true if done() held
+  bool run_until(double limit, const std::function<bool()> &done) {
+    while (now() < limit) {
+      if (done && done()) return true;
+      step();
+    }
+    return done && done();
+  }
+
+  bool wait_state(int wanted, double seconds) {
+    return run_until(now() + seconds, [&] { return state() == wanted; });
+  }
+
+  bool wait_settled(double seconds) {
+    return run_until(now() + seconds, [&] { return state() == kRun || state() == kFail; });
+  }
+
+  // APB, three clk_word cycles; false if clk_word stops
+  bool apb(bool write, uint8_t address, uint32_t data, uint32_t *read = nullptr) {
+    if (!next_word_edge()) return false;
+    top_->psel_i = 1;
+    top_->pwrite_i = write;
+    top_->paddr_i = address;
+    top_->pwdata_i = data;
+    top_->eval();
+    if (!next_word_edge()) return false;
+    top_->penable_i = 1;
+    top_->eval();
+    if (read) *read = top_->prdata_o;
+    bool ok = next_word_edge();
+    top_->psel_i = 0;
+    top_->penable_i = 0;
+    top_->pwrite_i = 0;
+    top_->eval();
+    return ok;
+  }
+
+  uint32_t read(uint8_t address) {
+    uint32_t value = 0;
+    if (!apb(false, address, 0, &value)) throw std::runtime_error("APB read with clk_word stopped");
+    return value;
+  }
+
+  void write(uint8_t address, uint32_t value) {
+    if (!apb(true, address, value)) throw std::runtime_error("APB write with clk_word stopped");
+  }
+
+  // zero errors over a window of RUN
+  void count(double seconds, uint32_t &symbols, uint32_t &errors) {
+    write(kAddrSymbols, 0);
+    run_for(seconds);
+    symbols = read(kAddrSymbols);
+    errors = read(kAddrErrors);
+  }
+
+  int threshold(int slicer) const { return signed_code(top_->th_o[slicer]); }
+
+  std::ofstream &log() { return log_; }
+
+ private:
+  bool next_word_edge() {
+    long start = word_cycles_;
+    return run_until(now() + 2 * kUs, [&] { return word_cycles_ > start; });
+  }
+
+  void on_word() {
+    ++word_cycles_;
+    int now_state = state();
+    if (now_state != last_state_) {
+      ++visits_[now_state];
+      log_ << std::fixed;
+      log_.precision(1);
+      log_ << now() / kUs << " us: " << kStateNames[now_state] << ", fail " << int(top_->fail_o)
+           << ", ring " << int(top_->ring_o) << ", pdtrim " << int(top_->pdtrim_o) << ", sel "
+           << int(top_->sel_o) << ", fine " << int(top_->fine_o) << ", thresholds";
+      for (int slicer = 0; slicer < crux::kSlicers; ++slicer) log_ << " " << threshold(slicer);
+      log_ << "\n";
+      last_state_ = now_state;
+    }
+    if (trace_.is_open() && word_cycles_ % 32 == 0) {
+      trace_ << now() / kUs << "," << now_state << "," << int(top_->ring_o);
+      for (int slicer = 0; slicer < crux::kSlicers; ++slicer) trace_ << "," << threshold(slicer);
+      trace_ << "," << int(top_->sel_o) << "," << int(top_->fine_o) << "," << int(top_->pdtrim_o) << "\n";
+    }
+  }
+
+  Options options_;
+  crux::Corner corner_;
+  Slice slice_;
+  std::ofstream log_;
+  std::ofstream trace_;
+  VerilatedContext context_;
+  std::unique_ptr<Vlogic_top> top_;
+  long word_cycles_ = 0;
+  int last_state_ = -1;
+  int visits_[8] = {};
+};
+
+// CHECKS
+class Checks {
+ public:
+  Checks(const std::string &name, std::ofstream &log) : name_(name), log_(log) {}
+
+  void expect(bool condition, const std::string &what) {
+    std::printf("check %s %s: %s\n", name_.c_str(), condition ? "ok" : "FAIL", what.c_str());
+    log_ << "check " << (condition ? "ok" : "FAIL") << ": " << what << "\n";
+    failures_ += !condition;
+  }
+
+  void near(double value, double wanted, double tolerance, const std::string &what) {
+    std::ostringstream text;
+    text << what << " " << value << " (expected " << wanted << " +- " << tolerance << ")";
+    expect(std::fabs(value - wanted) <= tolerance, text.str());
+  }
+
+  int failures() const { return failures_; }
+
+ private:
+  std::string name_;
+  std::ofstream &log_;
+  int failures_ = 0;
+};
+
+std::string format(const char *pattern, double value) {
+  char text[128];
+  std::snprintf(text, sizeof text, pattern, value);
+  return text;
+}
+
+// EXPECTED CODES FROM THE MODEL
+// The DAC code whose threshold lies nearest a voltage, range bit as given
+int code_for(const crux::Corner &corner, crux::Slicer slicer, double mv, bool range) {
+  int best = 0;
+  double best_error = 1e9;
+  for (int code = crux::kCodeMin; code <= crux::kCodeMax; ++code) {
+    double error = std::fabs(crux::threshold_mv(corner, slicer, code, range) - mv);
+    if (error < best_error) {
+      best_error = error;
+      best = code;
+    }
+  }
+  return best;
+}
+
+// Bring-up to RUN, and what RUN must hold: the codes against the model's levels, the sampling
+// phase, the frequency and zero errors over a counted window.
+void check_run(Bench &bench, Checks &checks, double count_seconds = 100 * kUs) {
+  const crux::Corner &corner = bench.slice().corner();
+  double middle = (corner.eye_outer_mv + corner.eye_inner_mv) / 2;
+  for (int bank = 0; bank < 2; ++bank) {
+    int base = bank ? crux::kOddUpper : crux::kEvenUpper;
+    const char *name = bank ? "odd" : "even";
+    bool range_upper = bench.top().rng_o >> (bank * 2) & 1;
+    bool range_lower = bench.top().rng_o >> (bank * 2 + 1) & 1;
+    checks.near(bench.threshold(base), code_for(corner, crux::Slicer(base), middle, range_upper), 6,
+                std::string(name) + " upper code");
+    checks.near(bench.threshold(base + 1), code_for(corner, crux::Slicer(base + 1), 0, false), 3,
+                std::string(name) + " middle code");
+    checks.near(bench.threshold(base + 2), code_for(corner, crux::Slicer(base + 2), -middle, range_lower), 6,
+                std::string(name) + " lower code");
+  }
+
+  bench.slice().clear_sample_offsets();
+  double start = bench.now();
+  uint32_t symbols = 0, errors = 0;
+  bench.count(count_seconds, symbols, errors);
+  checks.expect(bench.state() == kRun, std::string("still in RUN: ") + kStateNames[bench.state()]);
+  checks.expect(errors == 0, "errors in RUN " + std::to_string(errors));
+  checks.expect(symbols >= 0.9 * count_seconds * crux::kBaud, "symbols counted " + std::to_string(symbols));
+  checks.near(bench.slice().ring_error() * 100, 0, 0.1, "free-running ring against the data, %");
+  double phase = bench.slice().mean_phase_error_ui(start);
+  checks.near(phase, 0, 0.02, "mean phase error met by the pulses, UI");
+  for (int bank = 0; bank < 2; ++bank)
+    checks.near(bench.slice().mean_sample_offset_ui(bank), 0, 0.03,
+                std::string(bank ? "odd" : "even") + " sampling instant from the eye centre, UI");
+}
+
+bool bring_up(Bench &bench, Checks &checks) {
+  bool settled = bench.wait_settled(kBringUpLimit);
+  checks.expect(settled && bench.state() == kRun,
+                std::string("bring-up reaches RUN, state ") + kStateNames[bench.state()] + " fail " +
+                    std::to_string(int(bench.top().fail_o)) + format(" at %.0f us", bench.now() / kUs));
+  return bench.state() == kRun;
+}
+
+uint32_t clock_word(int ring, int inj) { return ring | inj << 12 | 3 << 16 | 8 << 20; }
+
+// CASES
+
+void case_bring_up(Bench &bench, Checks &checks) {
+  if (bring_up(bench, checks)) check_run(bench, checks);
+}
+
+void case_start_off(Bench &bench, Checks &checks) {
+  const crux::Corner &corner = bench.slice().corner();
+  int code = static_cast<int>(std::lround(corner.ring_ref_code + 3.0 / corner.ring_slope_pct_per_code));
+  bench.write(kAddrClock, clock_word(code, 12));
+  bench.run_for(1 * kUs);
+  checks.near(bench.slice().ring_error() * 100, 3, 0.3, "ring at the start against the data, %");
+  if (bring_up(bench, checks)) check_run(bench, checks);
+}
+
+void case_drift(Bench &bench, Checks &checks) {
+  bench.slice().set_data_rate(0.001, 0);
+  if (!bring_up(bench, checks)) return;
+  int ring_before = bench.top().ring_o;
+  int freq_before = bench.visits(kFreq);
+  double slope = bench.slice().corner().ring_slope_pct_per_code;
+  bench.slice().set_ring_drift(0.01 / 2e-3);
+  uint32_t symbols = 0, errors = 0;
+  bench.count(2000 * kUs, symbols, errors);
+  bench.slice().set_ring_drift(0);
+  int moved = int(bench.top().ring_o) - ring_before;
+  checks.expect(bench.state() == kRun && bench.visits(kFreq) == freq_before, "RUN throughout, no return to FREQ");
+  checks.expect(errors == 0, "errors over the drift " + std::to_string(errors));
+  checks.expect(symbols >= 0.9 * 2000 * kUs * crux::kBaud, "symbols counted " + std::to_string(symbols));
+  checks.near(moved, -1.0 / slope, 2.5, "ring code moved, LSB");
+}
+
+void case_no_signal(Bench &bench, Checks &checks) {
+  bench.slice().set_signal(false);
+  bool settled = bench.wait_settled(kBringUpLimit);
+  checks.expect(settled && bench.state() == kFail, std::string("ends in FAIL: ") + kStateNames[bench.state()]);
+  uint32_t status = bench.read(kAddrStatus);
+  checks.expect((status & 7) == kFail, "status reads FAIL");
+  checks.expect((status >> 4 & 15) == kFailLock, "status fail code " + std::to_string(status >> 4 & 15) + " (LOCK time-out 4)");
+  checks.expect(bench.top().fail_o == kFailLock, "sequencer fail code LOCK time-out");
+}
+
+void case_ring_zero(Bench &bench, Checks &checks) {
+  if (!bring_up(bench, checks)) return;
+  // on this die the ring stops below code 48, so the clamped code stops clk_word
+  bench.slice().set_stop_code(48);
+  bench.apb(true, kAddrClock, clock_word(0, 12));
+  bool clamped = bench.run_until(bench.now() + 2 * kUs, [&] { return bench.top().ring_o == kRingMin; });
+  checks.expect(clamped, "ring code clamped to " + std::to_string(kRingMin));
+  bool stopped = bench.run_until(bench.now() + 2 * kUs, [&] { return bench.slice().ring_mhz() == 0; });
+  checks.expect(stopped, "ring stopped");
+
+  // the bench's own time-out counts ref_clk, which keeps running
+  double stop_time = bench.now();
+  bool restored = bench.run_until(bench.now() + 40 * kUs, [&] { return bench.top().ring_o == kRingMid; });
+  checks.expect(restored, format("watchdog loads the mid ring code, after %.1f us", (bench.now() - stop_time) / kUs));
+  checks.expect(bench.slice().ring_mhz() > 0, "ring running again");
+  bool settled = bench.wait_settled(kBringUpLimit);
+  checks.expect(settled && bench.state() == kRun, std::string("back to RUN: ") + kStateNames[bench.state()]);
+  if (bench.state() != kRun) return;
+  uint32_t status = bench.read(kAddrStatus);
+  checks.expect(status >> 10 & 1, "status shows the watchdog");
+  uint32_t symbols = 0, errors = 0;
+  bench.count(100 * kUs, symbols, errors);
+  checks.expect(errors == 0 && symbols > 0, "errors after the restart " + std::to_string(errors));
+}
+
+void case_train_fail(Bench &bench, Checks &checks) {
+  const crux::Corner &corner = bench.slice().corner();
+  double span = crux::threshold_mv(corner, crux::kEvenUpper, crux::kCodeMax, false);
+  bench.slice().set_outer_level(span + 20);
+  bool settled = bench.wait_settled(kBringUpLimit);
+  checks.expect(settled && bench.state() == kFail, std::string("ends in FAIL: ") + kStateNames[bench.state()]);
+  checks.expect(bench.top().fail_o == kFailTrainRail, "fail code TRAIN_FAIL at a rail: " + std::to_string(int(bench.top().fail_o)));
+  uint32_t status = bench.read(kAddrStatus);
+  checks.expect((status >> 4 & 15) == kFailTrainRail, "status fail code " + std::to_string(status >> 4 & 15));
+  int upper = bench.threshold(crux::kEvenUpper);
+  checks.expect(upper == crux::kCodeMax, "even upper code kept at the rail: " + std::to_string(upper));
+  std::vector<int> kept;
+  for (int slicer = 0; slicer < crux::kSlicers; ++slicer) kept.push_back(bench.threshold(slicer));
+  bench.run_for(50 * kUs);
+  bool same = true;
+  for (int slicer = 0; slicer < crux::kSlicers; ++slicer) same &= kept[slicer] == bench.threshold(slicer);
+  checks.expect(same, "codes kept in FAIL");
+  uint32_t live = bench.read(kAddrLiveEven);
+  checks.expect(signed_code(live & 0xFF) == upper, "live even codes read back");
+}
+
+void case_slicer_offset(Bench &bench, Checks &checks) {
+  bench.slice().add_slicer_offset(crux::kEvenMiddle, 50);
+  bench.slice().add_slicer_offset(crux::kOddMiddle, -50);
+  if (bring_up(bench, checks)) check_run(bench, checks);
+}
+
+void case_pause(Bench &bench, Checks &checks) {
+  if (!bring_up(bench, checks)) return;
+  bench.run_for(30 * kUs);
+  int ring_before = bench.top().ring_o;
+  int freq_before = bench.visits(kFreq);
+  double start = bench.now() + 1 * kUs;
+  bench.slice().pause_data(start, start + 40 * kUs);
+  int lowest = ring_before, highest = ring_before;
+  bench.run_until(start + 40 * kUs, [&] {
+    lowest = std::min<int>(lowest, bench.top().ring_o);
+    highest = std::max<int>(highest, bench.top().ring_o);
+    return false;
+  });
+  checks.expect(highest - ring_before <= 1 && ring_before - lowest <= 1,
+                "ring code held through the pause: " + std::to_string(lowest) + " to " + std::to_string(highest) +
+                    " from " + std::to_string(ring_before));
+  bench.run_for(30 * kUs);
+  checks.expect(bench.state() == kRun && bench.visits(kFreq) == freq_before, "RUN kept, no return to FREQ");
+  uint32_t symbols = 0, errors = 0;
+  bench.count(100 * kUs, symbols, errors);
+  checks.expect(errors == 0 && symbols > 0, "errors after the pause " + std::to_string(errors));
+}
+
+void case_detector_offset(Bench &bench, Checks &checks) {
+  // phase_det samples 120 ps ahead of the injection's balance at pdtrim 0
+  const crux::Corner &corner = bench.slice().corner();
+  bench.slice().add_detector_offset(-120 - corner.pd_offset_ps);
+  int wanted = static_cast<int>(std::lround(120 / corner.pd_trim_step_ps));
+  if (!bring_up(bench, checks)) return;
+  checks.near(bench.top().pdtrim_o, wanted, 1, "pdtrim");
+  uint32_t status = bench.read(kAddrStatus);
+  checks.expect(!(status >> 9 & 1), "no trim rail");
+  check_run(bench, checks);
+}
+
+void case_reentry(Bench &bench, Checks &checks) {
+  if (!bring_up(bench, checks)) return;
+  bench.run_for(20 * kUs);
+  std::vector<int> before = {bench.top().sel_o, bench.top().fine_o};
+  for (int slicer = 0; slicer < crux::kSlicers; ++slicer) before.push_back(bench.threshold(slicer));
+  int offsets = bench.visits(kOffset), phases = bench.visits(kPhase), trains = bench.visits(kTrain);
+  int freqs = bench.visits(kFreq), locks = bench.visits(kLock);
+
+  bench.slice().set_reference_offset(-0.02);
+  bool left = bench.wait_state(kFreq, 100 * kUs);
+  bench.slice().set_reference_offset(0);
+  checks.expect(left, "a 2% reference excursion takes RUN back to FREQ");
+  bool back = bench.wait_state(kRun, 2000 * kUs);
+  checks.expect(back, std::string("back to RUN: ") + kStateNames[bench.state()]);
+  checks.expect(bench.visits(kFreq) == freqs + 1 && bench.visits(kLock) == locks + 1, "return through FREQ and LOCK");
+  checks.expect(bench.visits(kOffset) == offsets && bench.visits(kPhase) == phases && bench.visits(kTrain) == trains,
+                "no OFFSET, PHASE or TRAIN on the return");
+  std::vector<int> after = {bench.top().sel_o, bench.top().fine_o};
+  for (int slicer = 0; slicer < crux::kSlicers; ++slicer) after.push_back(bench.threshold(slicer));
+  checks.expect(after == before, "phase and threshold codes kept");
+  if (back) {
+    uint32_t symbols = 0, errors = 0;
+    bench.count(100 * kUs, symbols, errors);
+    checks.expect(errors == 0 && symbols > 0, "errors after the return " + std::to_string(errors));
+  }
+}
+
+void case_span_limit(Bench &bench, Checks &checks) {
+  // outer slicers on the range bit, outer level 50 mV inside the span
+  const crux::Corner &corner = bench.slice().corner();
+  double span = crux::threshold_mv(corner, crux::kEvenUpper, crux::kCodeMax, true) -
+                corner.slicer_offset_even_upper_mv;
+  bench.slice().set_outer_level(span - 50);
+  bench.write(kAddrThrEven, 3u << 24);
+  bench.write(kAddrThrOdd, 3u << 24);
+  if (bring_up(bench, checks)) check_run(bench, checks);
+}
+
+void case_lock_no_injection(Bench &bench, Checks &checks) {
+  bench.write(kAddrClock, clock_word(kRingMid, 0));
+  bool locking = bench.wait_state(kLock, kBringUpLimit);
+  checks.expect(locking, "reaches LOCK");
+  // the ring drifts 0.25% once FREQ has centred it
+  int ring = bench.top().ring_o;
+  bench.slice().set_ring_offset(0.0025);
+  bool settled = bench.wait_settled(2000 * kUs);
+  checks.expect(settled && bench.state() == kFail && bench.top().fail_o == kFailLock,
+                std::string("LOCK times out: ") + kStateNames[bench.state()] + " fail " + std::to_string(int(bench.top().fail_o)));
+  checks.expect(bench.visits(kPhase) == 0, "never reaches PHASE");
+  checks.expect(bench.top().ring_o == ring, "ring code held in LOCK");
+}
+
+void case_reset(Bench &bench, Checks &checks) {
+  if (!bring_up(bench, checks)) return;
+  std::vector<int> before = {bench.top().ring_o};
+  for (int slicer = 0; slicer < crux::kSlicers; ++slicer) before.push_back(bench.threshold(slicer));
+  bench.run_for(37.3 * kUs);
+  bench.reset(true);
+  bench.run_for(1 * kUs);
+  bool reset_values = bench.top().ring_o == kRingMid && bench.state() == kReset && bench.top().sel_o == 0 &&
+                      bench.top().fine_o == 0;
+  for (int slicer = 0; slicer < crux::kSlicers; ++slicer) reset_values &= bench.threshold(slicer) == 0;
+  checks.expect(reset_values, "reset values while reset is asserted");
+  bench.reset(false);
+  if (!bring_up(bench, checks)) return;
+  checks.near(bench.top().ring_o, before[0], 3, "ring code against the first bring-up");
+  for (int slicer = 0; slicer < crux::kSlicers; ++slicer)
+    checks.near(bench.threshold(slicer), before[slicer + 1], 4, "threshold code against the first bring-up");
+  check_run(bench, checks);
+}
+
+// TRAINING MODE
+int train(Bench &bench, const std::string &path) {
+  Checks checks("train", bench.log());
+  if (!bring_up(bench, checks)) return 1;
+  uint32_t codes = bench.read(kAddrCodes), clock = bench.read(0x04), even = bench.read(kAddrLiveEven),
+           odd = bench.read(kAddrLiveOdd), range_even = bench.read(kAddrThrEven), range_odd = bench.read(kAddrThrOdd);
+  std::ofstream out(path);
+  out << "ring = " << (codes & 0x1FF) << "\n";
+  out << "inj = " << (clock >> 12 & 15) << "\n";
+  out << "pw = " << (clock >> 16 & 7) << "\n";
+  out << "pdtrim = " << (codes >> 12 & 15) << "\n";
+  out << "sel = " << (codes >> 16 & 7) << "\n";
+  out << "fine = " << (codes >> 20 & 7) << "\n";
+  out << "edge_e = " << (codes >> 24 & 1) << "\n";
+  out << "edge_o = " << (codes >> 25 & 1) << "\n";
+  out << "odd_first = " << (codes >> 26 & 1) << "\n";
+  const char *names[] = {"eh", "em", "el", "oh", "om", "ol"};
+  for (int slicer = 0; slicer < 3; ++slicer) out << names[slicer] << " = " << signed_code(even >> (8 * slicer) & 0xFF) << "\n";
+  for (int slicer = 0; slicer < 3; ++slicer) out << names[slicer + 3] << " = " << signed_code(odd >> (8 * slicer) & 0xFF) << "\n";
+  out << "range_eh = " << (range_even >> 24 & 1) << "\n";
+  out << "range_el = " << (range_even >> 25 & 1) << "\n";
+  out << "range_oh = " << (range_odd >> 24 & 1) << "\n";
+  out << "range_ol = " << (range_odd >> 25 & 1) << "\n";
+  return out.good() ? 0 : 1;
+}
+
+const std::map<std::string, std::function<void(Bench &, Checks &)>> kCases = {
+    {"bring_up", case_bring_up},
+    {"start_off", case_start_off},
+    {"drift", case_drift},
+    {"no_signal", case_no_signal},
+    {"ring_zero", case_ring_zero},
+    {"train_fail", case_train_fail},
+    {"slicer_offset", case_slicer_offset},
+    {"pause", case_pause},
+    {"detector_offset", case_detector_offset},
+    {"reentry", case_reentry},
+    {"span_limit", case_span_limit},
+    {"lock_no_injection", case_lock_no_injection},
+    {"reset", case_reset},
+};
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  Options options;
+  for (int i = 1; i + 1 < argc; i += 2) {
+    std::string key = argv[i], value = argv[i + 1];
+    if (key == "--params") options.params = value;
+    else if (key == "--case") options.case_name = value;
+    else if (key == "--handoff") options.handoff_ui = std::stod(value);
+    else if (key == "--log") options.log = value;
+    else if (key == "--codes") options.codes = value;
+    else if (key == "--trace") options.trace = value;
+    else {
+      std::fprintf(stderr, "unknown option %s\n", key.c_str());
+      return 2;
+    }
+  }
+
+  try {
+    if (options.case_name == "train") {
+      Bench bench(options);
+      return train(bench, options.codes);
+    }
+    auto found = kCases.find(options.case_name);
+    if (found == kCases.end()) {
+      std::fprintf(stderr, "unknown case %s\n", options.case_name.c_str());
+      return 2;
+    }
+    Bench bench(options);
+    bench.log() << "case " << options.case_name << " on " << options.params << "\n";
+    Checks checks(options.case_name, bench.log());
+    found->second(bench, checks);
+    std::printf("words %ld simulated_us %.1f\n", bench.word_cycles(), bench.now() / kUs);
+    std::printf("result %s %s\n", options.case_name.c_str(), checks.failures() ? "fail" : "pass");
+    return 0;
+  } catch (const std::exception &error) {
+    std::fprintf(stderr, "logic bench: %s\n", error.what());
+    return 1;
+  }
+}
