@@ -116,6 +116,10 @@ module fll
                     error[16] ? -3'sd4 : 3'sd3;
   assign pair_abs = pair[2] ? 3'(-pair) : pair;
 
+  logic              candidate_q, candidate_d;
+  logic        [2:0] candidate_abs_q, candidate_abs_d;
+  logic        [8:0] candidate_code_q, candidate_code_d;
+
   // LOOP
   logic [8:0]  ring_q, ring_d, freq_code_q, freq_code_d;
   logic [3:0]  pdtrim_q, pdtrim_d;
@@ -145,6 +149,9 @@ module fll
     off_d       = off_q;
     near_d      = near_q;
     near_error_d = near_error_q;
+    candidate_d      = candidate_q;
+    candidate_abs_d  = candidate_abs_q;
+    candidate_code_d = candidate_code_q;
     lost_d      = 1'b0;
     ring_wide   = $signed({2'b00, ring_q});
 
@@ -156,6 +163,7 @@ module fll
       stepped_d  = 1'b0;
       off_d      = 1'b0;
       near_d     = 1'b0;
+      candidate_d = 1'b0;
       if (mode_i == FllLock) begin
         ring_d = freq_code_q;
       end
@@ -171,16 +179,31 @@ module fll
 
       // injection off: step toward 1024 counts
       // One window reads 1024 +- 1 up to 0.2% off, so a code that reads within one count is
-      // measured for a second window and kept only if the pair is within two counts of 2048.
+      // measured for a second window. A pair within two counts of 2048 that is not exact makes
+      // the code a candidate, and the neighbour on the side of its error is measured too; the
+      // better of the two is kept.
       FllFreq: begin
         if (decide && !centred_q) begin
           near_d = 1'b0;
-          if (near_q && pair_abs <= 3'd2) begin
+          if (near_q && pair_abs <= 3'd2 && (candidate_q || pair_abs == '0)) begin
             centred_d   = 1'b1;
             freq_code_d = ring_q;
+            if (candidate_q && pair_abs >= candidate_abs_q) begin
+              freq_code_d = candidate_code_q;
+              ring_d      = candidate_code_q;
+            end
+          end else if (near_q && pair_abs <= 3'd2) begin
+            candidate_d      = 1'b1;
+            candidate_abs_d  = pair_abs;
+            candidate_code_d = ring_q;
+            ring_d           = clamp_ring(pair[2] ? ring_wide - 11'sd1 : ring_wide + 11'sd1);
           end else if (!near_q && error_abs <= 16'd1) begin
             near_d       = 1'b1;
             near_error_d = error[1:0];
+          end else if (candidate_q) begin
+            centred_d   = 1'b1;
+            freq_code_d = candidate_code_q;
+            ring_d      = candidate_code_q;
           end else if (near_q ? pair[2] : error[16]) begin
             ring_d = clamp_ring(ring_wide - $signed({2'b00, freq_step}));
           end else begin
@@ -269,6 +292,9 @@ module fll
       off_q            <= 1'b0;
       near_q           <= 1'b0;
       near_error_q     <= '0;
+      candidate_q      <= 1'b0;
+      candidate_abs_q  <= '0;
+      candidate_code_q <= RingMid;
       lost_q           <= 1'b0;
     end else begin
       mode_q     <= mode_i;
@@ -303,6 +329,9 @@ module fll
       off_q       <= off_d;
       near_q      <= near_d;
       near_error_q <= near_error_d;
+      candidate_q      <= candidate_d;
+      candidate_abs_q  <= candidate_abs_d;
+      candidate_code_q <= candidate_code_d;
       lost_q      <= lost_d;
     end
   end

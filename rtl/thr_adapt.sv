@@ -55,13 +55,26 @@ module thr_adapt
   logic [7:0]            saved_q, saved_d;        // code before the slicer's walks
 
   // SLICER UNDER WALK
-  // OFFSET walks only the middle slicers (1 and 4).
+  // OFFSET walks only the middle slicers (1 and 4). TRAIN walks each bank's lower slicer first:
+  // the upper slicer is read through the lsb, which needs the lower threshold below the +1 level,
+  // and a lower DAC at code 0 with its range bit set sits N_range steps above zero.
   logic [2:0] first_slicer, last_slicer;
   logic       offset_mode, track_mode;
   assign offset_mode  = mode_i == ThrOffset;
   assign track_mode   = mode_i == ThrTrack;
-  assign first_slicer = offset_mode ? 3'd1 : 3'd0;
-  assign last_slicer  = offset_mode ? 3'd4 : 3'd5;
+  assign first_slicer = offset_mode ? 3'd1 : 3'd2;
+  assign last_slicer  = offset_mode ? 3'd4 : 3'd3;
+
+  function automatic logic [2:0] next_slicer(logic [2:0] slicer, logic offset);
+    if (offset) begin
+      return 3'd4;
+    end
+    unique case (slicer)
+      3'd0:    return 3'd5;
+      3'd3:    return 3'd2;
+      default: return slicer - 3'd1;
+    endcase
+  endfunction
 
   logic [11:0] observe_words;
   assign observe_words = offset_mode ? 12'(OffsetWords) :
@@ -204,7 +217,7 @@ module thr_adapt
             if (slicer_q == last_slicer) begin
               slicer_d = first_slicer;
             end else begin
-              slicer_d = offset_mode ? 3'd4 : slicer_q + 3'd1;
+              slicer_d = next_slicer(slicer_q, offset_mode);
             end
             if (slicer_q == last_slicer && !track_mode) begin
               state_d = ThrDone;

@@ -263,8 +263,12 @@ void check_run(Bench &bench, Checks &checks, double count_seconds = 100 * kUs) {
   checks.expect(errors == 0, "errors in RUN " + std::to_string(errors));
   checks.expect(symbols >= 0.9 * count_seconds * crux::kBaud, "symbols counted " + std::to_string(symbols));
   checks.near(bench.slice().ring_error() * 100, 0, 0.1, "free-running ring against the data, %");
+  // against the zero-offset lock phase, sin(2 pi e) = c / R averaged over the pattern
+  double centre = (corner.lock_range_above_pct - corner.lock_range_below_pct) / 2;
+  double half_width = (corner.lock_range_above_pct + corner.lock_range_below_pct) / 2;
+  double zero_offset = std::asin(centre / half_width) / (2 * M_PI);
   double phase = bench.slice().mean_phase_error_ui(start);
-  checks.near(phase, 0, 0.02, "mean phase error met by the pulses, UI");
+  checks.near(phase, zero_offset, 0.02, "mean phase error met by the pulses, UI");
   for (int bank = 0; bank < 2; ++bank)
     checks.near(bench.slice().mean_sample_offset_ui(bank), 0, 0.03,
                 std::string(bank ? "odd" : "even") + " sampling instant from the eye centre, UI");
@@ -356,8 +360,9 @@ void case_train_fail(Bench &bench, Checks &checks) {
   checks.expect(bench.top().fail_o == kFailTrainRail, "fail code TRAIN_FAIL at a rail: " + std::to_string(int(bench.top().fail_o)));
   uint32_t status = bench.read(kAddrStatus);
   checks.expect((status >> 4 & 15) == kFailTrainRail, "status fail code " + std::to_string(status >> 4 & 15));
-  int upper = bench.threshold(crux::kEvenUpper);
-  checks.expect(upper == crux::kCodeMax, "even upper code kept at the rail: " + std::to_string(upper));
+  // TRAIN walks the even lower slicer first, and the -3 level lies beyond its span
+  int lower = bench.threshold(crux::kEvenLower);
+  checks.expect(lower == crux::kCodeMin, "even lower code kept at the rail: " + std::to_string(lower));
   std::vector<int> kept;
   for (int slicer = 0; slicer < crux::kSlicers; ++slicer) kept.push_back(bench.threshold(slicer));
   bench.run_for(50 * kUs);
@@ -365,7 +370,7 @@ void case_train_fail(Bench &bench, Checks &checks) {
   for (int slicer = 0; slicer < crux::kSlicers; ++slicer) same &= kept[slicer] == bench.threshold(slicer);
   checks.expect(same, "codes kept in FAIL");
   uint32_t live = bench.read(kAddrLiveEven);
-  checks.expect(signed_code(live & 0xFF) == upper, "live even codes read back");
+  checks.expect(signed_code(live >> 16 & 0xFF) == lower, "live even codes read back");
 }
 
 void case_slicer_offset(Bench &bench, Checks &checks) {
@@ -452,6 +457,7 @@ void case_lock_no_injection(Bench &bench, Checks &checks) {
   bool locking = bench.wait_state(kLock, kBringUpLimit);
   checks.expect(locking, "reaches LOCK");
   // the ring drifts 0.25% once FREQ has centred it
+  bench.run_for(2 * kUs);
   int ring = bench.top().ring_o;
   bench.slice().set_ring_offset(0.0025);
   bool settled = bench.wait_settled(2000 * kUs);
