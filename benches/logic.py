@@ -106,6 +106,23 @@ def run_case(binary, case, params, folder):
     return name, verdict, result
 
 
+def reset_test(folder):
+    """The Icarus reset test: True when no output of rx_logic is unknown after reset."""
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if iverilog is None or vvp is None:
+        raise BenchError("iverilog or vvp is not on PATH")
+    binary = folder / "rx_logic_reset_tb.vvp"
+    bench = ROOT / "tests" / "cases" / "rx_logic_reset_tb.sv"
+    build_run = subprocess.run([iverilog, "-g2012", "-o", str(binary), *map(str, rtl_sources()), str(bench)],
+                               capture_output=True, text=True)
+    if build_run.returncode != 0:
+        raise BenchError(f"the Icarus reset test did not build:\n{build_run.stderr}")
+    result = subprocess.run([vvp, "-n", str(binary)], capture_output=True, text=True)
+    passed = result.returncode == 0 and "PASS rx_logic_reset" in result.stdout and "FAIL" not in result.stdout
+    verdict = passed if result.returncode == 0 and ("PASS" in result.stdout or "FAIL" in result.stdout) else None
+    return "reset_outputs_icarus", verdict, result
+
+
 def cases(params_files):
     runs = [("bring_up", params) for params in params_files]
     runs += [(case, params_files[0]) for case in CASES]
@@ -128,6 +145,7 @@ def run_bench(params_files, folder):
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         outcomes = list(pool.map(lambda run: run_case(binary, run[0], run[1], folder), cases(params_files)))
+    outcomes.append(reset_test(folder))
 
     failures, broken = 0, 0
     with open(log, "a") as stream:

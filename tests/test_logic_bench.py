@@ -75,7 +75,7 @@ def test_garbled_runs_count_as_failures_and_exit_non_zero(tmp_path, monkeypatch,
     printed = capsys.readouterr().out.splitlines()
     count = len(PARAMS) + len(logic.CASES)
     assert status != 0
-    assert f"failures = {count}" in printed and f"cases = {count}" in printed
+    assert f"failures = {count}" in printed and f"cases = {count + 1}" in printed
 
 
 def test_a_crashed_run_exits_non_zero(tmp_path, monkeypatch, capsys):
