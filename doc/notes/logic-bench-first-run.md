@@ -3,7 +3,8 @@
 The first runs of `benches/logic.py` found four faults in the logic's first cut. Every figure
 below comes from the logic bench on the slice model (model), with the test values in
 `tests/cases/logic_corner_*.txt`, which are not a corner's. The corner files from the block runs
-were not there yet.
+were not there yet. The ring's frequency at its reference code in those files was moved off 625 MHz
+after the first runs, so that FREQ has a fraction of a code to resolve.
 
 ## phase_det sign
 
@@ -23,7 +24,8 @@ stage 0 crossing, which reads as the opposite sign and wants checking against th
 ## FREQ accuracy
 
 FREQ kept the first code whose window read 1024 +- 1. The count has one count of quantization, so
-that window passes a ring up to 0.2% off. On the tt test file (0.15% a code) FREQ stopped 0.15% off,
+that window passes a ring up to 0.2% off. On the tt test file (0.15% a code, in its first version
+with 625 MHz at code 250) FREQ stopped 0.15% off,
 which RUN keeps because pdtrim is balanced at the FREQ code, and the locked phase stood 0.026 UI from
 the zero-offset phase (limit 0.02). With a second window alone, the ss_hot test file still stopped
 0.109% off.
@@ -31,8 +33,8 @@ the zero-offset phase (limit 0.02). With a second window alone, the ss_hot test 
 A code whose window reads within one count is now measured for a second window. A pair within two
 counts of 2048 is kept if exact, and otherwise the neighbour on the side of its error is measured
 too and the better of the two is kept. The free-running error after bring-up is now 0.026, 0.071,
-0.030 and 0.024% on the tt, ss_hot, ss_cold and ff_cold test files. FREQ took three windows more
-on the tt test file (118 us against 79 us).
+0.030 and 0.024% on the tt, ss_hot, ss_cold and ff_cold test files, and FREQ ends 131, 271, 260
+and 359 us after reset.
 
 ## LOCK at the reset phase code
 
