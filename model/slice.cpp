@@ -159,6 +159,18 @@ void Slice::clear_sample_offsets() {
   }
 }
 
+double Slice::handoff_ui() const {
+  return handoff_ui_ + codes_.sel / 4.0 + codes_.fine * corner_.fine_step_ps * 1e-12 / kNominalUi;
+}
+
+double Slice::capture_margin_ui(int bank) const {
+  double change = handoff_ui() + bank;
+  int edge = bank ? codes_.edge_odd : codes_.edge_even;
+  long capture = static_cast<long>(std::ceil(change + kSetupUi));
+  if (positive_mod(capture, 2) != edge) ++capture;
+  return std::min(capture - change, change + 2 - capture);
+}
+
 double Slice::threshold_mv(Slicer slicer) const {
   return crux::threshold_mv(corner_, slicer, codes_.thr[slicer], codes_.range[slicer]);
 }

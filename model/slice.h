@@ -8,6 +8,7 @@
 
 #include "clock.h"
 #include "corner.h"
+#include "demux.h"
 
 namespace crux {
 
@@ -79,6 +80,9 @@ class Slice {
   double mean_sample_offset_ui(int bank) const;                 // from the eye centre, since the last clear
   void clear_sample_offsets();
   double threshold_mv(Slicer slicer) const;
+  double handoff_ui() const;                                    // even data change after clk_fix rising
+  Edges rule_edges() const { return choose_edges(handoff_ui()); }
+  double capture_margin_ui(int bank) const;                     // retiming edge to the nearer data change
   const Corner &corner() const { return corner_; }
   long symbols_sampled() const { return sampled_; }
 

@@ -255,6 +255,16 @@ void check_run(Bench &bench, Checks &checks, double count_seconds = 100 * kUs) {
                 std::string(name) + " lower code");
   }
 
+  // one edge table serves every corner, so the edge need not be the corner's own choice
+  crux::Edges rule = bench.slice().rule_edges();
+  bench.log() << "hand-off " << bench.slice().handoff_ui() << " UI, edges " << int(bench.top().edge_e_o)
+              << int(bench.top().edge_o_o) << ", the corner's own rule " << rule.even << rule.odd << "\n";
+  for (int bank = 0; bank < 2; ++bank)
+    checks.expect(bench.slice().capture_margin_ui(bank) * 800 >= 150,
+                  std::string(bank ? "odd" : "even") +
+                      format(" demux capture from a data change %.0f ps (at least 150)",
+                             bench.slice().capture_margin_ui(bank) * 800));
+
   bench.slice().clear_sample_offsets();
   double start = bench.now();
   uint32_t symbols = 0, errors = 0;
