@@ -13,6 +13,7 @@ module logic_top
   input  logic [7:0]  paddr_i,
   input  logic [31:0] pwdata_i,
   output logic [31:0] prdata_o,
+  output logic        pready_o,
   output logic        pslverr_o,
 
   // slice codes and a view of the sequencer for the cases
@@ -42,7 +43,6 @@ module logic_top
 
   logic [7:0] de_q, do_q;
   logic       early_q;
-  logic       pready;
   logic       rng_eh, rng_el, rng_oh, rng_ol;
 
   rx_logic dut (
@@ -56,7 +56,7 @@ module logic_top
     .paddr_i    (paddr_i),
     .pwdata_i   (pwdata_i),
     .prdata_o   (prdata_o),
-    .pready_o   (pready),
+    .pready_o   (pready_o),
     .pslverr_o  (pslverr_o),
     .de_i       (de_q),
     .do_i       (do_q),
