@@ -26,7 +26,9 @@ package crux_pkg;
     FailPhaseWindow = 4'd6,   // no error-free phase code
     FailTrain       = 4'd7,   // TRAIN time-out
     FailTrainRail   = 4'd8,   // TRAIN_FAIL, a code at a DAC rail
-    FailTrainWalk   = 4'd9    // TRAIN_FAIL, a walk that does not settle
+    FailTrainWalk   = 4'd9,   // TRAIN_FAIL, a walk that does not settle
+    FailWatchdog    = 4'd10,  // a second watchdog restart without RUN in between
+    FailCheck       = 4'd11   // the full checker does not lock on the way into RUN
   } fail_e;
 
   typedef enum logic [2:0] {
@@ -83,6 +85,7 @@ package crux_pkg;
     logic            locked;
     logic            pdtrim_rail;
     logic            watchdog;
+    logic [1:0]      watchdog_fires; // Gray, 0, 1 or 2 restarts since the last RUN
     logic            offset_done;
     logic            trained;
     logic [8:0]      ring;

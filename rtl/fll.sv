@@ -29,7 +29,7 @@ module fll
   output logic [15:0] ref_count_o,
   output logic        centred_o,       // FREQ within one count
   output logic        detuned_o,
-  output logic        lock_ok_o,       // LOCK within two counts for four windows, trim balanced
+  output logic        lock_ok_o,       // LOCK within two counts for four windows, trim balanced off its rails
   output logic        pdtrim_rail_o,
   output logic        freq_lost_o      // RUN off by three counts in two windows in a row
 );
@@ -342,7 +342,7 @@ module fll
   assign ref_count_o   = ref_count_q;
   assign centred_o     = centred_q;
   assign detuned_o     = detuned_q;
-  assign lock_ok_o     = good_q == 3'd4 && balanced_q;
+  assign lock_ok_o     = good_q == 3'd4 && balanced_q && !rail_q;
   assign pdtrim_rail_o = rail_q;
   assign freq_lost_o   = lost_q;
 

@@ -1,6 +1,7 @@
 // PRBS7 checker on the MSB stream of the Gray-coded PAM4 words, locking at any rotation.
 module prbs7_check #(
   parameter int unsigned LockBits   = 48,  // matching MSBs in a row before lock
+  parameter int unsigned FullSymbols = 64, // matching symbols in a row, both bits, for the full lock
   parameter int unsigned LossWords  = 16,  // words in one lock-loss window
   parameter int unsigned LossErrors = 32   // MSB errors in a window that drop the lock
 ) (
@@ -11,8 +12,10 @@ module prbs7_check #(
   input  logic        restart_i,
   input  logic        hold_i,      // keep the lock whatever the errors
   input  logic        clear_i,
+  input  logic [15:0] skip_i,      // symbols of the compared word left out of the counts
 
-  output logic        locked_o,
+  output logic        locked_o,    // MSB stream locked
+  output logic        full_locked_o,
   output logic        compare_o,   // received_o and expected_o hold a compared word
   output logic [31:0] received_o,
   output logic [31:0] expected_o,
@@ -46,7 +49,8 @@ module prbs7_check #(
   logic [LossWidth-1:0] loss_words_q;
   logic [9:0]          loss_errors_q, loss_errors_sum;
   logic [31:0]         expected_d, received_q, expected_q;
-  logic [4:0]          msb_errors, symbol_errors, word_errors_q, symbol_errors_q;
+  logic [4:0]          msb_errors, word_errors_q;
+  logic [15:0]         symbol_wrong_q;
   logic                compare_q;
   logic [31:0]         symbols_q, errors_q;
 
@@ -91,7 +95,36 @@ module prbs7_check #(
   assign run_d         = (msb_wrong != '0) ? tail :
                          (run_q >= RunWidth'(LockBits - 16)) ? RunWidth'(LockBits) : run_q + tail;
   assign msb_errors    = locked_q ? 5'($countones(msb_wrong)) : '0;
-  assign symbol_errors = locked_q ? 5'($countones(symbol_wrong)) : '0;
+
+  // FULL LOCK
+  // Both bits of a symbol right for FullSymbols in a row, which needs trained outer thresholds.
+  localparam int unsigned FullWidth = $clog2(FullSymbols + 1);
+  logic [FullWidth-1:0] full_run_q, full_run_d, full_tail;
+  logic                 full_q, full_d;
+
+  always_comb begin
+    full_tail = FullWidth'(16);
+    for (int unsigned k = 0; k < 16; k++) begin
+      if (symbol_wrong[k]) begin
+        full_tail = FullWidth'(15 - k);
+      end
+    end
+  end
+
+  assign full_run_d = (symbol_wrong != '0) ? full_tail :
+                      (full_run_q >= FullWidth'(FullSymbols - 16)) ? FullWidth'(FullSymbols) :
+                      full_run_q + full_tail;
+  assign full_d     = locked_q && !restart_i && (full_q || full_run_d == FullWidth'(FullSymbols));
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      full_run_q <= '0;
+      full_q     <= 1'b0;
+    end else begin
+      full_run_q <= (locked_q && !restart_i) ? full_run_d : '0;
+      full_q     <= full_d;
+    end
+  end
 
   // LOCK
   assign loss_errors_sum = loss_errors_q + 10'(msb_errors);
@@ -136,17 +169,21 @@ module prbs7_check #(
       expected_q      <= '0;
       compare_q       <= 1'b0;
       word_errors_q   <= '0;
-      symbol_errors_q <= '0;
+      symbol_wrong_q  <= '0;
     end else begin
       received_q      <= word_i;
       expected_q      <= expected_d;
       compare_q       <= locked_q && !restart_i;
       word_errors_q   <= msb_errors;
-      symbol_errors_q <= symbol_errors;
+      symbol_wrong_q  <= locked_q ? symbol_wrong : '0;
     end
   end
 
   // COUNTS
+  logic [4:0] counted_symbols, counted_errors;
+  assign counted_symbols = 5'd16 - 5'($countones(skip_i));
+  assign counted_errors  = 5'($countones(symbol_wrong_q & ~skip_i));
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       symbols_q <= '0;
@@ -156,15 +193,16 @@ module prbs7_check #(
       errors_q  <= '0;
     end else if (compare_q) begin
       if (symbols_q < 32'hFFFF_FFF0) begin
-        symbols_q <= symbols_q + 32'd16;
+        symbols_q <= symbols_q + 32'(counted_symbols);
       end
       if (errors_q < 32'hFFFF_FFE0) begin
-        errors_q <= errors_q + 32'(symbol_errors_q);
+        errors_q <= errors_q + 32'(counted_errors);
       end
     end
   end
 
   assign locked_o      = locked_q;
+  assign full_locked_o = full_q;
   assign compare_o     = compare_q;
   assign received_o    = received_q;
   assign expected_o    = expected_q;

@@ -18,7 +18,7 @@ module regs
   output logic        pslverr_o,
 
   output cfg_t        cfg_o,
-  output logic        restart_o,  // a configuration write restarts the sequencer
+  output logic        restart_o,  // a write to a code, threshold or time-out register
   output logic        clear_o,    // a write to a count clears both counts
   input  status_t     status_i
 );
@@ -77,11 +77,14 @@ module regs
   endfunction
 
   cfg_t cfg_q, cfg_d;
-  logic write, config_write, count_write, mapped;
+  logic write, config_write, restart_write, count_write, mapped;
 
-  assign write        = psel_i && penable_i && pwrite_i;
-  assign config_write = write && paddr_i <= AddrTiming && paddr_i[1:0] == 2'b00;
-  assign count_write  = write && (paddr_i == AddrSymbols || paddr_i == AddrErrors);
+  // CTRL and TIMING act live, so only the codes, thresholds and time-outs restart the sequencer.
+  // The sequencer never writes a register, so no restart can loop.
+  assign write         = psel_i && penable_i && pwrite_i;
+  assign config_write  = write && paddr_i <= AddrTiming && paddr_i[1:0] == 2'b00;
+  assign restart_write = config_write && paddr_i != AddrCtrl && paddr_i != AddrTiming;
+  assign count_write   = write && (paddr_i == AddrSymbols || paddr_i == AddrErrors);
 
   // ring codes below RingMin would stop the ring, so a write is clamped
   function automatic logic [8:0] clamp_ring(logic [8:0] code);
@@ -158,7 +161,7 @@ module regs
       clear_o   <= 1'b0;
     end else begin
       cfg_q     <= cfg_d;
-      restart_o <= config_write;
+      restart_o <= restart_write;
       clear_o   <= count_write;
     end
   end
@@ -180,7 +183,7 @@ module regs
       AddrTimeoutC: prdata_o = {6'd0, cfg_q.walk_limit, cfg_q.train_timeout};
       AddrTiming:   prdata_o = {cfg_q.relock_words, cfg_q.dwell_words, cfg_q.observe_words,
                                 cfg_q.settle_words};
-      AddrStatus:   prdata_o = {19'd0, status_i.trained, status_i.offset_done, status_i.watchdog,
+      AddrStatus:   prdata_o = {17'd0, status_i.watchdog_fires, status_i.trained, status_i.offset_done, status_i.watchdog,
                                 status_i.pdtrim_rail, status_i.locked, status_i.fail, 1'b0,
                                 status_i.state};
       AddrCodes:    prdata_o = {5'd0, status_i.odd_first, status_i.edge_o, status_i.edge_e, 1'b0,

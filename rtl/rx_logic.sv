@@ -50,7 +50,9 @@ module rx_logic
   // RESETS
   // The watchdog resets the whole word and symbol domains, which loads the mid ring code at once
   // while clk_word is stopped.
-  logic restart_word, rst_word_n, rst_sym_n, rst_ref_n, watchdog_fired;
+  logic restart_word, rst_word_n, rst_sym_n, rst_ref_n, watchdog_fired, watchdog_give_up;
+  logic [1:0] watchdog_fires;
+  logic in_run;
 
   rst_sync u_rst_ref (
     .clk_i  (ref_clk_i),
@@ -84,17 +86,21 @@ module rx_logic
     .rst_word_ni (rst_word_n),
     .ref_clk_i   (ref_clk_i),
     .rst_ref_ni  (rst_ref_n),
+    .run_i       (in_run),
     .restart_o   (restart_word),
-    .fired_o     (watchdog_fired)
+    .fired_o     (watchdog_fired),
+    .fires_o     (watchdog_fires),
+    .give_up_o   (watchdog_give_up)
   );
 
-  logic watchdog_seen;
+  logic       watchdog_seen, watchdog_fail;
+  logic [1:0] watchdog_fires_seen;
 
-  sync_2ff u_watchdog_sync (
+  sync_2ff #(.Width(4)) u_watchdog_sync (
     .clk_i  (clk_word_i),
     .rst_ni (rst_word_n),
-    .d_i    (watchdog_fired),
-    .q_o    (watchdog_seen)
+    .d_i    ({watchdog_give_up, watchdog_fires, watchdog_fired}),
+    .q_o    ({watchdog_fail, watchdog_fires_seen, watchdog_seen})
   );
 
   // REGISTERS
@@ -122,10 +128,7 @@ module rx_logic
   );
 
   // PHASE CODE AND DEMUX EDGES
-  logic [2:0] sel, search_sel, fine;
-  logic       lock_hop;
-
-  assign sel = search_sel + {lock_hop, 1'b0};
+  logic [2:0] sel, fine;
   logic       table_edge_e, table_edge_o, table_odd_first;
   logic       edge_e, edge_o, odd_first;
 
@@ -156,7 +159,11 @@ module rx_logic
   );
 
   // CHECKER
-  logic        locked, compare, checker_restart, checker_hold;
+  logic        locked, full_locked, compare, checker_restart, checker_hold;
+  logic        search_restart, seq_restart;
+  logic [15:0] skip;
+
+  assign checker_restart = search_restart || seq_restart;
   logic [31:0] received, expected, symbols, errors;
   logic [4:0]  word_errors;
 
@@ -167,7 +174,9 @@ module rx_logic
     .restart_i     (checker_restart),
     .hold_i        (checker_hold),
     .clear_i       (count_clear),
+    .skip_i        (skip),
     .locked_o      (locked),
+    .full_locked_o (full_locked),
     .compare_o     (compare),
     .received_o    (received),
     .expected_o    (expected),
@@ -236,6 +245,7 @@ module rx_logic
     .received_i      (received),
     .expected_i      (expected),
     .thr_o           (thr),
+    .skip_o          (skip),
     .done_o          (thr_done),
     .rail_o          (thr_rail),
     .walk_fail_o     (thr_walk_fail)
@@ -257,10 +267,10 @@ module rx_logic
     .dwell_words_i  (cfg.dwell_words),
     .locked_i       (locked),
     .word_errors_i  (word_errors),
-    .sel_o          (search_sel),
+    .sel_o          (sel),
     .fine_o         (fine),
     .mid_offset_o   (mid_offset),
-    .restart_o      (checker_restart),
+    .restart_o      (search_restart),
     .done_o         (phase_done),
     .fail_o         (phase_fail)
   );
@@ -275,6 +285,7 @@ module rx_logic
     .rst_ni           (rst_word_n),
     .enable_i         (cfg.seq_en),
     .restart_i        (config_restart),
+    .watchdog_fail_i  (watchdog_fail),
     .offset_en_i      (cfg.offset_en),
     .thr_track_en_i   (cfg.thr_track_en),
     .freq_timeout_i   (cfg.freq_timeout),
@@ -288,8 +299,9 @@ module rx_logic
     .lock_ok_i        (lock_ok),
     .freq_lost_i      (freq_lost),
     .fll_mode_o       (fll_mode),
-    .locked_i         (locked),
+    .full_locked_i    (full_locked),
     .checker_hold_o   (checker_hold),
+    .checker_restart_o (seq_restart),
     .thr_done_i       (thr_done),
     .thr_rail_i       (thr_rail),
     .thr_walk_fail_i  (thr_walk_fail),
@@ -297,7 +309,6 @@ module rx_logic
     .phase_done_i     (phase_done),
     .phase_fail_i     (phase_fail),
     .phase_start_o    (phase_start),
-    .lock_hop_o       (lock_hop),
     .load_o           (load),
     .inj_en_o         (inj_en),
     .state_o          (state),
@@ -306,12 +317,15 @@ module rx_logic
     .trained_o        (trained)
   );
 
+  assign in_run = state == SeqRun;
+
   // STATUS
   assign status.state       = state;
   assign status.fail        = fail;
   assign status.locked      = locked;
   assign status.pdtrim_rail = pdtrim_rail;
   assign status.watchdog    = watchdog_seen;
+  assign status.watchdog_fires = watchdog_fires_seen;
   assign status.offset_done = offset_done;
   assign status.trained     = trained;
   assign status.ring        = ring;

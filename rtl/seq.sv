@@ -1,13 +1,16 @@
 // Bring-up sequencer of the slice: RESET, FREQ, OFFSET, LOCK, PHASE, TRAIN, RUN and FAIL.
 module seq
   import crux_pkg::*;
-(
+#(
+  parameter int unsigned CheckWindows = 4  // reference windows for the full checker to lock
+) (
   input  logic       clk_i,
   input  logic       rst_ni,
 
   // configuration
   input  logic       enable_i,
-  input  logic       restart_i,      // any configuration write
+  input  logic       restart_i,      // a code, threshold or time-out write
+  input  logic       watchdog_fail_i,
   input  logic       offset_en_i,
   input  logic       thr_track_en_i,
   input  logic [15:0] freq_timeout_i,
@@ -20,13 +23,14 @@ module seq
   input  logic       tick_i,
   input  logic       centred_i,
   input  logic       detuned_i,
-  input  logic       lock_ok_i,
+  input  logic       lock_ok_i,      // count rule met, pdtrim settled off its rails
   input  logic       freq_lost_i,
   output fll_mode_e  fll_mode_o,
 
   // checker
-  input  logic       locked_i,
+  input  logic       full_locked_i,
   output logic       checker_hold_o,
+  output logic       checker_restart_o,
 
   // thresholds
   input  logic       thr_done_i,
@@ -39,7 +43,6 @@ module seq
   input  logic       phase_fail_i,
   output logic       phase_start_o,
 
-  output logic       lock_hop_o,     // LOCK's half-UI sel hop while the checker finds no lock
   output logic       load_o,
   output logic       inj_en_o,
   output seq_state_e state_o,
@@ -53,8 +56,11 @@ module seq
   logic [15:0] windows_q;
   logic        offset_done_q, offset_done_d, trained_q, trained_d;
   logic        fail_inj_q, fail_inj_d;
-  logic        hop_q;
-  logic        timed_out;
+  logic        check_q, check_d;           // TRAIN done, waiting for the full checker
+  logic [2:0]  check_windows_q;
+  logic        check_timed_out, timed_out;
+
+  assign check_timed_out = check_windows_q >= 3'(CheckWindows);
 
   // TIME-OUT IN REFERENCE WINDOWS
   always_comb begin
@@ -74,6 +80,7 @@ module seq
     fail_d        = fail_q;
     offset_done_d = offset_done_q;
     trained_d     = trained_q;
+    check_d       = check_q;
 
     unique case (state_q)
       SeqReset: begin
@@ -113,17 +120,20 @@ module seq
         end
       end
 
-      // after a return from RUN the phase and threshold codes are kept
+      // LOCK needs no checker, because PHASE has not yet found the eye. After a return from RUN
+      // the phase and threshold codes are kept, and RUN needs the full checker again.
       SeqLock: begin
-        if (lock_ok_i && locked_i) begin
-          if (trained_q) begin
-            state_d = SeqRun;
-          end else begin
-            state_d = SeqPhase;
-          end
+        if (lock_ok_i && !trained_q) begin
+          state_d = SeqPhase;
+        end else if (lock_ok_i && full_locked_i) begin
+          state_d = SeqRun;
         end else if (timed_out) begin
           state_d = SeqFail;
-          fail_d  = FailLock;
+          if (lock_ok_i) begin
+            fail_d = FailCheck;
+          end else begin
+            fail_d = FailLock;
+          end
         end
       end
 
@@ -139,10 +149,20 @@ module seq
         end
       end
 
+      // with the outer thresholds trained, both bits of every symbol must check before RUN
       SeqTrain: begin
-        if (thr_done_i) begin
-          state_d   = SeqRun;
-          trained_d = 1'b1;
+        if (check_q) begin
+          if (full_locked_i) begin
+            state_d   = SeqRun;
+            trained_d = 1'b1;
+            check_d   = 1'b0;
+          end else if (check_timed_out) begin
+            state_d = SeqFail;
+            fail_d  = FailCheck;
+            check_d = 1'b0;
+          end
+        end else if (thr_done_i) begin
+          check_d = 1'b1;
         end else if (thr_rail_i) begin
           state_d = SeqFail;
           fail_d  = FailTrainRail;
@@ -168,6 +188,14 @@ module seq
 
     if (restart_i || !enable_i) begin
       state_d = SeqReset;
+      check_d = 1'b0;
+    end
+
+    // the watchdog gives up on a second restart without RUN in between
+    if (watchdog_fail_i) begin
+      state_d = SeqFail;
+      fail_d  = FailWatchdog;
+      check_d = 1'b0;
     end
   end
 
@@ -183,19 +211,19 @@ module seq
       offset_done_q <= 1'b0;
       trained_q     <= 1'b0;
       fail_inj_q    <= 1'b1;
-      hop_q         <= 1'b0;
+      check_q       <= 1'b0;
+      check_windows_q <= '0;
     end else begin
       state_q       <= state_d;
       fail_q        <= fail_d;
       offset_done_q <= offset_done_d;
       trained_q     <= trained_d;
       fail_inj_q    <= fail_inj_d;
-      // At some corners the reset phase code samples on the data edge, where the checker cannot
-      // lock, so a first LOCK moves sel by half a UI in every window without lock.
-      if (state_d != SeqLock || trained_q) begin
-        hop_q <= 1'b0;
-      end else if (tick_i && !locked_i) begin
-        hop_q <= !hop_q;
+      check_q       <= check_d;
+      if (!check_q) begin
+        check_windows_q <= '0;
+      end else if (tick_i && !check_timed_out) begin
+        check_windows_q <= check_windows_q + 3'd1;
       end
       if (state_d != state_q) begin
         windows_q <= '0;
@@ -232,11 +260,11 @@ module seq
 
   assign phase_start_o  = state_q == SeqPhase;
   assign load_o         = state_q == SeqReset;
-  assign lock_hop_o     = hop_q;
+  assign checker_restart_o = check_d && !check_q;
   assign inj_en_o       = (state_q == SeqFail) ? fail_inj_q :
                           !(state_q == SeqFreq || state_q == SeqOffset);
   // a training walk misreads half of one level on purpose
-  assign checker_hold_o = state_q == SeqTrain || state_q == SeqRun && thr_track_en_i;
+  assign checker_hold_o = state_q == SeqTrain && !check_q || state_q == SeqRun && thr_track_en_i;
   assign state_o        = state_q;
   assign fail_o         = fail_q;
   assign offset_done_o  = offset_done_q;

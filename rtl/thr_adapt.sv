@@ -25,6 +25,7 @@ module thr_adapt
   input  logic [31:0]           expected_i,
 
   output logic [5:0][7:0]       thr_o,
+  output logic [15:0]           skip_o,        // compared symbols that a RUN walk misreads
   output logic                  done_o,
   output logic                  rail_o,
   output logic                  walk_fail_o
@@ -53,6 +54,7 @@ module thr_adapt
   logic [7:0]            previous_q, previous_d;
   logic [9:0]            steps_q, steps_d;
   logic [7:0]            saved_q, saved_d;        // code before the slicer's walks
+  logic [2:0]            last_q;                  // slicer walked before this one
 
   // SLICER UNDER WALK
   // OFFSET walks only the middle slicers (1 and 4). TRAIN walks each bank's lower slicer first:
@@ -112,6 +114,36 @@ module thr_adapt
         counted[k] = (1'(k) ^ odd_first_i) == odd_bank && sent == target;
         ones[k]    = counted[k] && slicer_out;
       end
+    end
+  end
+
+  // SYMBOLS LEFT OUT OF THE COUNTS IN RUN
+  // A tracking walk sits at the median of a level, so it misreads about half of that level in its
+  // bank. Both levels next to the walked threshold are left out of the checker's counts, and so are
+  // those of the slicer walked before while its last words are still on their way.
+  function automatic logic near_slicer(logic [2:0] slicer, logic odd_bank, logic [1:0] sent);
+    logic slicer_odd;
+    slicer_odd = slicer >= 3'd3;
+    if (slicer_odd != odd_bank) begin
+      return 1'b0;
+    end
+    unique case (slicer)
+      3'd0, 3'd3: return sent[1];
+      3'd1, 3'd4: return sent[0];
+      default:    return !sent[1];
+    endcase
+  endfunction
+
+  // the first settling wait of a slicer covers the words of the one before
+  logic last_in_flight;
+  assign last_in_flight = state_q == ThrSettle && !moved_q && !below_q;
+
+  always_comb begin
+    logic odd_bank;
+    for (int unsigned k = 0; k < 16; k++) begin
+      odd_bank  = (1'(k) ^ odd_first_i) == 1'b1;
+      skip_o[k] = track_mode && (near_slicer(slicer_q, odd_bank, expected_i[2*k +: 2]) ||
+                                 last_in_flight && near_slicer(last_q, odd_bank, expected_i[2*k +: 2]));
     end
   end
 
@@ -285,6 +317,7 @@ module thr_adapt
       previous_q  <= '0;
       steps_q     <= '0;
       saved_q     <= '0;
+      last_q      <= '0;
     end else begin
       state_q     <= state_d;
       mode_q      <= mode_i;
@@ -300,6 +333,9 @@ module thr_adapt
       previous_q  <= previous_d;
       steps_q     <= steps_d;
       saved_q     <= saved_d;
+      if (slicer_d != slicer_q) begin
+        last_q <= slicer_q;
+      end
     end
   end
 

@@ -7,8 +7,11 @@ module watchdog #(
   input  logic rst_word_ni,
   input  logic ref_clk_i,
   input  logic rst_ref_ni,
+  input  logic run_i,        // sequencer in RUN, on clk_word
   output logic restart_o,
-  output logic fired_o
+  output logic fired_o,
+  output logic [1:0] fires_o,  // Gray, restarts since the last RUN, held at 2
+  output logic give_up_o
 );
 
   localparam int unsigned TimerWidth = $clog2(TimeoutCycles);
@@ -30,7 +33,11 @@ module watchdog #(
   end
 
   // REFERENCE SIDE
+  // The flag and the count live on ref_clk, which the word-domain restart leaves alone. The count
+  // runs 00, 01, 11 so that it crosses to clk_word one bit at a time.
   logic [2:0]            beat_sync, seen_q;
+  logic                  run_sync;
+  logic [1:0]            fires_q;
   logic [TimerWidth-1:0] timer_q;
   logic [HoldWidth-1:0]  hold_q;
   logic                  restart_q, fired_q;
@@ -41,6 +48,23 @@ module watchdog #(
     .d_i    (beat_gray_q),
     .q_o    (beat_sync)
   );
+
+  sync_2ff u_run_sync (
+    .clk_i  (ref_clk_i),
+    .rst_ni (rst_ref_ni),
+    .d_i    (run_i),
+    .q_o    (run_sync)
+  );
+
+  always_ff @(posedge ref_clk_i or negedge rst_ref_ni) begin
+    if (!rst_ref_ni) begin
+      fires_q <= 2'b00;
+    end else if (restart_q && hold_q == '0) begin
+      fires_q <= {fires_q[0], 1'b1};
+    end else if (run_sync && !restart_q && fires_q != 2'b11) begin
+      fires_q <= 2'b00;
+    end
+  end
 
   always_ff @(posedge ref_clk_i or negedge rst_ref_ni) begin
     if (!rst_ref_ni) begin
@@ -69,5 +93,7 @@ module watchdog #(
 
   assign restart_o = restart_q;
   assign fired_o   = fired_q;
+  assign fires_o   = fires_q;
+  assign give_up_o = fires_q == 2'b11;
 
 endmodule

@@ -27,7 +27,7 @@ const char *const kStateNames[] = {"RESET", "FREQ", "OFFSET", "LOCK", "PHASE", "
 enum FailCode { kFailLock = 4, kFailTrainRail = 8 };
 
 // REGISTERS
-constexpr uint8_t kAddrClock = 0x04, kAddrThrEven = 0x0C, kAddrThrOdd = 0x10, kAddrStatus = 0x40,
+constexpr uint8_t kAddrCtrl = 0x00, kAddrClock = 0x04, kAddrTiming = 0x20, kAddrThrEven = 0x0C, kAddrThrOdd = 0x10, kAddrStatus = 0x40,
                   kAddrCodes = 0x44, kAddrLiveEven = 0x48, kAddrLiveOdd = 0x4C, kAddrSymbols = 0x54,
                   kAddrErrors = 0x58;
 
@@ -496,6 +496,27 @@ void case_reset(Bench &bench, Checks &checks) {
   check_run(bench, checks);
 }
 
+void case_ctrl_live(Bench &bench, Checks &checks) {
+  if (!bring_up(bench, checks)) return;
+  bench.run_for(10 * kUs);
+  int resets = bench.visits(kReset), freqs = bench.visits(kFreq);
+
+  // threshold tracking on, the other enables as at reset, and TIMING rewritten with its reset value
+  uint32_t timing = bench.read(kAddrTiming);
+  bench.write(kAddrCtrl, 0x1F);
+  bench.write(kAddrTiming, timing);
+  bench.run_for(20 * kUs);
+  checks.expect(bench.state() == kRun && bench.visits(kReset) == resets && bench.visits(kFreq) == freqs,
+                std::string("RUN kept through the CTRL and TIMING writes: ") + kStateNames[bench.state()]);
+  checks.expect((bench.read(kAddrCtrl) & 0x1F) == 0x1F, "CTRL reads back with thr_track_en");
+  uint32_t symbols = 0, errors = 0;
+  bench.count(200 * kUs, symbols, errors);
+  checks.expect(bench.state() == kRun && bench.visits(kReset) == resets, "RUN kept while counting");
+  checks.expect(errors == 0, "errors with threshold tracking " + std::to_string(errors));
+  // the two levels next to the walked threshold are left out in one bank, a quarter of the symbols
+  checks.expect(symbols >= 0.6 * 200 * kUs * crux::kBaud, "symbols counted " + std::to_string(symbols));
+}
+
 // TRAINING MODE
 int train(Bench &bench, const std::string &path) {
   Checks checks("train", bench.log());
@@ -536,6 +557,7 @@ const std::map<std::string, std::function<void(Bench &, Checks &)>> kCases = {
     {"span_limit", case_span_limit},
     {"lock_no_injection", case_lock_no_injection},
     {"reset", case_reset},
+    {"ctrl_live", case_ctrl_live},
 };
 
 }  // namespace

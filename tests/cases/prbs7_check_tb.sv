@@ -10,7 +10,8 @@ module prbs7_check_tb;
   logic rst_n = 1'b0;
   logic [31:0] word = '0;
   logic restart = 1'b0, hold = 1'b0, clear = 1'b0;
-  logic locked, compare;
+  logic [15:0] skip = '0;
+  logic locked, full_locked, compare;
   logic [31:0] received, expected, symbols, errors;
   logic [4:0] word_errors;
   int failures = 0;
@@ -24,7 +25,9 @@ module prbs7_check_tb;
     .restart_i     (restart),
     .hold_i        (hold),
     .clear_i       (clear),
+    .skip_i        (skip),
     .locked_o      (locked),
+    .full_locked_o (full_locked),
     .compare_o     (compare),
     .received_o    (received),
     .expected_o    (expected),
@@ -128,6 +131,30 @@ module prbs7_check_tb;
     send_word(11, 2'b01);
     repeat (20) send_word();
     expect_count("errors after one LSB flip", errors, 2);
+    if (!full_locked) begin
+      $display("FAIL no full lock on a clean stream");
+      failures++;
+    end
+
+    // skipped symbols are counted neither as symbols nor as errors
+    clear = 1'b1;
+    send_word();
+    clear = 1'b0;
+    skip = 16'h00F0;
+    send_word(5, 2'b01);
+    send_word(0, 2'b01);
+    skip = '0;
+    repeat (4) send_word();
+    expect_count("errors with skipped symbols", errors, 1);
+    expect_count("symbols with skipped symbols", symbols, 6 * 16 - 8);
+
+    // an LSB wrong in every word keeps the MSB lock and never reaches the full lock
+    start(0);
+    repeat (20) send_word(3, 2'b01);
+    if (!locked || full_locked) begin
+      $display("FAIL LSB errors: locked %0d, full lock %0d (expected 1 and 0)", locked, full_locked);
+      failures++;
+    end
 
     // a stream stuck at zero never locks
     restart = 1'b1;

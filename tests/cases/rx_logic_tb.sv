@@ -276,14 +276,26 @@ module rx_logic_tb;
     near("ring code read back after writing 0", int'(value[8:0]), 32, 0);
 
     // a stopped clk_word brings the watchdog, which loads the mid ring code and restarts
+    // (one time-out is 1024 ref_clk cycles, 13.1 us)
     stall = 1'b1;
-    #30000000;
+    #20000000;
     near("ring code while clk_word is stopped", int'(ring), 256, 0);
     stall = 1'b0;
     #1000000;
     apb(1'b0, 8'h40, 32'd0, value);
-    if (!value[10] || value[2:0] != 3'(SeqFreq)) begin
+    if (!value[10] || value[14:13] != 2'b01 || value[2:0] != 3'(SeqFreq)) begin
       $display("FAIL status after the watchdog: %h", value);
+      failures++;
+    end
+
+    // a second restart before RUN ends in FAIL with code 10
+    stall = 1'b1;
+    #20000000;
+    stall = 1'b0;
+    #1000000;
+    apb(1'b0, 8'h40, 32'd0, value);
+    if (value[2:0] != 3'(SeqFail) || value[7:4] != 4'd10 || value[14:13] != 2'b11) begin
+      $display("FAIL status after a second watchdog restart: %h", value);
       failures++;
     end
 
