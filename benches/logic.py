@@ -25,8 +25,9 @@ JOBS = 2
 HANDOFF_UI = {"tt": 0.815, "ss_hot": 1.0495, "ss_cold": 1.0435, "ff_cold": 0.653}
 
 # Every case runs on the first file; bring-up runs on each
-CASES = ("start_off", "drift", "no_signal", "ring_zero", "train_fail", "slicer_offset", "pause",
-         "detector_offset", "reentry", "span_limit", "lock_no_injection", "reset", "ctrl_live")
+CASES = ("start_off", "drift", "no_signal", "ring_zero", "ring_zero_stall", "train_fail", "slicer_offset", "pause",
+         "detector_offset", "reentry", "span_limit", "lock_no_injection", "reset", "ctrl_live",
+         "edge_start")
 
 
 class BenchError(Exception):

@@ -24,10 +24,10 @@ using crux::Slice;
 // SEQUENCER STATES AND FAIL CODES (crux_pkg)
 enum State { kReset, kFreq, kOffset, kLock, kPhase, kTrain, kRun, kFail };
 const char *const kStateNames[] = {"RESET", "FREQ", "OFFSET", "LOCK", "PHASE", "TRAIN", "RUN", "FAIL"};
-enum FailCode { kFailLock = 4, kFailTrainRail = 8 };
+enum FailCode { kFailLock = 4, kFailTrainRail = 8, kFailWatchdog = 10 };
 
 // REGISTERS
-constexpr uint8_t kAddrCtrl = 0x00, kAddrClock = 0x04, kAddrTiming = 0x20, kAddrThrEven = 0x0C, kAddrThrOdd = 0x10, kAddrStatus = 0x40,
+constexpr uint8_t kAddrCtrl = 0x00, kAddrClock = 0x04, kAddrPhase = 0x08, kAddrTiming = 0x20, kAddrThrEven = 0x0C, kAddrThrOdd = 0x10, kAddrStatus = 0x40,
                   kAddrCodes = 0x44, kAddrLiveEven = 0x48, kAddrLiveOdd = 0x4C, kAddrSymbols = 0x54,
                   kAddrErrors = 0x58;
 
@@ -336,29 +336,73 @@ void case_no_signal(Bench &bench, Checks &checks) {
   checks.expect(bench.top().fail_o == kFailLock, "sequencer fail code LOCK time-out");
 }
 
-void case_ring_zero(Bench &bench, Checks &checks) {
-  if (!bring_up(bench, checks)) return;
-  // on this die the ring stops below code 48, so the clamped code stops clk_word
-  bench.slice().set_stop_code(48);
+// The ring code that centres the free-running ring on the data
+int centre_code(const crux::Corner &corner) {
+  return static_cast<int>(std::lround(corner.ring_ref_code +
+                                      (625.0 / corner.ring_ref_mhz - 1) * 100 / corner.ring_slope_pct_per_code));
+}
+
+// ring = 0 written in RUN stops clk_word, the watchdog loads the mid code, and bring-up runs again
+bool stop_and_recover(Bench &bench, Checks &checks, const std::string &which) {
   bench.apb(true, kAddrClock, clock_word(0, 12));
   bool clamped = bench.run_until(bench.now() + 2 * kUs, [&] { return bench.top().ring_o == kRingMin; });
-  checks.expect(clamped, "ring code clamped to " + std::to_string(kRingMin));
+  checks.expect(clamped, which + "ring code clamped to " + std::to_string(kRingMin));
   bool stopped = bench.run_until(bench.now() + 2 * kUs, [&] { return bench.slice().ring_mhz() == 0; });
-  checks.expect(stopped, "ring stopped");
+  checks.expect(stopped, which + "ring stopped");
 
   // the bench's own time-out counts ref_clk, which keeps running
   double stop_time = bench.now();
   bool restored = bench.run_until(bench.now() + 40 * kUs, [&] { return bench.top().ring_o == kRingMid; });
-  checks.expect(restored, format("watchdog loads the mid ring code, after %.1f us", (bench.now() - stop_time) / kUs));
-  checks.expect(bench.slice().ring_mhz() > 0, "ring running again");
+  checks.expect(restored, which + format("watchdog loads the mid ring code, after %.1f us", (bench.now() - stop_time) / kUs));
+  checks.expect(bench.slice().ring_mhz() > 0, which + "ring running again");
   bool settled = bench.wait_settled(kBringUpLimit);
-  checks.expect(settled && bench.state() == kRun, std::string("back to RUN: ") + kStateNames[bench.state()]);
-  if (bench.state() != kRun) return;
+  checks.expect(settled && bench.state() == kRun, which + "back to RUN: " + kStateNames[bench.state()] + " fail " +
+                                                      std::to_string(int(bench.top().fail_o)));
+  if (bench.state() != kRun) return false;
+  // RUN reaches the count on ref_clk and the count comes back through two flops each way
+  bench.run_for(1 * kUs);
   uint32_t status = bench.read(kAddrStatus);
-  checks.expect(status >> 10 & 1, "status shows the watchdog");
+  checks.expect(status >> 10 & 1, which + "status shows the watchdog");
+  checks.expect((status >> 13 & 3) == 0, which + "restart count cleared by RUN: " + std::to_string(status >> 13 & 3));
   uint32_t symbols = 0, errors = 0;
   bench.count(100 * kUs, symbols, errors);
-  checks.expect(errors == 0 && symbols > 0, "errors after the restart " + std::to_string(errors));
+  checks.expect(errors == 0 && symbols > 0, which + "errors after the restart " + std::to_string(errors));
+  return true;
+}
+
+void case_ring_zero(Bench &bench, Checks &checks) {
+  if (!bring_up(bench, checks)) return;
+  // on this die the ring stops below code 48, so the clamped code stops clk_word
+  bench.slice().set_stop_code(48);
+  if (!stop_and_recover(bench, checks, "first stop: ")) return;
+  // RUN in between, so a second stop is again a first restart
+  stop_and_recover(bench, checks, "second stop after RUN: ");
+}
+
+void case_ring_zero_stall(Bench &bench, Checks &checks) {
+  // On this die the ring stops three codes above the code that centres it, so the FREQ walk from
+  // the mid code after the watchdog stops it again.
+  const crux::Corner &corner = bench.slice().corner();
+  int stop = centre_code(corner) + 3;
+  bench.slice().set_stop_code(stop);
+  bench.log() << "stop code " << stop << ", centre code " << centre_code(corner) << "\n";
+  bench.apb(true, kAddrClock, clock_word(0, 12));
+  bool stopped = bench.run_until(bench.now() + 4 * kUs, [&] { return bench.slice().ring_mhz() == 0; });
+  checks.expect(stopped, "ring stopped at the clamped code");
+
+  bool failed = bench.run_until(bench.now() + kBringUpLimit, [&] { return bench.state() == kFail; });
+  checks.expect(failed && bench.top().fail_o == kFailWatchdog,
+                std::string("ends in FAIL: ") + kStateNames[bench.state()] + " fail " + std::to_string(int(bench.top().fail_o)) +
+                    format(" at %.0f us", bench.now() / kUs));
+  if (!failed) return;
+  bench.run_for(2 * kUs);
+  checks.expect(bench.top().ring_o == kRingMid && bench.slice().ring_mhz() > 0, "ring held at the mid code and running");
+  uint32_t status = bench.read(kAddrStatus);
+  checks.expect((status & 7) == kFail && (status >> 4 & 15) == kFailWatchdog,
+                "status reads FAIL code " + std::to_string(status >> 4 & 15));
+  checks.expect((status >> 10 & 1) && (status >> 13 & 3) == 3, "status shows the watchdog and two restarts");
+  bench.run_for(100 * kUs);
+  checks.expect(bench.state() == kFail && bench.top().ring_o == kRingMid, "FAIL kept, no further walk");
 }
 
 void case_train_fail(Bench &bench, Checks &checks) {
@@ -496,6 +540,30 @@ void case_reset(Bench &bench, Checks &checks) {
   check_run(bench, checks);
 }
 
+void case_edge_start(Bench &bench, Checks &checks) {
+  // a first bring-up finds the eye centre, and the phase code half a UI from it samples on the edge
+  if (!bring_up(bench, checks)) return;
+  int sel = (bench.top().sel_o + 2) % 8, fine = bench.top().fine_o;
+  bench.log() << "centre sel " << int(bench.top().sel_o) << " fine " << fine << ", start at sel " << sel << "\n";
+
+  // the PHASE write restarts bring-up with every threshold at code 0
+  bench.write(kAddrPhase, sel | fine << 4 | 1 << 9 | 8 << 16);
+  bool locking = bench.wait_state(kLock, kBringUpLimit);
+  checks.expect(locking, "reaches LOCK again");
+  bool moved = false, checker_locked = false;
+  bench.run_until(bench.now() + kBringUpLimit, [&] {
+    moved |= bench.top().sel_o != sel || bench.top().fine_o != fine;
+    checker_locked |= bench.top().locked_o;
+    return bench.state() != kLock;
+  });
+  for (int slicer : {crux::kEvenUpper, crux::kEvenLower, crux::kOddUpper, crux::kOddLower})
+    checks.expect(bench.threshold(slicer) == 0, "outer code untrained at the end of LOCK");
+  bench.log() << "MSB checker locked at some time in LOCK: " << checker_locked << "\n";
+  checks.expect(!moved, "phase code held at the edge through LOCK");
+  checks.expect(bench.state() == kPhase, std::string("LOCK goes on to PHASE: ") + kStateNames[bench.state()]);
+  if (bring_up(bench, checks)) check_run(bench, checks);
+}
+
 void case_ctrl_live(Bench &bench, Checks &checks) {
   if (!bring_up(bench, checks)) return;
   bench.run_for(10 * kUs);
@@ -549,6 +617,7 @@ const std::map<std::string, std::function<void(Bench &, Checks &)>> kCases = {
     {"drift", case_drift},
     {"no_signal", case_no_signal},
     {"ring_zero", case_ring_zero},
+    {"ring_zero_stall", case_ring_zero_stall},
     {"train_fail", case_train_fail},
     {"slicer_offset", case_slicer_offset},
     {"pause", case_pause},
@@ -558,6 +627,7 @@ const std::map<std::string, std::function<void(Bench &, Checks &)>> kCases = {
     {"lock_no_injection", case_lock_no_injection},
     {"reset", case_reset},
     {"ctrl_live", case_ctrl_live},
+    {"edge_start", case_edge_start},
 };
 
 }  // namespace
