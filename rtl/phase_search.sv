@@ -61,10 +61,18 @@ module phase_search #(
   logic [5:0]            code_q, code_d, scan_code_q, scan_code_d, best_code_q, best_code_d;
   logic signed [7:0]     offset_q, offset_d;
   logic                  restart_q, restart_d;
-  logic [PosWidth-1:0]   position;
+  logic [PosWidth-1:0]   position, centre_position, best_centre_q, best_centre_d;
+  logic [PosWidth:0]     run_next, half_run;
 
   assign position = PosWidth'((index_q >= IndexWidth'(Codes)) ? index_q - IndexWidth'(Codes)
                                                                : index_q);
+
+  // centre of the run that ends here, going back round the 2 UI
+  assign run_next        = (run_q == (PosWidth + 1)'(Codes)) ? run_q : run_q + 1'b1;
+  assign half_run        = run_next >> 1;
+  assign centre_position = ((PosWidth + 1)'(position) >= half_run) ?
+                           PosWidth'((PosWidth + 1)'(position) - half_run) :
+                           PosWidth'((PosWidth + 1)'(position) + (PosWidth + 1)'(Codes) - half_run);
 
   always_comb begin
     state_d     = state_q;
@@ -78,6 +86,7 @@ module phase_search #(
     code_d      = code_q;
     scan_code_d = scan_code_q;
     best_code_d = best_code_q;
+    best_centre_d = best_centre_q;
     offset_d    = offset_q;
     restart_d   = 1'b0;
 
@@ -146,6 +155,7 @@ module phase_search #(
               index_d     = '0;
               run_d       = '0;
               best_d      = '0;
+              best_centre_d = '0;
               scan_code_d = '0;
               offset_d    = '0;
               restart_d   = 1'b0;
@@ -156,13 +166,15 @@ module phase_search #(
         end
       end
 
-      // longest run of clean codes, going round twice so that a run may wrap
+      // Longest run of clean codes, going round twice so that a run may wrap past the last code.
+      // Of two runs as long, the one whose centre is the lower code is kept.
       PhScan: begin
         if (pass_q[position]) begin
-          run_d = (run_q == (PosWidth + 1)'(Codes)) ? run_q : run_q + 1'b1;
-          if (run_d > best_q) begin
-            best_d      = run_d;
-            best_code_d = scan_code_q;
+          run_d = run_next;
+          if (run_d > best_q || run_d == best_q && centre_position < best_centre_q) begin
+            best_d        = run_d;
+            best_code_d   = scan_code_q;
+            best_centre_d = centre_position;
           end
         end else begin
           run_d = '0;
@@ -172,8 +184,8 @@ module phase_search #(
         if (index_q == IndexWidth'(2 * Codes - 1)) begin
           state_d = PhPick;
           code_d  = best_code_d;
-          // steps back from the run's last code to its centre
-          run_d   = (best_d - 1'b1) >> 1;
+          // steps back from the run's last code to its centre, the lower one of an even run
+          run_d   = best_d >> 1;
         end
       end
 
@@ -213,6 +225,7 @@ module phase_search #(
       code_q      <= '0;
       scan_code_q <= '0;
       best_code_q <= '0;
+      best_centre_q <= '0;
       offset_q    <= '0;
       restart_q   <= 1'b0;
     end else begin
@@ -227,6 +240,7 @@ module phase_search #(
       code_q      <= code_d;
       scan_code_q <= scan_code_d;
       best_code_q <= best_code_d;
+      best_centre_q <= best_centre_d;
       offset_q    <= offset_d;
       restart_q   <= restart_d;
     end

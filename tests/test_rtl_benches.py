@@ -33,6 +33,7 @@ EVERY_MODULE = ["crux_pkg.sv"] + sorted(path.name for path in (ROOT / "rtl").glo
 @pytest.mark.parametrize("bench, sources", [
     ("prbs7_check_tb", ["prbs7_check.sv"]),
     ("deser12_tb", ["deser12.sv"]),
+    ("phase_search_tb", ["phase_search.sv"]),
     ("rx_logic_tb", EVERY_MODULE),
 ])
 def test_rtl_bench_passes(bench, sources, tmp_path):
