@@ -69,7 +69,7 @@ module phase_search #(
 
   // centre of the run that ends here, going back round the 2 UI
   assign run_next        = (run_q == (PosWidth + 1)'(Codes)) ? run_q : run_q + 1'b1;
-  assign half_run        = run_next >> 1;
+  assign half_run        = (run_next - 1'b1) >> 1;
   assign centre_position = ((PosWidth + 1)'(position) >= half_run) ?
                            PosWidth'((PosWidth + 1)'(position) - half_run) :
                            PosWidth'((PosWidth + 1)'(position) + (PosWidth + 1)'(Codes) - half_run);
@@ -167,7 +167,8 @@ module phase_search #(
       end
 
       // Longest run of clean codes, going round twice so that a run may wrap past the last code.
-      // Of two runs as long, the one whose centre is the lower code is kept.
+      // Of two runs as long, the one whose centre is the lower code is kept, wherever the sweep
+      // meets its end.
       PhScan: begin
         if (pass_q[position]) begin
           run_d = run_next;
@@ -184,8 +185,8 @@ module phase_search #(
         if (index_q == IndexWidth'(2 * Codes - 1)) begin
           state_d = PhPick;
           code_d  = best_code_d;
-          // steps back from the run's last code to its centre, the lower one of an even run
-          run_d   = best_d >> 1;
+          // steps back from the run's last code to its centre, the upper one of an even run
+          run_d   = (best_d - 1'b1) >> 1;
         end
       end
 

@@ -83,10 +83,12 @@ module phase_search_tb;
     @(posedge clk);
 
     search("window 20 to 30", window(20, 11), 25);
-    search("wrapped window 52 to 5", window(52, 10), 0);
-    search("wrapped window 51 to 2", window(51, 8), 54);
-    search("two windows of six", window(10, 6) | window(40, 6), 12);
-    search("wrapped window against a window as long", window(54, 8) | window(20, 8), 1);
+    search("wrapped window 52 to 5", window(52, 10), 1);
+    search("wrapped window 51 to 2", window(51, 8), 55);
+    search("wrapped window 53 to 3 against one of 5 to 10", window(53, 7) | window(5, 6), 0);
+    search("two windows of six", window(10, 6) | window(40, 6), 13);
+    search("wrapped window against a window as long", window(54, 8) | window(20, 8), 2);
+    search("window as long as a wrapped one with a higher centre", window(50, 8) | window(20, 8), 24);
     search("longer window kept", window(5, 4) | window(30, 11), 35);
     search("every code clean", '1, 0);
     search("no clean code", '0, -1);
