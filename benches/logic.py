@@ -24,9 +24,10 @@ JOBS = 2
 # tests/test_rtl_phase_table.py. The corner files do not carry it yet.
 HANDOFF_UI = {"tt": 0.815, "ss_hot": 1.0495, "ss_cold": 1.0435, "ff_cold": 0.653}
 
-# Every case runs on the first file; bring-up runs on each
-CASES = ("start_off", "drift", "no_signal", "ring_zero", "ring_zero_stall", "train_fail", "slicer_offset", "pause",
-         "detector_offset", "reentry", "span_limit", "lock_no_injection", "reset", "ctrl_live",
+# These run on every file, the others on the first
+EACH_FILE = ("bring_up", "slicer_offset_fast")
+CASES = ("start_off", "drift", "no_signal", "ring_zero", "ring_zero_stall", "train_fail", "slicer_offset",
+         "pause", "detector_offset", "reentry", "span_limit", "lock_no_injection", "reset", "ctrl_live",
          "edge_start")
 
 
@@ -125,7 +126,7 @@ def reset_test(folder):
 
 
 def cases(params_files):
-    runs = [("bring_up", params) for params in params_files]
+    runs = [(case, params) for case in EACH_FILE for params in params_files]
     runs += [(case, params_files[0]) for case in CASES]
     return runs
 

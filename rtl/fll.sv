@@ -4,7 +4,7 @@ module fll
 #(
   parameter logic [8:0]  RingMin      = 9'd32,
   parameter int unsigned WindowWords  = 1024,
-  parameter int unsigned DetuneCounts = 3,   // 0.29%, at least 0.2% after one count of quantization
+  parameter int unsigned DetuneCounts = 5,   // 0.49%, so at least 0.3% against data 0.1% fast
   parameter int unsigned PdBand       = 32,  // early samples either side of half a window
   parameter int unsigned MinCrossings = 16
 ) (

@@ -58,8 +58,9 @@ def test_unknown_corner_is_an_error(monkeypatch):
 
 def test_every_case_counted():
     runs = logic.cases(PARAMS)
-    assert [case for case, _ in runs].count("bring_up") == len(PARAMS)
-    assert len(runs) == len(PARAMS) + len(logic.CASES)
+    for case in logic.EACH_FILE:
+        assert sorted(params for name, params in runs if name == case) == sorted(PARAMS)
+    assert len(runs) == len(PARAMS) * len(logic.EACH_FILE) + len(logic.CASES)
 
 
 def executable(path, text):
@@ -73,7 +74,7 @@ def test_garbled_runs_count_as_failures_and_exit_non_zero(tmp_path, monkeypatch,
     monkeypatch.setattr(logic, "build", lambda folder, log: fake)
     status = logic.main(["--folder", str(tmp_path / "run"), "--params", *map(str, PARAMS)])
     printed = capsys.readouterr().out.splitlines()
-    count = len(PARAMS) + len(logic.CASES)
+    count = len(PARAMS) * len(logic.EACH_FILE) + len(logic.CASES)
     assert status != 0
     assert f"failures = {count}" in printed and f"cases = {count + 1}" in printed
 
@@ -84,7 +85,7 @@ def test_a_crashed_run_exits_non_zero(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(logic, "build", lambda folder, log: fake)
     status = logic.main(["--folder", str(tmp_path / "run"), "--params", str(PARAMS[0])])
     assert status != 0
-    assert f"failures = {1 + len(logic.CASES)}" in capsys.readouterr().out
+    assert f"failures = {len(logic.EACH_FILE) + len(logic.CASES)}" in capsys.readouterr().out
 
 
 def test_a_failed_build_exits_non_zero(tmp_path, monkeypatch, capsys):

@@ -433,6 +433,25 @@ void case_slicer_offset(Bench &bench, Checks &checks) {
   if (bring_up(bench, checks)) check_run(bench, checks);
 }
 
+void case_slicer_offset_fast(Bench &bench, Checks &checks) {
+  // Data 0.1% fast, and a ring that FREQ left one count low (0.1% fast), so a small detune can
+  // leave the ring near the data rate, where the sampling phase hardly slips.
+  bench.slice().add_slicer_offset(crux::kEvenMiddle, 50);
+  bench.slice().add_slicer_offset(crux::kOddMiddle, -50);
+  bench.slice().set_data_rate(0.001, 0);
+  bool offset = bench.wait_state(kOffset, kBringUpLimit);
+  checks.expect(offset, "reaches OFFSET");
+  // ring_error() is against the data, which runs 0.1% fast
+  double against_reference = (1 + bench.slice().ring_error()) * 1.001 - 1;
+  bench.slice().set_ring_offset(1.001 / (1 + against_reference) - 1);
+  bool locking = bench.wait_state(kLock, kBringUpLimit);
+  checks.expect(bench.slice().ring_error() >= 0.003,
+                format("ring against the data at the end of OFFSET %.3f %% (at least 0.3)", bench.slice().ring_error() * 100));
+  checks.expect(locking, "OFFSET ends");
+  bench.slice().set_ring_offset(0);
+  if (bring_up(bench, checks)) check_run(bench, checks);
+}
+
 void case_pause(Bench &bench, Checks &checks) {
   if (!bring_up(bench, checks)) return;
   bench.run_for(30 * kUs);
@@ -621,6 +640,7 @@ const std::map<std::string, std::function<void(Bench &, Checks &)>> kCases = {
     {"train_fail", case_train_fail},
     {"slicer_offset", case_slicer_offset},
     {"pause", case_pause},
+    {"slicer_offset_fast", case_slicer_offset_fast},
     {"detector_offset", case_detector_offset},
     {"reentry", case_reentry},
     {"span_limit", case_span_limit},
