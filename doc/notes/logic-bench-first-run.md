@@ -43,6 +43,7 @@ With the slow test files (pulse path 580 to 600 ps, clock path 220 to 230 ps) th
 the data edge, the checker never locks, and LOCK timed out (fail code 4 after 1143 us at ss_hot and
 1134 us at ss_cold). A first LOCK now moves sel by 2 (half a UI) at every window end without checker
 lock. The hop is cleared when LOCK ends, and a return from RUN keeps its trained code.
+Since then LOCK no longer needs the checker and the hop is gone (logic-review-fixes.md, LR-1).
 
 ## Training with the range bit
 
