@@ -28,7 +28,7 @@ HANDOFF_UI = {"tt": 0.815, "ss_hot": 1.0495, "ss_cold": 1.0435, "ff_cold": 0.653
 EACH_FILE = ("bring_up", "slicer_offset_fast")
 CASES = ("start_off", "drift", "no_signal", "ring_zero", "ring_zero_stall", "train_fail", "slicer_offset",
          "pause", "detector_offset", "reentry", "span_limit", "lock_no_injection", "reset", "ctrl_live",
-         "edge_start")
+         "edge_start", "check_fail")
 
 
 class BenchError(Exception):

@@ -30,6 +30,7 @@ module logic_top
   output logic [2:0]  state_o,
   output logic [3:0]  fail_o,
   output logic        locked_o,
+  output logic        checking_o,
   output logic        odd_first_o
 );
 
@@ -85,6 +86,7 @@ module logic_top
   assign state_o     = dut.u_seq.state_q;
   assign fail_o      = dut.u_seq.fail_q;
   assign locked_o    = dut.u_prbs7_check.locked_q;
+  assign checking_o  = dut.u_seq.check_q;
   assign odd_first_o = dut.odd_first;
 
   // CODES TO THE SLICE

@@ -24,7 +24,7 @@ using crux::Slice;
 // SEQUENCER STATES AND FAIL CODES (crux_pkg)
 enum State { kReset, kFreq, kOffset, kLock, kPhase, kTrain, kRun, kFail };
 const char *const kStateNames[] = {"RESET", "FREQ", "OFFSET", "LOCK", "PHASE", "TRAIN", "RUN", "FAIL"};
-enum FailCode { kFailLock = 4, kFailTrainRail = 8, kFailWatchdog = 10 };
+enum FailCode { kFailLock = 4, kFailTrainRail = 8, kFailWatchdog = 10, kFailCheck = 11 };
 
 // REGISTERS
 constexpr uint8_t kAddrCtrl = 0x00, kAddrClock = 0x04, kAddrPhase = 0x08, kAddrTiming = 0x20, kAddrThrEven = 0x0C, kAddrThrOdd = 0x10, kAddrStatus = 0x40,
@@ -583,6 +583,20 @@ void case_edge_start(Bench &bench, Checks &checks) {
   if (bring_up(bench, checks)) check_run(bench, checks);
 }
 
+void case_check_fail(Bench &bench, Checks &checks) {
+  // the even upper slicer moves 200 mV up once TRAIN has set it, so every +3 reads +1
+  bool checking = bench.run_until(bench.now() + kBringUpLimit, [&] { return bench.top().checking_o; });
+  checks.expect(checking && bench.state() == kTrain, "TRAIN done, full checker awaited");
+  bench.slice().add_slicer_offset(crux::kEvenUpper, 200);
+  bool settled = bench.wait_settled(200 * kUs);
+  checks.expect(settled && bench.state() == kFail && bench.top().fail_o == kFailCheck,
+                std::string("ends in FAIL: ") + kStateNames[bench.state()] + " fail " + std::to_string(int(bench.top().fail_o)));
+  checks.expect(bench.visits(kRun) == 0, "never in RUN");
+  uint32_t status = bench.read(kAddrStatus);
+  checks.expect((status >> 4 & 15) == kFailCheck && (status >> 8 & 1), "status fail code 11 with the MSB checker locked: " +
+                                                                          std::to_string(status >> 4 & 15));
+}
+
 void case_ctrl_live(Bench &bench, Checks &checks) {
   if (!bring_up(bench, checks)) return;
   bench.run_for(10 * kUs);
@@ -648,6 +662,7 @@ const std::map<std::string, std::function<void(Bench &, Checks &)>> kCases = {
     {"reset", case_reset},
     {"ctrl_live", case_ctrl_live},
     {"edge_start", case_edge_start},
+    {"check_fail", case_check_fail},
 };
 
 }  // namespace

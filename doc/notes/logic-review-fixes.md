@@ -27,6 +27,10 @@ threshold.
 | previous tree (hop) | RUN, but sel moves in LOCK | RUN |
 | fixed | RUN at 895 us, sel 5 held through LOCK, 0 errors | RUN at 570 and 546 us |
 
+The case `check_fail` moves the even upper slicer 200 mV up once TRAIN has set it, so that every +3
+of the even bank reads +1. The MSB checker stays locked, the full lock never comes, and the sequencer
+stops in FAIL with code 11 four windows later (514 us on tt) without entering RUN.
+
 The full lock adds 20 to 30 us to bring-up (467, 570, 546 and 726 us on tt, ss_hot, ss_cold and
 ff_cold).
 
