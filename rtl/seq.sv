@@ -210,8 +210,8 @@ module seq
       windows_q     <= '0;
       offset_done_q <= 1'b0;
       trained_q     <= 1'b0;
-      fail_inj_q    <= 1'b1;
-      check_q       <= 1'b0;
+      fail_inj_q      <= 1'b1;
+      check_q         <= 1'b0;
       check_windows_q <= '0;
     end else begin
       state_q       <= state_d;
@@ -258,16 +258,16 @@ module seq
     endcase
   end
 
-  assign phase_start_o  = state_q == SeqPhase;
-  assign load_o         = state_q == SeqReset;
+  assign phase_start_o     = state_q == SeqPhase;
+  assign load_o            = state_q == SeqReset;
   assign checker_restart_o = check_d && !check_q;
-  assign inj_en_o       = (state_q == SeqFail) ? fail_inj_q :
-                          !(state_q == SeqFreq || state_q == SeqOffset);
+  assign inj_en_o          = (state_q == SeqFail) ? fail_inj_q :
+                             !(state_q == SeqFreq || state_q == SeqOffset);
   // a training walk misreads half of one level on purpose
-  assign checker_hold_o = state_q == SeqTrain && !check_q || state_q == SeqRun && thr_track_en_i;
-  assign state_o        = state_q;
-  assign fail_o         = fail_q;
-  assign offset_done_o  = offset_done_q;
-  assign trained_o      = trained_q;
+  assign checker_hold_o    = state_q == SeqTrain && !check_q || state_q == SeqRun && thr_track_en_i;
+  assign state_o           = state_q;
+  assign fail_o            = fail_q;
+  assign offset_done_o     = offset_done_q;
+  assign trained_o         = trained_q;
 
 endmodule
