@@ -164,12 +164,12 @@ def run_bench(params_files, folder):
 
 # TRAINING MODE
 
-def train(params, codes, folder):
+def train(params, codes, folder, baud):
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "logic.log"
     binary = build(folder, log)
     result = subprocess.run(case_command(binary, "train", params, folder / "train.log",
-                                         ("--codes", str(codes))),
+                                         ("--codes", str(codes), "--baud", repr(baud))),
                             capture_output=True, text=True)
     with open(log, "a") as stream:
         stream.write(result.stdout + result.stderr)
@@ -182,6 +182,7 @@ def main(argv=None):
                         help="one parameter file a corner; the cases beyond bring-up use the first")
     parser.add_argument("--train", metavar="PARAMS_FILE", help="bring-up on this file only")
     parser.add_argument("--codes", metavar="OUT_FILE", help="where --train writes the codes")
+    parser.add_argument("--baud", type=float, default=1.25e9, help="symbol rate of --train")
     parser.add_argument("--folder", help="build and run folder (default $SIGNOFF_DIR or build/logic)")
     args = parser.parse_args(argv)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
@@ -190,7 +191,7 @@ def main(argv=None):
         if args.train:
             if not args.codes:
                 parser.error("--train needs --codes")
-            return train(Path(args.train).resolve(), Path(args.codes).resolve(), folder)
+            return train(Path(args.train).resolve(), Path(args.codes).resolve(), folder, args.baud)
         failures, count, broken = run_bench([Path(path).resolve() for path in args.params], folder)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)

@@ -9,7 +9,6 @@ namespace crux {
 
 namespace {
 
-constexpr double kNominalUi = 1.0 / kBaud;
 constexpr double kSetupUi = 0.1;    // demux retiming flop, data change to capturing edge
 constexpr double kHoldUi = 0.1;
 constexpr int kWordLatency = 3;     // clk_fix cycles from hand-off to the word presented at clk_sym
@@ -71,13 +70,13 @@ void prbs7_levels(int *levels) {
   }
 }
 
-Slice::Slice(const Corner &corner, double handoff_ui, uint64_t seed)
-    : corner_(corner), handoff_ui_(handoff_ui), noise_source_(seed), violation_source_(seed + 1) {
+Slice::Slice(const Corner &corner, double handoff_ui, uint64_t seed, double baud)
+    : corner_(corner), baud_(baud), handoff_ui_(handoff_ui), noise_source_(seed), violation_source_(seed + 1) {
   prbs7_levels(pattern_);
   transition_from_ui_ = transition_from(corner_);
   built_ = codes_;
   rebuild_clock();
-  next_reference_ = 0.5 / kReferenceHz;
+  next_reference_ = 8 / baud_;
 }
 
 // CASE HOOKS
@@ -130,7 +129,7 @@ double Slice::ring_mhz(int code) const {
   return corner_.ring_ref_mhz * (1 + corner_.ring_slope_pct_per_code * (code - corner_.ring_ref_code) / 100);
 }
 
-double Slice::data_rate() const { return kBaud * (1 + data_offset_ + data_drift_ * now_); }
+double Slice::data_rate() const { return baud_ * (1 + data_offset_ + data_drift_ * now_); }
 
 double Slice::mean_phase_error_ui(double since) const {
   double sum = 0;
@@ -160,7 +159,7 @@ void Slice::clear_sample_offsets() {
 }
 
 double Slice::handoff_ui() const {
-  return handoff_ui_ + codes_.sel / 4.0 + codes_.fine * corner_.fine_step_ps * 1e-12 / kNominalUi;
+  return handoff_ui_ + codes_.sel / 4.0 + codes_.fine * corner_.fine_step_ps * 1e-12 * baud_;
 }
 
 double Slice::capture_margin_ui(int bank) const {
@@ -179,7 +178,7 @@ double Slice::threshold_mv(Slicer slicer) const {
 
 void Slice::extend_data(double until) {
   while (next_start_ <= until) {
-    double rate = kBaud * (1 + data_offset_ + data_drift_ * next_start_);
+    double rate = baud_ * (1 + data_offset_ + data_drift_ * next_start_);
     Symbol symbol{next_start_, 1 / rate, 0, 0};
     bool paused = next_start_ >= pause_start_ && next_start_ < pause_end_;
     if (!signal_) {
@@ -281,7 +280,7 @@ void Slice::advance_clock(double until) {
   // a drifting rate is followed in steps of 100 ns
   bool drifting = data_drift_ != 0 || ring_drift_ != 0;
   if (!same_clock_codes(codes_, built_) || (drifting && clock_reach_ - built_at_ > 100e-9)) rebuild_clock();
-  extend_data(until + 4 * kNominalUi);
+  extend_data(until + 4 / baud_);
 
   // injection, one pulse for each middle crossing
   if (!stopped_ && built_.inj > 0) {
@@ -326,7 +325,7 @@ void Slice::advance_clock(double until) {
   clock_reach_ = until;
 
   // symbols far behind the clock are no longer sampled
-  while (symbols_.size() > 64 && symbols_[32].start < until - 16 * kNominalUi &&
+  while (symbols_.size() > 64 && symbols_[32].start < until - 16 / baud_ &&
          crossing_symbol_ - first_symbol_ > 32) {
     symbols_.pop_front();
     ++first_symbol_;
@@ -334,7 +333,7 @@ void Slice::advance_clock(double until) {
 }
 
 void Slice::take_samples() {
-  double handoff = handoff_ui_ + built_.sel / 4.0 + built_.fine * corner_.fine_step_ps * 1e-12 / kNominalUi;
+  double handoff = handoff_ui_ + built_.sel / 4.0 + built_.fine * corner_.fine_step_ps * 1e-12 * baud_;
   for (int bank = 0; bank < 2; ++bank) {
     for (double local : clock_->samples(bank)) {
       long index = emitted_sample_[bank];
@@ -365,7 +364,7 @@ void Slice::take_samples() {
 // EVENTS
 
 SliceEvent Slice::next_event() {
-  double step = kLookAheadUi * kNominalUi;
+  double step = kLookAheadUi / baud_;
   for (;;) {
     bool ring_first = !edges_.empty() && edges_.front().first <= next_reference_;
     if (!ring_first && clock_reach_ < next_reference_) {
@@ -376,7 +375,7 @@ SliceEvent Slice::next_event() {
     if (!ring_first) {
       now_ = next_reference_;
       clocks_.ref_clk = !clocks_.ref_clk;
-      next_reference_ += 0.5 / (kReferenceHz * (1 + reference_offset_));
+      next_reference_ += 8 / (baud_ * (1 + reference_offset_));
       update_early();
       return kReferenceEdge;
     }

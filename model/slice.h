@@ -13,7 +13,6 @@
 namespace crux {
 
 constexpr double kBaud = 1.25e9;
-constexpr double kReferenceHz = kBaud / 16;   // clk_word at lock
 
 // Codes from the logic, as its ports give them
 struct SliceCodes {
@@ -43,10 +42,10 @@ enum SliceEvent { kRingEdge, kReferenceEdge };
 class Slice {
  public:
   // handoff_ui: where the even data changes after a clk_fix rising edge at sel 0 and fine 0
-  Slice(const Corner &corner, double handoff_ui, uint64_t seed = 1);
+  Slice(const Corner &corner, double handoff_ui, uint64_t seed = 1, double baud = kBaud);
 
   // CASE HOOKS
-  void set_data_rate(double offset, double drift_per_second);   // relative to kBaud
+  void set_data_rate(double offset, double drift_per_second);   // relative to the baud
   void set_ring_drift(double drift_per_second);                 // free-running frequency
   void set_ring_offset(double offset);
   void set_reference_offset(double offset);
@@ -110,6 +109,7 @@ class Slice {
   uint8_t decide_bits(int bank, double mv) const;
 
   Corner corner_;
+  double baud_;
   double handoff_ui_;
   std::mt19937_64 noise_source_;
   std::normal_distribution<double> noise_{0.0, 2.0};
