@@ -4,6 +4,7 @@ from defaults import DEFAULTS
 from sim import BenchError
 from measure import MeasureError
 from measure import budget, prbs, wave
+from measure.eye import eye_centre
 from model_blocks.runs import SAMPLES_PER_UI, crux_model
 
 # MODEL RUN
@@ -24,7 +25,8 @@ def model_wave(corner, front, ui):
 
 
 def sampled(corner, t, out, symbols, ui, sel, fine, pdtrim, centre):
-    """Settled sampling instants of both banks: (instants, levels, bank) sorted by time."""
+    """Settled sampling instants of both banks in time order: (instants, levels, banks, offsets
+    from the eye centre)."""
     crossings = wave.crossings(t, out, 0.0, "both")
     crossings = crossings[crossings < t[-1] - 2 * ui]
     clock = crux_model.Clock(corner, ui, 0.0, phase_sel=sel, fine=fine, pdtrim=pdtrim)
@@ -47,7 +49,6 @@ def sampled(corner, t, out, symbols, ui, sel, fine, pdtrim, centre):
 
 def model_centre(t, out, symbols, ui):
     """Delay from a symbol's source edge to the centre of the model's eye."""
-    from measure.eye import eye_centre
     first = (MODEL_PERIODS // 2) * prbs.PERIOD
     window = (first, len(symbols) - 8)
     centre, _ = eye_centre(t, out, ui, symbols, 0.0, window, np.arange(0, 4 * SAMPLES_PER_UI) * ui / SAMPLES_PER_UI)

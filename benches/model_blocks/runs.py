@@ -19,31 +19,31 @@ from model import crux_model  # noqa: E402
 
 # RING RUNS
 # Every ring run is the lane's clock-path deck with injection off and the data 3% slow, as in
-# clock_path.free_running, so that the ring's frequency at a code is the one the lane's search
-# reads. Codes change by register-like steps within one run, and each window is read after the
-# ring's swing loop has settled.
-# A code step upsets the ring's 10 pF bias node for tens of ns, so each code gets a run of its
-# own from the operating point. The frequency holds from about 6 ns: at tt, code 320 read
-# 737.09 MHz from 8 to 20 ns and 736.96 MHz from 22 to 34 ns.
-# The data edges move a reading by up to 0.2% from window to window, so the reference code is read
-# over the lane's own window (clock_path.FREE_FROM to FREE_STOP), and the search codes, which only
-# place it, over a shorter one. The slope is that of a parabola through every code read.
+# clock_path.free_running, so that the ring reads at a code what the lane's search reads there.
+# A ring code step upsets the ring's bias node for tens of ns, so each ring code gets a run of
+# its own, while fine and pdtrim, which the ring does not see, step within a run. The frequency
+# holds from about 6 ns after the operating point (schematic, tt: code 320 read 737.09 MHz from
+# 8 to 20 ns and 736.96 MHz from 22 to 34 ns). The data edges move a reading by up to 0.2% from
+# one window to the next, so the reference code is read over the lane's own window, and the search
+# codes, which only place it, over a shorter one. The slope is that of a parabola through every
+# code read.
 RING_WINDOW_FROM = 8e-9
 SEARCH_STOP = 16e-9
 SEARCH_CODES = (0, 160, 320)  # code 0 also shows that the lowest code runs
 REF_SWITCH = 24e-9            # fine 0 and pdtrim 0 before, fine 7 and pdtrim 15 after
 REF_STOP = clock_path.FREE_STOP
 SWITCH_SETTLE = 2e-9
-DECISION_READ = 150e-12
+DECISION_READ = 20e-12
+BANK_CLOCK_LOAD = 60e-15      # each bank on clk_e and clk_o, as the lane's fine table loads them
 BIT_EDGE = 50e-12
 
 # SINGLE PULSES
 KICKS = 8
-KICK_SPACING_UI = 10.125      # each pulse lands an eighth of a UI later on the ring
+KICK_SPACING_UI = 8.125       # each pulse lands an eighth of a UI later on the ring
 KICK_FIRST_EDGE = 7e-9
 KICK_SETTLE_UI = 2.0          # ring edges skipped after a pulse
 KICK_LEVEL = 3                # isolated -3 to +3 transitions
-RING_SETTLE_KICK = 12e-9     # first transition; the ring holds its frequency from about 6 ns
+RING_SETTLE_KICK = 11e-9      # first transition; the ring holds its frequency from about 6 ns
 
 # FRONT END
 SAMPLES_PER_UI = 64          # the model's step, and the pad wave's
@@ -55,12 +55,12 @@ FIT_BAND = (20e6, 2.5e9)
 # THRESHOLDS
 # Four slicers with their DACs behind the CTLE at rest: codes -80, 0 and +80 with range 0 and
 # +40 with range 1. Each input ramps over +-RAMP_SPAN about RAMP_RATIO times its DAC's own output
-# in RAMP_CLOCKS, which holds transfer ratios from 0.95 to 1.15 at 200 mV.
+# in RAMP_CLOCKS, which holds transfer ratios from 0.93 to 1.27 at 210 mV (1.6 mV a clock).
 THRESHOLD_CODES = ((-80, 0), (0, 0), (80, 0), (40, 1))
-RAMP_RATIO = 1.05
-RAMP_SPAN = 0.02
+RAMP_RATIO = 1.1
+RAMP_SPAN = 0.035
 ZERO_SPAN = 0.008
-RAMP_CLOCKS = 50
+RAMP_CLOCKS = 45
 RAMP_LEAD_CLOCKS = 4
 
 # DECKS
@@ -89,8 +89,9 @@ def replace_instance(text, label, line):
     return pattern.sub(lambda _: line, text)
 
 
-def ring_deck(env, cells, name, ring_steps, fine_steps, trim_steps, stop, saves):
-    """Clock path with injection off and the ring, fine and pdtrim codes stepped over the run."""
+def ring_deck(env, cells, name, ring_steps, fine_steps, trim_steps, stop, saves, banks=False):
+    """Clock path with injection off and the ring, fine and pdtrim codes stepped over the run;
+    with `banks`, clk_e and clk_o carry the banks' load."""
     codes = {"ring": 0, "inj": 0, "pw": DEFAULTS["pw"], "pdtrim": 0, "sel": 0, "fine": 0}
     baud = env["baud"] * (1 - clock_path.FREE_DETUNE)
     count = int(np.ceil((stop - clock_path.LAUNCH) * baud)) + 1
@@ -107,15 +108,17 @@ def ring_deck(env, cells, name, ring_steps, fine_steps, trim_steps, stop, saves)
     text = replace_instance(text, "xpd", instance(cells, "xpd", "phase_det", {
         "tap_p": "tap_p", **{f"pdtrim{bit}": f"pdtrim{bit}" for bit in range(4)}, "ibias": "ib_pulse",
         **phases, "early": "early", **supply}))
-    sources = ["* CODES"]
+    sources = ["* CODES AND LOADS"]
     sources += stepped_bits("ring", 9, ring_steps, env["vdd"])
     sources += stepped_bits("fine", 3, fine_steps, env["vdd"])
     sources += stepped_bits("pdtrim", 4, trim_steps, env["vdd"])
+    if banks:
+        sources += [f"cl_{clock} {clock} 0 {BANK_CLOCK_LOAD:.3e}" for clock in ("clk_e", "clk_o")]
     text = text.replace("\n.control\n", "\n" + "\n".join(sources) + "\n\n.control\n", 1)
     return text, launch, baud, path
 
 
-def kick_driver(path, edges, vdd_unused=None):
+def kick_driver(path, edges):
     """pam4_driver subckt that sits at -KICK_LEVEL and swaps sign at each time of `edges`."""
     shape = (1.0 - np.cos(np.pi * np.arange(driver.EDGE_POINTS + 1) / driver.EDGE_POINTS)) / 2.0
     offsets = (np.arange(driver.EDGE_POINTS + 1) / driver.EDGE_POINTS - 0.5) * driver.EDGE_FULL
@@ -317,7 +320,7 @@ def ring_rising(path):
 
 def frequency(edges, start, stop, what):
     edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < 4:
+    if len(edges) < 3:
         raise BenchError(f"{what}: {len(edges)} ring edges from {start * 1e9:.0f} to {stop * 1e9:.0f} ns, "
                          "the ring does not run")
     periods = np.diff(edges)
@@ -359,7 +362,7 @@ def reference_run(env, cells, code, log):
     name = f"ring_ref_{code}"
     saves = ["ph0p", "ph0n", "clk_e", "early", "pulse_p", "cp", "cn", "xpd.clk"]
     text, launch, baud, path = ring_deck(env, cells, name, [(0, code)], [(0, 0), (REF_SWITCH, 7)],
-                                         [(0, 0), (REF_SWITCH, 15)], REF_STOP, saves)
+                                         [(0, 0), (REF_SWITCH, 15)], REF_STOP, saves, banks=True)
     run(text, name, env, log)
     record = wave.read_wrdata(path, saves)
     edges = ring_rising(path)
@@ -383,10 +386,11 @@ def reference_run(env, cells, code, log):
             raise BenchError(f"ring code {code}: {len(inside)} pulses from {start * 1e9:.0f} ns")
         crossing = np.array([data[data < pulse][-1] for pulse in inside[:-1]])
         sample = np.array([samples[samples > pulse][0] for pulse in inside[:-1]])
-        # A decision settles about 150 ps after its sampling clock, which can come after the next
-        # pulse has started, so it is read there unless the next sampling clock comes first
+        # A decision takes 150 to 300 ps to reach early after its sampling clock, often after the
+        # next pulse has started, so it is read just after the next sampling clock, where it has
+        # settled and the next one has not arrived yet
         following = np.array([samples[samples > pulse][0] for pulse in inside[1:]])
-        early = wave.sample(*record["early"], np.minimum(sample + DECISION_READ, following - 10e-12)) > half
+        early = wave.sample(*record["early"], following + DECISION_READ) > half
         detections[which] = (crossing, sample, early)
     return {"f_ref": f_ref, "edges": edges, "delays": delays, "detections": detections}
 
