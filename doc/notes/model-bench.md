@@ -54,7 +54,36 @@ Notes on the method:
 Schematic, `make params` at this commit (`python3 benches/model.py --corner CORNER --params
 model/params/CORNER.txt`).
 
-PARAMETER_TABLE
+| key | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| ctle_dc_gain_db | -0.4528 | -0.1418 | 0.3596 | -0.6805 |
+| ctle_zero_hz | 580 MHz | 440 MHz | 482 MHz | 787 MHz |
+| ctle_pole1_hz | 915 MHz | 773 MHz | 799 MHz | 1090 MHz |
+| ctle_pole2_hz | 6837 MHz | 4177 MHz | 6507 MHz | 11815 MHz |
+| slicer_offset_even_middle_mv | -0.2186 | -0.2195 | -0.1992 | -0.2173 |
+| dac_step_mv | 2.496 | 2.390 | 2.376 | 2.596 |
+| dac_range_offset_lsb | 41.668 | 41.703 | 41.518 | 41.462 |
+| dac_ratio | 1.105 | 1.076 | 1.090 | 1.131 |
+| dac_ratio_range | 1.106 | 1.077 | 1.091 | 1.138 |
+| ring_offset_pct | -0.04431 | -0.01887 | 0.03475 | 0.02859 |
+| lock_range_above_pct | 1.409 | 1.671 | 1.659 | 1.165 |
+| lock_range_below_pct | 1.622 | 1.978 | 2.033 | 1.503 |
+| crossing_edge_ui | 0.207 | 0.2101 | 0.2023 | 0.2165 |
+| pulse_delay_ps | 446.2 | 582.4 | 561.2 | 368.4 |
+| clock_delay_ps | 1031.0 | 1296.9 | 1350.1 | 813.3 |
+| pd_offset_ps | 361.7 | 401.0 | 455.3 | 339.5 |
+| pd_trim_step_ps | 9.500 | 8.397 | 10.479 | 9.251 |
+| fine_step_ps | 37.791 | 36.750 | 52.202 | 32.035 |
+| ring_ref_code | 179.0 | 229.0 | 299.0 | 139.0 |
+| ring_ref_mhz | 625.6 | 624.9 | 627.3 | 623.3 |
+| ring_slope_pct_per_code | 0.1333 | 0.1084 | 0.1082 | 0.1502 |
+| ring_stop_code | 0 | 0 | 0 | 0 |
+| eye_outer_mv | 199.2 | 239.9 | 245.0 | 170.8 |
+| eye_inner_mv | 65.972 | 78.769 | 79.452 | 55.980 |
+| eye_isi_mv | 0.2012 | 4.303 | 2.599 | 1.224 |
+| eye_width_ui | 0.845 | 0.765 | 0.765 | 0.805 |
+
+The six slicer offsets are equal (one cell), so one row stands for them.
 
 ## Figures
 
@@ -67,7 +96,20 @@ middle slicers at +-8 LSB, the 56 codes in the sweep order of phase_search, and 
 widest error-free run. The phase errors are from the centre of the 1e-12 opening of all three eyes,
 late positive.
 
-FIGURE_TABLE
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| margin_ui | 0.492 | 0.480 | 0.472 | 0.538 |
+| phase_err_default_ui (sel 0, fine 0) | +0.364 | -0.131 | -0.094 | -0.006 |
+| PHASE's choice (sel, fine) | 2, 2 | 4, 2 | 3, 6 | 3, 6 |
+| phase_err_phase_ui | -0.038 | -0.039 | +0.047 | -0.013 |
+| dac_excursion_pct (upper code over 127) | 37.8 | 50.4 | 48.8 | 29.9 |
+| worst eye at the CTLE output, front run (mV) | 131.6 | 148.9 | 153.8 | 110.5 |
+| cpu_min (ngspice, all block runs) | 4.97 | 5.38 | 4.46 | 6.05 |
+
+The CPU figures were measured while the machine carried a load of 4.5 to 5 from other work, and
+the same runs took 3.8 minutes at tt on a quieter machine. ff_cold came out at 6.05 minutes, just
+over the bench's 6. doc/plots/bathtub_tt.png is the tt bathtub at PHASE's choice, made by
+`make bathtub-plot` (benches/plot_bathtub.py) from model/params/tt.txt and a front run at tt.
 
 ## Open points
 
@@ -75,12 +117,14 @@ FIGURE_TABLE
   ramp about the CTLE's output common mode at rest through 1 kohm and four slicers share one clock.
   The th_dac bench drives the slicer from the CTLE itself. The two have not been compared at one
   commit yet, so this is not yet a finding on the DAC.
-- The single-pulse ranges are wider than the lock bench's. At tt they give 1.08% above and 1.56%
-  below, where the lock bench's CI run of 4e6f749 read 1.08% and 2.27% on an older ring
-  (clock-lock-bench-range.md), and at ss_cold s is half as large again as at tt. A pulse that
-  meets a quiet ring may move it further than one among the pattern's pulses, so the lock bench
-  remains the judge of the range.
-- PHASE on the model leaves up to 0.06 UI of phase error, above the 0.03 UI in the budget (DR-3).
-  The fine step reads 33 to 52 ps (0.04 to 0.066 UI), so the six fine steps of a sel code span
-  more than its 0.25 UI and the sweep steps back at each sel change, and the middle of the
-  error-free run in code order is not its middle in time.
+- The single-pulse strength depends on how long the ring recovers between pulses. At tt, pulses
+  10.125 UI apart gave s = 0.026 UI and p = -0.005 UI (1.08% above, 1.56% below), and 8.125 UI
+  apart, as committed, s = 0.030 UI and p = -0.002 UI (1.41% and 1.62%). The lock bench's CI run
+  of 4e6f749 read 1.08% and 2.27% at tt on an older ring (clock-lock-bench-range.md). The
+  strength is therefore known to about 15%, and the lock bench remains the judge of the range.
+- PHASE on the model leaves up to 0.047 UI of phase error, above the 0.03 UI in the budget
+  (DR-3). The fine step reads 32 to 52 ps (0.04 to 0.065 UI), so the six fine steps of a sel code
+  span 0.24 to 0.39 UI against its 0.25 UI. At ss_cold the sweep steps back by 0.14 UI at each sel
+  change, and the middle of the error-free run in code order is not its middle in time.
+- The clock delay moves by about 0.13 UI when the banks' 60 fF is put on clk_e and clk_o (tt,
+  926 ps without, 1031 ps with), so the clocks' real load matters to the phase figures.
