@@ -19,10 +19,6 @@ DEFAULT_PARAMS = [ROOT / "model" / "params" / f"{corner}.txt" for corner in CORN
 MODEL_SOURCES = ("corner.cpp", "thresholds.cpp", "clock.cpp", "demux.cpp", "slice.cpp", "dpi.cpp")
 JOBS = 2
 
-# Where the even data changes after a clk_fix rising edge at sel 0 and fine 0 (UI), from the lane
-# bench logs at each corner (schematic, two runs of each corner averaged), as in
-# tests/test_rtl_phase_table.py. The corner files do not carry it yet.
-HANDOFF_UI = {"tt": 0.815, "ss_hot": 1.0495, "ss_cold": 1.0435, "ff_cold": 0.653}
 
 # These run on every file, the others on the first
 EACH_FILE = ("bring_up", "slicer_offset_fast")
@@ -65,21 +61,8 @@ def build(folder, log):
 
 # RUNS
 
-def corner_of(params):
-    """The corner a parameter file belongs to, from SIGNOFF_CORNER or its name."""
-    stem = Path(params).stem
-    for corner in sorted(HANDOFF_UI, key=len, reverse=True):
-        if stem == corner or stem.endswith("_" + corner):
-            return corner
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner in HANDOFF_UI:
-        return corner
-    raise BenchError(f"no corner known for {params}; name the file after its corner")
-
-
 def case_command(binary, case, params, log, extra=()):
-    return [str(binary), "--params", str(params), "--case", case,
-            "--handoff", str(HANDOFF_UI[corner_of(params)]), "--log", str(log), *extra]
+    return [str(binary), "--params", str(params), "--case", case, "--log", str(log), *extra]
 
 
 def parse_result(output, case):

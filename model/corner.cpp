@@ -43,6 +43,7 @@ const Key kKeys[] = {
     {"pd_offset_ps", &Corner::pd_offset_ps, kAny},
     {"pd_trim_step_ps", &Corner::pd_trim_step_ps, kPositive},
     {"fine_step_ps", &Corner::fine_step_ps, kPositive},
+    {"handoff_ps", &Corner::handoff_ps, kNonNegative},
     {"ring_ref_code", &Corner::ring_ref_code, kNonNegative},
     {"ring_ref_mhz", &Corner::ring_ref_mhz, kPositive},
     {"ring_slope_pct_per_code", &Corner::ring_slope_pct_per_code, kAny},

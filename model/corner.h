@@ -35,6 +35,7 @@ struct Corner {
   double pd_offset_ps;               // phase_det sampling instant after injection, pdtrim 0
   double pd_trim_step_ps;
   double fine_step_ps;
+  double handoff_ps;                 // even data change after a clk_fix rising edge, sel 0 and fine 0
 
   // RING AGAINST ITS CODE, injection off: f = ring_ref_mhz (1 + slope (code - ring_ref_code) / 100)
   double ring_ref_code;

@@ -70,8 +70,8 @@ void prbs7_levels(int *levels) {
   }
 }
 
-Slice::Slice(const Corner &corner, double handoff_ui, uint64_t seed, double baud)
-    : corner_(corner), baud_(baud), handoff_ui_(handoff_ui), noise_source_(seed), violation_source_(seed + 1) {
+Slice::Slice(const Corner &corner, uint64_t seed, double baud)
+    : corner_(corner), baud_(baud), handoff_ui_(corner.handoff_ps * 1e-12 * baud), noise_source_(seed), violation_source_(seed + 1) {
   prbs7_levels(pattern_);
   transition_from_ui_ = transition_from(corner_);
   built_ = codes_;

@@ -41,8 +41,7 @@ enum SliceEvent { kRingEdge, kReferenceEdge };
 // injection-locked ring, clk_buf, the slicers and their DACs, the demux and phase_det.
 class Slice {
  public:
-  // handoff_ui: where the even data changes after a clk_fix rising edge at sel 0 and fine 0
-  Slice(const Corner &corner, double handoff_ui, uint64_t seed = 1, double baud = kBaud);
+  Slice(const Corner &corner, uint64_t seed = 1, double baud = kBaud);
 
   // CASE HOOKS
   void set_data_rate(double offset, double drift_per_second);   // relative to the baud
@@ -110,7 +109,7 @@ class Slice {
 
   Corner corner_;
   double baud_;
-  double handoff_ui_;
+  double handoff_ui_;                // the corner's hand-off at sel 0 and fine 0
   std::mt19937_64 noise_source_;
   std::normal_distribution<double> noise_{0.0, 2.0};
   std::mt19937_64 violation_source_;

@@ -44,18 +44,6 @@ def test_garbled_or_missing_output_is_no_result(output):
     assert logic.parse_result(output, "drift") is None
 
 
-def test_corner_from_the_file_name():
-    assert logic.corner_of("model/params/ss_hot.txt") == "ss_hot"
-    assert logic.corner_of("tests/cases/logic_corner_ff_cold.txt") == "ff_cold"
-    assert logic.corner_of("tt.txt") == "tt"
-
-
-def test_unknown_corner_is_an_error(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    with pytest.raises(logic.BenchError):
-        logic.corner_of("other.txt")
-
-
 def test_every_case_counted():
     runs = logic.cases(PARAMS)
     for case in logic.EACH_FILE:

@@ -39,7 +39,6 @@ int signed_code(uint8_t code) { return static_cast<int8_t>(code); }
 
 struct Options {
   std::string params, case_name, log, codes, trace;
-  double handoff_ui = 0.815;
   double baud = crux::kBaud;
 };
 
@@ -48,7 +47,7 @@ class Bench {
   Bench(const Options &options)
       : options_(options),
         corner_(crux::read_corner(options.params)),
-        slice_(corner_, options.handoff_ui, 1, options.baud),
+        slice_(corner_, 1, options.baud),
         log_(options.log.empty() ? "/dev/null" : options.log, std::ios::app) {
     crux::dpi_attach(&slice_);
     context_.commandArgs(0, static_cast<const char **>(nullptr));
@@ -674,7 +673,6 @@ int main(int argc, char **argv) {
     std::string key = argv[i], value = argv[i + 1];
     if (key == "--params") options.params = value;
     else if (key == "--case") options.case_name = value;
-    else if (key == "--handoff") options.handoff_ui = std::stod(value);
     else if (key == "--baud") options.baud = std::stod(value);
     else if (key == "--log") options.log = value;
     else if (key == "--codes") options.codes = value;

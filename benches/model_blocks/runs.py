@@ -360,9 +360,10 @@ def reference_run(env, cells, code, log):
     """Ring at the reference code: its frequency, clk_e after ph0 at fine 0 and 7, and for each
     pulse at pdtrim 0 and 15 its CTLE crossing, phase_det's sampling clock and its decision."""
     name = f"ring_ref_{code}"
-    saves = ["ph0p", "ph0n", "clk_e", "early", "pulse_p", "cp", "cn", "xpd.clk"]
+    saves = ["ph0p", "ph0n", "clk_e", "early", "pulse_p", "cp", "cn", "xpd.clk", "clk_fix", "msb_probe"]
     text, launch, baud, path = ring_deck(env, cells, name, [(0, code)], [(0, 0), (REF_SWITCH, 7)],
                                          [(0, 0), (REF_SWITCH, 15)], REF_STOP, saves, banks=True)
+    text = text.replace("\n.control\n", "\n" + data_probe(cells) + "\n.control\n", 1)
     run(text, name, env, log)
     record = wave.read_wrdata(path, saves)
     edges = ring_rising(path)
@@ -392,7 +393,30 @@ def reference_run(env, cells, code, log):
         following = np.array([samples[samples > pulse][0] for pulse in inside[1:]])
         early = wave.sample(*record["early"], following + DECISION_READ) > half
         detections[which] = (crossing, sample, early)
-    return {"f_ref": f_ref, "edges": edges, "delays": delays, "detections": detections}
+    # even data against clk_fix at fine 0
+    start, stop = windows[0]
+    fixed = wave.crossings(*record["clk_fix"], half, "rise")
+    fixed = fixed[(fixed >= start) & (fixed <= stop)]
+    change = wave.crossings(*record["msb_probe"], half, "both")
+    change = change[(change > fixed[0]) & (change <= stop)]
+    if len(change) < 4:
+        raise BenchError(f"ring code {code}: {len(change)} data changes at the probe from {start * 1e9:.0f} ns")
+    before = fixed[np.searchsorted(fixed, change) - 1]
+    handoff = circular_lag(change, before, period)
+    return {"f_ref": f_ref, "edges": edges, "delays": delays, "detections": detections, "handoff": handoff}
+
+
+def data_probe(cells):
+    """A middle slicer on clk_e with its decoder, to time the even data against clk_fix."""
+    supply = {"vdd": "vdd", "vss": "0"}
+    return "\n".join([
+        "* DATA TIMING PROBE",
+        instance(cells, "xs_probe", "slicer", {"in_p": "cp", "in_n": "cn", "th_p": "cm_ref", "th_n": "cm_ref",
+                                                "clk": "clk_e", "q": "q_probe", "qb": "qb_probe", **supply}),
+        instance(cells, "xdec_probe", "therm_dec", {"t_hi": "0", "t_mid": "q_probe", "t_lo": "vdd",
+                                                    "msb": "msb_probe", "lsb": "lsb_probe", **supply}),
+        "cl_msb_probe msb_probe 0 10f",
+        ""])
 
 
 def kick_response(env, edges, crossings, log):
@@ -644,6 +668,8 @@ def measure_corner(env, cells, log, pool):
     period = 1 / f_ref
     delays = ref["delays"]
     parameters["clock_delay_ps"] = delays[0] * 1e12
+    parameters["handoff_ps"] = ref["handoff"] * 1e12
+    log(f"even data changes {ref['handoff'] * 1e12:.0f} ps after a clk_fix rising edge at sel 0 and fine 0")
     parameters["fine_step_ps"] = ((delays[1] - delays[0]) % period) / 7 * 1e12
     scale = ui / (1 + x_ref / 100)
     # The samplers take stage 3, which crosses 0.75 UI after stage 0, and read early before its

@@ -58,6 +58,7 @@ forward step skips is emitted at the pulse.
 | clock_delay_ps | ps | t_clock, ring phase to the sampling edge |
 | pd_offset_ps, pd_trim_step_ps | ps | phase_det instant at pdtrim 0, and its step |
 | fine_step_ps | ps | t_fine |
+| handoff_ps | ps | where the even data changes after a clk_fix rising edge at sel 0 and fine 0 |
 | ring_ref_code, ring_ref_mhz | | a ring code and its free-running frequency, injection off |
 | ring_slope_pct_per_code | % | change of that frequency a code, f = f_ref (1 + slope (code - code_ref) / 100) |
 | ring_stop_code | | the lowest code at which the ring runs |
