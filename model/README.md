@@ -3,8 +3,8 @@
 The model is a C++ library (`build/libcrux_model.so`, built by `make -C model`) with one header and
 source for each part of the receiver. Its parameters are one plain struct a corner (`corner.h`),
 read from a key = value file in which every key appears exactly once. Python reaches it through
-ctypes (`crux_model.py`), and an EDA tool through the IBIS-AMI entry points. DPI-C for the logic
-bench is still to come.
+ctypes (`crux_model.py`), an EDA tool through the IBIS-AMI entry points, and the logic bench
+through DPI-C (`dpi.cpp`, around the slice model in `slice.h` and `slice.cpp`).
 
 ## Parts
 
@@ -66,8 +66,9 @@ forward step skips is emitted at the pulse.
 | eye_isi_mv | mV | half the peak-to-peak spread of a level from the pattern |
 | eye_width_ui | UI | width of the worst eye at its threshold |
 
-`tests/cases/model_corner.txt` holds round test values, not a corner's. The make target that
-writes a corner's file from its block runs comes later.
+`tests/cases/model_corner.txt` holds round test values, not a corner's. A corner's file comes from
+the model bench's block runs (`benches/model_blocks/runs.py`) on the netlist that the lane uses, and
+`make params` writes the four corners' files to `params/`, which the logic bench reads.
 
 ## IBIS-AMI
 
@@ -85,9 +86,10 @@ less half a UI, as the IBIS-AMI convention places them, and the list ends with -
   acquisition read 0.075, 0.086 and 0.103 UI (model, `measure.clock.ddj_banks_ui`), where the plan
   gives 0.057, 0.066 and 0.085 UI. The plan's model and its conventions are not recorded, so the
   cause is not known yet.
-- The single-pulse phase shift that the architecture names as the source of the injection strength
-  is s sin(2 pi e) here. The file takes the two sides of the lock range instead, which gives s and p
-  directly, until the make target that runs the blocks decides which it measures.
+- The injection strength comes from single injected pulses: the ring's phase shift against the
+  phase at which each pulse meets it, fitted to p - s sin(2 pi (e + d)), gives s, p and the pulse
+  delay. At tt, pulses 10.125 UI apart gave s = 0.026 and 8.125 UI apart s = 0.030, so the strength
+  is known to about 15% (notes/model-bench.md).
 - The lock bench's three-phase fit (`measure.lock.side_ranges_pct`) run on the model, with data
   offsets of 0 and +-0.8% and no dispersion, reads 1.61 and 0.94% for a file of 1.4 and 1.0%, and
   1.26 and 1.16% for 1.2 and 1.2% (model, six PRBS7 periods after six of acquisition). The ring
