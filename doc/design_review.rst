@@ -26,8 +26,9 @@ Plan review
      - breaks the DDJ row and the lane in operation
      - FREQ runs with injection off, to one count (0.1%). LOCK needs 1024 +- 1 for four windows and
        the checker locked. LOCK and RUN track phase_det, one LSB a window.
-     - The lane bench finds its ring code with injection off (bisection on the free-running
-       frequency). The logic cases come with the logic and are not covered yet.
+     - The logic bench's lock_no_injection case (inj = 0 and the ring 0.25% off in LOCK must end in
+       FAIL with the LOCK code) and its drift case. The lane takes its ring code from FREQ run by
+       the logic on the model with injection off.
    * - DR-2
      - Every middle crossing injects, and inner-to-outer transitions cross zero a quarter of an
        edge early or late. At a lock range of exactly 1% the DDJ is 0.06 to 0.11 UI for edges of
@@ -42,23 +43,26 @@ Plan review
        0.4 UI spread, so no single code centres it.
      - breaks the margin row and the lane at ss_hot or ff_cold
      - A PHASE state sweeps phase_sel and a 3-bit fine delay of at least 0.25 UI.
-     - The lane bench measures the clock against the eye centre in its training run at its own
-       corner and sets phase_sel and fine. The PHASE state comes with the logic.
+     - The PHASE state in the logic (phase_search) sets phase_sel and fine in every bring_up case
+       and in edge_start; the model bench prints the phase error with the default codes and
+       after PHASE (phase_err_default_ui, phase_err_phase_ui), and the lane runs on those codes.
    * - DR-4
      - The margin budget did not add up: with slow edges the worst PAM4 eye is 0.47 UI, and a
        50 mVppd eye leaves too little for threshold error and noise.
      - breaks the margin row at every corner
      - CTLE edges at most 0.35 UI so the worst eye is at least 0.62 UI, an 80 mVppd eye target at
        ss, separate p and n converters for the two banks.
-     - eye worst_mv at every corner. The margin row comes with the model and is not covered yet.
+     - eye worst_mv at every corner, and the model bench's margin_ui (model_margin) at every
+       corner.
    * - DR-5
      - Training walks the upper slicer to the outer level. At 0 dB CTLE gain the outer level is
        378 mV and with offset exceeds the DAC's span, so training fails at every corner.
      - breaks the lane at every corner
      - The CTLE's outer level is held at 150 to 300 mV, and the th_dac span is at least the
        largest outer level plus 50 mV.
-     - The eye bench prints the outer level at every corner. The DAC span is reported from the
-       th_dac block run. The logic case at the span limit comes with the logic.
+     - The eye bench prints the outer level at every corner, the model bench prints the upper
+       code's excursion against the DAC span (dac_excursion_pct), and the logic bench's span_limit
+       case trains with the outer level 50 mV inside the span with the range bits on.
    * - DR-6
      - Walking threshold codes from zero at one step a word clock costs 105 to 220 CPU minutes for
        30 mismatch samples.
@@ -152,13 +156,15 @@ blocks were designed, and the demultiplexer fix that the first round asked for w
      - high
      - A pair-order bit in deser12 from the same table as edge. Until the logic exists, the lane
        decoder tries both bank orders and word lags.
-     - measure/errors.py bank_errors and its tests. deser12 comes with the logic.
+     - deser12's pair-order bit from phase_table (tests/cases/deser12_tb.sv and every logic bench
+       case that reaches RUN); measure/errors.py bank_errors still tries both orders in the lane.
    * - CR-6
      - A PHASE sweep that sees the reversed half as errors cuts the error-free window at the
        boundary and centres up to 0.125 UI off.
      - high
      - As CR-5, with the checker relocking after each step.
-     - Comes with the logic, not covered yet.
+     - phase_search restarts the checker at each code (bring_up and edge_start cases, and the
+       unit bench tests/cases/phase_search_tb.sv).
    * - CR-7
      - The stage after the retiming flop changed with the edge choice, racing the divider clocks.
      - high
@@ -176,7 +182,9 @@ blocks were designed, and the demultiplexer fix that the first round asked for w
        cannot hold a table per corner.
      - medium
      - One table for all corners in the logic, or a measured choice.
-     - Comes with the logic, not covered yet.
+     - rtl/phase_table.sv, one table, tested against the corners' hand-off in
+       tests/test_rtl_phase_table.py; every bring_up case checks the demux capture margin at the
+       trained code on its corner's file.
    * - CR-10
      - The block budgets were not updated for the change: clk_buf about 1.3 mW, bias 0.30 mW.
      - low (energy stretch row)
@@ -205,28 +213,36 @@ These cases were found by reading the plan and the specification. Each held for 
      - After FREQ, hold the centred code with injection on and trim phase_det's sampling delay
        until it balances, then track. The lock bench is to measure the untrimmed offset for the
        model.
-     - Not built yet: comes with the logic and the model (pending).
+     - The logic bench's detector_offset case (phase_det 120 ps early at pdtrim 0, trained off its
+       rail, zero errors). The transistor phase_det still decides wrongly at ss_cold (FL-3,
+       pending), and the model bench's phase_det figures agree with the model's rule for only part
+       of the pulses (notes/model-bench.md).
    * - SR-2
      - A pause in the data during RUN leaves phase_det on its last bit, so the loop steps the ring
        code one way every window until it leaves the lock range, and nothing brings it back.
      - high
      - Hold the ring code in a window without enough middle transitions. In RUN, re-centre with
        injection off when the reference count leaves 1024 +- 1.
-     - Not built yet: comes with the logic (pending).
+     - Replaced by CP-1. The logic bench's pause (40 us without data in RUN) and drift cases.
    * - SR-3
      - With 45 mV of slicer offset a middle slicer misreads inner symbols, the checker never locks
        and LOCK times out before TRAIN can remove the offset.
      - high
      - Before checker lock, centre each middle slicer where its ones density is one half and use
        that code as zero in LOCK and PHASE. A logic case with 50 mV of offset.
-     - Not built yet: comes with the logic and the threshold bench (pending).
+     - Replaced by CP-2. The logic bench's slicer_offset and slicer_offset_fast cases (50 mV on the
+       middle slicers, the data 0.1% fast and the ring one count low).
    * - SR-4
      - Phase and thresholds are frozen in RUN, so a part trained at -40 C that warms to 125 C
        moves its sampling point and thresholds past their margins.
      - medium
      - Track phase and thresholds in RUN with a monitor slicer. Runs that train at one end of the
        temperature range and count errors at the other.
-     - Still open and listed in signoff/pending.
+     - The threshold half: thr_adapt tracks in RUN when thr_track_en is set (ctrl_live case), but
+       its walk misreads about 0.8% of the symbols on live data (notes/logic-review-fixes.md), so
+       it is off by default. `make params-sr4` trains on the model at ss_cold and runs at ss_hot
+       and the reverse (notes/model-temperature.md). The phase half and a monitor slicer stay open
+       (signoff/pending).
    * - SR-5
      - phase_sel and fine move the slicer outputs through a whole bank period against a fixed
        demultiplexer edge, so some codes violate setup or hold at some corner.
@@ -415,14 +431,15 @@ Review of the changed plan
      - breaks the drift case
      - RUN leaves only on an error of 3 counts or more in two windows in a row; LOCK accepts
        1024 +- 2.
-     - Comes with the logic (pending).
+     - The logic bench's drift (1% over 2 ms, 0.1% data offset, zero errors and no return to FREQ)
+       and reentry cases; the planted fault tests/faults/fll_run_exit_one_count.patch fails them.
    * - CP-2
      - OFFSET aimed the middle slicers at a ones density of one half, but at a fixed phase the MSB
        density is 64/127 for any threshold.
      - bring-up fails on some dies
      - OFFSET at first bring-up only, with the ring detuned so the phase slips, to 64/127 over
        whole pattern periods.
-     - Comes with the logic (pending).
+     - The logic bench's slicer_offset and slicer_offset_fast cases.
    * - CP-3
      - A step every three word clocks against a 40 ns DAC plus the slicer-to-logic latency cycles
        the walk over 3 to 5 LSB.
