@@ -574,7 +574,8 @@ KEYS = [
                     for slicer in ("upper", "middle", "lower")]
      + ["dac_step_mv", "dac_range_offset_lsb", "dac_ratio", "dac_ratio_range"]),
     ("CLOCK", ["ring_offset_pct", "lock_range_above_pct", "lock_range_below_pct", "crossing_edge_ui",
-               "pulse_delay_ps", "clock_delay_ps", "pd_offset_ps", "pd_trim_step_ps", "fine_step_ps"]),
+               "pulse_delay_ps", "clock_delay_ps", "pd_offset_ps", "pd_trim_step_ps", "fine_step_ps",
+               "handoff_ps"]),
     ("RING AGAINST ITS CODE", ["ring_ref_code", "ring_ref_mhz", "ring_slope_pct_per_code", "ring_stop_code"]),
     ("EYE AT THE SLICERS", ["eye_outer_mv", "eye_inner_mv", "eye_isi_mv", "eye_width_ui"]),
 ]
