@@ -30,6 +30,7 @@ from model import crux_model  # noqa: E402
 RING_WINDOW_FROM = 8e-9
 SEARCH_STOP = 16e-9
 SEARCH_CODES = (0, 160, 320)  # code 0 also shows that the lowest code runs
+RING_TOP_CODE = 511
 REF_SWITCH = 24e-9            # fine 0 and pdtrim 0 before, fine 7 and pdtrim 15 after
 REF_STOP = clock_path.FREE_STOP
 SWITCH_SETTLE = 2e-9
@@ -611,6 +612,9 @@ def measure_corner(env, cells, log, pool):
     th_text, th_path, th_start, th_stop = threshold_deck(env, cells, "thresholds")
     th_job = pool.submit(run, th_text, "thresholds", env, log)
     found = {code: job.result() for code, job in search.items()}
+    if found[max(found)] < target:
+        # a faster symbol rate (the 1.6 GBd stretch lane) needs the top of the code range
+        found[RING_TOP_CODE] = free_frequency(env, cells, RING_TOP_CODE, SEARCH_STOP, log)
     ordered = sorted(found)
     pairs = [(a, b) for a, b in zip(ordered, ordered[1:]) if found[a] <= target <= found[b]]
     if not pairs:
