@@ -111,6 +111,36 @@ the same runs took 3.8 minutes at tt on a quieter machine. ff_cold came out at 6
 over the bench's 6. doc/plots/bathtub_tt.png is the tt bathtub at PHASE's choice, made by
 `make bathtub-plot` (benches/plot_bathtub.py) from model/params/tt.txt and a front run at tt.
 
+## Planted circuit fault
+
+`tests/faults/ctle_rs_segment_length.patch` draws the first segment of the CTLE's degeneration
+resistor (xrs1) ten times too long, l=9.6 for l=0.96. Rs then grows well above its 1.75 kohm, so
+the DC gain falls by about 5 dB while the gain above the zero stays. The .ac fit at tt reads
+-5.25 dB, a zero at 305 MHz and a first pole at 873 MHz (-0.45 dB, 580 and 915 MHz without the
+fault). The CTLE over-equalizes and the model's eyes close in time.
+
+We ran `python3 benches/model.py --corner CORNER` on the schematics at 4e24a29 with and without
+the patch. That commit leaves handoff_ps out of the corner file's keys and the model then stops
+on the missing key, so these runs had it added to the CLOCK section of `write_corner_file`'s keys
+(not committed). The CPU is ngspice's, over all block runs, on a machine carrying other work.
+
+| corner | margin_ui without | margin_ui with the fault | cpu_min without | cpu_min with |
+|---|---|---|---|---|
+| tt | 0.453 | -0.041 | 5.28 | 3.75 |
+| ss_hot | 0.439 | 0.011 | 3.93 | 4.78 |
+| ff_cold | 0.526 | 0.181 | 4.96 | 4.99 |
+| ss_cold | 0.400 | stops in ring_0 | 5.00 | not printed |
+
+The bench completes and prints its figures at tt, ss_hot and ff_cold. At tt and ss_hot the row's
+0.15 UI fails. At ff_cold the fault leaves 0.181 UI, which passes the row. At ss_cold the bench
+stops with a BenchError in the free-running run at ring code 0 (periods from 2038 to 2566 ps, not
+a steady oscillation), a run that reads 407 MHz without the fault. The row fails there too, but
+through the error and not through the figure.
+
+A degeneration capacitor ten times too large (xcs w=60 for w=6) was tried first at tt. Its fit
+gave a zero at 122 MHz and a first pole at 556 MHz, and the bench stopped because no phase code
+gave an error-free middle eye on the model. That fault fails the row without moving the figure.
+
 ## Open points
 
 - dac_ratio reads above the th_dac row's 1.1 at tt and ff_cold in this deck, where the slicer inputs
