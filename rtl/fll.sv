@@ -229,14 +229,14 @@ module fll
           good_d = (error_abs <= 16'd2) ? ((good_q == 3'd4) ? good_q : good_q + 3'd1) : 3'd0;
           if (busy_enough && !balanced_q) begin
             if (early_more || early_less) begin
-              // early means the ring's crossing came before the sample, so sample sooner
+              // early means the sample is ahead of the stage 0 crossing, so delay it
               if (stepped_q && last_dir_q != early_more) begin
                 balanced_d = 1'b1;
-              end else if (early_more && pdtrim_q == 4'd0 || early_less && pdtrim_q == 4'd15) begin
+              end else if (early_more && pdtrim_q == 4'd15 || early_less && pdtrim_q == 4'd0) begin
                 rail_d     = 1'b1;
                 balanced_d = 1'b1;
               end else begin
-                pdtrim_d   = early_more ? pdtrim_q - 4'd1 : pdtrim_q + 4'd1;
+                pdtrim_d   = early_more ? pdtrim_q + 4'd1 : pdtrim_q - 4'd1;
                 last_dir_d = early_more;
                 stepped_d  = 1'b1;
               end
@@ -247,14 +247,14 @@ module fll
         end
       end
 
-      // follow phase_det one LSB a window: early means the ring leads, so slow it down
+      // follow phase_det one LSB a window: early means the ring lags, so speed it up
       FllRun: begin
         if (decide) begin
           if (track_en_i && busy_enough) begin
             if (early_more) begin
-              ring_d = clamp_ring(ring_wide - 11'sd1);
-            end else if (early_less) begin
               ring_d = clamp_ring(ring_wide + 11'sd1);
+            end else if (early_less) begin
+              ring_d = clamp_ring(ring_wide - 11'sd1);
             end
           end
           off_d  = error_abs >= 16'd3;

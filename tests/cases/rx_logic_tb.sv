@@ -133,10 +133,10 @@ module rx_logic_tb;
   end
 
   // PHASE DETECTOR
-  // early when the ring leads or the detector samples late, as the model's phase_det reads
+  // early when the ring is slow or the detector samples early, as the transistor phase_det reads
   always @(posedge clk_fix) begin
     if (in_lock) begin
-      early <= (int'(ring) - Centre) + 2 * (int'(pdtrim) - 6) + int'($urandom(seed) % 7) - 3 > 0;
+      early <= (int'(ring) - Centre) + 2 * (int'(pdtrim) - 6) + int'($urandom(seed) % 7) - 3 < 0;
     end else begin
       early <= $urandom(seed) % 2;
     end
