@@ -46,13 +46,15 @@ STEP_WORDS = SETTLE_WORDS + OBSERVE_WORDS + 3
 # Each slicer has a source of its own, so the three thresholds are ramped in one run. A ramp holds
 # its first value for LEAD clocks, so the DAC outputs carry a run's kickback, then rises one step
 # a clock. The coarse ramp finds the flip, the fine ramp reads it.
-LEAD = 8
+LEAD = 16
 COARSE = (0.090, 5e-3)         # half width and step, V
-FINE = (0.004, 0.25e-3)
-SETTLING_CLOCKS = 30           # after the one-LSB step at the end of the fine run
+FINE = (0.005, 0.25e-3)
+SETTLING_CLOCKS = 20           # after the one-LSB step at the end of the fine run
 SOURCE_OHM = 1e3               # about the CTLE's output resistance
 WIRE = 30e-15
+OTHER_LOADS = 60e-15           # the other bank's slicers and ct_comp on the CTLE output
 PAD_COMMON_MODE = 0.9
+GAIN_CODES = 4
 CLOCK_EDGE = 40e-12
 CLOCK_OHM = 50
 STEP = 5e-12
@@ -94,7 +96,9 @@ def ramp_source(name, common, points):
             f"rin_{name}_p src_{name}_p in_{name}_p {SOURCE_OHM:g}",
             f"rin_{name}_n src_{name}_n in_{name}_n {SOURCE_OHM:g}",
             f"cw_in_{name}_p in_{name}_p 0 {WIRE:.3e}",
-            f"cw_in_{name}_n in_{name}_n 0 {WIRE:.3e}"]
+            f"cw_in_{name}_n in_{name}_n 0 {WIRE:.3e}",
+            f"cl_in_{name}_p in_{name}_p 0 {OTHER_LOADS:.3e}",
+            f"cl_in_{name}_n in_{name}_n 0 {OTHER_LOADS:.3e}"]
 
 
 def die(env, seed, codes, inputs, common, period):
@@ -214,8 +218,15 @@ def nearest_code(transfer, target):
     return int(codes[np.argmin(np.abs(outputs - target))])
 
 
+def nearest_code_model(transfer, anchor, target):
+    codes = np.arange(-128, 128)
+    model = np.array([model_threshold(transfer, anchor, code) for code in codes])
+    return int(codes[np.argmin(np.abs(model - target))])
+
+
 def flip_threshold(inputs, decisions):
-    """Input of a rising ramp where the slicer flips: midway between the last 0 and the first 1."""
+    """Input of a rising ramp where the slicer flips for good: midway between the last 0 and the
+    first 1 after it. Returns the threshold and the number of earlier flips."""
     inputs = np.asarray(inputs, dtype=float)
     decisions = np.asarray(decisions)
     if inputs.ndim != 1 or inputs.size < 2 or decisions.shape != inputs.shape:
@@ -224,15 +235,17 @@ def flip_threshold(inputs, decisions):
         raise MeasureError("inputs must be finite and decisions 0 or 1")
     if np.any(np.diff(inputs) <= 0):
         raise MeasureError("the ramp must rise at every clock")
-    flips = np.flatnonzero(np.diff(decisions) != 0)
-    if len(flips) != 1 or decisions[0] != 0:
-        raise MeasureError(f"the slicer flips {len(flips)} times starting from {decisions[0]}, "
-                           "not once from 0 to 1")
-    return float((inputs[flips[0]] + inputs[flips[0] + 1]) / 2)
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise MeasureError(f"the slicer reads {decisions[0]} at the ramp's start and {decisions[-1]} "
+                           "at its end, not 0 then 1")
+    last_zero = int(np.flatnonzero(decisions == 0)[-1])
+    earlier = int(np.count_nonzero(np.diff(decisions[:last_zero + 1]) != 0))
+    return float((inputs[last_zero] + inputs[last_zero + 1]) / 2), earlier
 
 
 def ramp_thresholds(wave, vdd, period, first, clocks):
-    """Threshold of every slicer from a ramp run; None for a slicer whose ramp missed its flip."""
+    """Threshold of every slicer from a ramp run, None for a slicer whose ramp missed its flip, and
+    the count of earlier flips where there were any."""
     names = ["clk"] + [f"q_{name}" for name in SLICERS] + [f"v(in_{name}_p,in_{name}_n)" for name in SLICERS]
     record = read_wrdata(wave, names)
     t, clock = record["clk"]
@@ -241,21 +254,19 @@ def ramp_thresholds(wave, vdd, period, first, clocks):
     if len(edges) < clocks + 1:
         raise MeasureError(f"{len(edges)} clock edges on the ramp, {clocks + 1} expected")
     edges = edges[:clocks + 1]
-    found = {}
+    found, strays = {}, {}
     for name in SLICERS:
         inputs = sample(t, record[f"v(in_{name}_p,in_{name}_n)"][1], edges)
         # q settles well within the clock, so it is read just before the next edge
         decisions = logic_bits(sample(t, record[f"q_{name}"][1], edges + 0.9 * period), vdd)
-        try:
-            found[name] = flip_threshold(inputs, decisions)
-        except MeasureError:
-            if decisions[0] == 0 and np.all(np.diff(decisions) >= 0):
-                found[name] = None
-            elif decisions[0] == 1 and np.all(decisions == 1):
-                found[name] = None
-            else:
-                raise
-    return found
+        # a ramp that never leaves one side has missed the flip, and a wider one follows
+        if np.all(decisions == decisions[0]):
+            found[name] = None
+            continue
+        found[name], earlier = flip_threshold(inputs, decisions)
+        if earlier:
+            strays[name] = earlier
+    return found, strays
 
 
 def settling_time(t, output, edges, t_step):
@@ -334,7 +345,9 @@ def die_ramps(env, seed, codes, centres, window, period, common, name, log, with
     wave.unlink(missing_ok=True)
     control = (op_control(env, codes) if with_ops else []) + transient(stop, wave)
     text = run_text(deck(f"crux-ring thresh {name}", body, control), name, env, log)
-    found = ramp_thresholds(wave, env["vdd"], period, first, clocks)
+    found, strays = ramp_thresholds(wave, env["vdd"], period, first, clocks)
+    if strays:
+        log(f"{name}: flips before the last one {strays}")
     extra = {}
     if with_ops:
         extra["transfer"] = read_dac_ops(text)
@@ -369,19 +382,22 @@ def threshold_on_die(env, seed, codes, guesses, period, common, name, log, **opt
 
 # WALK
 
-def model_threshold(transfer, measured, preset, code):
-    """Threshold of a die's slicer at a code: the measured threshold at the preset moved by the
-    DAC's own output change."""
-    return measured + dac_output(transfer, code) - dac_output(transfer, preset)
+def model_threshold(transfer, anchor, code):
+    """Threshold of a die's slicer at a code, from two measured (code, threshold) points and the
+    DAC's own output between them. The second point is the finer one and the model is anchored on
+    it. Points fewer than GAIN_CODES apart give no gain, and one is taken."""
+    (first, t_first), (second, t_second) = anchor
+    v_first, v_second = dac_output(transfer, first), dac_output(transfer, second)
+    gain = (t_second - t_first) / (v_second - v_first) if abs(second - first) >= GAIN_CODES else 1.0
+    return t_second + gain * (dac_output(transfer, code) - v_second)
 
 
-def walk_bound(transfer, measured, presets):
+def walk_bound(transfer, anchors, presets):
     """Word clocks that cover reset, the latency and every walk step with margin."""
     steps = 0
     for name in SLICERS:
         codes = np.arange(-128, 128)
-        model = np.array([model_threshold(transfer[name], measured[name], presets[name], code)
-                          for code in codes])
+        model = np.array([model_threshold(transfer[name], anchors[name], code) for code in codes])
         above = codes[np.argmin(np.abs(model - LEVEL_ABOVE[name]))]
         below = codes[np.argmin(np.abs(model - LEVEL_BELOW[name]))]
         steps += abs(above - presets[name]) + abs(above - below) + 12
@@ -389,59 +405,71 @@ def walk_bound(transfer, measured, presets):
 
 
 def compile_wrapper(env, presets, log):
-    compiler = shutil.which("iverilog")
-    if not compiler:
-        raise BenchError("iverilog is not on PATH")
-    image = env["dir"] / "thresh_top"
-    parameters = [f"-Pthresh_top.Code{key.capitalize()}={presets[key] & 0xFF}" for key in SLICERS]
-    parameters += [f"-Pthresh_top.SettleWords={SETTLE_WORDS}", f"-Pthresh_top.ObserveWords={OBSERVE_WORDS}",
-                   f"-Pthresh_top.LatencyWords={LATENCY_WORDS}", f"-Pthresh_top.WalkLimit={WALK_LIMIT}"]
-    sources = [ROOT / "rtl/crux_pkg.sv", ROOT / "rtl/thr_adapt.sv", BENCHES / "thresh/thresh_top.sv"]
-    build = subprocess.run([compiler, "-g2012", "-s", "thresh_top", *parameters, "-o", str(image),
-                            *map(str, sources)], capture_output=True, text=True)
-    messages = [line for line in (build.stdout + build.stderr).splitlines() if "sorry:" not in line]
-    if build.returncode != 0:
-        raise BenchError("iverilog failed: " + "; ".join(messages[:3]))
+    """The wrapper, thr_adapt and the package as a Verilator library for d_cosim."""
+    if not shutil.which("verilator"):
+        raise BenchError("verilator is not on PATH")
+    folder = env["dir"] / "logic"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir()
+    # vlnggen names the library after the first .v file
+    for source in (ROOT / "rtl/crux_pkg.sv", ROOT / "rtl/thr_adapt.sv"):
+        shutil.copy(source, folder / source.name)
+    shutil.copy(BENCHES / "thresh/thresh_top.sv", folder / "thresh_top.v")
+    parameters = [f"-GCode{key.capitalize()}={presets[key] & 0xFF}" for key in SLICERS]
+    parameters += [f"-GSettleWords={SETTLE_WORDS}", f"-GObserveWords={OBSERVE_WORDS}",
+                   f"-GLatencyWords={LATENCY_WORDS}", f"-GWalkLimit={WALK_LIMIT}"]
+    build = subprocess.run(["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "thresh_top",
+                            *parameters, "crux_pkg.sv", "thr_adapt.sv", "thresh_top.v"],
+                           cwd=folder, capture_output=True, text=True)
+    (folder / "vlnggen.log").write_text(build.stdout + build.stderr)
+    image = folder / "thresh_top.so"
+    if build.returncode != 0 or not image.is_file():
+        raise BenchError(f"vlnggen failed, see {folder / 'vlnggen.log'}")
     log(f"wrapper compiled with presets {presets}")
     return image
 
 
-def walk_deck(image, transfer, measured, presets, tau, period, stop):
-    """thr_adapt in d_cosim against the die's slicers as comparators on its measured thresholds,
+def walk_deck(image, transfer, anchors, tau, period, stop):
+    """thr_adapt in d_cosim against the die's slicers as comparators on their measured thresholds,
     each DAC settling with its own measured time constant."""
-    outputs = ["s1", "s0", "fin", "fault"] + [f"c_{name}{bit}" for name in SLICERS
-                                                for bit in range(BITS - 1, -1, -1)]
+    outputs = ["fin", "fault"] + [f"c_{name}{bit}" for name in SLICERS for bit in range(BITS - 1, -1, -1)]
+    compared = [(level, name) for name in SLICERS for level in (3, 2, 1, 0)]
+    word = CLOCKS_PER_WORD * period
     lines = [
         "crux-ring thresh walk",
         ".model to_digital adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)",
         ".model compare adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)",
         ".model to_analog dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)",
-        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"] delay=1e-12",
+        f".model logic d_cosim simulation=\"{image}\" delay=1e-12",
         "",
-        "* CLOCK AND LOGIC",
-        f"vclk clk 0 pulse(0 1 {period / 2:.6e} 10p 10p {period / 2 - 10e-12:.6e} {period:.6e})",
+        "* WORD CLOCK AND LOGIC",
+        f"vclk clk 0 pulse(0 1 {word / 2:.6e} 10p 10p {word / 2 - 10e-12:.6e} {word:.6e})",
         "aclk [clk] [dclk] to_digital",
-        "adecide [%vd level th_hi %vd level th_mid %vd level th_lo] [d_hi d_mid d_lo] compare",
-        f"alogic [dclk d_hi d_mid d_lo] [{' '.join(outputs)}] logic",
+        "acompare [" + " ".join(f"%vd level{level} th_{name}" for level, name in compared) + "] ["
+        + " ".join(f"above{level}_{name}" for level, name in compared) + "] compare",
+        "alogic [dclk " + " ".join(f"above{level}_{name}" for level, name in compared)
+        + f"] [{' '.join(outputs)}] logic",
         f"aout [{' '.join(outputs)}] [{' '.join('a_' + net for net in outputs)}] to_analog",
         "",
-        "* LEVEL SOURCE",
-        "* Gray symbol (msb, lsb) 10 +3, 11 +1, 01 -1, 00 -3",
-        f"blevel level 0 V = {OUTER / 3:.6e} * (2 * v(a_s1) - 1) * (3 - 2 * v(a_s0))",
+        "* LEVELS",
+        *(f"vlevel{index} level{index} 0 {OUTER * value / 3:.6e}" for index, value in enumerate((-3, -1, 1, 3))),
         "",
         "* THRESHOLDS",
     ]
     for name in SLICERS:
         base, weights = transfer[name]
-        offset = measured[name] - dac_output(transfer[name], presets[name]) + base
-        terms = " + ".join(f"{weights[bit]:.6e} * v(a_c_{name}{bit})" for bit in range(BITS))
+        offset = model_threshold(transfer[name], anchors[name], 0)
+        gain = (model_threshold(transfer[name], anchors[name], 1) - offset) / weights[0]
+        terms = " + ".join(f"{gain * weights[bit]:.6e} * v(a_c_{name}{bit})" for bit in range(BITS))
         lines += [f"btarget_{name} target_{name} 0 V = {offset:.6e} + {terms}",
                   f"rtau_{name} target_{name} th_{name} 1k",
                   f"ctau_{name} th_{name} 0 {tau[name] / 1e3:.6e}"]
-    probe = stop - period / 4
-    control = [f"tran 20p {stop:.6e} 0 {period / 4:.3e}"]
-    control += [f"meas tran final_{net} find v(a_{net}) at={probe:.6e}" for net in outputs[2:]]
-    control += [f"echo \"walk {net} $&final_{net}\"" for net in outputs[2:]]
+    # the run stops once the wrapper reports the bank's walks done, and reads the last point
+    control = ["stop when v(a_fin) > 0.9", f"tran {period / 8:.3e} {stop:.6e} 0 {word / 2:.3e}",
+               "let last = length(time) - 1", "let end_time = time[last]",
+               "echo \"walk time $&end_time\""]
+    for net in outputs:
+        control += [f"let value = v(a_{net})[last]", f"echo \"walk {net} $&value\""]
     return "\n".join(lines + ["", ".control", "set num_threads=1", *control, ".endc", ".end"]) + "\n"
 
 
@@ -451,10 +479,11 @@ def read_walk(text):
         fields = line.split()
         if len(fields) == 3 and fields[0] == "walk":
             values[fields[1]] = float(fields[2])
-    needed = ["fin", "fault"] + [f"c_{name}{bit}" for name in SLICERS for bit in range(BITS)]
+    needed = ["time", "fin", "fault"] + [f"c_{name}{bit}" for name in SLICERS for bit in range(BITS)]
     missing = [net for net in needed if net not in values]
     if missing:
         raise BenchError(f"walk left no value for {missing[:4]}")
+    end_time = values.pop("time")
     if any(0.1 < value < 0.9 for value in values.values()):
         raise BenchError("walk outputs are not logic levels")
     level = {net: int(value > 0.5) for net, value in values.items()}
@@ -462,7 +491,7 @@ def read_walk(text):
     for name in SLICERS:
         unsigned = sum(level[f"c_{name}{bit}"] << bit for bit in range(BITS))
         codes[name] = unsigned - 256 if unsigned > 127 else unsigned
-    return level["fin"], level["fault"], codes
+    return level["fin"], level["fault"], codes, end_time
 
 
 # MAIN
@@ -507,29 +536,40 @@ def main():
     missed = [name for name in SLICERS if coarse[name] is None]
     if missed:
         raise BenchError(f"preset coarse ramp of +-{COARSE[0] * 1e3:.0f} mV missed {missed}")
-    step_to = {name: presets[name] - 1 for name in SLICERS}
-    measured, extra = threshold_on_die(env, seed, presets, coarse, period, common, "preset", log,
+
+    # SECOND POINT
+    # The code that the coarse point puts on the target, read by a fine ramp, gives each slicer's
+    # gain from DAC output to threshold; the run ends with a one-LSB step for the DAC settling.
+    anchors = {name: ((presets[name], coarse[name]), (presets[name] + 1, coarse[name] + transfer[name][1][0]))
+               for name in SLICERS}
+    second = {name: nearest_code_model(transfer[name], anchors[name], TARGETS[name]) for name in SLICERS}
+    guesses = {name: model_threshold(transfer[name], anchors[name], second[name]) for name in SLICERS}
+    step_to = {name: second[name] - 1 for name in SLICERS}
+    measured, extra = threshold_on_die(env, seed, second, guesses, period, common, "second", log,
                                        step_to=step_to)
+    anchors = {name: ((presets[name], coarse[name]), (second[name], measured[name])) for name in SLICERS}
     settling = extra["settling"]
     tau = {name: max(settling[name], 1e-9) / math.log(10) for name in SLICERS}
-    log("die at the presets: " + ", ".join(
-        f"{name} code {presets[name]} threshold {measured[name] * 1e3:+.2f} mV "
-        f"(offset {(measured[name] - dac_output(transfer[name], presets[name])) * 1e3:+.2f} mV), "
+    log("die: " + ", ".join(
+        f"{name} code {presets[name]} coarse {coarse[name] * 1e3:+.1f} mV, code {second[name]} "
+        f"{measured[name] * 1e3:+.2f} mV (offset "
+        f"{(measured[name] - dac_output(transfer[name], second[name])) * 1e3:+.2f} mV, gain "
+        f"{(model_threshold(transfer[name], anchors[name], 1) - model_threshold(transfer[name], anchors[name], 0)) / transfer[name][1][0]:.4f}), "
         f"one LSB down settles to 10% in {settling[name] * 1e9:.1f} ns" for name in SLICERS))
 
     # WALK
     image = compile_wrapper(env, presets, log)
-    words = walk_bound(transfer, measured, presets)
+    words = walk_bound(transfer, anchors, presets)
     stop = words * CLOCKS_PER_WORD * period
-    text = run_text(walk_deck(image, transfer, measured, presets, tau, period, stop), "walk", env, log)
-    finished, fault, final = read_walk(text)
-    log(f"walk over {words} word clocks: finished {finished}, fault {fault}, codes {final}")
+    text = run_text(walk_deck(image, transfer, anchors, tau, period, stop), "walk", env, log)
+    finished, fault, final, end_time = read_walk(text)
+    log(f"walk: finished {finished} after {end_time / (CLOCKS_PER_WORD * period):.0f} of {words} word "
+        f"clocks, fault {fault}, codes {final}")
     if not finished or fault:
         raise BenchError(f"thr_adapt did not finish the bank's walks (finished {finished}, fault {fault})")
 
     # DIE AT THE TRAINED CODES
-    predicted = {name: model_threshold(transfer[name], measured[name], presets[name], final[name])
-                 for name in SLICERS}
+    predicted = {name: model_threshold(transfer[name], anchors[name], final[name]) for name in SLICERS}
     trained, _ = threshold_on_die(env, seed, final, predicted, period, common, "trained", log)
     errors = {name: trained[name] - TARGETS[name] for name in SLICERS}
     for name in SLICERS:

@@ -11,78 +11,76 @@ module thresh_top
   parameter logic [7:0]  CodeMid      = 8'd0,
   parameter logic [7:0]  CodeLo       = 8'd0
 ) (
-  input  logic [3:0]  in_i,   // clk, t_hi, t_mid, t_lo
-  output logic [27:0] out_o   // sym msb, sym lsb, done, fault, hi, mid, lo codes
+  input  logic [12:0] in_i,   // word clock, then each level against the hi, mid and lo thresholds
+  output logic [25:0] out_o   // finished, fault, hi, mid, lo codes
 );
 
-  logic clk, t_hi, t_mid, t_lo;
-  assign {clk, t_hi, t_mid, t_lo} = in_i;
+  // LEVELS AGAINST THRESHOLDS
+  // Bit j of a slicer's group is high while level j (-3, -1, +1, +3) lies above its threshold.
+  // The DAC outputs are settled while a walk observes, so the eight decisions of a word are all
+  // taken at the word clock edge.
+  logic       clk_word;
+  logic [3:0] above_hi, above_mid, above_lo;
+  assign {clk_word, above_hi, above_mid, above_lo} = in_i;
 
-  // SYMBOLS
-  // Each slicer clock takes the next two bits of PRBS7 (x^7 + x^6 + 1) as a Gray symbol.
-  logic [6:0] prbs_q;
-  logic [1:0] sym_q, sent_q;
+  // SYMBOLS AND WORDS
+  // Each bank symbol takes the next two bits of PRBS7 (x^7 + x^6 + 1) as a Gray pair, and sits in
+  // an even position of the 16-symbol word.
+  logic [6:0]  prbs_q;
+  logic [31:0] received_q, expected_q;
 
   function automatic logic [6:0] prbs_next(logic [6:0] state);
     return {state[5:0], state[6] ^ state[5]};
   endfunction
 
-  // WORD CLOCK AND RESET
-  // Eight bank symbols make a 16-symbol word; the bank sits in the even positions.
-  logic [2:0] phase_q;
-  logic       clk_word;
-  logic [3:0] reset_count_q;
-  logic       rst_n;
-
-  assign clk_word = phase_q[2];
-  assign rst_n    = reset_count_q == 4'hF;
-
-  // WORD ASSEMBLY
-  logic [31:0] received_q, expected_q, received_done_q, expected_done_q;
-  logic        word_ready_q;
-  logic [1:0]  got;
-
-  // thermometer to Gray, as therm_dec
-  assign got = {t_mid, t_mid ? ~t_hi : t_lo};
-
   initial begin
-    prbs_q        = 7'h7F;
-    sym_q         = 2'b00;
-    sent_q        = 2'b00;
-    phase_q       = 3'd0;
-    reset_count_q = 4'd0;
-    received_q    = '0;
-    expected_q    = '0;
-    received_done_q = '0;
-    expected_done_q = '0;
-    word_ready_q  = 1'b0;
+    prbs_q     = 7'h7F;
+    received_q = '0;
+    expected_q = '0;
   end
 
-  always_ff @(posedge clk) begin
-    logic [6:0] next1, next2;
-    // the decision on this edge belongs to the symbol sent on the last one
-    received_q[4*phase_q +: 2] <= got;
-    expected_q[4*phase_q +: 2] <= sym_q;
-    if (phase_q == 3'd7) begin
-      received_done_q <= {2'b00, got, received_q[27:0]};
-      expected_done_q <= {2'b00, sym_q, expected_q[27:0]};
+  always_ff @(posedge clk_word) begin
+    logic [6:0]  state;
+    logic [1:0]  sent, level, got;
+    logic        t_hi, t_mid, t_lo;
+    logic [31:0] received, expected;
+    state    = prbs_q;
+    received = '0;
+    expected = '0;
+    for (int unsigned j = 0; j < 8; j++) begin
+      state = prbs_next(state);
+      sent[1] = state[0];
+      state = prbs_next(state);
+      sent[0] = state[0];
+      // Gray 00 -3, 01 -1, 11 +1, 10 +3
+      level = {sent[1], sent[1] ^ sent[0]};
+      t_hi  = above_hi[level];
+      t_mid = above_mid[level];
+      t_lo  = above_lo[level];
+      // thermometer to Gray, as therm_dec
+      got = {t_mid, t_mid ? ~t_hi : t_lo};
+      received[4*j +: 2] = got;
+      expected[4*j +: 2] = sent;
     end
-    next1   = prbs_next(prbs_q);
-    next2   = prbs_next(next1);
-    prbs_q  <= next2;
-    sym_q   <= {next1[0], next2[0]};
-    phase_q <= phase_q + 3'd1;
+    prbs_q     <= state;
+    received_q <= received;
+    expected_q <= expected;
   end
 
-  // LATENCY
-  // Words reach thr_adapt LatencyWords word clocks after their last decision.
+  // LATENCY AND RESET
+  // Words reach thr_adapt LatencyWords word clocks after their decisions.
   logic [31:0] received_line [LatencyWords];
   logic [31:0] expected_line [LatencyWords];
+  logic [3:0]  reset_count_q;
+  logic        rst_n;
+
+  initial reset_count_q = 4'd0;
+  assign rst_n = reset_count_q == 4'hF;
 
   always_ff @(posedge clk_word) begin
     if (reset_count_q != 4'hF) reset_count_q <= reset_count_q + 4'd1;
-    received_line[0] <= received_done_q;
-    expected_line[0] <= expected_done_q;
+    received_line[0] <= received_q;
+    expected_line[0] <= expected_q;
     for (int unsigned k = 1; k < LatencyWords; k++) begin
       received_line[k] <= received_line[k-1];
       expected_line[k] <= expected_line[k-1];
@@ -132,6 +130,6 @@ module thresh_top
     .walk_fail_o     (walk_fail)
   );
 
-  assign out_o = {sym_q, finished_q, rail || walk_fail, codes[0], codes[1], codes[2]};
+  assign out_o = {finished_q, rail || walk_fail, codes[0], codes[1], codes[2]};
 
 endmodule
