@@ -49,12 +49,17 @@ STEP_WORDS = SETTLE_WORDS + OBSERVE_WORDS + 3
 LEAD = 16
 COARSE = (0.090, 5e-3)         # half width and step, V
 FINE = (0.005, 0.25e-3)
+TRAINED = (0.003, 0.25e-3)     # the walk's model puts the trained threshold within about 1 mV
 SETTLING_CLOCKS = 20           # after the one-LSB step at the end of the fine run
 SOURCE_OHM = 1e3               # about the CTLE's output resistance
 WIRE = 30e-15
 OTHER_LOADS = 60e-15           # the other bank's slicers and ct_comp on the CTLE output
 PAD_COMMON_MODE = 0.9
 GAIN_CODES = 4
+# Gain from DAC output to threshold for the second point's guess only; the first seeds measured
+# 1.06 to 1.19 with these input loads.
+GUESS_GAIN = 1.1
+SHIFTS = 2
 CLOCK_EDGE = 40e-12
 CLOCK_OHM = 50
 STEP = 5e-12
@@ -244,8 +249,8 @@ def flip_threshold(inputs, decisions):
 
 
 def ramp_thresholds(wave, vdd, period, first, clocks):
-    """Threshold of every slicer from a ramp run, None for a slicer whose ramp missed its flip, and
-    the count of earlier flips where there were any."""
+    """Threshold of every slicer from a ramp run, "above" or "below" for a slicer whose ramp missed
+    its flip on that side, and the count of earlier flips where there were any."""
     names = ["clk"] + [f"q_{name}" for name in SLICERS] + [f"v(in_{name}_p,in_{name}_n)" for name in SLICERS]
     record = read_wrdata(wave, names)
     t, clock = record["clk"]
@@ -259,9 +264,9 @@ def ramp_thresholds(wave, vdd, period, first, clocks):
         inputs = sample(t, record[f"v(in_{name}_p,in_{name}_n)"][1], edges)
         # q settles well within the clock, so it is read just before the next edge
         decisions = logic_bits(sample(t, record[f"q_{name}"][1], edges + 0.9 * period), vdd)
-        # a ramp that never leaves one side has missed the flip, and a wider one follows
+        # a ramp that never leaves one side has missed the flip: "below" where every decision is 1
         if np.all(decisions == decisions[0]):
-            found[name] = None
+            found[name] = "below" if decisions[0] else "above"
             continue
         found[name], earlier = flip_threshold(inputs, decisions)
         if earlier:
@@ -361,22 +366,33 @@ def die_ramps(env, seed, codes, centres, window, period, common, name, log, with
     return found, extra
 
 
-def threshold_on_die(env, seed, codes, guesses, period, common, name, log, **options):
-    """Fine thresholds at the codes, from a fine ramp around the guesses, with a coarse ramp
-    first for any slicer whose fine ramp misses."""
-    found, extra = die_ramps(env, seed, codes, guesses, FINE, period, common, f"{name}_fine", log, **options)
-    missed = [key for key in SLICERS if found[key] is None]
-    if missed:
-        log(f"{name}: fine ramp missed {missed}, coarse ramp around the guesses")
+def missed(found):
+    return [key for key in SLICERS if isinstance(found[key], str)]
+
+
+def threshold_on_die(env, seed, codes, guesses, period, common, name, log, window=FINE, **options):
+    """Fine thresholds at the codes from a fine ramp around the guesses. A slicer whose ramp misses
+    gets the next window on the side where it missed, and a coarse ramp after SHIFTS windows."""
+    centres = dict(guesses)
+    found, extra = die_ramps(env, seed, codes, centres, window, period, common, f"{name}_fine", log, **options)
+    for shift in range(1, SHIFTS + 1):
+        if not missed(found):
+            return found, extra
+        log(f"{name}: fine ramp missed {({key: found[key] for key in missed(found)})}, next window")
+        for key in missed(found):
+            centres[key] += (1 if found[key] == "above" else -1) * 1.8 * window[0]
+        found, extra = die_ramps(env, seed, codes, centres, window, period, common, f"{name}_fine{shift + 1}",
+                                 log, **options)
+    if missed(found):
+        log(f"{name}: fine ramps missed {missed(found)}, coarse ramp around the guesses")
         coarse, _ = die_ramps(env, seed, codes, guesses, COARSE, period, common, f"{name}_coarse", log)
-        if any(coarse[key] is None for key in missed):
-            raise BenchError(f"{name}: coarse ramp of +-{COARSE[0] * 1e3:.0f} mV missed "
-                             f"{[key for key in missed if coarse[key] is None]}")
-        centres = {key: (coarse[key] if key in missed else guesses[key]) for key in SLICERS}
-        found, extra = die_ramps(env, seed, codes, centres, FINE, period, common, f"{name}_fine2", log,
+        if missed(coarse):
+            raise BenchError(f"{name}: coarse ramp of +-{COARSE[0] * 1e3:.0f} mV missed {missed(coarse)}")
+        centres = {key: (coarse[key] if key in missed(found) else centres[key]) for key in SLICERS}
+        found, extra = die_ramps(env, seed, codes, centres, window, period, common, f"{name}_fine_last", log,
                                  **options)
-        if any(found[key] is None for key in SLICERS):
-            raise BenchError(f"{name}: fine ramp missed after the coarse ramp")
+        if missed(found):
+            raise BenchError(f"{name}: fine ramp missed {missed(found)} after the coarse ramp")
     return found, extra
 
 
@@ -405,26 +421,21 @@ def walk_bound(transfer, anchors, presets):
 
 
 def compile_wrapper(env, presets, log):
-    """The wrapper, thr_adapt and the package as a Verilator library for d_cosim."""
-    if not shutil.which("verilator"):
-        raise BenchError("verilator is not on PATH")
-    folder = env["dir"] / "logic"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir()
-    # vlnggen names the library after the first .v file
-    for source in (ROOT / "rtl/crux_pkg.sv", ROOT / "rtl/thr_adapt.sv"):
-        shutil.copy(source, folder / source.name)
-    shutil.copy(BENCHES / "thresh/thresh_top.sv", folder / "thresh_top.v")
-    parameters = [f"-GCode{key.capitalize()}={presets[key] & 0xFF}" for key in SLICERS]
-    parameters += [f"-GSettleWords={SETTLE_WORDS}", f"-GObserveWords={OBSERVE_WORDS}",
-                   f"-GLatencyWords={LATENCY_WORDS}", f"-GWalkLimit={WALK_LIMIT}"]
-    build = subprocess.run(["ngspice", "vlnggen", "--", "-Wno-fatal", "--top-module", "thresh_top",
-                            *parameters, "crux_pkg.sv", "thr_adapt.sv", "thresh_top.v"],
-                           cwd=folder, capture_output=True, text=True)
-    (folder / "vlnggen.log").write_text(build.stdout + build.stderr)
-    image = folder / "thresh_top.so"
+    """The wrapper, thr_adapt and the package for Icarus under d_cosim, the presets as parameters."""
+    compiler = shutil.which("iverilog")
+    if not compiler:
+        raise BenchError("iverilog is not on PATH")
+    image = env["dir"] / "thresh_top"
+    parameters = [f"-Pthresh_top.Code{key.capitalize()}={presets[key] & 0xFF}" for key in SLICERS]
+    parameters += [f"-Pthresh_top.SettleWords={SETTLE_WORDS}", f"-Pthresh_top.ObserveWords={OBSERVE_WORDS}",
+                   f"-Pthresh_top.LatencyWords={LATENCY_WORDS}", f"-Pthresh_top.WalkLimit={WALK_LIMIT}"]
+    sources = [ROOT / "rtl/crux_pkg.sv", ROOT / "rtl/thr_adapt.sv", BENCHES / "thresh/thresh_top.sv"]
+    build = subprocess.run([compiler, "-g2012", "-s", "thresh_top", *parameters, "-o", str(image),
+                            *map(str, sources)], capture_output=True, text=True)
+    # Icarus notes its partial support of constant selects in always_comb; those are not failures
+    messages = [line for line in (build.stdout + build.stderr).splitlines() if "sorry:" not in line]
     if build.returncode != 0 or not image.is_file():
-        raise BenchError(f"vlnggen failed, see {folder / 'vlnggen.log'}")
+        raise BenchError("iverilog failed: " + "; ".join(messages[:3]))
     log(f"wrapper compiled with presets {presets}")
     return image
 
@@ -440,7 +451,7 @@ def walk_deck(image, transfer, anchors, tau, period, stop):
         ".model to_digital adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)",
         ".model compare adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)",
         ".model to_analog dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)",
-        f".model logic d_cosim simulation=\"{image}\" delay=1e-12",
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"] delay=1e-12",
         "",
         "* WORD CLOCK AND LOGIC",
         f"vclk clk 0 pulse(0 1 {word / 2:.6e} 10p 10p {word / 2 - 10e-12:.6e} {word:.6e})",
@@ -533,14 +544,16 @@ def main():
     coarse, extra = die_ramps(env, seed, presets, guesses, COARSE, period, common, "preset_coarse", log,
                               with_ops=True)
     transfer = extra["transfer"]
-    missed = [name for name in SLICERS if coarse[name] is None]
-    if missed:
-        raise BenchError(f"preset coarse ramp of +-{COARSE[0] * 1e3:.0f} mV missed {missed}")
+    if missed(coarse):
+        raise BenchError(f"preset coarse ramp of +-{COARSE[0] * 1e3:.0f} mV missed {missed(coarse)}")
 
     # SECOND POINT
     # The code that the coarse point puts on the target, read by a fine ramp, gives each slicer's
     # gain from DAC output to threshold; the run ends with a one-LSB step for the DAC settling.
-    anchors = {name: ((presets[name], coarse[name]), (presets[name] + 1, coarse[name] + transfer[name][1][0]))
+    anchors = {name: ((presets[name], coarse[name]),
+                      (presets[name] + GAIN_CODES, coarse[name] + GUESS_GAIN * (
+                          dac_output(transfer[name], presets[name] + GAIN_CODES)
+                          - dac_output(transfer[name], presets[name]))))
                for name in SLICERS}
     second = {name: nearest_code_model(transfer[name], anchors[name], TARGETS[name]) for name in SLICERS}
     guesses = {name: model_threshold(transfer[name], anchors[name], second[name]) for name in SLICERS}
@@ -570,7 +583,8 @@ def main():
 
     # DIE AT THE TRAINED CODES
     predicted = {name: model_threshold(transfer[name], anchors[name], final[name]) for name in SLICERS}
-    trained, _ = threshold_on_die(env, seed, final, predicted, period, common, "trained", log)
+    trained, _ = threshold_on_die(env, seed, final, predicted, period, common, "trained", log,
+                                  window=TRAINED)
     errors = {name: trained[name] - TARGETS[name] for name in SLICERS}
     for name in SLICERS:
         log(f"{name}: code {final[name]}, threshold {trained[name] * 1e3:+.2f} mV against "

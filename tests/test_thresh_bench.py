@@ -100,7 +100,7 @@ def test_ramp_thresholds_reports_a_missed_flip(tmp_path):
     wave = tmp_path / "missed.dat"
     write_ramp_run(wave, flips, stuck="mid")
     found, _ = thresh.ramp_thresholds(wave, VDD, PERIOD, 16 * PERIOD, 40)
-    assert found["mid"] is None
+    assert found["mid"] == "above"
     assert found["hi"] == pytest.approx(flips["hi"], abs=0.13e-3)
 
 
