@@ -60,6 +60,8 @@ GAIN_CODES = 4
 # 1.06 to 1.19 with these input loads.
 GUESS_GAIN = 1.1
 SHIFTS = 2
+MAX_STRAYS = 3                 # decisions off a ramp's step before the ramp counts as garbled
+INPUT_LEAD = 60e-12
 CLOCK_EDGE = 40e-12
 CLOCK_OHM = 50
 STEP = 5e-12
@@ -229,9 +231,20 @@ def nearest_code_model(transfer, anchor, target):
     return int(codes[np.argmin(np.abs(model - target))])
 
 
+def step_fit(decisions):
+    """Position of the 0-to-1 step that disagrees with the fewest decisions, and that count. A
+    position of 0 means every decision should be 1, and the ramp's length that none should."""
+    decisions = np.asarray(decisions)
+    ones_before = np.concatenate([[0], np.cumsum(decisions)])
+    zeros_after = np.concatenate([np.cumsum((1 - decisions)[::-1])[::-1], [0]])
+    cost = ones_before + zeros_after
+    best = np.flatnonzero(cost == cost.min())
+    return int(best[len(best) // 2]), int(cost.min())
+
+
 def flip_threshold(inputs, decisions):
-    """Input of a rising ramp where the slicer flips for good: midway between the last 0 and the
-    first 1 after it. Returns the threshold and the number of earlier flips."""
+    """Input of a rising ramp where the slicer flips: midway between the inputs on either side of
+    the best-fitting step. Returns the threshold and the number of decisions off the step."""
     inputs = np.asarray(inputs, dtype=float)
     decisions = np.asarray(decisions)
     if inputs.ndim != 1 or inputs.size < 2 or decisions.shape != inputs.shape:
@@ -240,12 +253,12 @@ def flip_threshold(inputs, decisions):
         raise MeasureError("inputs must be finite and decisions 0 or 1")
     if np.any(np.diff(inputs) <= 0):
         raise MeasureError("the ramp must rise at every clock")
-    if decisions[0] != 0 or decisions[-1] != 1:
-        raise MeasureError(f"the slicer reads {decisions[0]} at the ramp's start and {decisions[-1]} "
-                           "at its end, not 0 then 1")
-    last_zero = int(np.flatnonzero(decisions == 0)[-1])
-    earlier = int(np.count_nonzero(np.diff(decisions[:last_zero + 1]) != 0))
-    return float((inputs[last_zero] + inputs[last_zero + 1]) / 2), earlier
+    position, strays = step_fit(decisions)
+    if strays > MAX_STRAYS:
+        raise MeasureError(f"{strays} decisions disagree with the best step, more than {MAX_STRAYS}")
+    if position in (0, len(decisions)):
+        raise MeasureError(f"the ramp does not cross the threshold (decisions {''.join(map(str, decisions))})")
+    return float((inputs[position - 1] + inputs[position]) / 2), strays
 
 
 def ramp_thresholds(wave, vdd, period, first, clocks):
@@ -261,12 +274,14 @@ def ramp_thresholds(wave, vdd, period, first, clocks):
     edges = edges[:clocks + 1]
     found, strays = {}, {}
     for name in SLICERS:
-        inputs = sample(t, record[f"v(in_{name}_p,in_{name}_n)"][1], edges)
+        # the input is read just before the edge, clear of the kick of the decision
+        inputs = sample(t, record[f"v(in_{name}_p,in_{name}_n)"][1], edges - INPUT_LEAD)
         # q settles well within the clock, so it is read just before the next edge
         decisions = logic_bits(sample(t, record[f"q_{name}"][1], edges + 0.9 * period), vdd)
-        # a ramp that never leaves one side has missed the flip: "below" where every decision is 1
-        if np.all(decisions == decisions[0]):
-            found[name] = "below" if decisions[0] else "above"
+        # a ramp whose best step lies at one end has missed the flip: "below" where it reads 1
+        position, _ = step_fit(decisions)
+        if position in (0, len(decisions)):
+            found[name] = "below" if position == 0 else "above"
             continue
         found[name], earlier = flip_threshold(inputs, decisions)
         if earlier:

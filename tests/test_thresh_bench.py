@@ -26,23 +26,27 @@ def test_flip_threshold_known_answer():
     assert earlier == 0
 
 
-def test_flip_threshold_takes_the_last_flip_and_counts_strays():
+def test_flip_threshold_fits_the_step_past_strays():
     inputs = np.linspace(0.0, 0.010, 11)
-    found, earlier = thresh.flip_threshold(inputs, [0, 0, 1, 0, 0, 0, 0, 1, 1, 1, 1])
+    found, strays = thresh.flip_threshold(inputs, [0, 0, 1, 0, 0, 0, 0, 1, 1, 1, 1])
     assert found == pytest.approx(0.0065)
-    assert earlier == 2
+    assert strays == 1
+    found, strays = thresh.flip_threshold(inputs, [0, 0, 0, 0, 0, 0, 0, 1, 1, 0, 1])
+    assert found == pytest.approx(0.0065)
+    assert strays == 1
 
 
 @pytest.mark.parametrize("decisions", [
     [1, 1, 1, 1, 1],            # flipped before the ramp
     [0, 0, 0, 0, 0],            # never flips
     [1, 1, 0, 0, 0],            # falls, a swapped sign
-    [0, 1, 1, 1, 0],            # ends low
+    [1, 1, 0, 1, 1],            # a stray low, the flip below the ramp
+    [0, 1, 0, 1, 0, 1, 0, 1, 0, 1],   # chatter
     [0, 0, 2, 1, 1],            # not a decision
 ])
 def test_flip_threshold_rejects_bad_decisions(decisions):
     with pytest.raises(MeasureError):
-        thresh.flip_threshold(np.linspace(0.0, 0.004, 5), decisions)
+        thresh.flip_threshold(np.linspace(0.0, 0.004, len(decisions)), decisions)
 
 
 def test_flip_threshold_rejects_bad_inputs():
