@@ -103,15 +103,16 @@ walk's predicted threshold from the measured one.
 | 14 | 0.66 | +0.66 | +0.58 | -0.36 | +7.2 / -6.4 / -7.9 | 0.35 | 0 | 4754 | 2.28 |
 | 15 | 1.38 | +1.24 | +0.28 | +1.38 | -12.6 / -12.7 / -12.1 | 0.36 | 0 | 4970 | 2.42 |
 | 16 | 0.82 | -0.82 | +0.64 | +0.24 | -0.2 / +19.5 / -31.6 | 0.60 | 0 | 4286 | 2.44 |
+| 17 | 0.52 | -0.28 | -0.15 | +0.52 | -42.0 / -15.2 / +33.1 | 0.60 | 2 | 5042 | 2.59 |
 | 18 | 1.07 | -0.07 | +1.07 | +0.22 | +1.6 / +14.7 / +0.4 | 0.40 | 0 | 4124 | 2.55 |
 | 20 | 2.79 | +2.79 | +1.29 | +0.35 | +43.1 / +26.6 / -21.4 | 0.15 | 0 | 3710 | 2.26 |
 | 22 | 0.70 | +0.27 | -0.10 | +0.70 | +20.8 / +29.5 / -6.0 | 0.40 | 0 | 4520 | 2.05 |
+| 24 | 0.86 | -0.86 | +0.41 | -0.53 | +10.8 / -3.7 / -26.4 | 0.14 | 0 | 4682 | 1.85 |
 | 29 | 0.92 | -0.83 | +0.92 | -0.33 | +26.7 / +14.3 / -17.6 | 0.11 | 0 | 4196 | 1.97 |
 | 30 | 1.41 | +0.34 | -0.44 | +1.41 | -38.0 / -7.4 / +19.0 | 0.35 | 1 | 4790 | 2.57 |
 
-The 21 seeds read 0.50 to 3.14 mV (median 1.63 mV) against the 12 mV limit, in 1.83 to 3.12 CPU
-minutes (median 2.42). Seeds 17 and 24 were stopped unfinished, and seeds 19, 21, 23 and 25 to 28
-were not run at this commit.
+The 23 seeds read 0.50 to 3.14 mV (median 1.41 mV) against the 12 mV limit, in 1.83 to 3.12 CPU
+minutes (median 2.42). Seeds 19, 21, 23 and 25 to 28 were not run at this commit.
 
 All 30 seeds ran at the previous commit (a1b8e1d), which read the ramp inputs at the clock edge and
 took the last flip of a ramp. Seeds 1 to 9, 11 and 13 to 28 read 0.33 to 2.59 mV (median
@@ -135,7 +136,7 @@ codes, 10 s for the block run and 10 s for the walk.
 
 ## Observations
 
-- The kit's mismatch gives large slicer offsets, up to 57.7 mV with a spread of 23 mV over the 63
+- The kit's mismatch gives large slicer offsets, up to 57.7 mV with a spread of 23 mV over the 69
   slicers above. Every one was trained out within the DAC's span at range 0.
 - The gain from DAC output to threshold reads 0.89 to 1.32 with these input loads. The block note
   gives 1.03 with the CTLE driving the slicer. The gain rests on the coarse point (+-2.5 mV) and
