@@ -74,11 +74,6 @@ Two simplifications are not covered by the walk and are checked only through the
 
 ## Results
 
-Schematic, `benches/thresh.py --corner tt --seed N` (environment of
-`benches/blocks/ring_corners.py`, run folders `build/thresh/tt_seedN`), seeds 1 to 30, two runs
-at a time. Errors are the trained threshold less its target, at the slicer input. Offsets are each
-slicer's threshold less its DAC output at the second code. Retries are fine ramps that missed.
-
 Schematic, `benches/thresh.py --corner tt --seed N` at commit 0badd3d (environment of
 `benches/blocks/ring_corners.py`, run folders `build/thresh/tt_seedN`), two runs at a time.
 Errors are the trained threshold less its target, at the slicer input. Offsets are each slicer's
