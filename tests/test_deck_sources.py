@@ -9,6 +9,7 @@ import pytest
 import clock_path
 import lane
 import lock
+from model_blocks import runs as model_runs
 from benches import eye
 from benches.blocks.ring_corners import environment
 from defaults import DEFAULTS
@@ -56,6 +57,8 @@ OPEN = {
     "lane/fine": {"xpulse.in_p", "xpulse.in_n"},                     # rails for ct_comp
     "lane/threshold": {"xslicer.clk"},                               # pulse clock for clk_buf
     "lane/phase": {"xdec_probe.t_hi", "xdec_probe.t_lo"},            # rails for two slicers
+    "model/reference": {"xdec_probe.t_hi", "xdec_probe.t_lo"},       # rails for two slicers
+    "model/thresholds": {f"xs{k}.{port}" for k in range(4) for port in ("in_p", "in_n", "clk")},  # ramps, pulse clock
 }
 
 
@@ -235,6 +238,26 @@ def code_port(cell, port):
     return cell in CODE_PORTS and re.fullmatch(CODE_PORTS[cell], port) is not None
 
 
+def rail_steps(deck, names):
+    """True when every one of these top-level sources is a voltage to ground stepping between 0 and
+    one supply level, as a register input is stepped by the logic."""
+    lines = {fields[0]: fields for _, fields in deck["top"]}
+    for name in names:
+        fields = lines.get(name)
+        if fields is None or name[0] != "v" or fields[2] not in GROUND:
+            return False
+        match = re.fullmatch(r"pwl\((.*)\)", " ".join(fields[3:]))
+        if not match:
+            return False
+        try:
+            values = {float(value) for value in match.group(1).split()[1::2]}
+        except ValueError:
+            return False
+        if len(values - {0.0}) > 1:
+            return False
+    return True
+
+
 def findings(deck):
     """(IP port, reason) for every IP port that a bench source reaches, other than the user's own."""
     sources, others, blocks, found = flatten(deck)
@@ -270,6 +293,8 @@ def findings(deck):
             elif net in RAILS:
                 if port not in SUPPLY_PORTS and not code_port(cell, port):
                     found.append((where, f"{where} of {cell} is tied to the rail {net}"))
+            elif root(net) in driven and code_port(cell, port) and rail_steps(deck, driven[root(net)]):
+                continue
             elif root(net) in driven and (cell, port) not in OUTSIDE_PORTS:
                 found.append((where, f"{where} of {cell} is reached by {', '.join(sorted(driven[root(net)]))}"))
     return found
@@ -325,6 +350,20 @@ def lane_decks(patch, folder):
     }
 
 
+def model_decks(patch, folder):
+    """The block runs that the model and lane benches share."""
+    env = command_environment(patch, "model", folder)
+    cells = f".include {env['netlist']}"
+    return {
+        "model/ring": written(patch, model_runs, lambda: model_runs.free_frequency(env, cells, 160, 16e-9, nothing)),
+        "model/reference": written(patch, model_runs, lambda: model_runs.reference_run(env, cells, 180, nothing)),
+        "model/kick": model_runs.kick_deck(env, cells, 180, "kick_180")[0],
+        "model/front": model_runs.front_deck(env, cells, "front")[0],
+        "model/ctle_ac": model_runs.ac_deck(env, cells, "ctle_ac")[0],
+        "model/thresholds": model_runs.threshold_deck(env, cells, "thresholds")[0],
+    }
+
+
 def lock_decks(patch, folder):
     env = command_environment(patch, "lock", folder)
     cells = f".include {env['netlist']}"
@@ -356,9 +395,11 @@ def eye_decks(patch, folder):
     return texts
 
 
-DECK_BENCHES = {"lane": lane_decks, "lock": lock_decks, "eye": eye_decks, "rl": None}
+DECK_BENCHES = {"lane": lane_decks, "lock": lock_decks, "eye": eye_decks, "model": model_decks, "rl": None,
+                "logic": None}
 DECK_NAMES = ["rl", "eye/span", "eye/eye", "eye/eye2", "lane/free", "lane/fine", "lane/threshold",
-              "lane/phase", "lane/slice", "lock/free", "lock/trial"]
+              "lane/phase", "lane/slice", "lock/free", "lock/trial", "model/ring", "model/reference",
+              "model/kick", "model/front", "model/ctle_ac", "model/thresholds"]
 
 
 @pytest.fixture(scope="module")
