@@ -467,6 +467,12 @@ lane taking its codes from the logic trained on the model) went to one reviewer 
 specification and nothing else. The findings and what we do about each are below. A fix marked
 open is listed in signoff/pending until its case runs.
 
+The logic bench's cases named in this table and the tables above passed on the hand-made test
+corner files (tests/cases/logic_corner_*.txt) when they were written. Run on the corner files from
+the block runs (model/params), 13 of the 25 cases fail, and phase_det's sign in fll was corrected to
+the transistor block's after those runs; the failing cases and their figures are in signoff/pending
+(logic_failures).
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 10 25 25
