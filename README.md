@@ -11,10 +11,11 @@ block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngsp
  + 200 fF TX pad  ------ ladder ---------- inp/inn ----------- outp/outn -+    ^ cm_ref (CTLE output common mode) to the six th_dacs        |
                                                                           +- ct_comp - pulse_gen - v2i -+                                  |
                                                                             (mid threshold)  (pw) (inj) |                                  v
-                                    iref - bias - all blocks         ring_osc 4-stage, 625 MHz, I/Q <---+ (iring, iring_pg)     (rtl 1:2, not built)
+                                    iref - bias - all blocks         ring_osc 4-stage, 625 MHz, I/Q <---+ (iring, iring_pg)     rtl/rx_logic: 1:2, checker,
                                        pulse_gen tap_p -> phase_det (early/late, pdtrim) <- ring phases
                                                              (ring code) - clk_buf (phase_sel, fine) - clk_e, clk_o
                                                              fixed phase - clk_buf clk_fix - clk_div /2 /4 /8, demux retiming
+                                                                                     FREQ, OFFSET, LOCK, PHASE, TRAIN, RUN -> codes
 ```
 
 ## Results
@@ -51,12 +52,14 @@ doc/plots/lock_trace_tt.png, both from the same CI run. The crossed corners (blo
 ss 1.89 V -40 C, ff 1.71 V 125 C and passives against transistors) are in doc/crossed_corners.md
 and, for the landed phase_det and ring_osc, doc/crossed_corners_clock.md.
 
-The lane searches its own codes at its corner on its own netlist: the ring code from free-running
-runs of the shared clock-path deck with data edges running, sel, fine and the demux edge bits from
-one locked run of that deck, and the thresholds from the level medians at the CTLE output and
-measured threshold ramps of a slicer with its DAC. Rows that are not met yet, and the parts that are
-not built yet (the logic, the model, the layout, the flow and the IBIS-AMI release), are in
-`signoff/pending`.
+The lane still searches its own codes at its corner on its own netlist: the ring code from
+free-running runs of the shared clock-path deck with data edges running, sel, fine and the demux
+edge bits from one locked run of that deck, and the thresholds from the level medians at the CTLE
+output and measured threshold ramps of a slicer with its DAC. The control logic (rtl/, SystemVerilog)
+and the C++ model (model/) exist, and the model bench derives each corner's model parameters from
+short block runs, but the logic does not yet bring the model up at every corner, so the lane does
+not take its codes from the logic yet. Rows that are not met yet, and the parts that are not built
+yet (the layout, the flow and the IBIS-AMI release), are in `signoff/pending`.
 
 ## Commands
 
@@ -73,15 +76,21 @@ make test       # the tests (pytest), as .ci/run calls them
 the tests, then `signoff run signoff/crux_ring.toml` over every bench and corner, prints the CPU time
 and `signoff/pending`. The longer runs are make targets that record their results:
 `make crossed-corners` (doc/crossed_corners.md), `make lane-step` (the lane with a 50 mV supply
-step), `make ring-sweep` (doc/ring_sweep.md) and `make lock-bisect` (doc/lock_range.md).
+step), `make ring-sweep` (doc/ring_sweep.md), `make lock-bisect` (doc/lock_range.md), `make params`
+(the model's corner files from the block runs, committed in model/params), `make params-sr4`
+(trained at ss_cold, run at ss_hot and back) and `make bathtub-plot`. The logic bench runs by hand
+with `python3 benches/logic.py`, and the thresh bench with `python3 benches/thresh.py --corner tt
+--seed N`.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | blocks | one subcircuit a block, and rx_slice.sp, which wires them into rx_slice and rx_bank |
-| benches | lane, eye, lock and rl benches, the shared clock-path deck, fixtures (channels and driver), block testbenches |
-| measure | the measurements (error count and word reading, DDJ, settling, eyes, lock) |
+| benches | lane, eye, lock, rl, model, logic and thresh benches, the shared clock-path deck, the model's block runs (model_blocks), the Verilator logic bench (logic), fixtures (channels and driver), block testbenches |
+| rtl | the control logic in SystemVerilog, one module a file (rx_logic at the top) |
+| model | the C++ model (CTLE, thresholds, injection-locked clock, demux rule, slice) with its IBIS-AMI, DPI-C and ctypes fronts, and the corner files from `make params` |
+| measure | the measurements (error count and word reading, DDJ, settling, eyes, lock, the model's bathtub and margin) |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | pytest tests, cases we wrote, and the deliberate test bugs in tests/faults |
 | doc | design review, design notes (doc/notes), crossed corners, lock range, plots |
