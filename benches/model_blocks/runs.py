@@ -29,7 +29,7 @@ from model import crux_model  # noqa: E402
 # code read.
 RING_WINDOW_FROM = 8e-9
 SEARCH_STOP = 16e-9
-SEARCH_CODES = (0, 160, 320)  # code 0 also shows that the lowest code runs
+SEARCH_CODES = (64, 160, 320)  # code 64 also shows that a low code runs; code 0 starts too slowly at ss_cold
 RING_TOP_CODE = 511
 REF_SWITCH = 24e-9            # fine 0 and pdtrim 0 before, fine 7 and pdtrim 15 after
 REF_STOP = clock_path.FREE_STOP

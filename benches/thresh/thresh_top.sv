@@ -103,7 +103,8 @@ module thresh_top
       finished_q <= 1'b0;
     end else begin
       if (start_q != 2'd3) start_q <= start_q + 2'd1;
-      if (u_thr.slicer_q == 3'd3 || done || rail || walk_fail) finished_q <= 1'b1;
+      // TRAIN walks the even bank from its lower slicer up, then moves to the odd bank at slicer 5
+      if (u_thr.slicer_q == 3'd5 || done || rail || walk_fail) finished_q <= 1'b1;
     end
   end
 
