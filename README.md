@@ -21,7 +21,7 @@ block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngsp
 ## Results
 
 All figures are from the schematic (no block is drawn yet), with junction areas on every device and
-estimated wire loads. They come from one clean-clone CI run (`bash .ci/run`) of commit b3f6cb6 at
+estimated wire loads. They come from one clean-clone CI run (`bash .ci/run`) of commit 86e8291 at
 injection code 12. The lane counts 143 symbols after 128 settling symbols at each corner, 574 bits
 simulated a run, so its error counts prove no low error rate.
 
@@ -31,24 +31,36 @@ simulated a run, so its error counts prove no low error rate.
 | symbols counted after lock (at least 127) | 144 | 144 | 144 | 144 | lane |
 | clock DDJ on clk_e and clk_o, UI peak-to-peak (at most 0.08) | 0.0585 | 0.0705 | 0.0476 | 0.0548 | lane |
 | energy per bit, pJ (stretch, at most 4) | 2.782 | 2.585 | 2.432 | 2.964 | lane |
-| PRBS7 at 1.6 GBd, errors (stretch, tt) | 0 in 144 symbols (DDJ 0.0812 UI) | | | | lane at 1.6 GBd |
+| PRBS7 at 1.6 GBd, errors (stretch, tt) | 0 in 144 symbols (DDJ 0.0812 UI, 53.1 CPU min) | | | | lane at 1.6 GBd |
 | worst CTLE eye, package channel, mVppd (at least 50) | 131.73 | 152.61 | 155.24 | 110.29 | eye |
 | worst CTLE eye, conventional trace, mVppd (own row, at least 50) | 110.60 | 151.40 | 144.62 | 85.84 | eye |
 | threshold span less outer level plus 50 mV, mV (own row, at least 0) | 179.92 | 121.82 | 117.19 | 229.18 | eye |
 | lock range, smaller side, % of 625 MHz (at least 1.0; own row at most 1.3) | 1.244 | 1.064 | 1.300 | 1.232 | lock |
 | lock range above / below f0, % | 1.244 / 1.383 | 1.064 / 1.577 | 1.300 / 1.550 | 1.232 / 1.315 | lock |
 | differential return loss to 625 MHz, dB (at least 12) | 31.5 | 21.0 | 24.4 | 21.1 | rl |
-| CPU minutes of the lane bench (plan 60) | 64.0 | 62.8 | 65.1 | 70.7 | lane |
-| CPU minutes of the lock bench (plan 15) | 54.1 | 54.4 | 57.0 | 57.4 | lock |
-| CPU minutes of the eye bench, both channels (plan 4) | 11.24 | 10.77 | 11.39 | 11.53 | eye |
+| timing margin at an estimated 1e-12, UI (at least 0.15; model, 0.02 UI rms RJ, 2 mV rms noise) | 0.503 | 0.450 | 0.388 | 0.464 | model |
+| sampling phase error, default codes / after PHASE on the model, UI | +0.418 / -0.030 | -0.105 / -0.057 | -0.049 / +0.088 | -0.043 / -0.043 | model |
+| upper threshold code against the DAC span, % | 37.8 | 50.4 | 48.8 | 29.9 | model |
+| logic bench on the corner files: failed / cases (0 failed asked) | 12 / 25 | | | | logic |
+| CPU minutes of the lane bench (plan 45) | 62.7 | 60.5 | 63.1 | 68.7 | lane |
+| CPU minutes of the lock bench (plan 15) | 55.0 | 55.1 | 57.5 | 58.3 | lock |
+| CPU minutes of the eye bench, both channels (plan 4) | 10.66 | 10.58 | 10.84 | 10.98 | eye |
+| CPU minutes of the model bench's block runs (plan 6) | 6.22 | 5.79 | 5.84 | 6.31 | model |
 
-The whole CI run took 103 minutes on 8 cores, of which `signoff run` took 6,107 s of wall time and
-584 CPU minutes, with no bench timed out; the plan asks for 90 minutes (signoff/pending). CPU minutes
+The whole CI run took 113 minutes on 8 cores, of which `signoff run` took 6,652 s of wall time and
+634 CPU minutes, with no bench timed out; the plan asks for 75 minutes (signoff/pending). CPU minutes
 are ngspice's, with the benches sharing the machine; outside CI the lane took 36.7 to 51.8 CPU
-minutes (doc/notes/ci-time.md).
+minutes (doc/notes/ci-time.md). The model's figures are estimates from the C++ model with its
+parameters from the model bench's block runs at the same corner (schematic). The logic row is the
+Verilator bench on the committed corner files (model/params); its failing cases are listed in
+signoff/pending.
 
 The eye of the lane at tt is in doc/plots/lane_eye_tt.png and the lock trials at tt in
-doc/plots/lock_trace_tt.png, both from the same CI run. The crossed corners (block testbenches at
+doc/plots/lock_trace_tt.png, both from the CI run of b3f6cb6, whose lane, lock and eye figures this
+run repeats exactly. The model's bathtub at tt is in
+doc/plots/bathtub_tt.png (`make bathtub-plot`, model, from model/params/tt.txt and a front-end run)
+and the logic's bring-up on the tt corner file in doc/plots/training_trace_tt.png
+(benches/plot_logic_trace.py, model). The crossed corners (block testbenches at
 ss 1.89 V -40 C, ff 1.71 V 125 C and passives against transistors) are in doc/crossed_corners.md
 and, for the landed phase_det and ring_osc, doc/crossed_corners_clock.md.
 
