@@ -98,8 +98,8 @@ lock bench is therefore what would bring the 1.6 GBd lane forward; the lane benc
 
 ## CI run of 86e8291 (logic and model benches added)
 A clean-clone `bash .ci/run` took 113 minutes: 409 tests in 97 s, then `signoff run` with 6,652 s of
-wall time and 634 CPU minutes. The eye benches ended 13 minutes in, the lock benches about 63 and
-the corner lanes 79 to 95, and the 1.6 GBd lane, which started when the locks ended, at 111. The
+wall time and 634 CPU minutes. The eye benches ended 13 minutes in, the lock benches about 58 and
+the corner lanes 79 to 85, and the 1.6 GBd lane, which started when the locks ended, at 106. The
 model benches (5.8 to 6.3 CPU minutes each), the logic bench (1.0) and the CTLE fault's four model
 reruns (7.1 to 8.4 each, 303 s of wall time at the end) added about 50 CPU minutes to the run of
 b3f6cb6. The lane's own search costs about 27 CPU minutes a corner; the lane on the logic's codes
