@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.errors import logic_bits  # noqa: E402
 from measure.eye import eye_openings, full_swing_times, open_eye_width  # noqa: E402
-from measure.wave import crossings, read_wrdata, sample  # noqa: E402
+from measure.wave import crossings, read_wrdata, rising_ramp, sample  # noqa: E402
 from benches.fixtures import channel  # noqa: E402
 from benches.fixtures.driver import write_driver  # noqa: E402
 from benches.sim import rails  # noqa: E402
@@ -232,14 +232,7 @@ def span_threshold(inputs, decisions):
     The decisions must go from 0 to 1 exactly once, with at least one of each, and the threshold
     is the middle of the last 0 and the first 1.
     """
-    inputs = np.asarray(inputs, dtype=float)
-    decisions = np.asarray(decisions)
-    if inputs.ndim != 1 or inputs.size < 2 or decisions.shape != inputs.shape:
-        raise MeasureError("inputs and decisions must be equal 1-D arrays of two or more")
-    if not np.all(np.isfinite(inputs)) or not np.all(np.isin(decisions, (0, 1))):
-        raise MeasureError("inputs must be finite and decisions 0 or 1")
-    if np.any(np.diff(inputs) <= 0):
-        raise MeasureError("the ramp must rise at every clock")
+    inputs, decisions = rising_ramp(inputs, decisions)
     flips = np.flatnonzero(np.diff(decisions) != 0)
     if len(flips) != 1 or decisions[0] != 0:
         raise MeasureError(f"the slicer flips {len(flips)} times, starting at {decisions[0]}, "

@@ -17,7 +17,7 @@ sys.path.insert(0, str(BENCHES))
 from sim import ROOT, BenchError, corner, logger, run  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.errors import logic_bits  # noqa: E402
-from measure.wave import crossings, read_wrdata, sample  # noqa: E402
+from measure.wave import crossings, read_wrdata, rising_ramp, sample  # noqa: E402
 
 CELLS = ["rx_term", "ctle", "slicer", "th_dac", "bias"]
 SLICERS = ("hi", "mid", "lo")
@@ -245,14 +245,7 @@ def step_fit(decisions):
 def flip_threshold(inputs, decisions):
     """Input of a rising ramp where the slicer flips: midway between the inputs on either side of
     the best-fitting step. Returns the threshold and the number of decisions off the step."""
-    inputs = np.asarray(inputs, dtype=float)
-    decisions = np.asarray(decisions)
-    if inputs.ndim != 1 or inputs.size < 2 or decisions.shape != inputs.shape:
-        raise MeasureError("inputs and decisions must be equal 1-D arrays of two or more")
-    if not np.all(np.isfinite(inputs)) or not np.all(np.isin(decisions, (0, 1))):
-        raise MeasureError("inputs must be finite and decisions 0 or 1")
-    if np.any(np.diff(inputs) <= 0):
-        raise MeasureError("the ramp must rise at every clock")
+    inputs, decisions = rising_ramp(inputs, decisions)
     position, strays = step_fit(decisions)
     if strays > MAX_STRAYS:
         raise MeasureError(f"{strays} decisions disagree with the best step, more than {MAX_STRAYS}")

@@ -125,3 +125,17 @@ def sample(t, v, times):
         raise MeasureError(f"sample times {times.min():.4g} to {times.max():.4g} s fall outside "
                            f"the record {t[0]:.4g} to {t[-1]:.4g} s")
     return np.interp(times, t, v)
+
+
+def rising_ramp(inputs, decisions):
+    """(inputs, decisions) of a slicer ramp as arrays, checked: equal lengths of two or more,
+    finite inputs rising at every clock, decisions 0 or 1."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions)
+    if inputs.ndim != 1 or inputs.size < 2 or decisions.shape != inputs.shape:
+        raise MeasureError("inputs and decisions must be equal 1-D arrays of two or more")
+    if not np.all(np.isfinite(inputs)) or not np.all(np.isin(decisions, (0, 1))):
+        raise MeasureError("inputs must be finite and decisions 0 or 1")
+    if np.any(np.diff(inputs) <= 0):
+        raise MeasureError("the ramp must rise at every clock")
+    return inputs, decisions

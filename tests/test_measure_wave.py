@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.wave import crossings, read_wrdata, sample
+from measure.wave import crossings, read_wrdata, rising_ramp, sample
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -123,3 +123,19 @@ def test_time_going_back_raises(tmp_path):
 """
     with pytest.raises(MeasureError):
         read_wrdata(write(tmp_path, text), ["a"])
+
+
+@pytest.mark.parametrize("inputs, decisions", [
+    ([0.1, 0.2, 0.3], [0, 1]),             # unequal lengths
+    ([0.1, 0.3, 0.2], [0, 0, 1]),          # not rising
+    ([0.1, float("nan"), 0.3], [0, 0, 1]),
+    ([0.1, 0.2, 0.3], [0, 2, 1]),
+])
+def test_garbled_ramp_fails(inputs, decisions):
+    with pytest.raises(MeasureError):
+        rising_ramp(inputs, decisions)
+
+
+def test_ramp_comes_back_as_arrays():
+    inputs, decisions = rising_ramp([0.1, 0.2], [0, 1])
+    assert inputs.dtype == float and list(decisions) == [0, 1]
