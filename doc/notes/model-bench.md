@@ -158,3 +158,14 @@ gave an error-free middle eye on the model. That fault fails the row without mov
   change, and the middle of the error-free run in code order is not its middle in time.
 - The clock delay moves by about 0.13 UI when the banks' 60 fF is put on clk_e and clk_o (tt,
   926 ps without, 1031 ps with), so the clocks' real load matters to the phase figures.
+
+## Two failures of the first CI-bound runs
+- The hand-off key (handoff_ps) was measured but left out of the corner-file writer's key list, so
+  every model and lane run stopped reading its own corner file ("no handoff_ps"). The writer's test
+  (tests/test_model_bench.py) fails on that and was not run before the lanes started; the key is in
+  the list now and the corner files were written again.
+- Under `signoff sim ... model --corner ss_cold` the ring at code 0 was still starting in the 8 to
+  16 ns window (periods 1701 to 2535 ps, "not a steady oscillation"), where the same run by hand had
+  read 407 MHz. The search now starts at code 64, which runs steadily at every corner; ring_stop_code
+  is 64, the lowest code shown to run, and the four corner files were written again (margin 0.388 UI
+  at ss_cold under signoff afterwards).
