@@ -17,9 +17,30 @@ SOLVER = {"options": "reltol=1e-3", "step": 2e-12, "max_step": 20e-12}
 
 SEED = 0x7F
 LAUNCH = 5e-9             # first driver edge; the ring leaves its operating point before it
-CTLE_WIRE = 30e-15
-PHASE_WIRE = 10e-15
-CLOCK_WIRE = 20e-15
+
+
+def slice_wire_loads(path=ROOT / "blocks" / "rx_slice.sp"):
+    """{net: farads} of the estimated wire loads that rx_slice and rx_bank put on their nets."""
+    loads = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split(";")[0].split()
+        if len(fields) >= 4 and fields[0].lower().startswith("cw_"):
+            value = fields[3].lower()
+            scale = {"f": 1e-15, "p": 1e-12}.get(value[-1])
+            if scale is None:
+                raise BenchError(f"{path}: wire load {fields[0]} = {fields[3]} is not in fF or pF")
+            loads[fields[1]] = float(value[:-1]) * scale
+    return loads
+
+
+# The decks without rx_slice load their nets as rx_slice does
+SLICE_LOADS = slice_wire_loads()
+CTLE_WIRE = SLICE_LOADS["cp"]
+PHASE_WIRE = SLICE_LOADS["ph0p"]
+CLOCK_WIRE = SLICE_LOADS["clk_e"]
+EDGE_NETS = ["in_p", "in_n", "comp_p", "comp_n", "pulse_p", "pulse_n", "tap_p", "iring", "iring_pg", "tail2",
+             "early", "ib_ctle", "ib_comp", "ib_pulse", "ib_ring", "ib_buf"]
+CLOCK_NETS = ["clk_fix", "clk2", "clk_sym", "clk_word"]
 # Input capacitance of one slicer clocked at 625 MHz, at a 1.2 V input common mode
 # (notes/clock-lock-bench-slicer-load.md)
 SLICER_INPUT = {"tt": 3.35e-15, "ss_hot": 3.17e-15, "ss_cold": 3.34e-15, "ff_cold": 3.51e-15}
@@ -67,6 +88,14 @@ def bias_instance(cells):
                                              "vdd": "vdd", "vss": "0"})
 
 
+def wire_loads(nets):
+    """Capacitor lines for the nets that rx_slice loads, as it loads them."""
+    missing = [net for net in nets if net not in SLICE_LOADS]
+    if missing:
+        raise BenchError(f"rx_slice carries no wire load on {', '.join(missing)}")
+    return [f"cw_{net} {net} 0 {SLICE_LOADS[net]:.3e}" for net in nets]
+
+
 def clock_instances(cells, sel, fine):
     """clk_buf at sel and fine, clk_div behind clk_fix, and the routing on clk_e and clk_o."""
     supply = {"vdd": "vdd", "vss": "0"}
@@ -78,6 +107,7 @@ def clock_instances(cells, sel, fine):
                                             "clk_word": "clk_word", **supply}),
         f"cw_clk_e clk_e 0 {CLOCK_WIRE:.3e}",
         f"cw_clk_o clk_o 0 {CLOCK_WIRE:.3e}",
+        *wire_loads(CLOCK_NETS),
     ]
 
 
@@ -144,6 +174,8 @@ def deck(env, cells, codes, baud, symbols, saves, wave):
         instance(cells, "xv2i", "v2i", {
             "pulse_p": "pulse_p", "pulse_n": "pulse_n", **bus("inj", codes["inj"], 4), "iring": "iring",
             **phases, "tail2": "tail2", **supply}),
+        "",
+        *wire_loads(EDGE_NETS),
         "",
         "* RING AND PHASE DETECTOR",
         instance(cells, "xring", "ring_osc", {

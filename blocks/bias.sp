@@ -19,4 +19,7 @@ Xout_th3 ib_th3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=
 Xout_th4 ib_th4 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 Xout_th5 ib_th5 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 
+* WIRE LOADS
+cw_pref pref vss 5f  ; runs across the block
+
 .ends bias

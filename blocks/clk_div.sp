@@ -40,6 +40,25 @@ Xoutw_a_n outw_a q2_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 Xoutw_p clk_word outw_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xoutw_n clk_word outw_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* WIRE LOADS
+cw_ck_b ck_b vss 5f  ; runs across the block
+cw_ck ck vss 5f
+cw_q0 q0 vss 5f
+cw_q0_b q0_b vss 5f
+cw_q1 q1 vss 5f
+cw_q1_b q1_b vss 5f
+cw_q2_b q2_b vss 5f
+cw_next0 next0 vss 1f  ; local
+cw_next1 next1 vss 2f
+cw_next2 next2 vss 2f
+cw_q2 q2 vss 2f
+cw_carry_b carry_b vss 2f
+cw_carry carry vss 1f
+cw_out2_a out2_a vss 1f
+cw_outs_a outs_a vss 1f
+cw_outw_a outw_a vss 1f
+cw_carry_s carry_s vss 0.5f  ; between stacked devices
+
 .ends clk_div
 
 .subckt clk_div_dff d ck ck_b q q_b vdd vss
@@ -61,6 +80,13 @@ Xs_fb_p q_b q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 Xs_fb_n q_b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xs_hold_n q_b ck_b s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xs_hold_p q_b ck s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE LOADS
+cw_m m vss 1f  ; local
+cw_m_b m_b vss 1f
+cw_s s vss 1f
+cw_m_f m_f vss 0.5f  ; between stacked devices
+
 .ends clk_div_dff
 
 .subckt clk_div_xor a a_b b b_b y vdd vss
@@ -72,4 +98,11 @@ Xdown_a1 y a down_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 Xdown_a2 down_a b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdown_b1 y a_b down_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdown_b2 down_b b_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE LOADS
+cw_up_a up_a vss 0.5f  ; between stacked devices
+cw_up_b up_b vss 0.5f
+cw_down_a down_a vss 0.5f
+cw_down_b down_b vss 0.5f
+
 .ends clk_div_xor

@@ -47,4 +47,10 @@ xrep_rl4 rep_3 cm_ref vss sky130_fd_pr__res_high_po_1p41 l=0.96
 xrep_hold cm_ref vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 cw_cm_ref cm_ref vss 30f ; estimated wire load, runs to six th_dacs
 
+* WIRE LOADS
+cw_rep_gate rep_gate vss 1f  ; local
+cw_src_p src_p vss 0.5f  ; between stacked devices
+cw_src_n src_n vss 0.5f
+cw_rep_src rep_src vss 0.5f
+
 .ends ctle

@@ -69,6 +69,45 @@ Xd2 l2 load load_b d2 d2_f vdd vss demux14_latch wn=0.64 wp=1.26
 Xd1 m3 load load_b d1 d1_f vdd vss demux14_latch wn=0.64 wp=1.26
 Xd0 l3 load load_b d0 d0_f vdd vss demux14_latch wn=0.64 wp=1.26
 
+* WIRE LOADS
+cw_take1 take1 vss 5f  ; runs across the block
+cw_take1_b take1_b vss 5f
+cw_take2 take2 vss 5f
+cw_take2_b take2_b vss 5f
+cw_take3 take3 vss 5f
+cw_take3_b take3_b vss 5f
+cw_clk2_b clk2_b vss 2f  ; local
+cw_clk4_b clk4_b vss 2f
+cw_edge_b edge_b vss 1f
+cw_rsel rsel vss 1f
+cw_rm_m rm_m vss 2f
+cw_rm_mf rm_mf vss 1f
+cw_rm_f rm_f vss 2f
+cw_lm_m lm_m vss 2f
+cw_lm_mf lm_mf vss 1f
+cw_lm_f lm_f vss 2f
+cw_m1 m1 vss 2f
+cw_m1_f m1_f vss 1f
+cw_l1 l1 vss 2f
+cw_l1_f l1_f vss 1f
+cw_m2 m2 vss 2f
+cw_m2_f m2_f vss 1f
+cw_l2 l2 vss 2f
+cw_l2_f l2_f vss 1f
+cw_m3 m3 vss 2f
+cw_m3_f m3_f vss 1f
+cw_l3 l3 vss 2f
+cw_l3_f l3_f vss 1f
+cw_d7_f d7_f vss 1f
+cw_d6_f d6_f vss 1f
+cw_d5_f d5_f vss 1f
+cw_d4_f d4_f vss 1f
+cw_d3_f d3_f vss 1f
+cw_d2_f d2_f vss 1f
+cw_d1_f d1_f vss 1f
+cw_d0_f d0_f vss 1f
+cw_ck ck vss 0.5f  ; between stacked devices
+
 .ends demux14
 
 .subckt demux14_latch d en en_b q f vdd vss wn=0.42 wp=0.84 wf=0.42
@@ -81,6 +120,10 @@ Xfb_n f q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 Xfb_p f q vdd vdd sky130_fd_pr__pfet_01v8 w={wf} l=0.15 ad={wf*0.29} as={wf*0.29} pd={2*(wf+0.29)} ps={2*(wf+0.29)}
 Xhold_n f en_b s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhold_p f en s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE LOADS
+cw_s s vss 1f  ; local
+
 .ends demux14_latch
 
 .subckt demux14_enable ck_b a b en en_b vdd vss wn=0.64 wp=0.42 wbn=0.42 wbp=0.84
@@ -93,4 +136,9 @@ Xnand_p2 en_b a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={w
 Xnand_p3 en_b b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 Xinv_n en en_b vss vss sky130_fd_pr__nfet_01v8 w={wbn} l=0.15 ad={wbn*0.29} as={wbn*0.29} pd={2*(wbn+0.29)} ps={2*(wbn+0.29)}
 Xinv_p en en_b vdd vdd sky130_fd_pr__pfet_01v8 w={wbp} l=0.15 ad={wbp*0.29} as={wbp*0.29} pd={2*(wbp+0.29)} ps={2*(wbp+0.29)}
+
+* WIRE LOADS
+cw_n1 n1 vss 0.5f  ; between stacked devices
+cw_n2 n2 vss 0.5f
+
 .ends demux14_enable

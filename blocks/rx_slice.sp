@@ -7,6 +7,8 @@
 * FRONT END
 xterm pad_p pad_n in_p in_n vdd vss rx_term
 xctle in_p in_n cp cn ib_ctle cm_ref vdd vss ctle
+cw_in_p in_p vss 10f
+cw_in_n in_n vss 10f
 cw_cp cp vss 30f
 cw_cn cn vss 30f
 cw_cm_ref cm_ref vss 20f
@@ -15,10 +17,19 @@ cw_cm_ref cm_ref vss 20f
 xcomp cp cn comp_p comp_n ib_comp vdd vss ct_comp
 xpulse comp_p comp_n pw2 pw1 pw0 iring_pg pulse_p pulse_n tap_p vdd vss pulse_gen
 xv2i pulse_p pulse_n inj3 inj2 inj1 inj0 iring ph135p ph135n ph0p ph0n tail2 vdd vss v2i
+cw_comp_p comp_p vss 10f
+cw_comp_n comp_n vss 10f
+* pulse_p and pulse_n run to v2i beside the ring, tap_p on to phase_det
+cw_pulse_p pulse_p vss 20f
+cw_pulse_n pulse_n vss 20f
+cw_tap_p tap_p vss 20f
 
 * RING AND CLOCKS
 xring ring8 ring7 ring6 ring5 ring4 ring3 ring2 ring1 ring0 ib_ring iring iring_pg tail2
 + ph0p ph0n ph45p ph45n ph90p ph90n ph135p ph135n vdd vss ring_osc
+cw_iring iring vss 20f
+cw_iring_pg iring_pg vss 20f
+cw_tail2 tail2 vss 20f
 * Routing from the ring to clk_buf, phase_det and v2i
 cw_ph0p ph0p vss 10f
 cw_ph0n ph0n vss 10f
@@ -34,9 +45,27 @@ xbuf ph0p ph0n ph45p ph45n ph90p ph90n ph135p ph135n sel2 sel1 sel0 fine2 fine1 
 xdiv clk_fix clk2 clk_sym clk_word vdd vss clk_div
 cw_clk_e clk_e vss 20f
 cw_clk_o clk_o vss 20f
+* clk_fix and the divided clocks run to both banks, early to the logic
+cw_clk_fix clk_fix vss 30f
+cw_clk2 clk2 vss 30f
+cw_clk_sym clk_sym vss 30f
+cw_clk_word clk_word vss 30f
+cw_early early vss 30f
 
 * BIAS
 xbias iref ib_ctle ib_comp ib_pulse ib_ring ib_buf ib_th0 ib_th1 ib_th2 ib_th3 ib_th4 ib_th5 vdd vss bias
+* each bias line crosses the slice to its block
+cw_ib_ctle ib_ctle vss 20f
+cw_ib_comp ib_comp vss 20f
+cw_ib_pulse ib_pulse vss 20f
+cw_ib_ring ib_ring vss 20f
+cw_ib_buf ib_buf vss 20f
+cw_ib_th0 ib_th0 vss 20f
+cw_ib_th1 ib_th1 vss 20f
+cw_ib_th2 ib_th2 vss 20f
+cw_ib_th3 ib_th3 vss 20f
+cw_ib_th4 ib_th4 vss 20f
+cw_ib_th5 ib_th5 vss 20f
 .ends rx_slice
 
 * One bank of three slicers, their threshold DACs, the decoder and the demultiplexer. The banks are
@@ -53,4 +82,29 @@ xdm m7 m6 m5 m4 m3 m2 m1 m0 vss ib_m cm_ref th_mp th_mn vdd vss th_dac
 xdl l7 l6 l5 l4 l3 l2 l1 l0 rng_l ib_l cm_ref th_lp th_ln vdd vss th_dac
 xdec t_hi t_mid t_lo msb lsb vdd vss therm_dec
 xdmx msb lsb clk_fix edge clk2 clk_sym d7 d6 d5 d4 d3 d2 d1 d0 vdd vss demux14
+
+* WIRE LOADS
+* DAC to slicer and slicer to decoder are short local nets; the words run to the logic
+cw_th_hp th_hp vss 5f
+cw_th_hn th_hn vss 5f
+cw_th_mp th_mp vss 5f
+cw_th_mn th_mn vss 5f
+cw_th_lp th_lp vss 5f
+cw_th_ln th_ln vss 5f
+cw_t_hi t_hi vss 5f
+cw_t_mid t_mid vss 5f
+cw_t_lo t_lo vss 5f
+cw_t_hib t_hib vss 2f
+cw_t_midb t_midb vss 2f
+cw_t_lob t_lob vss 2f
+cw_msb msb vss 5f
+cw_lsb lsb vss 5f
+cw_d7 d7 vss 20f
+cw_d6 d6 vss 20f
+cw_d5 d5 vss 20f
+cw_d4 d4 vss 20f
+cw_d3 d3 vss 20f
+cw_d2 d2 vss 20f
+cw_d1 d1 vss 20f
+cw_d0 d0 vss 20f
 .ends rx_bank

@@ -46,4 +46,15 @@ Xkeep_q_n q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 
 Xkeep_qb_p qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xkeep_qb_n qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* WIRE LOADS
+cw_outn outn vss 2f  ; local
+cw_outp outp vss 2f
+cw_set_p set_p vss 2f
+cw_set_n set_n vss 2f
+cw_up_p up_p vss 1f
+cw_up_n up_n vss 1f
+cw_tail tail vss 0.5f  ; between stacked devices
+cw_dp dp vss 0.5f
+cw_dn dn vss 0.5f
+
 .ends slicer

@@ -26,4 +26,14 @@ Xxn_dn_b2 down_b t_hi vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 Xlsb_p lsb xnor vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xlsb_n lsb xnor vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* WIRE LOADS
+cw_mid_b mid_b vss 1f  ; local
+cw_hi_b hi_b vss 1f
+cw_lo_b lo_b vss 1f
+cw_xnor xnor vss 1f
+cw_up_a up_a vss 0.5f  ; between stacked devices
+cw_up_b up_b vss 0.5f
+cw_down_a down_a vss 0.5f
+cw_down_b down_b vss 0.5f
+
 .ends therm_dec
