@@ -30,6 +30,13 @@ Xp_ser3 p3 p4 vss sky130_fd_pr__res_high_po_0p35 l=169
 Xp_ser2 p2 p3 vss sky130_fd_pr__res_high_po_0p35 l=169
 Xp_ser1 p1 p2 vss sky130_fd_pr__res_high_po_0p35 l=169
 Xp_ser0 p0 p1 vss sky130_fd_pr__res_high_po_0p35 l=169
+cw_p6 p6 vss 1f ; estimated wire load, each tap
+cw_p5 p5 vss 1f
+cw_p4 p4 vss 1f
+cw_p3 p3 vss 1f
+cw_p2 p2 vss 1f
+cw_p1 p1 vss 1f
+cw_p0 p0 vss 1f
 
 * NEGATIVE LADDER
 * Its end leg goes to vdd instead of vss. That adds one LSB, so the two outputs are equal at code 0.
@@ -49,6 +56,13 @@ Xn_ser3 n3 n4 vss sky130_fd_pr__res_high_po_0p35 l=169
 Xn_ser2 n2 n3 vss sky130_fd_pr__res_high_po_0p35 l=169
 Xn_ser1 n1 n2 vss sky130_fd_pr__res_high_po_0p35 l=169
 Xn_ser0 n0 n1 vss sky130_fd_pr__res_high_po_0p35 l=169
+cw_n6 n6 vss 1f ; estimated wire load, each tap
+cw_n5 n5 vss 1f
+cw_n4 n4 vss 1f
+cw_n3 n3 vss 1f
+cw_n2 n2 vss 1f
+cw_n1 n1 vss 1f
+cw_n0 n0 vss 1f
 
 * RANGE LEGS
 * Both legs sit high at range 0. At range 1 they are driven apart in the direction of the code's
@@ -61,6 +75,11 @@ Xr_p1 sel_p r_p vss th_dac_2r
 Xr_p2 r_p th_p vss sky130_fd_pr__res_high_po_0p35 l=169
 Xr_n1 sel_n r_n vss th_dac_2r
 Xr_n2 r_n th_n vss sky130_fd_pr__res_high_po_0p35 l=169
+cw_code7_b code7_b vss 2f ; estimated wire loads
+cw_sel_p sel_p vss 2f
+cw_sel_n sel_n vss 2f
+cw_r_p r_p vss 1f
+cw_r_n r_n vss 1f
 
 * SCALING
 * The shunt sets the step. It is the same resistor type as the ladders, so the step follows vdd alone.
@@ -81,13 +100,15 @@ Xsense_p th_p sense vss th_dac_2r
 Xsense_n th_n sense vss th_dac_2r
 Xota_sense mirror sense tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xota_ref servo cm_ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmirror_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmirror_o servo mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmirror_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; LVT near the injectors' current density: mirror sits near servo, so the pair sees equal Vds
+Xmirror_o servo mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xinj_p th_p servo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; low threshold keeps servo above the OTA tail at ff_cold
 Xinj_n th_n servo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xcomp servo vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; dominant pole of the servo
 cw_sense sense vss 5f ; estimated wire load
 cw_servo servo vss 5f ; estimated wire load
+cw_mirror mirror vss 2f ; estimated wire load
+cw_tail tail vss 2f ; estimated wire load
 
 * DECOUPLING
 * The slicer's second pair kicks these nodes every clock, by about 150 mV in common mode and a few
@@ -109,11 +130,15 @@ Xdrive_p_p leg_p code_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.
 Xdrive_p_n leg_p code_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xdrive_n_p leg_n code vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xdrive_n_n leg_n code vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cw_code_b code_b vss 2f ; estimated wire loads
+cw_leg_p leg_p vss 2f
+cw_leg_n leg_n vss 2f
 .ends th_dac_bit
 
 .subckt th_dac_2r a b vss
 Xfirst a mid vss sky130_fd_pr__res_high_po_0p35 l=169
 Xsecond mid b vss sky130_fd_pr__res_high_po_0p35 l=169
+cw_mid mid vss 1f ; estimated wire load
 .ends th_dac_2r
 
 .subckt th_dac_inv a y vdd vss
@@ -126,4 +151,5 @@ Xp_a y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 
 Xp_b y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xn_a y a mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xn_b mid b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cw_mid mid vss 1f ; estimated wire load
 .ends th_dac_nand

@@ -16,7 +16,9 @@ matched PMOS sources (LVT, 12/1 um) into th_p and th_n. cm_ref sees only the OTA
 DACs load it with a few fF. The OTA output carries a 1.8 pF MIM to vdd, which keeps the servo well
 below the output pole. The injection current is the same on both sides, so it moves the common mode
 and not the threshold; a mismatch between the two sources shows as slicer offset, which training
-removes. ibias (10 uA) is now used: a 20-unit diode mirrors 0.5 uA into the OTA tail.
+removes. ibias (10 uA) is now used: a 20-unit diode mirrors 0.5 uA into the OTA tail. The OTA's
+own PMOS mirror is LVT at 4/2 um, near the injectors' current density, so its diode node sits
+within 0.12 V of the OTA output and both input devices see about the same Vds at every corner.
 
 The range bit adds a 4R leg from each output to a NAND driver. At range 0 both legs are high and only
 add to the common mode. At range 1 they are driven apart in the direction of the code's sign, which
@@ -178,3 +180,63 @@ With 3.5R legs the offset was 34.6 LSB and the threshold at ss_cold reached only
 (same testbench, ss_cold, 5 x 5 and 4 x 4 um caps and the split shunt), which left 1.6 mV of
 margin, so the legs went to 3R. The eye bench still assumes a 32 LSB offset (`RANGE_OFFSET` in
 `benches/eye.py`), which should become 40 with this block. The crossed corners were not run.
+
+## Common-mode servo (CK-5)
+
+The design review found the servo's OTA out of room at ff_cold, code 0. The mirror was a standard
+PMOS of 1/2 um, which needed 1.141 V of Vsg there (Vth 1.061 V at this width and -40 C). Its diode
+node sat at 0.749 V, so Xota_sense had 67 mV of Vds against 68 mV of Vdsat, while Xota_ref, on the
+OTA output at 1.349 V, had 0.667 V. The two input devices then needed 10.4 mV of Vgs apart to carry
+the same current, and that is the common-mode error. At tt the Vds were 0.177 and 0.775 V and the
+error 5.2 mV. The output common mode raises the threshold pair's gain, so the error also raised the
+transfer ratio (1.081 at ff_cold).
+
+The fix puts the mirror at about the current density of the injectors, whose Vsg sets the OTA
+output. The mirror is now pfet_01v8_lvt, w = 4, l = 2 (0.25 uA a side). We first tried w = 2,
+l = 1 (operating points of the testbench's DC part, every code and range):
+
+| mirror | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| pfet_01v8, 1/2 um (landed), worst common-mode error (mV) | 5.2 | 5.4 | 5.1 | 10.4 |
+| pfet_01v8_lvt, 2/1 um (mV) | 1.41 | 3.06 | 0.92 | 1.92 |
+| pfet_01v8_lvt, 4/2 um (mV) | 0.56 | 2.17 | 0.41 | 0.86 |
+
+With 2/1 um the ss_hot error came from the mirror's own output conductance (133 nS at 0.27 V of
+Vds): the injectors' current is smallest at ss_hot (0.31 uA), so the OTA output sits 0.09 V above
+the diode node there. The longer mirror halves that conductance. At code 0 with 4/2 um the diode
+node and the OTA output read 1.328 and 1.345 V at tt, 1.327 and 1.440 V at ss_hot, 1.033 and
+1.064 V at ss_cold and 1.375 and 1.351 V at ff_cold. Xota_sense now has 0.69 V of Vds at ff_cold
+(Vdsat 0.063 V).
+
+The same change gives every switching node of the block an estimated wire load (CK-3): 2 fF on
+each bit driver's output and inverted code, on the inverted sign bit and the range drivers' outputs,
+1 fF on each ladder tap, inside each 2R leg, between the range leg's resistors and inside the
+NAND, and 2 fF on the OTA's diode node and tail.
+
+Schematic, `benches/blocks/th_dac_tb.sp` at each corner (run_tb.py, one ngspice process a corner,
+two at a time), block as committed with this note:
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| DAC output common mode minus cm_ref, worst of 512 code and range settings (mV) | 0.56 | 2.17 | 0.41 | 0.86 | <= 3 |
+| same before (mV) | 5.2 | 5.4 | 5.1 | 10.4 | |
+| threshold ratio, code 127 and -128 | 1.022, 1.021 | 1.003, 1.002 | 0.974, 0.972 | 1.052, 1.051 | 0.9 to 1.1 |
+| threshold ratio, range 1, code 127 and -128 | 0.998, 0.996 | 0.958, 0.957 | 0.921, 0.920 | 1.031, 1.030 | 0.9 to 1.1 |
+| step at the slicer, max, range 0 and range 1 (mV) | 2.56, 2.47 | 2.40, 2.27 | 2.32, 2.17 | 2.74, 2.65 | <= 3 |
+| threshold at code 127 and -128, range 1 (mV) | 417.3, -419.1 | 384.2, -386.2 | 366.3, -368.0 | 445.9, -448.0 | >= 362 at ss_cold |
+| threshold at code 127 and -128, range 0 (mV) | 324.1, -326.4 | 304.4, -306.7 | 294.0, -295.8 | 346.9, -349.3 | |
+| range 1 offset (LSB) | 40.5 | 40.7 | 40.3 | 39.5 | |
+| DAC output step, min and max (mV) | 2.39, 2.50 | 2.27, 2.40 | 2.27, 2.38 | 2.50, 2.61 | |
+| decision memory, worst of the five codes (mV) | 0.43 | 0.95 | 0.83 | 0.32 | <= 2 |
+| one LSB to 90% (ns) | 23.3 | 32.4 | 29.6 | 16.5 | |
+| major carry to within one LSB (ns) | 26.0 | 36.0 | 32.9 | 18.5 | <= 40 |
+| power with ibias, worst code (uW) | 66 | 53 | 57 | 82 | |
+| six DACs at that power (mW) | 0.40 | 0.32 | 0.34 | 0.49 | <= 0.6 |
+| CPU time of the run (s) | 211 | 248 | 310 | 310 | |
+
+Every figure meets its limit at the four corners. The ratio fell by 1 to 3% at every corner, most
+at ff_cold, because the common mode is now on cm_ref. At range 1 the threshold follows the common
+mode one to one, so the ss_cold range 1 threshold fell by 6 mV, to 4.3 mV above the 362 mV that the
+second channel needs there, and its ratio to 0.920. The major carry at ss_hot took 36.0 ns against
+34.2 ns before, with the wire loads and the new mirror together (not run apart). The crossed corners were not run.
+
