@@ -58,7 +58,7 @@ OPEN = {
     "lane/threshold": {"xslicer.clk"},                               # pulse clock for clk_buf
     "lane/phase": {"xdec_probe.t_hi", "xdec_probe.t_lo"},            # rails for two slicers
     "model/reference": {"xdec_probe.t_hi", "xdec_probe.t_lo"},       # rails for two slicers
-    "model/thresholds": {f"xs{k}.{port}" for k in range(4) for port in ("in_p", "in_n", "clk")},  # ramps, pulse clock
+    "model/thresholds": {f"xs{k}.clk" for k in range(4)},        # pulse clock for clk_buf
 }
 
 

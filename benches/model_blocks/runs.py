@@ -54,10 +54,13 @@ AC_POINTS = 20                # a decade
 FIT_BAND = (20e6, 2.5e9)
 
 # THRESHOLDS
-# Four slicers with their DACs behind the CTLE at rest: codes -80, 0 and +80 with range 0 and
-# +40 with range 1. Each input ramps over +-RAMP_SPAN about RAMP_RATIO times its DAC's own output
-# in RAMP_CLOCKS, which holds transfer ratios from 0.93 to 1.27 at 210 mV (1.6 mV a clock).
+# Four slicers with their DACs, codes -80, 0 and +80 with range 0 and +40 with range 1. Each slicer
+# hangs on a CTLE of its own, as in the lane, because a slicer driven from a source through 1 kohm
+# is kicked harder and reads a transfer ratio about 4.5% higher (notes/slice-th_dac.md). Each CTLE
+# output ramps over +-RAMP_SPAN about RAMP_RATIO times its DAC's own output in RAMP_CLOCKS, which
+# holds transfer ratios from 0.93 to 1.27 at 210 mV (1.6 mV a clock).
 THRESHOLD_CODES = ((-80, 0), (0, 0), (80, 0), (40, 1))
+PAD_TO_CTLE = 0.47            # pad source to CTLE output, for the gain probe only
 RAMP_RATIO = 1.1
 RAMP_SPAN = 0.035
 ZERO_SPAN = 0.008
@@ -244,9 +247,10 @@ def ac_deck(env, cells, name):
 
 
 def threshold_deck(env, cells, name):
-    """Slicers with their DACs at THRESHOLD_CODES behind the CTLE at rest, each input ramped
-    through its own threshold; an operating point first reads the DAC outputs and the CTLE's
-    output common mode, about which the ramps are centred."""
+    """Slicers with their DACs at THRESHOLD_CODES, each driven from a CTLE of its own that carries
+    the lane's other loads, each pad pair ramped so that the CTLE output crosses the threshold.
+    Operating points first read the DAC outputs, the CTLE's output common mode and each CTLE's
+    gain, from which the pad ramps are set."""
     ui = 1 / env["baud"]
     period = 2 * ui
     start = RAMP_LEAD_CLOCKS * period
@@ -254,57 +258,102 @@ def threshold_deck(env, cells, name):
     slicer_input = slicer_load(env)
     supply = {"vdd": "vdd", "vss": "0"}
     path = env["dir"] / f"{name}.txt"
+    bias_outputs = ["ib_ctle", "ib_comp", "ib_pulse", "ib_ring", "ib_buf"] + [f"ib_th{k}" for k in range(6)]
     lines = [
         f"crux-ring model thresholds {name}",
         f".include {env['header']}",
         cells,
         ".option klu",
         "vdd vdd 0 {vdd}",
-        "iref vdd iref 50u",
-        clock_path.bias_instance(cells),
-        f"vpad pad_src 0 {driver.COMMON_MODE}",
-        f"rpad_p pad_src pad_p {driver.SOURCE_RESISTANCE:g}",
-        f"rpad_n pad_src pad_n {driver.SOURCE_RESISTANCE:g}",
-        *front_end_lines(cells, slicer_input),
         f"vclk clk_src 0 pulse(0 {env['vdd']} {period / 2:.6e} 40p 40p {ui - 40e-12:.6e} {period:.6e})",
         "rclk clk_src clk 50",
     ]
-    control = []
+    common = driver.COMMON_MODE
+    guesses, control, ramps = [], [], []
     saves = ["clk"]
     for index, (code, wide) in enumerate(THRESHOLD_CODES):
         lines += [
+            "",
+            f"* SLICER {index}",
+            f"iref{index} vdd iref{index} 50u",
+            instance(cells, f"xbias{index}", "bias", {"iref": f"iref{index}", "vdd": "vdd", "vss": "0",
+                                                      **{net: f"{net}_{index}" for net in bias_outputs}}),
+            f"vpad{index}_p pad{index}_src_p 0 pwl(0 {common} 1n {common})",
+            f"vpad{index}_n pad{index}_src_n 0 pwl(0 {common} 1n {common})",
+            f"rpad{index}_p pad{index}_src_p pad{index}_p {driver.SOURCE_RESISTANCE:g}",
+            f"rpad{index}_n pad{index}_src_n pad{index}_n {driver.SOURCE_RESISTANCE:g}",
+            instance(cells, f"xterm{index}", "rx_term", {"pad_p": f"pad{index}_p", "pad_n": f"pad{index}_n",
+                                                         "out_p": f"in{index}_p", "out_n": f"in{index}_n",
+                                                         **supply}),
+            instance(cells, f"xctle{index}", "ctle", {"in_p": f"in{index}_p", "in_n": f"in{index}_n",
+                                                      "out_p": f"r{index}_p", "out_n": f"r{index}_n",
+                                                      "ibias": f"ib_ctle_{index}", "cm_ref": f"cm_ref{index}",
+                                                      **supply}),
+            f"cw_r{index}_p r{index}_p 0 {clock_path.CTLE_WIRE:.3e}",
+            f"cw_r{index}_n r{index}_n 0 {clock_path.CTLE_WIRE:.3e}",
+            # the other five slicers of the lane
+            f"cslicers{index}_p r{index}_p 0 {5 * slicer_input:.3e}",
+            f"cslicers{index}_n r{index}_n 0 {5 * slicer_input:.3e}",
+            instance(cells, f"xcomp{index}", "ct_comp", {"in_p": f"r{index}_p", "in_n": f"r{index}_n",
+                                                         "out_p": f"comp{index}_p", "out_n": f"comp{index}_n",
+                                                         "ibias": f"ib_comp_{index}", **supply}),
+            f"ccomp{index}_p comp{index}_p 0 10f",
+            f"ccomp{index}_n comp{index}_n 0 10f",
             instance(cells, f"xdac{index}", "th_dac", {
-                **bus("code", code, 8), "range": "vdd" if wide else "0", "ibias": f"ib_th{index}",
-                "cm_ref": "cm_ref", "th_p": f"th{index}_p", "th_n": f"th{index}_n", **supply}),
+                **bus("code", code, 8), "range": "vdd" if wide else "0", "ibias": f"ib_th0_{index}",
+                "cm_ref": f"cm_ref{index}", "th_p": f"th{index}_p", "th_n": f"th{index}_n", **supply}),
             instance(cells, f"xs{index}", "slicer", {"in_p": f"r{index}_p", "in_n": f"r{index}_n",
                                                      "th_p": f"th{index}_p", "th_n": f"th{index}_n",
                                                      "clk": "clk", "q": f"q{index}", "qb": f"qb{index}",
                                                      **supply}),
-            f"vr{index}_p r{index}_ps 0 pwl(0 0 1n 0)",
-            f"vr{index}_n r{index}_ns 0 pwl(0 0 1n 0)",
-            f"rr{index}_p r{index}_ps r{index}_p 1k",
-            f"rr{index}_n r{index}_ns r{index}_n 1k",
-            f"cr{index}_p r{index}_p 0 30f",
-            f"cr{index}_n r{index}_n 0 30f",
         ]
         span = ZERO_SPAN if code == 0 else RAMP_SPAN
+        # a pad difference near the ramp's centre, or a small one at code 0, gives the CTLE's gain
         control += [
             f"let dac{index} = v(th{index}_p) - v(th{index}_n)",
             f"echo \"dac_op {index} $&dac{index}\"",
-            f"let lo{index}_p = common + ({RAMP_RATIO} * dac{index} - {span}) / 2",
-            f"let lo{index}_n = common - ({RAMP_RATIO} * dac{index} - {span}) / 2",
-            f"let hi{index}_p = common + ({RAMP_RATIO} * dac{index} + {span}) / 2",
-            f"let hi{index}_n = common - ({RAMP_RATIO} * dac{index} + {span}) / 2",
-            f"alter @vr{index}_p[pwl] = [ 0 $&lo{index}_p {start:.6e} $&lo{index}_p {stop:.6e} $&hi{index}_p ]",
-            f"alter @vr{index}_n[pwl] = [ 0 $&lo{index}_n {start:.6e} $&lo{index}_n {stop:.6e} $&hi{index}_n ]",
+            f"let probe{index} = {RAMP_RATIO} * dac{index} / {PAD_TO_CTLE}",
+            f"if abs(probe{index}) lt {ZERO_SPAN / PAD_TO_CTLE}",
+            f"  let probe{index} = {ZERO_SPAN / PAD_TO_CTLE}",
+            "end",
+            f"let probe{index}_p = {common} + probe{index} / 2",
+            f"let probe{index}_n = {common} - probe{index} / 2",
+            # the second operating point starts a plot of its own, so the values cross as text
+            f"set dac{index}_text = \"$&dac{index}\"",
+            f"set probe{index}_text = \"$&probe{index}\"",
+        ]
+        guesses += [
+            f"alter @vpad{index}_p[pwl] = [ 0 $&probe{index}_p 1n $&probe{index}_p ]",
+            f"alter @vpad{index}_n[pwl] = [ 0 $&probe{index}_n 1n $&probe{index}_n ]",
+        ]
+        ramps += [
+            f"let dac{index} = $dac{index}_text",
+            f"let probe{index} = $probe{index}_text",
+            f"let gain{index} = (v(r{index}_p) - v(r{index}_n)) / probe{index}",
+            f"echo \"ctle_gain {index} $&gain{index}\"",
+            f"let lo{index} = ({RAMP_RATIO} * dac{index} - {span}) / gain{index}",
+            f"let hi{index} = ({RAMP_RATIO} * dac{index} + {span}) / gain{index}",
+            f"let lo{index}_p = {common} + lo{index} / 2",
+            f"let lo{index}_n = {common} - lo{index} / 2",
+            f"let hi{index}_p = {common} + hi{index} / 2",
+            f"let hi{index}_n = {common} - hi{index} / 2",
         ]
         saves += [f"q{index}", f"r{index}_p", f"r{index}_n"]
+    for index in range(len(THRESHOLD_CODES)):
+        ramps += [
+            f"alter @vpad{index}_p[pwl] = [ 0 $&lo{index}_p {start:.6e} $&lo{index}_p {stop:.6e} $&hi{index}_p ]",
+            f"alter @vpad{index}_n[pwl] = [ 0 $&lo{index}_n {start:.6e} $&lo{index}_n {stop:.6e} $&hi{index}_n ]",
+        ]
     lines += [
+        "",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
         "op",
-        "let common = (v(cp) + v(cn)) / 2",
+        "let common = (v(r0_p) + v(r0_n)) / 2",
         "echo \"common_op $&common\"",
         *control,
+        *guesses,
+        "op",
+        *ramps,
         f"save {' '.join(saves)}",
         f"tran 5e-12 {stop + period:.6e} 0 2e-11",
         f"wrdata {path} {' '.join(saves)}",

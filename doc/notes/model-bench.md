@@ -25,7 +25,7 @@ sparse solver, 20 ps maximum step).
 |---|---|---|
 | ctle_ac | rx_term and ctle with ct_comp and six slicer inputs as load, .ac from the pads | ctle_* (least squares on the magnitude, 20 MHz to 2.5 GHz) |
 | front | bench driver, package channel, rx_term, ctle and loads, 12 + 127 PRBS7 symbols | eye_*, crossing_edge_ui, the pad wave for the model |
-| thresholds | four slicers with their th_dacs behind the CTLE at rest, codes -80, 0, 80 (range 0) and 40 (range 1), each input ramped through its threshold | slicer offsets, dac_* |
+| thresholds | four slicers with their th_dacs, codes -80, 0, 80 (range 0) and 40 (range 1), each on a CTLE of its own with the other five slicers' input load and ct_comp, the pads ramped so that the CTLE output crosses the threshold | slicer offsets, dac_* |
 | ring_0, ring_160, ring_320 | clock path, injection off, data 3% slow, 16 ns | place the reference code; code 0 gives ring_stop_code |
 | ring_ref_CODE | the same at the reference code, 40 ns, with 60 fF of bank load on clk_e and clk_o; fine 0 and pdtrim 0, then fine 7 and pdtrim 15 from 24 ns | ring_ref_*, clock_delay_ps, fine_step_ps, pd_* |
 | kick_CODE | clock path at inj 12, pw 3, the data holding still between eight single transitions 8.125 UI apart | lock ranges, pulse_delay_ps |
@@ -143,10 +143,10 @@ gave an error-free middle eye on the model. That fault fails the row without mov
 
 ## Open points
 
-- dac_ratio reads above the th_dac row's 1.1 at tt and ff_cold in this deck, where the slicer inputs
-  ramp about the CTLE's output common mode at rest through 1 kohm and four slicers share one clock.
-  The th_dac bench drives the slicer from the CTLE itself. The two have not been compared at one
-  commit yet, so this is not yet a finding on the DAC.
+- dac_ratio read above the th_dac row's 1.1 at tt and ff_cold while the slicer inputs were ramped
+  from sources through 1 kohm. Each slicer now hangs on a CTLE of its own, as in the lane, and the
+  deck agrees with th_dac_tb (slice-th_dac.md, "Transfer ratio in the model bench"). The
+  parameter files in the table above predate that change.
 - The single-pulse strength depends on how long the ring recovers between pulses. At tt, pulses
   10.125 UI apart gave s = 0.026 UI and p = -0.005 UI (1.08% above, 1.56% below), and 8.125 UI
   apart, as committed, s = 0.030 UI and p = -0.002 UI (1.41% and 1.62%). The lock bench's CI run

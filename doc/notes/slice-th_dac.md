@@ -240,3 +240,36 @@ mode one to one, so the ss_cold range 1 threshold fell by 6 mV, to 4.3 mV above 
 second channel needs there, and its ratio to 0.920. The major carry at ss_hot took 36.0 ns against
 34.2 ns before, with the wire loads and the new mirror together (not run apart). The crossed corners were not run.
 
+The servo's step response was checked with 0.3 uA pushed into each output at 20 ns (clock stopped,
+code 0, range 0, scratch copy of the testbench). At ff_cold the common mode rose by 14.2 mV, peaked
+82 ns after the step and undershot its final value by 2.3 mV (old mirror: 15.3 mV, 98 ns, 1.4 mV),
+so the loop is a little faster and still well damped. At ss_hot the push nearly cuts the injectors
+off (0.31 uA each at rest), and both blocks then hold the common mode 26 to 31 mV high after 800 ns.
+That is the servo's range at ss_hot, not its stability, and it is the same as before.
+
+## Transfer ratio in the model bench
+
+The model bench's threshold deck read a DAC-to-slicer ratio of 1.105 at tt and 1.131 at ff_cold
+(old block), against 0.94 to 1.08 here. Its slicers were driven from sources through 1 kohm and
+30 fF a side, like the first version of this testbench. In the lane each slicer hangs on the CTLE
+output with the other five slicers and ct_comp, and the DAC drives only its own slicer's threshold
+pair. The deck now gives each slicer a CTLE of its own with that load and ramps the pads.
+
+Threshold deck alone (`runs.threshold_deck`, scratch runner), block of this note:
+
+| deck | codes | corner | dac_ratio | dac_ratio_range | CPU (s) |
+|---|---|---|---|---|---|
+| sources through 1 kohm (as before) | -80, 0, 80, 40 at range 1 | tt | 1.089 | 1.090 | 65 |
+| each slicer on its own CTLE | -80, 0, 80, 40 at range 1 | tt | 1.043 | 1.041 | 81 |
+| each slicer on its own CTLE | -128, 0, 127, 127 at range 1 | tt | 1.023 | 0.999 | 100 |
+| each slicer on its own CTLE | -80, 0, 80, 40 at range 1 | ff_cold | 1.045 | 1.044 | 89 |
+
+At this testbench's codes the new deck reads 1.023 and 0.999, where the testbench reads 1.022 and
+0.997, so the two decks agree once both drive the slicer from the CTLE. The source drive read 4.5%
+high because the slicer's kick moves an input behind 1 kohm more than the CTLE output. Reading the
+ramp 20 to 100 ps before the clock edge instead of at it moved the ratio by 0.2% only. The rest of
+the gap between 1.043 and 1.022 is the code: the threshold pair's transfer is not linear, so the
+ratio is about 2% higher at +-200 mV than at full scale, and 4% higher at range 1 near 200 mV than
+at 418 mV. The model's keys come from codes near the thresholds that the lane trains to, which is
+the right place for them. The ff_cold model figures were not matched with full-scale codes.
+
