@@ -305,18 +305,25 @@ def settling_time(t, output, edges, t_step):
 
 # RUNS
 
-def nominal_transfer(env, common, period, log):
-    """The block run: DAC transfers of a die without mismatch, codes at the nominal thresholds."""
+def nominal_transfer(env, period, log):
+    """The block run, one deck without mismatch: the CTLE output common mode, where the slicer
+    inputs then sit, and the DAC transfers, which give the codes at the nominal thresholds."""
+    zero = {name: 0 for name in SLICERS}
     inputs = {name: [(0.0, 0.0)] for name in SLICERS}
-    body = die(env, None, {name: 0 for name in SLICERS}, inputs, common, period)
-    text = run_text(deck("crux-ring thresh nominal DACs", body, op_control(env, {name: 0 for name in SLICERS})),
-                    "nominal", env, log)
+    body = die(env, None, zero, inputs, PAD_COMMON_MODE, period)
+    control = ["op", "let common = (v(cp) + v(cn)) / 2", "echo \"common $&common\"",
+               "set common_text = \"$&common\"", "destroy"]
+    control += [f"alter @vin_{name}_{side}[pwl] = [ 0 $common_text 1e-9 $common_text ]"
+                for name in SLICERS for side in "pn"]
+    text = run_text(deck("crux-ring thresh block run", body, control + op_control(env, zero)), "nominal", env, log)
+    common = read_common(text, env["vdd"])
     transfer = read_dac_ops(text)
     presets = {name: nearest_code(transfer[name], TARGETS[name]) for name in SLICERS}
+    log(f"CTLE output common mode {common:.4f} V")
     log("nominal DAC: " + ", ".join(
         f"{name} {transfer[name][0] * 1e3:.2f} mV at 0, {transfer[name][1][0] * 1e3:.3f} mV a code, "
         f"preset {presets[name]}" for name in SLICERS))
-    return presets
+    return common, presets
 
 
 def run_text(text, name, env, log):
@@ -324,21 +331,18 @@ def run_text(text, name, env, log):
     return (env["dir"] / f"{name}.log").read_text()
 
 
-def common_mode(env, log):
-    """CTLE output common mode at rest, where the slicer inputs sit."""
-    lines = [f".include {env['header']}", f".include {env['netlist']}", f"vdd vdd 0 {env['vdd']}",
-             "iref vdd iref 50u",
-             "xbias iref ib_ctle ib_comp ib_pulse ib_ring ib_buf ib_th0 ib_th1 ib_th2 ib_th3 ib_th4"
-             " ib_th5 vdd 0 bias",
-             f"vpad pad_src 0 {PAD_COMMON_MODE}", "rpad_p pad_src pad_p 50", "rpad_n pad_src pad_n 50",
-             "xterm pad_p pad_n ctle_in_p ctle_in_n vdd 0 rx_term",
-             "xctle ctle_in_p ctle_in_n cp cn ib_ctle cm_ref vdd 0 ctle"]
-    control = ["op", "let common = (v(cp) + v(cn)) / 2", "echo \"common $&common\""]
-    text = run_text(deck("crux-ring thresh common mode", lines, control), "common", env, log)
-    values = [float(line.split()[1]) for line in text.splitlines() if line.startswith("common ")]
-    if len(values) != 1 or not 0.5 < values[0] < env["vdd"]:
+def read_common(text, vdd):
+    """CTLE output common mode at rest from the block run's echo."""
+    values = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "common":
+            try:
+                values.append(float(fields[1]))
+            except (IndexError, ValueError):
+                raise BenchError(f"garbled common-mode line {line!r}") from None
+    if len(values) != 1 or not 0.5 < values[0] < vdd:
         raise BenchError(f"CTLE output common mode not read ({values})")
-    log(f"CTLE output common mode {values[0]:.4f} V")
     return values[0]
 
 
@@ -544,8 +548,7 @@ def main():
         f"and observe {OBSERVE_WORDS} words, latency {LATENCY_WORDS} words")
 
     # BLOCK RUN
-    common = common_mode(env, log)
-    presets = nominal_transfer(env, common, period, log)
+    common, presets = nominal_transfer(env, period, log)
 
     # DIE AT THE PRESETS
     guesses = {name: TARGETS[name] for name in SLICERS}

@@ -169,6 +169,18 @@ def test_dac_transfer_rejects_missing_points():
         thresh.read_dac_ops(text)
 
 
+def test_read_common_known_answer():
+    text = "op noise\ncommon 1.28922\ndac hi base 1.0e-03\n"
+    assert thresh.read_common(text, 1.8) == pytest.approx(1.28922)
+
+
+@pytest.mark.parametrize("text", ["", "common 1.28\ncommon 1.29\n", "common\n", "common 1.2x\n",
+                                  "common 0.12\n", "common 1.95\n"])
+def test_read_common_rejects_missing_garbled_or_implausible(text):
+    with pytest.raises(thresh.BenchError):
+        thresh.read_common(text, 1.8)
+
+
 def test_model_threshold_through_two_points():
     transfer = thresh.read_dac_ops(dac_echoes())
     anchor = ((53, 0.1600), (40, 0.1600 - 13 * 2.5e-3 * 1.1))

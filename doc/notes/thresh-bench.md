@@ -19,24 +19,26 @@ the inner level (66.7 mV) would cross the range offset's sign change at code 0.
 
 A sample takes these steps:
 
-1. An operating point of the front end gives the slicer input common mode.
-2. The block run: a die without mismatch, operating points of the DACs with every code bit low
-   and with each bit set alone. The DAC output is linear in its bits, so these nine points give
-   every code, and the preset codes are those nearest the targets (53, 0, -53 at tt).
-3. The mismatched die at the presets: the same nine operating points, then a coarse ramp of
+1. The block run, one deck of a die without mismatch. Its first operating point gives the CTLE
+   output common mode, at which the slicer inputs are then set. Nine more give the DAC outputs
+   with every code bit low and with each bit set alone. The DAC output is linear in its bits, so
+   these nine points give every code, and the preset codes are those nearest the targets (53, 0,
+   -53 at tt).
+2. The mismatched die at the presets: the same nine operating points, then a coarse ramp of
    +-90 mV in 5 mV steps around each target.
-4. A second code for each slicer, the one that the coarse point puts on its target, read by a
+3. A second code for each slicer, the one that the coarse point puts on its target, read by a
    fine ramp (+-5 mV, 0.25 mV a clock). The run ends with a one-LSB code step down (the middle
    DAC takes its major carry, 0 to -1), which gives each DAC's settling time to 10%. The two points
    give each slicer's gain from DAC output to threshold.
-5. The walk: thr_adapt in TRAIN, in d_cosim under Icarus, wrapped by `benches/thresh/thresh_top.sv`.
+4. The walk: thr_adapt in TRAIN, in d_cosim under Icarus, wrapped by `benches/thresh/thresh_top.sv`.
    Each slicer is a comparator on its measured threshold, which follows the code through its
    DAC's own bit weights and gain and settles with a first-order lag of the measured time. The
    four PAM4 levels are fixed sources, PRBS7 picks the level of each bank symbol, and the words
    reach thr_adapt six word clocks after their decisions. The registers are at their defaults
-   (12 settle and 4 observe words, walk limit 512). The run stops when thr_adapt leaves the third
-   slicer.
-6. The mismatched die at the trained codes: a fine ramp (+-3 mV around the walk's own prediction)
+   (12 settle and 4 observe words, walk limit 512). TRAIN walks the bank's lower slicer first,
+   then the middle and the upper one (slicers 2, 1 and 0), and the run stops when thr_adapt moves
+   on to the odd bank (slicer 5).
+5. The mismatched die at the trained codes: a fine ramp (+-3 mV around the walk's own prediction)
    gives each threshold, and the error is its distance from the target.
 
 A ramp holds its first value for 16 clocks, so that the DAC outputs carry a run's kickback, then
@@ -142,3 +144,47 @@ codes, 10 s for the block run and 10 s for the walk.
 - Near its threshold a slicer sometimes reads the other way for a clock or two, 1 to 2 mV from the
   flip (seed 12, lo, and stray decisions at the start of several ramps). The ramps fit one step to
   the decisions and count the others; more than three fail the run.
+
+## Lower slicer first, and the cost of a sample
+
+thr_adapt's TRAIN now walks each bank's lower slicer first. In `rtl/thr_adapt.sv` (last changed in
+1ffa7eb, rtl/ at d6b10e4) TRAIN starts at slicer 2 and steps down to 1 and 0, then on to 5. The
+wrapper presets slicer 0 to the hi code, 1 to mid and 2 to lo, and stops when thr_adapt reaches
+slicer 5, so it follows that order: lo, then mid, then hi. Every walk below finished without a
+fault.
+
+The two mismatch-free runs (the common-mode operating point and the block run) now share one deck.
+Its first operating point gives the common mode, the slicer inputs are moved there, and the nine
+DAC points follow. They cannot share the die's deck, because the mismatch switch is global to a
+deck and each die deck must hold the same instances in the same order to draw the same die. The
+deck costs 6 to 8 CPU s, against about 10 s for the block run alone before, plus the common-mode
+deck.
+
+Schematic, `benches/thresh.py --corner tt --seed N` with the bench as committed with this section
+and th_dac of f092b9e (environment of `benches/blocks/ring_corners.py`, run folders
+`build/thresh/tt_seedN`), two runs at a time on a shared machine with a load of 10 to 11 on 8 cores:
+
+| seed | worst_mv | hi (mV) | mid (mV) | lo (mV) | offsets hi / mid / lo (mV) | walk model off (mV) | missed ramps | walk (word clocks) | cpu_min |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 2.15 | +2.15 | +1.34 | +1.10 | +23.6 / -23.0 / -17.1 | 0.14 | 0 | 4358 | 3.01 |
+| 2 | 1.44 | +1.44 | +0.14 | +0.32 | +16.2 / +1.3 / -21.1 | 0.35 | 0 | 4430 | 2.64 |
+| 3 | 1.86 | +0.75 | +1.42 | +1.86 | +46.9 / +35.4 / -26.8 | 0.15 | 0 | 3728 | 3.53 |
+| 4 | 1.29 | +0.62 | +0.72 | +1.29 | -6.0 / -43.5 / -14.4 | 0.11 | 1 | 5186 | 4.69 |
+| 5 | 1.83 | +0.38 | +1.83 | +0.34 | -15.4 / -12.3 / +23.8 | 0.11 | 0 | 4412 | 2.51 |
+| 6 | 1.27 | -0.30 | +0.26 | +1.27 | -25.4 / +4.9 / -24.1 | 0.15 | 0 | 4916 | 2.66 |
+
+The six seeds read 1.27 to 2.15 mV against the 12 mV limit, in 2.51 to 4.69 CPU minutes a sample
+(median 2.83). The runs of a sample without a miss took 6 to 8 s for the block run, 42 to 64 s for
+the coarse ramp with the die's operating points, 52 to 94 s for the second point, 10 to 13 s for
+the walk and 32 to 45 s at the trained codes. A missed fine ramp adds a whole second-point run
+(68 s for seed 4). The second point's run has the same length in every seed and took 52 to 94 s,
+so the machine's load moves these figures too, and CI loads all eight cores.
+
+We tried a 40 ps maximum step in place of 20 ps on seeds 1 and 2 (scratch copy of the bench). It
+saved 8 to 16 s on the coarse run and nothing on the second point, moved seed 2's lo threshold at
+its second code by 1.5 mV (-132.83 to -134.33 mV) and its trained error by 1.25 mV, and gave
+seed 1 a missed ramp and other codes (3.55 CPU minutes). The 20 ps step stays.
+
+No cut that leaves the measurement as it is brings a sample under 2.5 CPU minutes: the three die
+runs alone take 134 to 192 s without a miss. The bench is therefore not entered in
+`signoff/crux_ring.toml`, and threshold_error stays pending.
