@@ -263,13 +263,18 @@ Threshold deck alone (`runs.threshold_deck`, scratch runner), block of this note
 | each slicer on its own CTLE | -80, 0, 80, 40 at range 1 | tt | 1.043 | 1.041 | 81 |
 | each slicer on its own CTLE | -128, 0, 127, 127 at range 1 | tt | 1.023 | 0.999 | 100 |
 | each slicer on its own CTLE | -80, 0, 80, 40 at range 1 | ff_cold | 1.045 | 1.044 | 89 |
+| each slicer on its own CTLE | -128, 0, 127, 127 at range 1 | ff_cold | 1.043 | 1.021 | 77 |
 
-At this testbench's codes the new deck reads 1.023 and 0.999, where the testbench reads 1.022 and
-0.997, so the two decks agree once both drive the slicer from the CTLE. The source drive read 4.5%
-high because the slicer's kick moves an input behind 1 kohm more than the CTLE output. Reading the
-ramp 20 to 100 ps before the clock edge instead of at it moved the ratio by 0.2% only. The rest of
-the gap between 1.043 and 1.022 is the code: the threshold pair's transfer is not linear, so the
-ratio is about 2% higher at +-200 mV than at full scale, and 4% higher at range 1 near 200 mV than
-at 418 mV. The model's keys come from codes near the thresholds that the lane trains to, which is
-the right place for them. The ff_cold model figures were not matched with full-scale codes.
+At this testbench's codes the new deck reads 1.023 and 0.999 at tt, where the testbench reads 1.022
+and 0.997, and 1.043 and 1.021 at ff_cold against 1.052 and 1.031. The two decks agree within 1%
+once both drive the slicer from the CTLE. The remaining 1% at ff_cold was not traced; the decks
+still differ in the CTLE's other load (60 fF here, five slicer inputs and ct_comp there) and in
+the clock's edges.
 
+At tt the source drive read 4.5% high (1.089 against 1.043), because the slicer's kick moves an
+input behind 1 kohm more than the CTLE output. Reading the ramp 20 to 100 ps before the clock edge
+instead of at it moved the ratio by 0.2% only. The rest of the gap to this testbench is the code:
+the threshold pair's transfer is not linear, so at tt the ratio is 2% higher at +-200 mV than at
+full scale, and 4% higher at range 1 near 200 mV than at 418 mV (0.2% and 2% at ff_cold). The
+model's keys come from codes near the thresholds that the lane trains to, which is the right place
+for them.
