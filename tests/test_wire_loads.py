@@ -51,7 +51,7 @@ def unloaded_internal(cells):
         for net, pins in cell["nets"].items():
             if net in cell["ports"] or net in SUPPLIES or net in cell["loaded"]:
                 continue
-            if switching(pins, cells):
+            if switching(pins, cells) and not port_loaded(cells, pins):
                 missing.append(f"{name}: {net}")
     return missing
 
