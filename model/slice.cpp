@@ -9,8 +9,11 @@ namespace crux {
 
 namespace {
 
-constexpr double kSetupUi = 0.1;    // demux retiming flop, data change to capturing edge
+constexpr double kSetupUi = 0.1;    // demux retiming flop, data change to its capture instant
 constexpr double kHoldUi = 0.1;
+// demux14 captures 147 to 264 ps after its clk_fix edge (demux14_tb at the four corners), so its
+// bad zone is centred half a UI before the start of the span that choose_edges gives an edge.
+constexpr double kCaptureUi = kEdgeFromUi - 0.5;
 constexpr int kWordLatency = 3;     // clk_fix cycles from hand-off to the word presented at clk_sym
 constexpr double kLookAheadUi = 0.5;
 constexpr size_t kErrorsKept = 1 << 16;
@@ -165,9 +168,10 @@ double Slice::handoff_ui() const {
 double Slice::capture_margin_ui(int bank) const {
   double change = handoff_ui() + bank;
   int edge = bank ? codes_.edge_odd : codes_.edge_even;
-  long capture = static_cast<long>(std::ceil(change + kSetupUi));
+  long capture = static_cast<long>(std::ceil(change + kSetupUi - kCaptureUi));
   if (positive_mod(capture, 2) != edge) ++capture;
-  return std::min(capture - change, change + 2 - capture);
+  double instant = capture + kCaptureUi;
+  return std::min(instant - change, change + 2 - instant);
 }
 
 double Slice::threshold_mv(Slicer slicer) const {
@@ -349,9 +353,9 @@ void Slice::take_samples() {
       // retiming on the bank's edge, then hand-off on the next clk_fix rising edge
       double change = index + handoff;
       int edge = bank ? codes_.edge_odd : codes_.edge_even;
-      long capture = static_cast<long>(std::ceil(change + kSetupUi));
+      long capture = static_cast<long>(std::ceil(change + kSetupUi - kCaptureUi));
       if (positive_mod(capture, 2) != edge) ++capture;
-      if (capture - change > 2 - kHoldUi) bits = static_cast<uint8_t>(violation_source_() & 3);
+      if (capture + kCaptureUi - change > 2 - kHoldUi) bits = static_cast<uint8_t>(violation_source_() & 3);
       long handoff_edge = capture + (positive_mod(capture, 2) == 0 ? 2 : 1);
       long slot = handoff_edge / 2;
       Captured &place = captured_[bank][positive_mod(slot, kCaptureSlots)];

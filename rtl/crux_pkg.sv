@@ -64,6 +64,7 @@ package crux_pkg;
     logic            edge_o;
     logic            odd_first;
     logic [7:0]      phase_k;
+    logic [2:0]      fine_last;    // last fine code of a sel step in PHASE's sweep
     logic [5:0][7:0] thr;          // eh, em, el, oh, om, ol
     logic [3:0]      range;        // eh, el, oh, ol
     logic [15:0]     freq_timeout; // time-outs in reference windows

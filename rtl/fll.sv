@@ -6,7 +6,9 @@ module fll
   parameter int unsigned WindowWords  = 1024,
   parameter int unsigned DetuneCounts = 5,   // 0.49%, so at least 0.3% against data 0.1% fast
   parameter int unsigned PdBand       = 32,  // early samples either side of half a window
-  parameter int unsigned MinCrossings = 16
+  parameter int unsigned TrackBand    = 256, // early samples either side of the count LOCK left
+  parameter int unsigned MinCrossings = 16,
+  parameter int unsigned MinOuter     = 16
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -29,8 +31,9 @@ module fll
   output logic [15:0] ref_count_o,
   output logic        centred_o,       // FREQ within one count
   output logic        detuned_o,
-  output logic        lock_ok_o,       // LOCK within two counts for four windows, trim balanced off its rails
+  output logic        lock_ok_o,       // LOCK within two counts for four windows, trim settled
   output logic        pdtrim_rail_o,
+  output logic        active_o,        // the last window had signal activity
   output logic        freq_lost_o      // RUN off by three counts in two windows in a row
 );
 
@@ -73,11 +76,14 @@ module fll
   assign error     = $signed({1'b0, ref_count_q}) - $signed({1'b0, Target});
   assign error_abs = error[16] ? 16'(-error) : error[15:0];
 
-  // EARLY AND CROSSING COUNTS
+  // EARLY, CROSSING AND OUTER-LEVEL COUNTS
+  // A window is active with enough middle crossings and enough outer-level symbols (lsb 0). Noise
+  // on a dead input flips the middle slicer but never reaches an outer threshold, and a paused
+  // driver makes no crossing.
   logic [EarlyWidth-1:0] early_q, early_last_q;
-  logic [4:0]  crossings_q, crossings_last_q, word_crossings;
-  logic [5:0]  crossings_sum;
-  logic        last_msb_q;
+  logic [4:0]  crossings_q, word_crossings, outer_q, word_outer;
+  logic [5:0]  crossings_sum, outer_sum;
+  logic        last_msb_q, active_q;
 
   logic [15:0] msb_change;
   always_comb begin
@@ -87,8 +93,17 @@ module fll
     end
   end
 
+  logic [15:0] outer_level;
+  always_comb begin
+    for (int unsigned k = 0; k < 16; k++) begin
+      outer_level[k] = !word_i[2*k];
+    end
+  end
+
   assign word_crossings = 5'($countones(msb_change));
-  assign crossings_sum = 6'(crossings_q) + 6'(word_crossings);
+  assign crossings_sum  = 6'(crossings_q) + 6'(word_crossings);
+  assign word_outer     = 5'($countones(outer_level));
+  assign outer_sum      = 6'(outer_q) + 6'(word_outer);
 
   // STEP SIZE IN FREQ
   // An eighth of the error keeps the loop stable up to 16 counts a code, far beyond the ring's
@@ -125,14 +140,30 @@ module fll
   logic [3:0]  pdtrim_q, pdtrim_d;
   logic        centred_q, centred_d, detuned_q, detuned_d;
   logic [2:0]  good_q, good_d;
-  logic        balanced_q, balanced_d, rail_q, rail_d;
+  logic        balanced_q, balanced_d, settled_q, settled_d, rail_q, rail_d;
   logic        last_dir_q, last_dir_d, stepped_q, stepped_d;
   logic        off_q, off_d, lost_q, lost_d;
-  logic        early_more, early_less, busy_enough;
+  logic        early_more, early_less;
 
-  assign early_more  = early_last_q > Half + EarlyWidth'(PdBand);
-  assign early_less  = early_last_q < Half - EarlyWidth'(PdBand);
-  assign busy_enough = crossings_last_q >= 5'(MinCrossings);
+  assign early_more = early_last_q > Half + EarlyWidth'(PdBand);
+  assign early_less = early_last_q < Half - EarlyWidth'(PdBand);
+
+  // RUN TRACKING AROUND THE LOCK BALANCE
+  // One ring code moves the early count by about 300 of 1024 at tt, so a band around half a
+  // window makes the code hunt between two neighbours. RUN holds the count that LOCK left at
+  // the FREQ code, which also serves a trim left at its rail, and steps only on the same side of
+  // the band in two windows in a row.
+  localparam int unsigned Top = WindowWords - PdBand;
+  logic [EarlyWidth-1:0] early_ref_q, early_ref_d, track_high, track_low;
+  logic                  track_more, track_less;
+  logic [1:0]            side_q, side_d;      // bit 1 above the band, bit 0 below it
+
+  assign track_high = (early_ref_q > EarlyWidth'(Top - TrackBand)) ? EarlyWidth'(Top) :
+                      early_ref_q + EarlyWidth'(TrackBand);
+  assign track_low  = (early_ref_q < EarlyWidth'(PdBand + TrackBand)) ? EarlyWidth'(PdBand) :
+                      early_ref_q - EarlyWidth'(TrackBand);
+  assign track_more = early_last_q > track_high;
+  assign track_less = early_last_q < track_low;
 
   always_comb begin
     logic signed [10:0] ring_wide;
@@ -143,6 +174,7 @@ module fll
     detuned_d   = detuned_q;
     good_d      = good_q;
     balanced_d  = balanced_q;
+    settled_d   = settled_q;
     rail_d      = rail_q;
     last_dir_d  = last_dir_q;
     stepped_d   = stepped_q;
@@ -153,19 +185,24 @@ module fll
     candidate_abs_d  = candidate_abs_q;
     candidate_code_d = candidate_code_q;
     lost_d      = 1'b0;
+    early_ref_d = early_ref_q;
+    side_d      = side_q;
     ring_wide   = $signed({2'b00, ring_q});
 
     if (restart) begin
+      side_d     = '0;
       centred_d  = 1'b0;
       detuned_d  = 1'b0;
       good_d     = '0;
       balanced_d = 1'b0;
+      settled_d  = 1'b0;
       stepped_d  = 1'b0;
       off_d      = 1'b0;
       near_d     = 1'b0;
       candidate_d = 1'b0;
       if (mode_i == FllLock) begin
         ring_d = freq_code_q;
+        rail_d = 1'b0;
       end
     end
 
@@ -224,10 +261,16 @@ module fll
       end
 
       // injection on at the FREQ code: trim phase_det until early and late balance
+      // A trim at its rail ends the walk there, and the rail bit goes to STATUS.
       FllLock: begin
         if (decide) begin
           good_d = (error_abs <= 16'd2) ? ((good_q == 3'd4) ? good_q : good_q + 3'd1) : 3'd0;
-          if (busy_enough && !balanced_q) begin
+          // a whole window at the settled trim gives RUN its reference
+          if (active_q && balanced_q) begin
+            early_ref_d = early_last_q;
+            settled_d   = 1'b1;
+          end
+          if (active_q && !balanced_q) begin
             if (early_more || early_less) begin
               // early means the sample is ahead of the stage 0 crossing, so delay it
               if (stepped_q && last_dir_q != early_more) begin
@@ -247,15 +290,13 @@ module fll
         end
       end
 
-      // follow phase_det one LSB a window: early means the ring lags, so speed it up
+      // follow phase_det one LSB at a time: early means the ring lags, so speed it up
       FllRun: begin
         if (decide) begin
-          if (track_en_i && busy_enough) begin
-            if (early_more) begin
-              ring_d = clamp_ring(ring_wide + 11'sd1);
-            end else if (early_less) begin
-              ring_d = clamp_ring(ring_wide - 11'sd1);
-            end
+          side_d = (active_q && track_en_i) ? {track_more, track_less} : 2'b00;
+          if (side_d != 2'b00 && side_d == side_q) begin
+            ring_d = clamp_ring(track_more ? ring_wide + 11'sd1 : ring_wide - 11'sd1);
+            side_d = 2'b00;
           end
           off_d  = error_abs >= 16'd3;
           lost_d = off_q && error_abs >= 16'd3;
@@ -275,9 +316,12 @@ module fll
       ref_binary_q     <= '0;
       decide_q         <= 1'b0;
       early_last_q     <= '0;
-      crossings_last_q <= '0;
       early_q          <= '0;
       crossings_q      <= '0;
+      outer_q          <= '0;
+      active_q         <= 1'b0;
+      early_ref_q      <= Half;
+      side_q           <= '0;
       last_msb_q       <= 1'b0;
       ring_q           <= RingMid;
       freq_code_q      <= RingMid;
@@ -286,6 +330,7 @@ module fll
       detuned_q        <= 1'b0;
       good_q           <= '0;
       balanced_q       <= 1'b0;
+      settled_q        <= 1'b0;
       rail_q           <= 1'b0;
       last_dir_q       <= 1'b0;
       stepped_q        <= 1'b0;
@@ -304,18 +349,22 @@ module fll
         ref_start_q <= ref_binary_q;
         early_q     <= '0;
         crossings_q <= '0;
+        outer_q     <= '0;
       end else begin
         window_q    <= window_q + 1'b1;
         early_q     <= early_q + EarlyWidth'(early_i);
         crossings_q <= (crossings_sum > 6'(MinCrossings)) ? 5'(MinCrossings) : 5'(crossings_sum);
+        outer_q     <= (outer_sum > 6'(MinOuter)) ? 5'(MinOuter) : 5'(outer_sum);
       end
       ref_binary_q <= ref_binary;
       decide_q     <= tick;
       if (tick) begin
         ref_count_q      <= count;
-        early_last_q     <= early_q;
-        crossings_last_q <= crossings_q;
+        early_last_q <= early_q;
+        active_q     <= crossings_q >= 5'(MinCrossings) && outer_q >= 5'(MinOuter);
       end
+      early_ref_q <= early_ref_d;
+      side_q      <= side_d;
       ring_q      <= ring_d;
       freq_code_q <= freq_code_d;
       pdtrim_q    <= pdtrim_d;
@@ -323,6 +372,7 @@ module fll
       detuned_q   <= detuned_d;
       good_q      <= good_d;
       balanced_q  <= balanced_d;
+      settled_q   <= settled_d;
       rail_q      <= rail_d;
       last_dir_q  <= last_dir_d;
       stepped_q   <= stepped_d;
@@ -342,8 +392,9 @@ module fll
   assign ref_count_o   = ref_count_q;
   assign centred_o     = centred_q;
   assign detuned_o     = detuned_q;
-  assign lock_ok_o     = good_q == 3'd4 && balanced_q && !rail_q;
+  assign lock_ok_o     = good_q == 3'd4 && settled_q;
   assign pdtrim_rail_o = rail_q;
+  assign active_o      = active_q;
   assign freq_lost_o   = lost_q;
 
 endmodule

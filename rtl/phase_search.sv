@@ -1,7 +1,5 @@
 // PHASE sweep of phase_sel and fine that keeps the centre of the checker's error-free window.
-module phase_search #(
-  parameter int unsigned FineSteps = 7  // 7 fine steps of 0.035 UI fill one 0.25 UI sel step
-) (
+module phase_search (
   input  logic              clk_i,
   input  logic              rst_ni,
 
@@ -10,6 +8,7 @@ module phase_search #(
   input  logic [2:0]        fine_init_i,
   input  logic              start_i,       // level, held through the sweep
   input  logic [7:0]        k_i,           // middle-slicer offset in LSB
+  input  logic [2:0]        fine_last_i,   // last fine code swept in a sel step, from the fine step
   input  logic [7:0]        settle_words_i,
   input  logic [7:0]        relock_words_i,
   input  logic [7:0]        dwell_words_i,
@@ -25,10 +24,14 @@ module phase_search #(
   output logic              fail_o
 );
 
-  localparam int unsigned Codes      = 8 * FineSteps;
-  localparam int unsigned IndexWidth = $clog2(2 * Codes);
-  localparam int unsigned PosWidth   = $clog2(Codes);
-  localparam logic [2:0]  FineLast   = 3'(FineSteps - 1);
+  // The measured fine step is 33 to 52 ps over the corners, so a sel step of 0.25 UI holds 4 to 6
+  // fine codes. Sweeping exactly the codes that fill it keeps the delay growing with the index.
+  localparam int unsigned MaxCodes   = 64;
+  localparam int unsigned IndexWidth = $clog2(2 * MaxCodes);
+  localparam int unsigned PosWidth   = $clog2(MaxCodes);
+
+  logic [PosWidth:0] codes;
+  assign codes = (PosWidth + 1)'({fine_last_i, 3'b000}) + (PosWidth + 1)'(8);
 
   typedef enum logic [2:0] {
     PhIdle,
@@ -43,12 +46,12 @@ module phase_search #(
 
   // CODE ORDER
   // The sweep runs sel-major, so the delay grows with the index and wraps after 2 UI.
-  function automatic logic [5:0] next_code(logic [5:0] code);
-    return (code[2:0] == FineLast) ? {code[5:3] + 3'd1, 3'd0} : code + 6'd1;
+  function automatic logic [5:0] next_code(logic [5:0] code, logic [2:0] fine_last);
+    return (code[2:0] >= fine_last) ? {code[5:3] + 3'd1, 3'd0} : code + 6'd1;
   endfunction
 
-  function automatic logic [5:0] previous_code(logic [5:0] code);
-    return (code[2:0] == 3'd0) ? {code[5:3] - 3'd1, FineLast} : code - 6'd1;
+  function automatic logic [5:0] previous_code(logic [5:0] code, logic [2:0] fine_last);
+    return (code[2:0] == 3'd0) ? {code[5:3] - 3'd1, fine_last} : code - 6'd1;
   endfunction
 
   ph_state_e             state_q, state_d;
@@ -56,7 +59,7 @@ module phase_search #(
   logic                  minus_q, minus_d;     // second pass of a code, offset -k
   logic                  clean_q, clean_d;     // no error in either pass so far
   logic [7:0]            wait_q, wait_d;
-  logic [Codes-1:0]      pass_q, pass_d;
+  logic [MaxCodes-1:0]   pass_q, pass_d;
   logic [PosWidth:0]     run_q, run_d, best_q, best_d;
   logic [5:0]            code_q, code_d, scan_code_q, scan_code_d, best_code_q, best_code_d;
   logic signed [7:0]     offset_q, offset_d;
@@ -64,15 +67,15 @@ module phase_search #(
   logic [PosWidth-1:0]   position, centre_position, best_centre_q, best_centre_d;
   logic [PosWidth:0]     run_next, half_run;
 
-  assign position = PosWidth'((index_q >= IndexWidth'(Codes)) ? index_q - IndexWidth'(Codes)
+  assign position = PosWidth'((index_q >= IndexWidth'(codes)) ? index_q - IndexWidth'(codes)
                                                                : index_q);
 
   // centre of the run that ends here, going back round the 2 UI
-  assign run_next        = (run_q == (PosWidth + 1)'(Codes)) ? run_q : run_q + 1'b1;
+  assign run_next        = (run_q == codes) ? run_q : run_q + 1'b1;
   assign half_run        = (run_next - 1'b1) >> 1;
   assign centre_position = ((PosWidth + 1)'(position) >= half_run) ?
                            PosWidth'((PosWidth + 1)'(position) - half_run) :
-                           PosWidth'((PosWidth + 1)'(position) + (PosWidth + 1)'(Codes) - half_run);
+                           PosWidth'((PosWidth + 1)'(position) + codes - half_run);
 
   always_comb begin
     state_d     = state_q;
@@ -149,8 +152,8 @@ module phase_search #(
             clean_d  = 1'b1;
             offset_d = $signed(k_i);
             index_d  = index_q + 1'b1;
-            code_d   = next_code(code_q);
-            if (index_q == IndexWidth'(Codes - 1)) begin
+            code_d   = next_code(code_q, fine_last_i);
+            if (index_q == IndexWidth'(codes - 1'b1)) begin
               state_d     = PhScan;
               index_d     = '0;
               run_d       = '0;
@@ -181,8 +184,8 @@ module phase_search #(
           run_d = '0;
         end
         index_d     = index_q + 1'b1;
-        scan_code_d = (position == PosWidth'(Codes - 1)) ? 6'd0 : next_code(scan_code_q);
-        if (index_q == IndexWidth'(2 * Codes - 1)) begin
+        scan_code_d = (position == PosWidth'(codes - 1'b1)) ? 6'd0 : next_code(scan_code_q, fine_last_i);
+        if (index_q == IndexWidth'({codes, 1'b0} - 1'b1)) begin
           state_d = PhPick;
           code_d  = best_code_d;
           // steps back from the run's last code to its centre, the upper one of an even run
@@ -197,7 +200,7 @@ module phase_search #(
           state_d   = PhDone;
           restart_d = 1'b1;
         end else begin
-          code_d = previous_code(code_q);
+          code_d = previous_code(code_q, fine_last_i);
           run_d  = run_q - 1'b1;
         end
       end

@@ -5,7 +5,8 @@ module regs
   parameter logic [8:0] RingMin = 9'd32
 ) (
   input  logic        clk_i,
-  input  logic        rst_ni,
+  input  logic        rst_ni,       // external reset only
+  input  logic        rst_ring_ni,  // also the watchdog restart, which loads the mid ring code
 
   // APB
   input  logic        psel_i,
@@ -61,7 +62,10 @@ module regs
     cfg.edge_o         = 1'b1;
     cfg.odd_first      = 1'b0;
     cfg.phase_k        = 8'd8;
-    cfg.thr            = '0;
+    cfg.fine_last      = 3'd6;
+    // outer thresholds clear of the noise on a dead input before TRAIN, so that no window of it
+    // counts as active
+    cfg.thr            = {8'hE0, 8'h00, 8'h20, 8'hE0, 8'h00, 8'h20};
     cfg.range          = 4'b0000;
     cfg.freq_timeout   = 16'd512;
     cfg.offset_timeout = 16'd256;
@@ -76,7 +80,8 @@ module regs
     return cfg;
   endfunction
 
-  cfg_t cfg_q, cfg_d;
+  cfg_t       cfg_q, cfg_d;
+  logic [8:0] ring_q;
   logic write, config_write, restart_write, count_write, mapped;
 
   // CTRL and TIMING act live, so only the codes, thresholds and time-outs restart the sequencer.
@@ -93,7 +98,8 @@ module regs
 
   // WRITE
   always_comb begin
-    cfg_d = cfg_q;
+    cfg_d      = cfg_q;
+    cfg_d.ring = ring_q;
     if (config_write) begin
       unique case (paddr_i)
         AddrCtrl: begin
@@ -116,6 +122,7 @@ module regs
           cfg_d.edge_o    = pwdata_i[9];
           cfg_d.odd_first = pwdata_i[10];
           cfg_d.phase_k   = pwdata_i[23:16];
+          cfg_d.fine_last = pwdata_i[26:24];
         end
         AddrThrEven: begin
           cfg_d.thr[0]   = pwdata_i[7:0];
@@ -154,6 +161,14 @@ module regs
     end
   end
 
+  always_ff @(posedge clk_i or negedge rst_ring_ni) begin
+    if (!rst_ring_ni) begin
+      ring_q <= RingMid;
+    end else begin
+      ring_q <= cfg_d.ring;
+    end
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       cfg_q     <= cfg_reset();
@@ -173,8 +188,8 @@ module regs
     unique case (paddr_i)
       AddrCtrl:     prdata_o[4:0] = {cfg_q.thr_track_en, cfg_q.ring_track_en, cfg_q.table_en,
                                      cfg_q.offset_en, cfg_q.seq_en};
-      AddrClock:    prdata_o = {8'd0, cfg_q.pdtrim, 1'b0, cfg_q.pw, cfg_q.inj, 3'd0, cfg_q.ring};
-      AddrPhase:    prdata_o = {8'd0, cfg_q.phase_k, 5'd0, cfg_q.odd_first, cfg_q.edge_o,
+      AddrClock:    prdata_o = {8'd0, cfg_q.pdtrim, 1'b0, cfg_q.pw, cfg_q.inj, 3'd0, ring_q};
+      AddrPhase:    prdata_o = {5'd0, cfg_q.fine_last, cfg_q.phase_k, 5'd0, cfg_q.odd_first, cfg_q.edge_o,
                                 cfg_q.edge_e, 1'b0, cfg_q.fine, 1'b0, cfg_q.sel};
       AddrThrEven:  prdata_o = {6'd0, cfg_q.range[1:0], cfg_q.thr[2], cfg_q.thr[1], cfg_q.thr[0]};
       AddrThrOdd:   prdata_o = {6'd0, cfg_q.range[3:2], cfg_q.thr[5], cfg_q.thr[4], cfg_q.thr[3]};
@@ -200,6 +215,9 @@ module regs
 
   assign pready_o  = 1'b1;
   assign pslverr_o = psel_i && penable_i && !mapped;
-  assign cfg_o     = cfg_q;
+  always_comb begin
+    cfg_o      = cfg_q;
+    cfg_o.ring = ring_q;
+  end
 
 endmodule

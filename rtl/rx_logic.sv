@@ -48,9 +48,10 @@ module rx_logic
 );
 
   // RESETS
-  // The watchdog resets the whole word and symbol domains, which loads the mid ring code at once
-  // while clk_word is stopped.
-  logic restart_word, rst_word_n, rst_sym_n, rst_ref_n, watchdog_fired, watchdog_give_up;
+  // The watchdog resets the word and symbol domains, which loads the mid ring code at once while
+  // clk_word is stopped. The configuration registers other than the ring code reset only on the
+  // external reset.
+  logic restart_word, rst_word_n, rst_cfg_n, rst_sym_n, rst_ref_n, watchdog_fired, watchdog_give_up;
   logic [1:0] watchdog_fires;
   logic in_run;
 
@@ -64,6 +65,12 @@ module rx_logic
     .clk_i  (clk_word_i),
     .rst_ni (rst_ni && !restart_word),
     .rst_no (rst_word_n)
+  );
+
+  rst_sync u_rst_cfg (
+    .clk_i  (clk_word_i),
+    .rst_ni (rst_ni),
+    .rst_no (rst_cfg_n)
   );
 
   rst_sync u_rst_sym (
@@ -111,8 +118,9 @@ module rx_logic
   regs #(
     .RingMin (RingMin)
   ) u_regs (
-    .clk_i     (clk_word_i),
-    .rst_ni    (rst_word_n),
+    .clk_i       (clk_word_i),
+    .rst_ni      (rst_cfg_n),
+    .rst_ring_ni (rst_word_n),
     .psel_i    (psel_i),
     .penable_i (penable_i),
     .pwrite_i  (pwrite_i),
@@ -191,7 +199,7 @@ module rx_logic
   logic [8:0]  ring;
   logic [3:0]  pdtrim;
   logic [15:0] ref_count;
-  logic        tick, centred, detuned, lock_ok, pdtrim_rail, freq_lost;
+  logic        tick, centred, detuned, lock_ok, pdtrim_rail, freq_lost, active;
 
   sync_2ff u_early_sync (
     .clk_i  (clk_word_i),
@@ -220,6 +228,7 @@ module rx_logic
     .detuned_o     (detuned),
     .lock_ok_o     (lock_ok),
     .pdtrim_rail_o (pdtrim_rail),
+    .active_o      (active),
     .freq_lost_o   (freq_lost)
   );
 
@@ -262,6 +271,7 @@ module rx_logic
     .fine_init_i    (cfg.fine),
     .start_i        (phase_start),
     .k_i            (cfg.phase_k),
+    .fine_last_i    (cfg.fine_last),
     .settle_words_i (cfg.settle_words),
     .relock_words_i (cfg.relock_words),
     .dwell_words_i  (cfg.dwell_words),
@@ -298,6 +308,8 @@ module rx_logic
     .detuned_i        (detuned),
     .lock_ok_i        (lock_ok),
     .freq_lost_i      (freq_lost),
+    .active_i         (active),
+    .locked_i         (locked),
     .fll_mode_o       (fll_mode),
     .full_locked_i    (full_locked),
     .checker_hold_o   (checker_hold),
@@ -317,7 +329,14 @@ module rx_logic
     .trained_o        (trained)
   );
 
-  assign in_run = state == SeqRun;
+  // registered, because the watchdog takes it into ref_clk
+  always_ff @(posedge clk_word_i or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      in_run <= 1'b0;
+    end else begin
+      in_run <= state == SeqRun;
+    end
+  end
 
   // STATUS
   assign status.state       = state;

@@ -23,11 +23,13 @@ module seq
   input  logic       tick_i,
   input  logic       centred_i,
   input  logic       detuned_i,
-  input  logic       lock_ok_i,      // count rule met, pdtrim settled off its rails
+  input  logic       lock_ok_i,      // count rule met, pdtrim settled
   input  logic       freq_lost_i,
+  input  logic       active_i,       // signal activity in the last window
   output fll_mode_e  fll_mode_o,
 
   // checker
+  input  logic       locked_i,
   input  logic       full_locked_i,
   output logic       checker_hold_o,
   output logic       checker_restart_o,
@@ -57,6 +59,7 @@ module seq
   logic        offset_done_q, offset_done_d, trained_q, trained_d;
   logic        fail_inj_q, fail_inj_d;
   logic        check_q, check_d;           // TRAIN done, waiting for the full checker
+  logic        retry_q, retry_d;           // back from RUN, one LOCK time-out goes to FREQ
   logic [2:0]  check_windows_q;
   logic        check_timed_out, timed_out;
 
@@ -81,10 +84,12 @@ module seq
     offset_done_d = offset_done_q;
     trained_d     = trained_q;
     check_d       = check_q;
+    retry_d       = retry_q;
 
     unique case (state_q)
       SeqReset: begin
         fail_d        = FailNone;
+        retry_d       = 1'b0;
         offset_done_d = 1'b0;
         trained_d     = 1'b0;
         if (enable_i) begin
@@ -127,6 +132,9 @@ module seq
           state_d = SeqPhase;
         end else if (lock_ok_i && full_locked_i) begin
           state_d = SeqRun;
+        end else if (timed_out && retry_q) begin
+          state_d = SeqFreq;
+          retry_d = 1'b0;
         end else if (timed_out) begin
           state_d = SeqFail;
           if (lock_ok_i) begin
@@ -176,8 +184,10 @@ module seq
       end
 
       SeqRun: begin
+        retry_d = 1'b0;
         if (freq_lost_i) begin
           state_d = SeqFreq;
+          retry_d = 1'b1;
         end
       end
 
@@ -212,6 +222,7 @@ module seq
       trained_q     <= 1'b0;
       fail_inj_q      <= 1'b1;
       check_q         <= 1'b0;
+      retry_q         <= 1'b0;
       check_windows_q <= '0;
     end else begin
       state_q       <= state_d;
@@ -220,6 +231,7 @@ module seq
       trained_q     <= trained_d;
       fail_inj_q    <= fail_inj_d;
       check_q       <= check_d;
+      retry_q       <= retry_d;
       if (!check_q) begin
         check_windows_q <= '0;
       end else if (tick_i && !check_timed_out) begin
@@ -248,9 +260,10 @@ module seq
       end
       SeqLock:   fll_mode_o = FllLock;
       SeqTrain:  thr_mode_o = ThrTrain;
+      // tracking holds while the checker is unlocked or the data is not there
       SeqRun: begin
         fll_mode_o = FllRun;
-        if (thr_track_en_i) begin
+        if (thr_track_en_i && locked_i && active_i) begin
           thr_mode_o = ThrTrack;
         end
       end
@@ -264,7 +277,7 @@ module seq
   assign inj_en_o          = (state_q == SeqFail) ? fail_inj_q :
                              !(state_q == SeqFreq || state_q == SeqOffset);
   // a training walk misreads half of one level on purpose
-  assign checker_hold_o    = state_q == SeqTrain && !check_q || state_q == SeqRun && thr_track_en_i;
+  assign checker_hold_o    = state_q == SeqTrain && !check_q;
   assign state_o           = state_q;
   assign fail_o            = fail_q;
   assign offset_done_o     = offset_done_q;

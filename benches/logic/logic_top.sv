@@ -31,7 +31,10 @@ module logic_top
   output logic [3:0]  fail_o,
   output logic        locked_o,
   output logic        checking_o,
-  output logic        odd_first_o
+  output logic        odd_first_o,
+  output logic [10:0] early_count_o,
+  output logic [10:0] early_ref_o,
+  output logic [63:0] phase_pass_o
 );
 
   import "DPI-C" function void slice_codes(
@@ -88,6 +91,9 @@ module logic_top
   assign locked_o    = dut.u_prbs7_check.locked_q;
   assign checking_o  = dut.u_seq.check_q;
   assign odd_first_o = dut.odd_first;
+  assign early_count_o = dut.u_fll.early_last_q;
+  assign early_ref_o   = dut.u_fll.early_ref_q;
+  assign phase_pass_o  = dut.u_phase_search.pass_q;
 
   // CODES TO THE SLICE
   // The watchdog loads the mid ring code while clk_word is stopped, so the codes follow every change.

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -54,7 +55,7 @@ class Bench {
     top_ = std::make_unique<Vlogic_top>(&context_);
     if (!options.trace.empty()) {
       trace_.open(options.trace);
-      trace_ << "time_us,state,ring,eh,em,el,oh,om,ol,sel,fine,pdtrim\n";
+      trace_ << "time_us,state,ring,eh,em,el,oh,om,ol,sel,fine,pdtrim,early\n";
     }
     // The flops reset on a falling edge, so the clocks run at the slice's own codes until the reset
     // synchronizers are out of reset, and then reset falls.
@@ -66,7 +67,13 @@ class Bench {
     slice_.freeze_codes(false);
     run_for(0.2 * kUs);
     top_->rst_ni = 1;
+
+    // PHASE sweeps the fine codes that fill a sel step at the corner's measured fine step
+    fine_last_ = std::clamp(static_cast<int>(std::lround(0.25 / (corner_.fine_step_ps * 1e-12 * options.baud))) - 1, 0, 7);
+    write(kAddrPhase, 8u << 16 | static_cast<uint32_t>(fine_last_) << 24);
   }
+
+  int fine_last() const { return fine_last_; }
 
   ~Bench() { top_->final(); }
 
@@ -169,13 +176,17 @@ class Bench {
            << ", ring " << int(top_->ring_o) << ", pdtrim " << int(top_->pdtrim_o) << ", sel "
            << int(top_->sel_o) << ", fine " << int(top_->fine_o) << ", thresholds";
       for (int slicer = 0; slicer < crux::kSlicers; ++slicer) log_ << " " << threshold(slicer);
+      if (now_state == kTrain) {
+        log_ << "phase codes clean";
+        for (int code = 0; code < 8 * (fine_last_ + 1); ++code) log_ << (code % (fine_last_ + 1) ? "" : " ") << (top_->phase_pass_o >> code & 1);
+      }
       log_ << "\n";
       last_state_ = now_state;
     }
     if (trace_.is_open() && word_cycles_ % 32 == 0) {
       trace_ << now() / kUs << "," << now_state << "," << int(top_->ring_o);
       for (int slicer = 0; slicer < crux::kSlicers; ++slicer) trace_ << "," << threshold(slicer);
-      trace_ << "," << int(top_->sel_o) << "," << int(top_->fine_o) << "," << int(top_->pdtrim_o) << "\n";
+      trace_ << "," << int(top_->sel_o) << "," << int(top_->fine_o) << "," << int(top_->pdtrim_o) << "," << int(top_->early_count_o) << "," << int(top_->early_ref_o) << "\n";
     }
   }
 
@@ -186,6 +197,7 @@ class Bench {
   std::ofstream trace_;
   VerilatedContext context_;
   std::unique_ptr<Vlogic_top> top_;
+  int fine_last_ = 6;
   long word_cycles_ = 0;
   int last_state_ = -1;
   int visits_[8] = {};
@@ -296,8 +308,28 @@ uint32_t clock_word(int ring, int inj) { return ring | inj << 12 | 3 << 16 | 8 <
 
 // CASES
 
+constexpr int kWindowWords = 1024;
+
+// Ring code changes over ten reference windows of RUN
+void check_ring_steady(Bench &bench, Checks &checks) {
+  int last = bench.top().ring_o, changes = 0, lowest = last, highest = last;
+  long end = bench.word_cycles() + 10L * kWindowWords;
+  bench.run_until(bench.now() + 1000 * kUs, [&] {
+    int ring = bench.top().ring_o;
+    changes += ring != last;
+    last = ring;
+    lowest = std::min(lowest, ring);
+    highest = std::max(highest, ring);
+    return bench.word_cycles() >= end;
+  });
+  checks.expect(changes <= 1, "ring code changes in ten windows of RUN " + std::to_string(changes) + ", codes " +
+                                  std::to_string(lowest) + " to " + std::to_string(highest));
+}
+
 void case_bring_up(Bench &bench, Checks &checks) {
-  if (bring_up(bench, checks)) check_run(bench, checks);
+  if (!bring_up(bench, checks)) return;
+  check_run(bench, checks);
+  check_ring_steady(bench, checks);
 }
 
 void case_start_off(Bench &bench, Checks &checks) {
@@ -566,7 +598,7 @@ void case_edge_start(Bench &bench, Checks &checks) {
   bench.log() << "centre sel " << int(bench.top().sel_o) << " fine " << fine << ", start at sel " << sel << "\n";
 
   // the PHASE write restarts bring-up with every threshold at code 0
-  bench.write(kAddrPhase, sel | fine << 4 | 1 << 9 | 8 << 16);
+  bench.write(kAddrPhase, sel | fine << 4 | 1 << 9 | 8 << 16 | bench.fine_last() << 24);
   bool locking = bench.wait_state(kLock, kBringUpLimit);
   checks.expect(locking, "reaches LOCK again");
   bool moved = false, checker_locked = false;

@@ -24,6 +24,7 @@ module phase_search_tb;
     .fine_init_i    (3'd0),
     .start_i        (start),
     .k_i            (8'd8),
+    .fine_last_i    (3'd6),
     .settle_words_i (8'd1),
     .relock_words_i (8'd2),
     .dwell_words_i  (8'd2),
