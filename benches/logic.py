@@ -20,11 +20,11 @@ MODEL_SOURCES = ("corner.cpp", "thresholds.cpp", "clock.cpp", "demux.cpp", "slic
 JOBS = 2
 
 
-# These run on every file, the others on the first
-EACH_FILE = ("bring_up", "slicer_offset_fast")
-CASES = ("start_off", "drift", "no_signal", "ring_zero", "ring_zero_stall", "train_fail", "slicer_offset",
-         "pause", "detector_offset", "reentry", "span_limit", "lock_no_injection", "reset", "ctrl_live",
-         "edge_start", "check_fail")
+# Every case runs on every corner file
+CASES = ("bring_up", "slicer_offset_fast", "start_off", "drift", "no_signal", "ring_zero", "ring_zero_stall",
+         "train_fail", "slicer_offset", "pause", "detector_offset", "reentry", "span_limit", "lock_no_injection",
+         "reset", "ctrl_live", "edge_start", "check_fail", "signal_loss_40us", "signal_loss_300us",
+         "signal_loss_1ms", "track_loss", "watchdog_range", "range_train")
 
 
 class BenchError(Exception):
@@ -109,9 +109,7 @@ def reset_test(folder):
 
 
 def cases(params_files):
-    runs = [(case, params) for case in EACH_FILE for params in params_files]
-    runs += [(case, params_files[0]) for case in CASES]
-    return runs
+    return [(case, params) for case in CASES for params in params_files]
 
 
 def cpu_minutes():
@@ -162,7 +160,7 @@ def train(params, codes, folder, baud):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", nargs="+", default=[str(path) for path in DEFAULT_PARAMS],
-                        help="one parameter file a corner; the cases beyond bring-up use the first")
+                        help="one parameter file a corner")
     parser.add_argument("--train", metavar="PARAMS_FILE", help="bring-up on this file only")
     parser.add_argument("--codes", metavar="OUT_FILE", help="where --train writes the codes")
     parser.add_argument("--baud", type=float, default=1.25e9, help="symbol rate of --train")

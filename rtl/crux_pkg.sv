@@ -73,6 +73,7 @@ package crux_pkg;
     logic [15:0]     phase_timeout;
     logic [15:0]     train_timeout;
     logic [9:0]      walk_limit;   // threshold steps in one walk
+    logic [5:0]      range_offset; // LSB that the range bit adds away from zero
     logic [7:0]      settle_words;
     logic [7:0]      observe_words;
     logic [7:0]      dwell_words;

@@ -73,6 +73,7 @@ module regs
     cfg.phase_timeout  = 16'd64;
     cfg.train_timeout  = 16'd256;
     cfg.walk_limit     = 10'd512;
+    cfg.range_offset   = 6'd42;
     cfg.settle_words   = 8'd12;
     cfg.observe_words  = 8'd4;
     cfg.dwell_words    = 8'd8;
@@ -149,6 +150,7 @@ module regs
         AddrTimeoutC: begin
           cfg_d.train_timeout = pwdata_i[15:0];
           cfg_d.walk_limit    = pwdata_i[25:16];
+          cfg_d.range_offset  = pwdata_i[31:26];
         end
         AddrTiming: begin
           cfg_d.settle_words  = pwdata_i[7:0];
@@ -195,7 +197,7 @@ module regs
       AddrThrOdd:   prdata_o = {6'd0, cfg_q.range[3:2], cfg_q.thr[5], cfg_q.thr[4], cfg_q.thr[3]};
       AddrTimeoutA: prdata_o = {cfg_q.offset_timeout, cfg_q.freq_timeout};
       AddrTimeoutB: prdata_o = {cfg_q.phase_timeout, cfg_q.lock_timeout};
-      AddrTimeoutC: prdata_o = {6'd0, cfg_q.walk_limit, cfg_q.train_timeout};
+      AddrTimeoutC: prdata_o = {cfg_q.range_offset, cfg_q.walk_limit, cfg_q.train_timeout};
       AddrTiming:   prdata_o = {cfg_q.relock_words, cfg_q.dwell_words, cfg_q.observe_words,
                                 cfg_q.settle_words};
       AddrStatus:   prdata_o = {17'd0, status_i.watchdog_fires, status_i.trained, status_i.offset_done, status_i.watchdog,

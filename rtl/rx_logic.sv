@@ -237,6 +237,7 @@ module rx_logic
   logic [5:0][7:0]   thr;
   logic signed [7:0] mid_offset;
   logic              thr_done, thr_rail, thr_walk_fail, load;
+  logic [3:0]        range;
 
   thr_adapt u_thr_adapt (
     .clk_i           (clk_word_i),
@@ -247,6 +248,8 @@ module rx_logic
     .settle_words_i  (cfg.settle_words),
     .observe_words_i (cfg.observe_words),
     .walk_limit_i    (cfg.walk_limit),
+    .range_i         (cfg.range),
+    .range_offset_i  (cfg.range_offset),
     .odd_first_i     (odd_first),
     .mid_offset_i    (mid_offset),
     .word_i          (word),
@@ -254,6 +257,7 @@ module rx_logic
     .received_i      (received),
     .expected_i      (expected),
     .thr_o           (thr),
+    .range_o         (range),
     .skip_o          (skip),
     .done_o          (thr_done),
     .rail_o          (thr_rail),
@@ -374,9 +378,9 @@ module rx_logic
   assign th_oh_o  = thr[3];
   assign th_om_o  = thr[4];
   assign th_ol_o  = thr[5];
-  assign rng_eh_o = cfg.range[0];
-  assign rng_el_o = cfg.range[1];
-  assign rng_oh_o = cfg.range[2];
-  assign rng_ol_o = cfg.range[3];
+  assign rng_eh_o = range[0];
+  assign rng_el_o = range[1];
+  assign rng_oh_o = range[2];
+  assign rng_ol_o = range[3];
 
 endmodule

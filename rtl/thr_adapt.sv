@@ -15,6 +15,8 @@ module thr_adapt
   input  logic [7:0]            settle_words_i,
   input  logic [7:0]            observe_words_i,
   input  logic [9:0]            walk_limit_i,
+  input  logic [3:0]            range_i,         // eh, el, oh, ol
+  input  logic [5:0]            range_offset_i,
   input  logic                  odd_first_i,
   input  logic signed [7:0]     mid_offset_i,
 
@@ -25,6 +27,7 @@ module thr_adapt
   input  logic [31:0]           expected_i,
 
   output logic [5:0][7:0]       thr_o,
+  output logic [3:0]            range_o,
   output logic [15:0]           skip_o,        // compared symbols that a RUN walk misreads
   output logic                  done_o,
   output logic                  rail_o,
@@ -168,9 +171,34 @@ module thr_adapt
     end
   end
 
+  // RANGE BITS
+  // An outer DAC with its range bit set cannot reach the inner level, so the walk to the inner
+  // level's median runs with the bit clear, and the mean of the two medians is taken in LSB of
+  // the range 0 scale: the range bit adds range_offset LSB away from zero.
+  logic       upper_walked, lower_walked, ranged, inner_walk, walking;
+  logic [1:0] range_index;
+
+  assign upper_walked = slicer_q == 3'd0 || slicer_q == 3'd3;
+  assign lower_walked = slicer_q == 3'd2 || slicer_q == 3'd5;
+  assign range_index  = {slicer_q >= 3'd3, lower_walked};
+  assign ranged       = (upper_walked || lower_walked) && range_i[range_index];
+  assign inner_walk   = upper_walked ? below_q : lower_walked && !below_q;
+  assign walking      = (mode_i == ThrTrain || mode_i == ThrTrack) &&
+                        (state_q == ThrSettle || state_q == ThrObserve || state_q == ThrDecide);
+
+  always_comb begin
+    range_o = range_i;
+    if (ranged && inner_walk && walking) begin
+      range_o[range_index] = 1'b0;
+    end
+  end
+
+  logic signed [9:0] offset2;
+  assign offset2 = $signed({3'b000, range_offset_i, 1'b0});
+
   // WALK
   logic signed [8:0] code_now, code_step;
-  logic signed [9:0] median2;
+  logic signed [9:0] median2, mean4, restart_code;
   logic              vote_up;
 
   logic [7:0]        code_walked;
@@ -182,6 +210,19 @@ module thr_adapt
   // twice the median, from the two codes the walk turned between
   assign median2     = (vote_q == 16'sd0) ? 10'(code_now) <<< 1 :
                        10'(code_now) + $signed({{2{previous_q[7]}}, previous_q});
+  // four times the mean of the two medians, on the scale of the slicer's own range bit
+  assign mean4        = !ranged ? above2_q + median2 :
+                        upper_walked ? above2_q + median2 - offset2 : above2_q + median2 + offset2;
+
+  // the second walk of a ranged slicer starts where the first one ended, on the other scale
+  always_comb begin
+    restart_code = ((median2 + 10'sd1) >>> 1) + (offset2 >>> 1);
+    if (upper_walked) begin
+      restart_code = (restart_code > 10'sd127) ? 10'sd127 : restart_code;
+    end else if (restart_code >= 10'sd0) begin
+      restart_code = -10'sd1;
+    end
+  end
 
   always_comb begin
     state_d     = state_q;
@@ -243,7 +284,7 @@ module thr_adapt
             if (offset_mode) begin
               code_d[slicer_q] = 8'((median2 + 10'sd1) >>> 1);
             end else begin
-              code_d[slicer_q] = 8'((above2_q + median2 + 10'sd2) >>> 2);  // mean of two medians
+              code_d[slicer_q] = 8'((mean4 + 10'sd2) >>> 2);
             end
             below_d = 1'b0;
             if (slicer_q == last_slicer) begin
@@ -260,6 +301,9 @@ module thr_adapt
             above2_d = median2;
             below_d  = 1'b1;
             state_d  = ThrSettle;
+            if (ranged) begin
+              code_d[slicer_q] = 8'(restart_code);
+            end
           end
           reversals_d = '0;
           moved_d     = 1'b0;

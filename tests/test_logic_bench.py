@@ -44,11 +44,11 @@ def test_garbled_or_missing_output_is_no_result(output):
     assert logic.parse_result(output, "drift") is None
 
 
-def test_every_case_counted():
+def test_every_case_runs_on_every_file():
     runs = logic.cases(PARAMS)
-    for case in logic.EACH_FILE:
+    for case in logic.CASES:
         assert sorted(params for name, params in runs if name == case) == sorted(PARAMS)
-    assert len(runs) == len(PARAMS) * len(logic.EACH_FILE) + len(logic.CASES)
+    assert len(runs) == len(PARAMS) * len(logic.CASES)
 
 
 def executable(path, text):
@@ -62,7 +62,7 @@ def test_garbled_runs_count_as_failures_and_exit_non_zero(tmp_path, monkeypatch,
     monkeypatch.setattr(logic, "build", lambda folder, log: fake)
     status = logic.main(["--folder", str(tmp_path / "run"), "--params", *map(str, PARAMS)])
     printed = capsys.readouterr().out.splitlines()
-    count = len(PARAMS) * len(logic.EACH_FILE) + len(logic.CASES)
+    count = len(PARAMS) * len(logic.CASES)
     assert status != 0
     assert f"failures = {count}" in printed and f"cases = {count + 1}" in printed
 
@@ -73,7 +73,7 @@ def test_a_crashed_run_exits_non_zero(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(logic, "build", lambda folder, log: fake)
     status = logic.main(["--folder", str(tmp_path / "run"), "--params", str(PARAMS[0])])
     assert status != 0
-    assert f"failures = {len(logic.EACH_FILE) + len(logic.CASES)}" in capsys.readouterr().out
+    assert f"failures = {len(logic.CASES)}" in capsys.readouterr().out
 
 
 def test_a_failed_build_exits_non_zero(tmp_path, monkeypatch, capsys):

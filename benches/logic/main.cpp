@@ -28,7 +28,7 @@ const char *const kStateNames[] = {"RESET", "FREQ", "OFFSET", "LOCK", "PHASE", "
 enum FailCode { kFailLock = 4, kFailTrainRail = 8, kFailWatchdog = 10, kFailCheck = 11 };
 
 // REGISTERS
-constexpr uint8_t kAddrCtrl = 0x00, kAddrClock = 0x04, kAddrPhase = 0x08, kAddrTiming = 0x20, kAddrThrEven = 0x0C, kAddrThrOdd = 0x10, kAddrStatus = 0x40,
+constexpr uint8_t kAddrCtrl = 0x00, kAddrClock = 0x04, kAddrPhase = 0x08, kAddrTiming = 0x20, kAddrThrEven = 0x0C, kAddrThrOdd = 0x10, kAddrTimeoutB = 0x18, kAddrTimeoutC = 0x1C, kAddrStatus = 0x40,
                   kAddrCodes = 0x44, kAddrLiveEven = 0x48, kAddrLiveOdd = 0x4C, kAddrSymbols = 0x54,
                   kAddrErrors = 0x58;
 
@@ -71,6 +71,9 @@ class Bench {
     // PHASE sweeps the fine codes that fill a sel step at the corner's measured fine step
     fine_last_ = std::clamp(static_cast<int>(std::lround(0.25 / (corner_.fine_step_ps * 1e-12 * options.baud))) - 1, 0, 7);
     write(kAddrPhase, 8u << 16 | static_cast<uint32_t>(fine_last_) << 24);
+    // and the outer DACs' range offset, for TRAIN with a range bit set
+    int range_offset = std::clamp(static_cast<int>(std::lround(corner_.dac_range_offset_lsb)), 0, 63);
+    write(kAddrTimeoutC, (read(kAddrTimeoutC) & 0x03FFFFFF) | static_cast<uint32_t>(range_offset) << 26);
   }
 
   int fine_last() const { return fine_last_; }
@@ -308,6 +311,8 @@ uint32_t clock_word(int ring, int inj) { return ring | inj << 12 | 3 << 16 | 8 <
 
 // CASES
 
+int centre_code(const crux::Corner &corner);
+
 constexpr int kWindowWords = 1024;
 
 // Ring code changes over ten reference windows of RUN
@@ -334,7 +339,7 @@ void case_bring_up(Bench &bench, Checks &checks) {
 
 void case_start_off(Bench &bench, Checks &checks) {
   const crux::Corner &corner = bench.slice().corner();
-  int code = static_cast<int>(std::lround(corner.ring_ref_code + 3.0 / corner.ring_slope_pct_per_code));
+  int code = static_cast<int>(std::lround(centre_code(corner) + 3.0 / corner.ring_slope_pct_per_code));
   bench.write(kAddrClock, clock_word(code, 12));
   bench.run_for(1 * kUs);
   checks.near(bench.slice().ring_error() * 100, 3, 0.3, "ring at the start against the data, %");
@@ -414,10 +419,17 @@ void case_ring_zero(Bench &bench, Checks &checks) {
 void case_ring_zero_stall(Bench &bench, Checks &checks) {
   // On this die the ring stops three codes above the code that centres it, so the FREQ walk from
   // the mid code after the watchdog stops it again.
+  // Where the corner's own centring code lies above the mid code, this die's ring runs faster, so
+  // that its centring code lies 10 codes below the mid code and the walk from it goes down.
   const crux::Corner &corner = bench.slice().corner();
-  int stop = centre_code(corner) + 3;
+  int centre = centre_code(corner);
+  if (centre > kRingMid - 10) {
+    bench.slice().set_ring_offset((centre - (kRingMid - 10)) * corner.ring_slope_pct_per_code / 100);
+    centre = kRingMid - 10;
+  }
+  int stop = centre + 3;
   bench.slice().set_stop_code(stop);
-  bench.log() << "stop code " << stop << ", centre code " << centre_code(corner) << "\n";
+  bench.log() << "stop code " << stop << ", centre code " << centre << "\n";
   bench.apb(true, kAddrClock, clock_word(0, 12));
   bool stopped = bench.run_until(bench.now() + 4 * kUs, [&] { return bench.slice().ring_mhz() == 0; });
   checks.expect(stopped, "ring stopped at the clamped code");
@@ -508,9 +520,13 @@ void case_pause(Bench &bench, Checks &checks) {
 }
 
 void case_detector_offset(Bench &bench, Checks &checks) {
-  // phase_det samples 120 ps ahead of the injection's balance at pdtrim 0
+  // phase_det samples 120 ps ahead of its balance at pdtrim 0. With the corner files' instants it
+  // balances where the pulse's phase error wraps, half a UI after the zero-offset lock phase.
   const crux::Corner &corner = bench.slice().corner();
-  bench.slice().add_detector_offset(-120 - corner.pd_offset_ps);
+  double centre = (corner.lock_range_above_pct - corner.lock_range_below_pct) / 2;
+  double half_width = (corner.lock_range_above_pct + corner.lock_range_below_pct) / 2;
+  double balance_ps = (0.5 - std::asin(centre / half_width) / (2 * M_PI)) / bench.slice().data_rate() * 1e12;
+  bench.slice().add_detector_offset(balance_ps - 120 - corner.pd_offset_ps);
   int wanted = static_cast<int>(std::lround(120 / corner.pd_trim_step_ps));
   if (!bring_up(bench, checks)) return;
   checks.near(bench.top().pdtrim_o, wanted, 1, "pdtrim");
@@ -607,8 +623,13 @@ void case_edge_start(Bench &bench, Checks &checks) {
     checker_locked |= bench.top().locked_o;
     return bench.state() != kLock;
   });
+  uint32_t even = bench.read(kAddrThrEven), odd = bench.read(kAddrThrOdd);
+  int configured[crux::kSlicers] = {signed_code(even & 0xFF), 0, signed_code(even >> 16 & 0xFF),
+                                    signed_code(odd & 0xFF), 0, signed_code(odd >> 16 & 0xFF)};
   for (int slicer : {crux::kEvenUpper, crux::kEvenLower, crux::kOddUpper, crux::kOddLower})
-    checks.expect(bench.threshold(slicer) == 0, "outer code untrained at the end of LOCK");
+    checks.expect(bench.threshold(slicer) == configured[slicer],
+                  "outer code untrained at the end of LOCK: " + std::to_string(bench.threshold(slicer)) + " (configured " +
+                      std::to_string(configured[slicer]) + ")");
   bench.log() << "MSB checker locked at some time in LOCK: " << checker_locked << "\n";
   checks.expect(!moved, "phase code held at the edge through LOCK");
   checks.expect(bench.state() == kPhase, std::string("LOCK goes on to PHASE: ") + kStateNames[bench.state()]);
@@ -648,6 +669,104 @@ void case_ctrl_live(Bench &bench, Checks &checks) {
   checks.expect(errors == 0, "errors with threshold tracking " + std::to_string(errors));
   // the two levels next to the walked threshold are left out in one bank, a quarter of the symbols
   checks.expect(symbols >= 0.6 * 200 * kUs * crux::kBaud, "symbols counted " + std::to_string(symbols));
+}
+
+std::vector<int> thresholds(Bench &bench) {
+  std::vector<int> codes;
+  for (int slicer = 0; slicer < crux::kSlicers; ++slicer) codes.push_back(bench.threshold(slicer));
+  return codes;
+}
+
+bool back_in_run(Bench &bench, Checks &checks) {
+  bool back = bench.run_until(bench.now() + 2000 * kUs, [&] { return bench.state() == kRun && bench.top().locked_o; });
+  checks.expect(back, std::string("back in RUN with the checker locked: ") + kStateNames[bench.state()] + " fail " +
+                          std::to_string(int(bench.top().fail_o)));
+  return back;
+}
+
+void count_clean(Bench &bench, Checks &checks, const std::string &what) {
+  uint32_t symbols = 0, errors = 0;
+  bench.count(100 * kUs, symbols, errors);
+  checks.expect(bench.state() == kRun, what + ", still in RUN: " + kStateNames[bench.state()]);
+  checks.expect(errors == 0, what + ", errors " + std::to_string(errors));
+  checks.expect(symbols >= 0.6 * 100 * kUs * crux::kBaud, what + ", symbols counted " + std::to_string(symbols));
+}
+
+// Loss of signal in RUN: no activity, so the ring code, pdtrim and thresholds hold, and RUN comes
+// back error-free once the signal returns.
+void signal_loss(Bench &bench, Checks &checks, double seconds) {
+  if (!bring_up(bench, checks)) return;
+  bench.run_for(20 * kUs);
+  int ring = bench.top().ring_o, pdtrim = bench.top().pdtrim_o, lowest = ring, highest = ring;
+  std::vector<int> before = thresholds(bench);
+  bool pdtrim_held = true, thresholds_held = true;
+  bench.slice().set_signal(false);
+  bench.run_until(bench.now() + seconds, [&] {
+    lowest = std::min<int>(lowest, bench.top().ring_o);
+    highest = std::max<int>(highest, bench.top().ring_o);
+    pdtrim_held &= bench.top().pdtrim_o == pdtrim;
+    thresholds_held &= thresholds(bench) == before;
+    return false;
+  });
+  bench.slice().set_signal(true);
+  checks.expect(highest - ring <= 1 && ring - lowest <= 1, "ring code held without signal: " + std::to_string(lowest) +
+                                                               " to " + std::to_string(highest) + " from " + std::to_string(ring));
+  checks.expect(pdtrim_held, "pdtrim held without signal");
+  checks.expect(thresholds_held, "thresholds held without signal");
+  if (!back_in_run(bench, checks)) return;
+  bench.run_for(20 * kUs);
+  count_clean(bench, checks, format("after a %.0f us loss of signal", seconds / kUs));
+}
+
+void case_signal_loss_40us(Bench &bench, Checks &checks) { signal_loss(bench, checks, 40 * kUs); }
+void case_signal_loss_300us(Bench &bench, Checks &checks) { signal_loss(bench, checks, 300 * kUs); }
+void case_signal_loss_1ms(Bench &bench, Checks &checks) { signal_loss(bench, checks, 1000 * kUs); }
+
+// Threshold tracking through a loss of signal: the checker is not held, thr_adapt holds while it is
+// unlocked, and the codes come back to their trained values.
+void case_track_loss(Bench &bench, Checks &checks) {
+  if (!bring_up(bench, checks)) return;
+  std::vector<int> trained = thresholds(bench);
+  bench.write(kAddrCtrl, 0x1F);
+  bench.run_for(100 * kUs);
+  bench.slice().set_signal(false);
+  bench.run_for(20 * kUs);
+  bench.slice().set_signal(true);
+  if (!back_in_run(bench, checks)) return;
+  bench.run_for(200 * kUs);
+  count_clean(bench, checks, "tracking after relock");
+  // tracking off gives the walked slicer back its code
+  bench.write(kAddrCtrl, 0x0F);
+  bench.run_for(2 * kUs);
+  for (int slicer = 0; slicer < crux::kSlicers; ++slicer)
+    checks.near(bench.threshold(slicer), trained[slicer], 2, "code " + std::to_string(slicer) + " against its trained value");
+}
+
+// A watchdog restart keeps the configuration: range bits, time-outs, enables, inj and pw
+void case_watchdog_range(Bench &bench, Checks &checks) {
+  uint32_t even = bench.read(kAddrThrEven) | 3u << 24, odd = bench.read(kAddrThrOdd) | 3u << 24;
+  uint32_t timeouts = (bench.read(kAddrTimeoutB) & 0xFFFF0000) | 80;
+  bench.write(kAddrThrEven, even);
+  bench.write(kAddrThrOdd, odd);
+  bench.write(kAddrTimeoutB, timeouts);
+  if (!bring_up(bench, checks)) return;
+  bench.slice().set_stop_code(48);
+  if (!stop_and_recover(bench, checks, "")) return;
+  checks.expect(bench.read(kAddrThrEven) >> 24 == 3 && bench.read(kAddrThrOdd) >> 24 == 3, "range bits kept");
+  checks.expect(bench.top().rng_o == 15, "range bits at the DACs");
+  checks.expect(bench.read(kAddrTimeoutB) == timeouts, "time-outs kept");
+  checks.expect((bench.read(kAddrClock) >> 12 & 0x7F) == (12 | 3 << 4), "inj and pw kept");
+  checks.expect((bench.read(kAddrCtrl) & 0x1F) == 0x0F, "enables kept");
+  check_run(bench, checks);
+}
+
+// TRAIN with every outer range bit set on the corner's own eye
+void case_range_train(Bench &bench, Checks &checks) {
+  bench.write(kAddrThrEven, bench.read(kAddrThrEven) | 3u << 24);
+  bench.write(kAddrThrOdd, bench.read(kAddrThrOdd) | 3u << 24);
+  if (!bring_up(bench, checks)) return;
+  checks.expect(bench.top().rng_o == 15, "range bits at the DACs in RUN");
+  check_run(bench, checks);
 }
 
 // TRAINING MODE
@@ -695,6 +814,12 @@ const std::map<std::string, std::function<void(Bench &, Checks &)>> kCases = {
     {"ctrl_live", case_ctrl_live},
     {"edge_start", case_edge_start},
     {"check_fail", case_check_fail},
+    {"signal_loss_40us", case_signal_loss_40us},
+    {"signal_loss_300us", case_signal_loss_300us},
+    {"signal_loss_1ms", case_signal_loss_1ms},
+    {"track_loss", case_track_loss},
+    {"watchdog_range", case_watchdog_range},
+    {"range_train", case_range_train},
 };
 
 }  // namespace
