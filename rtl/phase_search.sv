@@ -70,6 +70,17 @@ module phase_search (
   assign position = PosWidth'((index_q >= IndexWidth'(codes)) ? index_q - IndexWidth'(codes)
                                                                : index_q);
 
+  // The sweep covers the same eye twice, 1 UI apart. A code counts as clean only where its twin
+  // is clean too, so that one code more or less at an edge of either copy, a step of 0.04 to
+  // 0.06 UI, does not move the centre by half a step.
+  logic [PosWidth:0]   twin_sum;
+  logic [PosWidth-1:0] twin;
+  logic                clean_both;
+
+  assign twin_sum   = (PosWidth + 1)'(position) + (codes >> 1);
+  assign twin       = PosWidth'((twin_sum >= codes) ? twin_sum - codes : twin_sum);
+  assign clean_both = pass_q[position] && pass_q[twin];
+
   // centre of the run that ends here, going back round the 2 UI
   assign run_next        = (run_q == codes) ? run_q : run_q + 1'b1;
   assign half_run        = (run_next - 1'b1) >> 1;
@@ -173,7 +184,7 @@ module phase_search (
       // Of two runs as long, the one whose centre is the lower code is kept, wherever the sweep
       // meets its end.
       PhScan: begin
-        if (pass_q[position]) begin
+        if (clean_both) begin
           run_d = run_next;
           if (run_d > best_q || run_d == best_q && centre_position < best_centre_q) begin
             best_d        = run_d;

@@ -198,7 +198,7 @@ module thr_adapt
 
   // WALK
   logic signed [8:0] code_now, code_step;
-  logic signed [9:0] median2, mean4, restart_code;
+  logic signed [9:0] median2, mean4, mean, restart_code;
   logic              vote_up;
 
   logic [7:0]        code_walked;
@@ -213,6 +213,17 @@ module thr_adapt
   // four times the mean of the two medians, on the scale of the slicer's own range bit
   assign mean4        = !ranged ? above2_q + median2 :
                         upper_walked ? above2_q + median2 - offset2 : above2_q + median2 + offset2;
+
+  // A ranged slicer cannot reach a mean that lies inside its range's gap round zero, so the mean
+  // stops at the window's own end.
+  always_comb begin
+    mean = (mean4 + 10'sd2) >>> 2;
+    if (ranged && upper_walked && mean < 10'sd0) begin
+      mean = 10'sd0;
+    end else if (ranged && lower_walked && mean >= 10'sd0) begin
+      mean = -10'sd1;
+    end
+  end
 
   // the second walk of a ranged slicer starts where the first one ended, on the other scale
   always_comb begin
@@ -284,7 +295,7 @@ module thr_adapt
             if (offset_mode) begin
               code_d[slicer_q] = 8'((median2 + 10'sd1) >>> 1);
             end else begin
-              code_d[slicer_q] = 8'((mean4 + 10'sd2) >>> 2);
+              code_d[slicer_q] = 8'(mean);
             end
             below_d = 1'b0;
             if (slicer_q == last_slicer) begin

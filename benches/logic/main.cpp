@@ -424,8 +424,8 @@ void case_ring_zero_stall(Bench &bench, Checks &checks) {
   const crux::Corner &corner = bench.slice().corner();
   int centre = centre_code(corner);
   if (centre > kRingMid - 10) {
-    bench.slice().set_ring_offset((centre - (kRingMid - 10)) * corner.ring_slope_pct_per_code / 100);
     centre = kRingMid - 10;
+    bench.slice().set_ring_offset(625.0 / bench.slice().ring_mhz(centre) - 1);
   }
   int stop = centre + 3;
   bench.slice().set_stop_code(stop);
@@ -577,10 +577,10 @@ void case_lock_no_injection(Bench &bench, Checks &checks) {
   bench.write(kAddrClock, clock_word(kRingMid, 0));
   bool locking = bench.wait_state(kLock, kBringUpLimit);
   checks.expect(locking, "reaches LOCK");
-  // the ring drifts 0.25% once FREQ has centred it
+  // the ring drifts to 0.25% off the data once FREQ has centred it, whatever FREQ left
   bench.run_for(2 * kUs);
   int ring = bench.top().ring_o;
-  bench.slice().set_ring_offset(0.0025);
+  bench.slice().set_ring_offset(1.0025 / (1 + bench.slice().ring_error()) - 1);
   bool settled = bench.wait_settled(2000 * kUs);
   checks.expect(settled && bench.state() == kFail && bench.top().fail_o == kFailLock,
                 std::string("LOCK times out: ") + kStateNames[bench.state()] + " fail " + std::to_string(int(bench.top().fail_o)));
@@ -744,7 +744,8 @@ void case_track_loss(Bench &bench, Checks &checks) {
 
 // A watchdog restart keeps the configuration: range bits, time-outs, enables, inj and pw
 void case_watchdog_range(Bench &bench, Checks &checks) {
-  uint32_t even = bench.read(kAddrThrEven) | 3u << 24, odd = bench.read(kAddrThrOdd) | 3u << 24;
+  // with the range bits set, code 0 already puts the outer thresholds about 100 mV from zero
+  uint32_t even = (bench.read(kAddrThrEven) & 0xFF00) | 3u << 24, odd = (bench.read(kAddrThrOdd) & 0xFF00) | 3u << 24;
   uint32_t timeouts = (bench.read(kAddrTimeoutB) & 0xFFFF0000) | 80;
   bench.write(kAddrThrEven, even);
   bench.write(kAddrThrOdd, odd);
@@ -762,8 +763,9 @@ void case_watchdog_range(Bench &bench, Checks &checks) {
 
 // TRAIN with every outer range bit set on the corner's own eye
 void case_range_train(Bench &bench, Checks &checks) {
-  bench.write(kAddrThrEven, bench.read(kAddrThrEven) | 3u << 24);
-  bench.write(kAddrThrOdd, bench.read(kAddrThrOdd) | 3u << 24);
+  // with the range bits set, code 0 already puts the outer thresholds about 100 mV from zero
+  bench.write(kAddrThrEven, (bench.read(kAddrThrEven) & 0xFF00) | 3u << 24);
+  bench.write(kAddrThrOdd, (bench.read(kAddrThrOdd) & 0xFF00) | 3u << 24);
   if (!bring_up(bench, checks)) return;
   checks.expect(bench.top().rng_o == 15, "range bits at the DACs in RUN");
   check_run(bench, checks);

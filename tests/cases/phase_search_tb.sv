@@ -52,6 +52,11 @@ module phase_search_tb;
     return codes;
   endfunction
 
+  // the same eye again 1 UI later
+  function automatic logic [Codes-1:0] eye(int first, int length);
+    return window(first, length) | window(first + Codes / 2, length);
+  endfunction
+
   task automatic search(string name, logic [Codes-1:0] codes, int wanted);
     int found;
     clean = codes;
@@ -77,20 +82,22 @@ module phase_search_tb;
   endtask
 
   // CASES
-  // A code is sel * 7 + fine, 56 codes over 2 UI.
+  // A code is sel * 7 + fine, 56 codes over 2 UI, and a code counts only with its twin 1 UI away.
   initial begin
     repeat (2) @(posedge clk);
     rst_n = 1'b1;
     @(posedge clk);
 
-    search("window 20 to 30", window(20, 11), 25);
-    search("wrapped window 52 to 5", window(52, 10), 1);
-    search("wrapped window 51 to 2", window(51, 8), 55);
-    search("wrapped window 53 to 3 against one of 5 to 10", window(53, 7) | window(5, 6), 0);
-    search("two windows of six", window(10, 6) | window(40, 6), 13);
-    search("wrapped window against a window as long", window(54, 8) | window(20, 8), 2);
-    search("window as long as a wrapped one with a higher centre", window(50, 8) | window(20, 8), 24);
-    search("longer window kept", window(5, 4) | window(30, 11), 35);
+    search("window 20 to 30", eye(20, 11), 25);
+    search("wrapped window 52 to 5", eye(52, 10), 1);
+    search("wrapped window 51 to 2, its twin lower", eye(51, 8), 27);
+    search("wrapped window 53 to 3 against one of 5 to 10", eye(53, 7) | eye(5, 6), 0);
+    search("two windows of six", eye(10, 6) | eye(20, 6), 13);
+    search("wrapped window against a window as long", eye(54, 8) | eye(12, 8), 2);
+    search("window as long as a wrapped one with a higher centre", eye(50, 8) | eye(10, 8), 14);
+    search("longer window kept", eye(15, 4) | eye(0, 11), 5);
+    search("a code clean in one copy only", window(20, 11) | window(47, 12), 25);
+    search("one copy alone", window(20, 11), -1);
     search("every code clean", '1, 0);
     search("no clean code", '0, -1);
 
