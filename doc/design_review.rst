@@ -468,10 +468,9 @@ specification and nothing else. The findings and what we do about each are below
 open is listed in signoff/pending until its case runs.
 
 The logic bench's cases named in this table and the tables above passed on the hand-made test
-corner files (tests/cases/logic_corner_*.txt) when they were written. Run on the corner files from
-the block runs (model/params), 13 of the 25 cases fail, and phase_det's sign in fll was corrected to
-the transistor block's after those runs; the failing cases and their figures are in signoff/pending
-(logic_failures).
+corner files (tests/cases/logic_corner_*.txt) when they were written. Every case now runs on each
+corner file from the block runs (model/params) as well, and 3 of the 97 cases still fail there
+(doc/notes/logic-corner-files.md and signoff/pending, logic_failures).
 
 .. list-table::
    :header-rows: 1
@@ -560,3 +559,57 @@ the transistor block's after those runs; the failing cases and their figures are
      - An Icarus reset test fails on any unknown output. The model bench logs how far its fresh
        file is from the committed one.
      - tests/test_rtl_reset.py; the model bench's log.
+
+Review of the logic, the model and the circuits as built
+--------------------------------------------------------
+
+Three readers went through what landed at df1bd51: the logic and the model (cases run in Verilator
+on the committed corner files), the netlists, and the CPU cost of the sign-off run. The rows below
+are the logic's findings. Each is covered by logic bench cases that run on all four corner files
+(model/params); the figures are in doc/notes/logic-corner-files.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - LM-1
+     - Loss of signal in RUN at tt: noise on the middle slicer keeps the crossing count up, the frozen
+       early bit walks the ring, LOCK walks pdtrim to a rail that only a reset clears, and after the
+       signal returns LOCK times out for good.
+     - a short loss of signal takes the link down
+     - A window is active only with 16 middle crossings and 16 outer-level symbols, and the outer
+       thresholds reset to +-32 so that noise never reaches them. Ring code, pdtrim and thresholds
+       hold without activity. The rail bit clears on entry to LOCK, and a LOCK time-out after a
+       return from RUN retries from FREQ once.
+     - The logic bench's signal_loss_40us, signal_loss_300us and signal_loss_1ms cases, each back in
+       RUN with 0 errors at every corner file.
+   * - LM-2
+     - With threshold tracking on, the checker is held in RUN, so a ring slip leaves thr_adapt voting
+       against misaligned symbols and the codes mistrain.
+     - any slip mistrains the thresholds
+     - The checker is not held in RUN. thr_adapt holds, restoring the walked slicer's code, while
+       the checker is unlocked or the window is not active, and resumes after relock. Tracking still
+       sorts symbols by the checker's expected levels, so the decision-directed loop stays open.
+     - The logic bench's track_loss case (20 us loss with tracking on, 0 errors after relock, codes
+       within 2 LSB of their trained values) at every corner file.
+   * - LM-3
+     - A watchdog restart also resets the registers, so range bits, inj, pw, time-outs and enables
+       return to their reset values.
+     - a part that needs its configuration cannot recover
+     - The configuration registers reset only on the external reset. The watchdog restart resets the
+       rest of the word domain and the ring code field, which loads the mid code.
+     - The logic bench's watchdog_range case (range bits, a time-out, inj and pw kept, back in RUN
+       with 0 errors) at every corner file.
+   * - LM-4
+     - RUN's ring code hunts between two neighbours in every window, because one code moves the
+       early count by about 300 of 1024 against a band of +-32.
+     - logic_failures at tt
+     - RUN centres a band of +-256 on the early count that LOCK leaves at the FREQ code, and steps
+       only on the same side in two windows in a row.
+     - The logic bench's bring_up case: no ring code change in 10 windows of RUN at every corner
+       file.

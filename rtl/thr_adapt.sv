@@ -15,8 +15,8 @@ module thr_adapt
   input  logic [7:0]            settle_words_i,
   input  logic [7:0]            observe_words_i,
   input  logic [9:0]            walk_limit_i,
-  input  logic [3:0]            range_i,         // eh, el, oh, ol
-  input  logic [5:0]            range_offset_i,
+  input  logic [3:0]            range_i = '0,    // eh, el, oh, ol; none where left open
+  input  logic [5:0]            range_offset_i = 6'd42,
   input  logic                  odd_first_i,
   input  logic signed [7:0]     mid_offset_i,
 

@@ -333,6 +333,11 @@ void check_ring_steady(Bench &bench, Checks &checks) {
 
 void case_bring_up(Bench &bench, Checks &checks) {
   if (!bring_up(bench, checks)) return;
+  uint32_t status = bench.read(kAddrStatus);
+  int pdtrim = bench.top().pdtrim_o;
+  bench.log() << "pdtrim " << pdtrim << ", rail bit " << (status >> 9 & 1) << "\n";
+  checks.expect(!(status >> 9 & 1) || pdtrim == 0 || pdtrim == 15,
+                "a trim rail in STATUS only with pdtrim at a rail: " + std::to_string(pdtrim));
   check_run(bench, checks);
   check_ring_steady(bench, checks);
 }
