@@ -55,7 +55,7 @@ class Bench {
     top_ = std::make_unique<Vlogic_top>(&context_);
     if (!options.trace.empty()) {
       trace_.open(options.trace);
-      trace_ << "time_us,state,ring,eh,em,el,oh,om,ol,sel,fine,pdtrim,early\n";
+      trace_ << "time_us,state,ring,eh,em,el,oh,om,ol,sel,fine,pdtrim,early,early_ref\n";
     }
     // The flops reset on a falling edge, so the clocks run at the slice's own codes until the reset
     // synchronizers are out of reset, and then reset falls.
@@ -67,11 +67,15 @@ class Bench {
     slice_.freeze_codes(false);
     run_for(0.2 * kUs);
     top_->rst_ni = 1;
+    configure();
+  }
 
-    // PHASE sweeps the fine codes that fill a sel step at the corner's measured fine step
-    fine_last_ = std::clamp(static_cast<int>(std::lround(0.25 / (corner_.fine_step_ps * 1e-12 * options.baud))) - 1, 0, 7);
+  // The corner's own figures, written after every external reset as firmware would write them.
+  // PHASE sweeps the fine codes that fill a sel step at the measured fine step, and TRAIN takes
+  // the outer DACs' range offset.
+  void configure() {
+    fine_last_ = std::clamp(static_cast<int>(std::lround(0.25 / (corner_.fine_step_ps * 1e-12 * options_.baud))) - 1, 0, 7);
     write(kAddrPhase, 8u << 16 | static_cast<uint32_t>(fine_last_) << 24);
-    // and the outer DACs' range offset, for TRAIN with a range bit set
     int range_offset = std::clamp(static_cast<int>(std::lround(corner_.dac_range_offset_lsb)), 0, 63);
     write(kAddrTimeoutC, (read(kAddrTimeoutC) & 0x03FFFFFF) | static_cast<uint32_t>(range_offset) << 26);
   }
@@ -605,6 +609,8 @@ void case_reset(Bench &bench, Checks &checks) {
   for (int slicer = 0; slicer < crux::kSlicers; ++slicer) reset_values &= bench.threshold(slicer) == 0;
   checks.expect(reset_values, "reset values while reset is asserted");
   bench.reset(false);
+  bench.run_for(0.2 * kUs);
+  bench.configure();
   if (!bring_up(bench, checks)) return;
   checks.near(bench.top().ring_o, before[0], 3, "ring code against the first bring-up");
   for (int slicer = 0; slicer < crux::kSlicers; ++slicer)
