@@ -3,10 +3,9 @@
 Every case of `benches/logic.py` now runs on each of the four corner files in `model/params` (from
 the block runs on the schematic), and the review's repairs LM-1 to LM-4 have cases of their own. All
 figures below come from the logic bench on the slice model (model), on the committed corner files.
-At the start of this round the bench failed 12 of its 25 cases. Its run at 600e244 with the cases
-added here fails 3 of 97 (2.32 CPU minutes with two jobs, the Verilator build included; 3.78 in a
-later run of the same cases while other work shared the machine). The cases that still fail are listed at the
-end.
+At the start of this round the bench failed 12 of its 25 cases. With the cases added here it runs
+97, and its run at 9436068 fails 2 of them (3.09 CPU minutes with two jobs, the Verilator build
+included, on a machine shared with other work). The cases that still fail are listed at the end.
 
 ## RUN hunting between two ring codes (LM-4)
 
@@ -127,15 +126,17 @@ These cases held figures sized for the hand-made test files (tests/cases/logic_c
 
 | case | corner | figure | limit | cause |
 | --- | --- | --- | --- | --- |
-| slicer_offset_fast | ss_hot | ring -0.124% against the data | 0.1% | the data runs 0.1% fast and FREQ centres on the reference. The early count stays at 692 on one step of the staircase, so RUN cannot see the 0.01 UI of phase that 0.12% makes |
-| slicer_offset_fast | ff_cold | sampling instant +0.037 UI | 0.03 | PHASE's window is one code (0.041 UI) wider on one side with the middle slicers offset 50 mV and the data 0.1% fast |
-| reset | ss_cold | sampling instant +0.034 UI | 0.03 | at ss_cold a fine code is 0.064 UI, so the two codes next to the centre sit at -0.036 and +0.028 UI, and the second bring-up's window came out one code longer |
+| slicer_offset_fast | ss_hot | ring -0.124% against the data | 0.1% | the data runs 0.1% fast and FREQ centres on the reference. LOCK balances pdtrim at that code, so the balance absorbs the offset's 0.01 UI of phase, and RUN keeps it |
+| slicer_offset_fast | ff_cold | sampling instant +0.037 UI | 0.03 | the 0.1% fast data moves the locked phase by about 0.013 UI, and PHASE finds the same 16-code window as in bring_up (+0.024 UI there), whose centre falls between two codes 0.041 UI apart |
 
-With tests/faults/fll_run_exit_one_count.patch applied to a copy of 600e244, the bench fails 8
-of 97 cases: drift at all four corner files and slicer_offset_fast at tt besides the three above.
+A window of an even number of codes leaves the chosen code half a step from the window's centre
+(0.021 UI at ff_cold, 0.032 UI at ss_cold), on top of the window's own quantization, so the 0.03 UI
+check is met at the slow and fast corners only where the grid falls well. The reset case failed at
+ss_cold (+0.034 UI) until the bench wrote the corner's fine step and range offset again after the
+external reset, which returns them to their reset values (7 fine codes a sel step).
 
-The first wants a phase detector whose early fraction moves with the phase between the clusters,
-which the model's phase_det has not got (no jitter on its decisions). The other two are set by the
-fine step at ss_cold and ff_cold. The logic fault (tests/faults/fll_run_exit_one_count.patch) is
-re-aimed at fll's moved RUN block and still applies, but it stays out of signoff/crux_ring.toml
-until the bench passes on every corner file.
+With tests/faults/fll_run_exit_one_count.patch applied to a copy of 600e244, the bench failed 8
+of 97 cases: drift at all four corner files and slicer_offset_fast at tt, besides the three that
+failed there without it (the two above and reset at ss_cold). The patch is re-aimed at fll's moved
+RUN block and still applies, but the fault stays out of signoff/crux_ring.toml until the bench
+passes on every corner file.
