@@ -133,7 +133,16 @@ module fll
 
   logic              candidate_q, candidate_d;
   logic        [2:0] candidate_abs_q, candidate_abs_d;
+  logic signed [2:0] candidate_pair_q, candidate_pair_d, freq_pair_q, freq_pair_d;
   logic        [8:0] candidate_code_q, candidate_code_d;
+
+  // RING AGAINST THE DATA AFTER LOCK
+  // counts over four windows by which the free-running ring is slower than the data
+  logic signed [4:0] lock_sum_q, lock_sum_d;
+  logic signed [5:0] slow_by;
+  logic              corrected_q, corrected_d;
+
+  assign slow_by = 6'(freq_pair_q) * 6'sd2 - 6'(lock_sum_q) - 6'(error);
 
   // LOOP
   logic [8:0]  ring_q, ring_d, freq_code_q, freq_code_d;
@@ -183,7 +192,11 @@ module fll
     near_error_d = near_error_q;
     candidate_d      = candidate_q;
     candidate_abs_d  = candidate_abs_q;
+    candidate_pair_d = candidate_pair_q;
     candidate_code_d = candidate_code_q;
+    freq_pair_d      = freq_pair_q;
+    lock_sum_d       = lock_sum_q;
+    corrected_d      = corrected_q;
     lost_d      = 1'b0;
     early_ref_d = early_ref_q;
     side_d      = side_q;
@@ -200,6 +213,8 @@ module fll
       off_d      = 1'b0;
       near_d     = 1'b0;
       candidate_d = 1'b0;
+      corrected_d = 1'b0;
+      lock_sum_d  = '0;
       if (mode_i == FllLock) begin
         ring_d = freq_code_q;
         rail_d = 1'b0;
@@ -225,13 +240,16 @@ module fll
           if (near_q && pair_abs <= 3'd2 && (candidate_q || pair_abs == '0)) begin
             centred_d   = 1'b1;
             freq_code_d = ring_q;
+            freq_pair_d = pair;
             if (candidate_q && pair_abs >= candidate_abs_q) begin
               freq_code_d = candidate_code_q;
+              freq_pair_d = candidate_pair_q;
               ring_d      = candidate_code_q;
             end
           end else if (near_q && pair_abs <= 3'd2) begin
             candidate_d      = 1'b1;
             candidate_abs_d  = pair_abs;
+            candidate_pair_d = pair;
             candidate_code_d = ring_q;
             ring_d           = clamp_ring(pair[2] ? ring_wide - 11'sd1 : ring_wide + 11'sd1);
           end else if (!near_q && error_abs <= 16'd1) begin
@@ -240,6 +258,7 @@ module fll
           end else if (candidate_q) begin
             centred_d   = 1'b1;
             freq_code_d = candidate_code_q;
+            freq_pair_d = candidate_pair_q;
             ring_d      = candidate_code_q;
           end else if (near_q ? pair[2] : error[16]) begin
             ring_d = clamp_ring(ring_wide - $signed({2'b00, freq_step}));
@@ -264,9 +283,29 @@ module fll
       // A trim at its rail ends the walk there, and the rail bit goes to STATUS.
       FllLock: begin
         if (decide) begin
-          good_d = (error_abs <= 16'd2) ? ((good_q == 3'd4) ? good_q : good_q + 3'd1) : 3'd0;
+          good_d     = (error_abs <= 16'd2) ? ((good_q == 3'd4) ? good_q : good_q + 3'd1) : 3'd0;
+          lock_sum_d = (error_abs > 16'd2) ? 5'sd0 :
+                       (good_q == 3'd0) ? 5'(error) : lock_sum_q + 5'(error);
+
+          // Locked, the count follows the data, so four good windows against the FREQ pair give
+          // the free-running ring against the data. LOCK's trim balance would otherwise absorb a
+          // data-to-reference offset, which RUN then keeps. One code more than 0.1% off is
+          // corrected once, and the trim balances again.
+          if (good_q == 3'd3 && good_d == 3'd4 && !corrected_q) begin
+            corrected_d = 1'b1;
+            if (slow_by >= 6'sd4 || slow_by <= -6'sd4) begin
+              ring_d      = clamp_ring(slow_by[5] ? ring_wide - 11'sd1 : ring_wide + 11'sd1);
+              freq_code_d = ring_d;
+              good_d      = '0;
+              lock_sum_d  = '0;
+              balanced_d  = 1'b0;
+              settled_d   = 1'b0;
+              stepped_d   = 1'b0;
+              rail_d      = 1'b0;
+            end
+          end
           // a whole window at the settled trim gives RUN its reference
-          if (active_q && balanced_q) begin
+          if (active_q && balanced_q && balanced_d) begin
             early_ref_d = early_last_q;
             settled_d   = 1'b1;
           end
@@ -339,7 +378,11 @@ module fll
       near_error_q     <= '0;
       candidate_q      <= 1'b0;
       candidate_abs_q  <= '0;
+      candidate_pair_q <= '0;
       candidate_code_q <= RingMid;
+      freq_pair_q      <= '0;
+      lock_sum_q       <= '0;
+      corrected_q      <= 1'b0;
       lost_q           <= 1'b0;
     end else begin
       mode_q     <= mode_i;
@@ -381,7 +424,11 @@ module fll
       near_error_q <= near_error_d;
       candidate_q      <= candidate_d;
       candidate_abs_q  <= candidate_abs_d;
+      candidate_pair_q <= candidate_pair_d;
       candidate_code_q <= candidate_code_d;
+      freq_pair_q      <= freq_pair_d;
+      lock_sum_q       <= lock_sum_d;
+      corrected_q      <= corrected_d;
       lost_q      <= lost_d;
     end
   end
