@@ -469,7 +469,7 @@ open is listed in signoff/pending until its case runs.
 
 The logic bench's cases named in this table and the tables above passed on the hand-made test
 corner files (tests/cases/logic_corner_*.txt) when they were written. Every case now runs on each
-corner file from the block runs (model/params) as well, and 2 of the 97 cases still fail there
+corner file from the block runs (model/params) as well, and 1 of the 97 cases still fails there
 (doc/notes/logic-corner-files.md and signoff/pending, logic_failures).
 
 .. list-table::

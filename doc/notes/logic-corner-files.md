@@ -4,7 +4,7 @@ Every case of `benches/logic.py` now runs on each of the four corner files in `m
 the block runs on the schematic), and the review's repairs LM-1 to LM-4 have cases of their own. All
 figures below come from the logic bench on the slice model (model), on the committed corner files.
 At the start of this round the bench failed 12 of its 25 cases. With the cases added here it runs
-97, and its run at 9436068 fails 2 of them (3.09 CPU minutes with two jobs, the Verilator build
+97, and its run at 89a8dba fails 1 of them (2.83 CPU minutes with two jobs, the Verilator build
 included, on a machine shared with other work). The cases that still fail are listed at the end.
 
 ## RUN hunting between two ring codes (LM-4)
@@ -29,6 +29,17 @@ ends, which adds one window (13 us).
 | ring code changes in 10 windows of RUN | 0 | 0 | 0 | 0 |
 | pdtrim | 4 | 1 | 0, rail | 6 |
 | RUN reached at, us | 612 | 657 | 680 | 582 |
+
+## Ring against the data after LOCK
+
+LOCK balances pdtrim at the FREQ code, which FREQ centres on the reference. Data 0.1% off the
+reference moves the locked phase by about 0.01 UI, and the balance absorbed it, so RUN kept a ring
+0.124% slow against the data at ss_hot in slicer_offset_fast. Locked, the count follows the data,
+so LOCK now sums the count error of its four good windows and compares it with the pair that FREQ
+measured at its code. Where the free-running ring is 4 counts or more (0.1%) off the data over four
+windows, LOCK moves the ring one code, once, and balances the trim again. In slicer_offset_fast and
+drift (data 0.1% fast) the ring moves from 182 to 183 at tt and from 228 to 229 at ss_hot. In
+bring_up no corner moves, and slicer_offset_fast at ss_hot ends +0.009% against the data.
 
 ## pdtrim below its rail at ss_cold (FL-3)
 
@@ -126,17 +137,16 @@ These cases held figures sized for the hand-made test files (tests/cases/logic_c
 
 | case | corner | figure | limit | cause |
 | --- | --- | --- | --- | --- |
-| slicer_offset_fast | ss_hot | ring -0.124% against the data | 0.1% | the data runs 0.1% fast and FREQ centres on the reference. LOCK balances pdtrim at that code, so the balance absorbs the offset's 0.01 UI of phase, and RUN keeps it |
-| slicer_offset_fast | ff_cold | sampling instant +0.037 UI | 0.03 | the 0.1% fast data moves the locked phase by about 0.013 UI, and PHASE finds the same 16-code window as in bring_up (+0.024 UI there), whose centre falls between two codes 0.041 UI apart |
+| slicer_offset_fast | ff_cold | sampling instant +0.037 UI | 0.03 | the 0.1% fast data moves the locked phase by about 0.012 UI, and PHASE finds the same 16-code window as in bring_up (+0.024 UI there), whose centre falls between two codes 0.041 UI apart |
 
 A window of an even number of codes leaves the chosen code half a step from the window's centre
 (0.021 UI at ff_cold, 0.032 UI at ss_cold), on top of the window's own quantization, so the 0.03 UI
-check is met at the slow and fast corners only where the grid falls well. The reset case failed at
-ss_cold (+0.034 UI) until the bench wrote the corner's fine step and range offset again after the
-external reset, which returns them to their reset values (7 fine codes a sel step).
+check is met at the slow and fast corners only where the grid falls well. Before the fixes of the
+last two commits, reset at ss_cold sampled +0.034 UI, because the external reset returns the fine
+step to its reset value (7 fine codes a sel step) and the bench did not write it again, and
+slicer_offset_fast at ss_hot left the ring -0.124% against the data.
 
-With tests/faults/fll_run_exit_one_count.patch applied to a copy of 600e244, the bench failed 8
-of 97 cases: drift at all four corner files and slicer_offset_fast at tt, besides the three that
-failed there without it (the two above and reset at ss_cold). The patch is re-aimed at fll's moved
-RUN block and still applies, but the fault stays out of signoff/crux_ring.toml until the bench
-passes on every corner file.
+The logic fault (tests/faults/fll_run_exit_one_count.patch) is re-aimed at fll's moved RUN block
+and still applies. With it applied to a copy of 600e244 the bench failed 8 of 97 cases, drift at
+all four corner files and slicer_offset_fast at tt besides the three that failed there without it.
+The fault stays out of signoff/crux_ring.toml until the bench passes on every corner file.
