@@ -121,18 +121,18 @@ module rx_logic
     .clk_i       (clk_word_i),
     .rst_ni      (rst_cfg_n),
     .rst_ring_ni (rst_word_n),
-    .psel_i    (psel_i),
-    .penable_i (penable_i),
-    .pwrite_i  (pwrite_i),
-    .paddr_i   (paddr_i),
-    .pwdata_i  (pwdata_i),
-    .prdata_o  (prdata_o),
-    .pready_o  (pready_o),
-    .pslverr_o (pslverr_o),
-    .cfg_o     (cfg),
-    .restart_o (config_restart),
-    .clear_o   (count_clear),
-    .status_i  (status)
+    .psel_i      (psel_i),
+    .penable_i   (penable_i),
+    .pwrite_i    (pwrite_i),
+    .paddr_i     (paddr_i),
+    .pwdata_i    (pwdata_i),
+    .prdata_o    (prdata_o),
+    .pready_o    (pready_o),
+    .pslverr_o   (pslverr_o),
+    .cfg_o       (cfg),
+    .restart_o   (config_restart),
+    .clear_o     (count_clear),
+    .status_i    (status)
   );
 
   // PHASE CODE AND DEMUX EDGES

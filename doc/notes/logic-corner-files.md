@@ -147,6 +147,7 @@ step to its reset value (7 fine codes a sel step) and the bench did not write it
 slicer_offset_fast at ss_hot left the ring -0.124% against the data.
 
 The logic fault (tests/faults/fll_run_exit_one_count.patch) is re-aimed at fll's moved RUN block
-and still applies. With it applied to a copy of 600e244 the bench failed 8 of 97 cases, drift at
-all four corner files and slicer_offset_fast at tt besides the three that failed there without it.
+and still applies. With it applied to a copy of 89a8dba the bench fails 5 of 97 cases: drift at all
+four corner files besides the one case that fails without it. RUN leaves for FREQ there on a single
+window off by two counts, which a ring drifting 1% in 2 ms reads.
 The fault stays out of signoff/crux_ring.toml until the bench passes on every corner file.
