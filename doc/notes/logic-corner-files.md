@@ -4,8 +4,8 @@ Every case of `benches/logic.py` now runs on each of the four corner files in `m
 the block runs on the schematic), and the review's repairs LM-1 to LM-4 have cases of their own. All
 figures below come from the logic bench on the slice model (model), on the committed corner files.
 At the start of this round the bench failed 12 of its 25 cases. With the cases added here it runs
-97, and its run at 89a8dba fails 1 of them (2.83 CPU minutes with two jobs, the Verilator build
-included, on a machine shared with other work). The cases that still fail are listed at the end.
+97, and its runs at 89a8dba and after fail 1 of them (2.83 and 2.88 CPU minutes with two jobs, the
+Verilator build included, on a machine shared with other work). The cases that still fail are listed at the end.
 
 ## RUN hunting between two ring codes (LM-4)
 
@@ -149,5 +149,5 @@ slicer_offset_fast at ss_hot left the ring -0.124% against the data.
 The logic fault (tests/faults/fll_run_exit_one_count.patch) is re-aimed at fll's moved RUN block
 and still applies. With it applied to a copy of 89a8dba the bench fails 5 of 97 cases: drift at all
 four corner files besides the one case that fails without it. RUN leaves for FREQ there on a single
-window off by two counts, which a ring drifting 1% in 2 ms reads.
+window off by two counts, which data 0.1% fast against the reference reads now and then.
 The fault stays out of signoff/crux_ring.toml until the bench passes on every corner file.
