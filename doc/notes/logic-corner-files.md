@@ -39,7 +39,8 @@ so LOCK now sums the count error of its four good windows and compares it with t
 measured at its code. Where the free-running ring is 4 counts or more (0.1%) off the data over four
 windows, LOCK moves the ring one code, once, and balances the trim again. In slicer_offset_fast and
 drift (data 0.1% fast) the ring moves from 182 to 183 at tt and from 228 to 229 at ss_hot. In
-bring_up no corner moves, and slicer_offset_fast at ss_hot ends +0.009% against the data.
+bring_up no corner moves, and slicer_offset_fast at ss_hot ends -0.016% against the data, sampling
++0.027 UI from the eye centre.
 
 ## pdtrim below its rail at ss_cold (FL-3)
 
@@ -78,7 +79,8 @@ A window now has signal activity only with at least 16 middle crossings and at l
 symbols (lsb 0) in its words. The ring code, pdtrim and the tracking thresholds hold without it. For
 noise on a dead input to stay below the outer thresholds before TRAIN, their reset codes are now
 +-32 (88 mV at tt). A LOCK time-out after a return from RUN goes back to FREQ once before it reports
-code 4.
+code 4. No case reaches that retry yet, because RUN stays in RUN through each loss below: the
+free-running ring holds its count within 2 of 1024.
 
 | case, every corner file | ring code during the loss | pdtrim, thresholds | errors in 100 us after RUN again |
 | --- | --- | --- | --- |
@@ -141,10 +143,10 @@ These cases held figures sized for the hand-made test files (tests/cases/logic_c
 
 A window of an even number of codes leaves the chosen code half a step from the window's centre
 (0.021 UI at ff_cold, 0.032 UI at ss_cold), on top of the window's own quantization, so the 0.03 UI
-check is met at the slow and fast corners only where the grid falls well. Before the fixes of the
-last two commits, reset at ss_cold sampled +0.034 UI, because the external reset returns the fine
-step to its reset value (7 fine codes a sel step) and the bench did not write it again, and
-slicer_offset_fast at ss_hot left the ring -0.124% against the data.
+check is met at the slow and fast corners only where the grid falls well. Before 9436068, reset at
+ss_cold sampled +0.034 UI, because the external reset returns the fine step to its reset value (7
+fine codes a sel step) and the bench did not write it again. Before 89a8dba, slicer_offset_fast at
+ss_hot left the ring -0.124% against the data.
 
 The logic fault (tests/faults/fll_run_exit_one_count.patch) is re-aimed at fll's moved RUN block
 and still applies. With it applied to a copy of 89a8dba the bench fails 5 of 97 cases: drift at all
