@@ -48,9 +48,10 @@ module rx_logic
 );
 
   // RESETS
-  // The watchdog resets the whole word and symbol domains, which loads the mid ring code at once
-  // while clk_word is stopped.
-  logic restart_word, rst_word_n, rst_sym_n, rst_ref_n, watchdog_fired, watchdog_give_up;
+  // The watchdog resets the word and symbol domains, which loads the mid ring code at once while
+  // clk_word is stopped. The configuration registers other than the ring code reset only on the
+  // external reset.
+  logic restart_word, rst_word_n, rst_cfg_n, rst_sym_n, rst_ref_n, watchdog_fired, watchdog_give_up;
   logic [1:0] watchdog_fires;
   logic in_run;
 
@@ -64,6 +65,12 @@ module rx_logic
     .clk_i  (clk_word_i),
     .rst_ni (rst_ni && !restart_word),
     .rst_no (rst_word_n)
+  );
+
+  rst_sync u_rst_cfg (
+    .clk_i  (clk_word_i),
+    .rst_ni (rst_ni),
+    .rst_no (rst_cfg_n)
   );
 
   rst_sync u_rst_sym (
@@ -111,20 +118,21 @@ module rx_logic
   regs #(
     .RingMin (RingMin)
   ) u_regs (
-    .clk_i     (clk_word_i),
-    .rst_ni    (rst_word_n),
-    .psel_i    (psel_i),
-    .penable_i (penable_i),
-    .pwrite_i  (pwrite_i),
-    .paddr_i   (paddr_i),
-    .pwdata_i  (pwdata_i),
-    .prdata_o  (prdata_o),
-    .pready_o  (pready_o),
-    .pslverr_o (pslverr_o),
-    .cfg_o     (cfg),
-    .restart_o (config_restart),
-    .clear_o   (count_clear),
-    .status_i  (status)
+    .clk_i       (clk_word_i),
+    .rst_ni      (rst_cfg_n),
+    .rst_ring_ni (rst_word_n),
+    .psel_i      (psel_i),
+    .penable_i   (penable_i),
+    .pwrite_i    (pwrite_i),
+    .paddr_i     (paddr_i),
+    .pwdata_i    (pwdata_i),
+    .prdata_o    (prdata_o),
+    .pready_o    (pready_o),
+    .pslverr_o   (pslverr_o),
+    .cfg_o       (cfg),
+    .restart_o   (config_restart),
+    .clear_o     (count_clear),
+    .status_i    (status)
   );
 
   // PHASE CODE AND DEMUX EDGES
@@ -191,7 +199,7 @@ module rx_logic
   logic [8:0]  ring;
   logic [3:0]  pdtrim;
   logic [15:0] ref_count;
-  logic        tick, centred, detuned, lock_ok, pdtrim_rail, freq_lost;
+  logic        tick, centred, detuned, lock_ok, pdtrim_rail, freq_lost, active;
 
   sync_2ff u_early_sync (
     .clk_i  (clk_word_i),
@@ -220,6 +228,7 @@ module rx_logic
     .detuned_o     (detuned),
     .lock_ok_o     (lock_ok),
     .pdtrim_rail_o (pdtrim_rail),
+    .active_o      (active),
     .freq_lost_o   (freq_lost)
   );
 
@@ -228,6 +237,7 @@ module rx_logic
   logic [5:0][7:0]   thr;
   logic signed [7:0] mid_offset;
   logic              thr_done, thr_rail, thr_walk_fail, load;
+  logic [3:0]        range;
 
   thr_adapt u_thr_adapt (
     .clk_i           (clk_word_i),
@@ -238,6 +248,8 @@ module rx_logic
     .settle_words_i  (cfg.settle_words),
     .observe_words_i (cfg.observe_words),
     .walk_limit_i    (cfg.walk_limit),
+    .range_i         (cfg.range),
+    .range_offset_i  (cfg.range_offset),
     .odd_first_i     (odd_first),
     .mid_offset_i    (mid_offset),
     .word_i          (word),
@@ -245,6 +257,7 @@ module rx_logic
     .received_i      (received),
     .expected_i      (expected),
     .thr_o           (thr),
+    .range_o         (range),
     .skip_o          (skip),
     .done_o          (thr_done),
     .rail_o          (thr_rail),
@@ -262,6 +275,7 @@ module rx_logic
     .fine_init_i    (cfg.fine),
     .start_i        (phase_start),
     .k_i            (cfg.phase_k),
+    .fine_last_i    (cfg.fine_last),
     .settle_words_i (cfg.settle_words),
     .relock_words_i (cfg.relock_words),
     .dwell_words_i  (cfg.dwell_words),
@@ -298,6 +312,8 @@ module rx_logic
     .detuned_i        (detuned),
     .lock_ok_i        (lock_ok),
     .freq_lost_i      (freq_lost),
+    .active_i         (active),
+    .locked_i         (locked),
     .fll_mode_o       (fll_mode),
     .full_locked_i    (full_locked),
     .checker_hold_o   (checker_hold),
@@ -317,7 +333,14 @@ module rx_logic
     .trained_o        (trained)
   );
 
-  assign in_run = state == SeqRun;
+  // registered, because the watchdog takes it into ref_clk
+  always_ff @(posedge clk_word_i or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      in_run <= 1'b0;
+    end else begin
+      in_run <= state == SeqRun;
+    end
+  end
 
   // STATUS
   assign status.state       = state;
@@ -355,9 +378,9 @@ module rx_logic
   assign th_oh_o  = thr[3];
   assign th_om_o  = thr[4];
   assign th_ol_o  = thr[5];
-  assign rng_eh_o = cfg.range[0];
-  assign rng_el_o = cfg.range[1];
-  assign rng_oh_o = cfg.range[2];
-  assign rng_ol_o = cfg.range[3];
+  assign rng_eh_o = range[0];
+  assign rng_el_o = range[1];
+  assign rng_oh_o = range[2];
+  assign rng_ol_o = range[3];
 
 endmodule
