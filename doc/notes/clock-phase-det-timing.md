@@ -14,4 +14,6 @@ corner (see lock_range.md), but the balance point moves with the pulse path's de
 corners; a delay that follows the pulse path is left open.
 
 The samplers have since moved off pulse_p. They are clocked by pulse_gen's centre tap through a
-trim delay and take stage 2 and stage 0 crossed (clock-phase-det-trim.md).
+trim delay, decide about three ring stages after the pulse centre, and take stage 3 and stage 5
+(stage 1 crossed) (clock-phase-det-trim.md). early keeps its sign: high when the pulse centre
+comes before the stage 0 crossing.

@@ -234,8 +234,9 @@ variant in place of blocks/phase_det.sp (netlist build/pd3/p6.sp).
 | power at code 8 | 99 uW | 92 uW | 84 uW | 110 uW |
 
 Every decision is right at every corner, and range and step meet their targets, but the power at
-ff_cold is 110 uW against the 0.1 mW budget, and tt has under 1 uW of margin. The variant therefore
-did not land, and blocks/phase_det.sp is still the second attempt.
+ff_cold is 110 uW against the 0.1 mW budget, and tt has under 1 uW of margin. The variant did not
+land as it stood. It had estimated wire loads on three nodes only, and with loads on every node it
+no longer works at ss_cold (next section).
 
 We placed the sampling instant with a scratch deck (build/pd3/window.py) that sweeps the bench's
 early rise case against the tap in 20 ps steps, on a version with low-threshold input pairs and the
@@ -285,3 +286,111 @@ to 160 ps or more, so none was taken to the bench.
   clock path can be made faster. These trials show that the margin of the present reset at
   ss_cold is small.
 - Run the sampling-instant sweep on the variant itself at every corner before landing it.
+
+## Third attempt, landed with wire loads on every node
+
+### What the wire loads did
+
+The variant above was rebuilt in blocks/phase_det.sp with an estimated wire load on every switching
+node (1 fF between stacked devices, 2 fF on a local net, 1 fF on each internal node of the
+samplers). In the unchanged bench it gave no decision at any code at ss_cold, and at ff_cold the
+delay at code 8 grew from 723 to 829 ps and the power from 110 to 134.6 uW (phase_det_tb.sp,
+schematic, one run at each of the two corners).
+
+The cause is the reset of the sample clock. clk_b could only rise, and clk fall, while tap_p was low.
+With the bench's 21 tap inverters on tap_mid, tap_p at the pin is low for only 60 to 80 ps at
+ss_cold (one-DUT scratch deck, build/pdet/scratch/wave.py, with the bench's tap path and load).
+In that time clk_b reached 0.83 V, so clk stayed high, the set-reset gate stayed set, and no later
+tap produced a clock.
+
+### Design
+
+The tap's low phase now only precharges a light node, arm, through one 0.84 um PMOS. arm keeps
+whatever level it reaches (1.2 to 1.7 V at ss_cold), and two inverters restore it to arm_r. The clock
+gate is clk_b = not (arm_r and (det or clk)), so the clock rises when det switches and holds until
+it discharges arm and arm_r falls, which takes about 150 to 250 ps whatever the tap does. The ramp
+runs through a four-high stack (clk_b, arm_r, tap_p, mirror), so it starts on the rising tap_p,
+stops as soon as the clock fires, and cannot start again until the next tap. dly is recharged by
+clk_b and held by arm_r.
+
+The samplers were the largest part of the spread once their internal nodes carried loads, so their
+input pairs are now low-threshold devices as well.
+
+| device | variant (previous section) | landed |
+|---|---|---|
+| ramp stack | clk_b, tap_p, mirror | clk_b, arm_r, tap_p, mirror (0.64, 0.84, 0.84 um) |
+| recharge of dly | clk_b (0.64 um), tap_p (0.42 um) | clk_b (0.64 um), arm_r (0.42 um) |
+| clock gate reset | tap_p | arm_r, from arm set by tap_p |
+| xck_p | 1 um | 2 um |
+| sampler tail xt | nfet_01v8_lvt 0.84 um | nfet_01v8_lvt 1.2 um |
+| sampler inputs xip, xin | nfet_01v8 0.42 um | nfet_01v8_lvt 0.64 um |
+| wire loads | 3 nodes | every switching node |
+
+Every low-threshold device has its reason beside it in the netlist, including the clock gate's
+det device (xck_dn), which replaces the unexplained xck_rn. Ports and port order are unchanged.
+
+### Results
+
+Block testbench benches/blocks/phase_det_tb.sp, unchanged, schematic, landed netlist, one run a
+corner (run_tb.py, folders build/pdet/r3/CORNER).
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| range, code 0 to 15 | 136.5 ps | 118.8 ps | 123.7 ps | 145.1 ps |
+| step, smallest / largest | 8.93 / 9.19 ps | 7.60 / 8.08 ps | 7.90 / 8.44 ps | 9.48 / 9.87 ps |
+| delay, code 0 / 8 / 15 | 849 / 922 / 986 ps | 1092 / 1156 / 1211 ps | 1114 / 1181 / 1237 ps | 708 / 784 / 853 ps |
+| early, late rise / early rise / late fall / early fall | 0 / 1 / 0 / 1 | 1 / 1 / 1 / 1 | 1 / 1 / 1 / 1 | 0 / 1 / 0 / 1 |
+| wrong decisions of 4 | 0 | 2 | 2 | 0 |
+| power at code 8 | 160.2 uW | 148.8 uW | 137.9 uW | 177.1 uW |
+
+Every decision is right at tt and ff_cold. At ss_hot and ss_cold the late cases read early, as in
+the second attempt at ss_cold, and the range at ss_hot is 1.2 ps short of 120 ps. The step is met
+everywhere. The power misses the 0.1 mW budget at every corner.
+
+### Sampling instant
+
+A scratch deck (build/pdet/scratch/sweep.py) holds fourteen detectors at code 8 with the bench's tap
+path and tap load, and moves the early rise case in 40 ps steps. Times are after the tap source's
+rising edge. The bench's four cases are right when the sampling instant lies between 594 and 794 ps
+on this scale, a 200 ps window. These sweeps and the one-detector runs below used the landed
+netlist before the junction areas of the sampler inputs were corrected to their 0.64 um width.
+
+| time after the tap source's edge | ff_cold | ss_cold |
+|---|---|---|
+| tap_p at the pin | 95 ps | 118 ps |
+| det switches (dly at that time) | 506 ps (0.80 V) | 611 ps (0.59 V) |
+| clk_b falls | 543 ps | 681 ps |
+| clk rises | 588 ps | 753 ps |
+| sampling instant | 594 to 634 ps | 754 to 794 ps |
+
+The instant spreads by about 160 to 200 ps between ff_cold and ss_cold, so both corners sit at the
+edges of the window, and ss_hot is later still. Of the 165 ps between the clocks, 82 ps are the ramp
+and 83 ps are det, the clock gate and the clock driver. det switches at 0.80 V at ff_cold and
+0.59 V at ss_cold, so the ramp still ends lower where it should end higher. An NMOS that dominates
+det more would end the ramp nearer its threshold, but it would also widen the ratio of the step
+between ff_cold and ss_hot, which is already 9.9 / 7.6 = 1.30 against the 1.25 that a 10 ps step and
+a 120 ps range allow together.
+
+### Power
+
+At ff_cold the one-detector deck draws 170 uW including the 10 uA bias and the bench's tap inverter.
+The largest parts are det's through current while dly passes its switching point (up to 380 uA for
+about 100 ps) and the clock inverter's through current while clk_b rises after arm_r falls
+(120 to 200 uA for about 250 ps). Trials in the same deck:
+
+| change | power at ff_cold | clock at ss_cold |
+|---|---|---|
+| landed | 176.5 uW | 753 ps |
+| xck_p 1 um | 171.8 uW | 780 ps |
+| xck_p 1 um, det pair 0.84 um PMOS and 0.6 um NMOS | 166.2 uW | 787 ps |
+| xck_p 1 um, clk_b pull-up from arm_r 1.5 um | 175.1 uW | 794 ps |
+
+Each saving made the clock later at ss_cold, where the instant is already past the window, so none
+was taken.
+
+### Next
+
+- A trim that does not share the ramp with the fixed delay, so that the fixed part can follow the
+  process (ending at an NMOS threshold) without tying the step ratio to it.
+- A clock gate whose reset does not ride on a slow edge of clk_b, to remove the clock inverter's
+  through current.
