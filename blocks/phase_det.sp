@@ -58,9 +58,10 @@ cw_arm_b arm_b vss 1f  $ estimated wire load
 cw_arm_r arm_r vss 2f  $ estimated wire load
 
 * SAMPLE CLOCK
-* det ends the ramp near the NMOS threshold, which shortens the swing where vdd is low and the
-* threshold high. clk_b = not (arm_r and (det or clk)), so the clock rises when det switches and
-* holds until the disarmed arm_r clears it, whatever the width of the tap's low phase.
+* det's standard NMOS against a low-threshold PMOS is meant to end the ramp at the NMOS threshold,
+* but det still switches lower at ss_cold (0.59 V on dly) than at ff_cold (0.80 V).
+* clk_b = not (arm_r and (det or clk)), so the clock rises when det switches and holds until the
+* disarmed arm_r clears it, whatever the width of the tap's low phase.
 xdet_p det dly vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=3.98 ps=3.98  $ low threshold, so det rises promptly once the NMOS lets go
 xdet_n det dly vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ standard threshold sets the ramp's end
 xck_ap clk_b arm_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86

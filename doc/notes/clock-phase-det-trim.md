@@ -22,7 +22,7 @@ preamplifiers (clock-phase-det-timing.md).
 | pdtrim3..pdtrim0 | trim code, 1.8 V CMOS, MSB first |
 | ibias | 10 uA from the bias block |
 | ph0p .. ph135n | ring phases; ph135 and ph45 sampled, ph0 and ph90 dummy gates |
-| early | high when the sample comes before the stage 0 crossing |
+| early | high when the sample comes before the stage 3 crossing, so when the pulse centre comes before the stage 0 crossing (the ring lags the data) |
 
 ## What failed
 
@@ -345,7 +345,8 @@ corner (run_tb.py, folders build/pdet/r3/CORNER).
 
 Every decision is right at tt and ff_cold. At ss_hot and ss_cold the late cases read early, as in
 the second attempt at ss_cold, and the range at ss_hot is 1.2 ps short of 120 ps. The step is met
-everywhere. The power misses the 0.1 mW budget at every corner.
+everywhere. The power misses the 0.1 mW budget at every corner. The lock bench and the crossed
+corners have not been run on this block, so pd_balance with it is not known.
 
 ### Sampling instant
 
@@ -387,6 +388,29 @@ about 100 ps) and the clock inverter's through current while clk_b rises after a
 
 Each saving made the clock later at ss_cold, where the instant is already past the window, so none
 was taken.
+
+### Sign of early
+
+We checked the sign in one run of the block testbench at tt on the landed netlist, with probes added
+for the sample clock and the input crossings of the four cases at code 8 (a copy of
+phase_det_tb.sp in build/pdet/probe, schematic, same figures as the bench otherwise). Times are
+after the tap source's rising edge on the fourth tap.
+
+| case | sample clock | stage 1 (ph45) crossing | stage 3 (ph135) crossing | early |
+|---|---|---|---|---|
+| late rise | 648.5 ps | 794.9 ps | 397.5 ps | 0 |
+| early rise | 648.5 ps | 595.1 ps | 1005.0 ps | 1 |
+| late fall | 648.5 ps | 794.9 ps | 397.5 ps | 0 |
+| early fall | 648.5 ps | 593.6 ps | 998.6 ps | 1 |
+
+early is high exactly when the sample comes between a stage 1 crossing and the stage 3 crossing
+after it, so before the stage 3 crossing, and low when it comes after the stage 3 crossing. The
+samplers decide about three stages after the pulse centre and stage 3 crosses three stages after
+stage 0, so early is high when the pulse centre comes before the stage 0 crossing, that is when the
+ring lags the data. This is the sign that fll and the model assume, and that the lock bench
+showed (early 0.81 with the data 1.05% fast, clock-phase-det-timing.md and logic-phase-det-sign.md).
+The port table above said "the sample comes before the stage 0 crossing", which gave the same sign
+but left out the three stages, and it now names the stage 3 crossing.
 
 ### Next
 

@@ -19,7 +19,10 @@ checker counted 7693 errors in 100 us of RUN.
 We turned both signs: early now steps pdtrim down in LOCK and the ring code down in RUN. The smoke
 bench's phase detector (`tests/cases/rx_logic_tb.sv`) follows the model's sign as well. Note that
 the port table in clock-phase-det-trim.md words early as high when the sample comes before the
-stage 0 crossing, which reads as the opposite sign and wants checking against the block.
+stage 0 crossing, which reads as the opposite sign and wants checking against the block. A later
+run of the block testbench with probes showed the block's early high when the pulse centre comes
+before the stage 0 crossing, the sign that fll and the model now use (clock-phase-det-trim.md,
+Sign of early).
 
 ## FREQ accuracy
 
