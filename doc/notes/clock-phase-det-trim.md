@@ -364,8 +364,11 @@ netlist before the junction areas of the sampler inputs were corrected to their 
 | clk rises | 588 ps | 753 ps |
 | sampling instant | 594 to 634 ps | 754 to 794 ps |
 
-The instant spreads by about 160 to 200 ps between ff_cold and ss_cold, so both corners sit at the
-edges of the window, and ss_hot is later still. Of the 165 ps between the clocks, 82 ps are the ramp
+Finer sweeps on the landed netlist put the instant between 604 and 614 ps at ff_cold (10 ps steps)
+and between 784 and 804 ps at ss_hot (20 ps steps), and the bench reads ss_hot's late cases as
+early, so it lies past 794 ps there. The instant therefore spreads by 180 to 200 ps against the
+200 ps window, with 10 to 20 ps of margin at ff_cold and none at the ss corners. Moving it earlier
+would only trade the ss corners for ff_cold. Of the 165 ps between the clocks, 82 ps are the ramp
 and 83 ps are det, the clock gate and the clock driver. det switches at 0.80 V at ff_cold and
 0.59 V at ss_cold, so the ramp still ends lower where it should end higher. An NMOS that dominates
 det more would end the ramp nearer its threshold, but it would also widen the ratio of the step
