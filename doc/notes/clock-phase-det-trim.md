@@ -306,7 +306,7 @@ tap produced a clock.
 ### Design
 
 The tap's low phase now only precharges a light node, arm, through one 0.84 um PMOS. arm keeps
-whatever level it reaches (1.2 to 1.7 V at ss_cold), and two inverters restore it to arm_r. The clock
+whatever level it reaches (about 1.7 V at ss_cold), and two inverters restore it to arm_r. The clock
 gate is clk_b = not (arm_r and (det or clk)), so the clock rises when det switches and holds until
 it discharges arm and arm_r falls, which takes about 150 to 250 ps whatever the tap does. The ramp
 runs through a four-high stack (clk_b, arm_r, tap_p, mirror), so it starts on the rising tap_p,
