@@ -33,12 +33,13 @@ module phase_search (
   logic [PosWidth:0] codes;
   assign codes = (PosWidth + 1)'({fine_last_i, 3'b000}) + (PosWidth + 1)'(8);
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     PhIdle,
     PhSettle,
     PhRelock,
     PhDwell,
     PhScan,
+    PhTie,
     PhPick,
     PhDone,
     PhFail
@@ -66,6 +67,11 @@ module phase_search (
   logic                  restart_q, restart_d;
   logic [PosWidth-1:0]   position, centre_position, best_centre_q, best_centre_d;
   logic [PosWidth:0]     run_next, half_run;
+  logic [5:0]            run_start_q, run_start_d, best_start_q, best_start_d;
+  logic                  tie_q, tie_d;         // testing the ends of an even run
+  logic                  side_q, side_d;       // 0: the run's last code, 1: its first
+  logic [3:0]            level_q, level_d;
+  logic [1:0]            end_fail_q, end_fail_d;
 
   assign position = PosWidth'((index_q >= IndexWidth'(codes)) ? index_q - IndexWidth'(codes)
                                                                : index_q);
@@ -88,6 +94,16 @@ module phase_search (
                            PosWidth'((PosWidth + 1)'(position) - half_run) :
                            PosWidth'((PosWidth + 1)'(position) + codes - half_run);
 
+  // An even run leaves its centre between two codes, half a fine step (up to 0.032 UI) from
+  // either. The eye narrows as the middle slicer moves off zero, so its two end codes are tested
+  // at a margin raised by k/4 a level: the end that fails first lies nearer its edge, and the
+  // middle code on the far side of the centre is kept.
+  function automatic logic signed [7:0] tie_margin(logic [7:0] k, logic [3:0] level);
+    logic [9:0] margin;
+    margin = 10'(k) + 10'(level) * 10'(k >> 2);
+    return (margin > 10'd127) ? 8'sd127 : $signed(margin[7:0]);
+  endfunction
+
   always_comb begin
     state_d     = state_q;
     index_d     = index_q;
@@ -101,6 +117,12 @@ module phase_search (
     scan_code_d = scan_code_q;
     best_code_d = best_code_q;
     best_centre_d = best_centre_q;
+    run_start_d = run_start_q;
+    best_start_d = best_start_q;
+    tie_d       = tie_q;
+    side_d      = side_q;
+    level_d     = level_q;
+    end_fail_d  = end_fail_q;
     offset_d    = offset_q;
     restart_d   = 1'b0;
 
@@ -115,6 +137,7 @@ module phase_search (
           index_d   = '0;
           minus_d   = 1'b0;
           clean_d   = 1'b1;
+          tie_d     = 1'b0;
           code_d    = '0;
           offset_d  = $signed(k_i);
           wait_d    = settle_words_i;
@@ -156,7 +179,13 @@ module phase_search (
           restart_d = 1'b1;
           if (!minus_q) begin
             minus_d  = 1'b1;
-            offset_d = -$signed(k_i);
+            offset_d = tie_q ? -offset_q : -$signed(k_i);
+          end else if (tie_q) begin
+            end_fail_d = end_fail_q | {side_q & !clean_d, !side_q & !clean_d};
+            state_d    = PhTie;
+            minus_d    = 1'b0;
+            clean_d    = 1'b1;
+            restart_d  = 1'b0;
           end else begin
             pass_d[PosWidth'(index_q)] = clean_d;
             minus_d  = 1'b0;
@@ -186,9 +215,13 @@ module phase_search (
       PhScan: begin
         if (clean_both) begin
           run_d = run_next;
+          if (run_q == '0) begin
+            run_start_d = scan_code_q;
+          end
           if (run_d > best_q || run_d == best_q && centre_position < best_centre_q) begin
             best_d        = run_d;
             best_code_d   = scan_code_q;
+            best_start_d  = run_start_d;
             best_centre_d = centre_position;
           end
         end else begin
@@ -201,6 +234,34 @@ module phase_search (
           code_d  = best_code_d;
           // steps back from the run's last code to its centre, the upper one of an even run
           run_d   = (best_d - 1'b1) >> 1;
+          if (!best_d[0] && best_d != '0 && best_d != codes) begin
+            state_d    = PhTie;
+            tie_d      = 1'b1;
+            side_d     = 1'b1;
+            level_d    = '0;
+            end_fail_d = '0;
+          end
+        end
+      end
+
+      // one end code a pass at each level, the last code first
+      PhTie: begin
+        if (side_q && end_fail_q != '0 || side_q && level_q == '1) begin
+          state_d  = PhPick;
+          tie_d    = 1'b0;
+          code_d   = best_code_q;
+          offset_d = '0;
+          if (end_fail_q == 2'b01) begin
+            run_d = best_q >> 1;
+          end
+        end else begin
+          state_d   = PhSettle;
+          side_d    = !side_q;
+          level_d   = side_q ? level_q + 1'b1 : level_q;
+          code_d    = side_q ? best_code_q : best_start_q;
+          offset_d  = tie_margin(k_i, level_d);
+          wait_d    = settle_words_i;
+          restart_d = 1'b1;
         end
       end
 
@@ -241,6 +302,12 @@ module phase_search (
       scan_code_q <= '0;
       best_code_q <= '0;
       best_centre_q <= '0;
+      run_start_q <= '0;
+      best_start_q <= '0;
+      tie_q       <= 1'b0;
+      side_q      <= 1'b0;
+      level_q     <= '0;
+      end_fail_q  <= '0;
       offset_q    <= '0;
       restart_q   <= 1'b0;
     end else begin
@@ -256,6 +323,12 @@ module phase_search (
       scan_code_q <= scan_code_d;
       best_code_q <= best_code_d;
       best_centre_q <= best_centre_d;
+      run_start_q <= run_start_d;
+      best_start_q <= best_start_d;
+      tie_q       <= tie_d;
+      side_q      <= side_d;
+      level_q     <= level_d;
+      end_fail_q  <= end_fail_d;
       offset_q    <= offset_d;
       restart_q   <= restart_d;
     end
