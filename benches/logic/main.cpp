@@ -753,6 +753,62 @@ void case_track_loss(Bench &bench, Checks &checks) {
     checks.near(bench.threshold(slicer), trained[slicer], 2, "code " + std::to_string(slicer) + " against its trained value");
 }
 
+// LOCK time-out after a return from RUN (LM-1): the data steps 0.4% in RUN and RUN goes back to
+// FREQ. With `retry_locks` the data comes back to the reference there and the ring is pushed 3% off
+// the data on the first entry to LOCK, so that one LOCK times out and the retry from FREQ locks.
+// Without it the data stays 0.4% off, which LOCK never counts as locked, so the retry times out
+// too and reports FAIL code 4.
+void lock_retry(Bench &bench, Checks &checks, bool retry_locks) {
+  // LOCK locks in about four windows, so a time-out of 16 keeps the case short
+  bench.write(kAddrTimeoutB, (bench.read(kAddrTimeoutB) & 0xFFFF0000) | 16);
+  if (!bring_up(bench, checks)) return;
+  int freqs = bench.visits(kFreq), locks = bench.visits(kLock), phases = bench.visits(kPhase);
+  bench.slice().set_data_rate(0.004, 0);
+  bool left = bench.wait_state(kFreq, 200 * kUs);
+  checks.expect(left, std::string("RUN returns to FREQ after a 0.4% step of the data: ") + kStateNames[bench.state()]);
+  if (!left) return;
+
+  int blocked = 0;
+  double offset = 0;
+  if (retry_locks) bench.slice().set_data_rate(0, 0);
+  bench.run_until(bench.now() + kBringUpLimit, [&] {
+    int state = bench.state();
+    if (retry_locks && state == kLock && offset == 0 && blocked == 0) {
+      offset = 1.03 / (1 + bench.slice().ring_error()) - 1;
+      bench.slice().set_ring_offset(offset);
+      ++blocked;
+    } else if (state != kLock && offset != 0) {
+      offset = 0;
+      bench.slice().set_ring_offset(0);
+    }
+    return state == kRun || state == kFail;
+  });
+  int freq_visits = bench.visits(kFreq) - freqs, lock_visits = bench.visits(kLock) - locks;
+  checks.expect(bench.visits(kPhase) == phases, "no PHASE after the return from RUN");
+  if (retry_locks) {
+    checks.expect(blocked == 1, "first LOCK blocked");
+    checks.expect(bench.state() == kRun, std::string("back in RUN after one retry: ") + kStateNames[bench.state()] +
+                                             " fail " + std::to_string(int(bench.top().fail_o)));
+    checks.expect(freq_visits == 2 && lock_visits == 2,
+                  "FREQ and LOCK entered twice each: " + std::to_string(freq_visits) + ", " + std::to_string(lock_visits));
+    if (bench.state() != kRun) return;
+    bench.run_for(20 * kUs);
+    count_clean(bench, checks, "after the retry");
+  } else {
+    checks.expect(bench.state() == kFail && bench.top().fail_o == kFailLock,
+                  std::string("FAIL after the retry's time-out: ") + kStateNames[bench.state()] + " fail " +
+                      std::to_string(int(bench.top().fail_o)));
+    checks.expect(freq_visits == 2 && lock_visits == 2,
+                  "FREQ and LOCK entered twice each: " + std::to_string(freq_visits) + ", " + std::to_string(lock_visits));
+    uint32_t status = bench.read(kAddrStatus);
+    checks.expect((status & 7) == kFail && (status >> 4 & 15) == kFailLock,
+                  "status reads FAIL code " + std::to_string(status >> 4 & 15));
+  }
+}
+
+void case_lock_retry(Bench &bench, Checks &checks) { lock_retry(bench, checks, true); }
+void case_lock_retry_fail(Bench &bench, Checks &checks) { lock_retry(bench, checks, false); }
+
 // A watchdog restart keeps the configuration: range bits, time-outs, enables, inj and pw
 void case_watchdog_range(Bench &bench, Checks &checks) {
   // with the range bits set, code 0 already puts the outer thresholds about 100 mV from zero
@@ -833,6 +889,8 @@ const std::map<std::string, std::function<void(Bench &, Checks &)>> kCases = {
     {"track_loss", case_track_loss},
     {"watchdog_range", case_watchdog_range},
     {"range_train", case_range_train},
+    {"lock_retry", case_lock_retry},
+    {"lock_retry_fail", case_lock_retry_fail},
 };
 
 }  // namespace
