@@ -24,7 +24,7 @@ JOBS = 2
 CASES = ("bring_up", "slicer_offset_fast", "start_off", "drift", "no_signal", "ring_zero", "ring_zero_stall",
          "train_fail", "slicer_offset", "pause", "detector_offset", "reentry", "span_limit", "lock_no_injection",
          "reset", "ctrl_live", "edge_start", "check_fail", "signal_loss_40us", "signal_loss_300us",
-         "signal_loss_1ms", "track_loss", "watchdog_range", "range_train", "lock_retry", "lock_retry_fail")
+         "signal_loss_1ms", "track_loss", "watchdog_range", "range_train", "lock_retry", "lock_retry_fail", "track_drift")
 
 
 class BenchError(Exception):

@@ -54,6 +54,7 @@ package crux_pkg;
     logic            table_en;
     logic            ring_track_en;
     logic            thr_track_en;
+    logic            check_en;      // a PRBS7 pattern is checked in RUN
     logic [8:0]      ring;
     logic [3:0]      inj;
     logic [2:0]      pw;

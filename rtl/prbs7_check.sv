@@ -50,7 +50,7 @@ module prbs7_check #(
   logic [9:0]          loss_errors_q, loss_errors_sum;
   logic [31:0]         expected_d, received_q, expected_q;
   logic [4:0]          msb_errors, word_errors_q;
-  logic [15:0]         symbol_wrong_q;
+  logic [15:0]         symbol_wrong_q, msb_wrong_q;
   logic                compare_q;
   logic [31:0]         symbols_q, errors_q;
 
@@ -127,7 +127,10 @@ module prbs7_check #(
   end
 
   // LOCK
-  assign loss_errors_sum = loss_errors_q + 10'(msb_errors);
+  // A tracking walk in RUN misreads half of one level on purpose, so the symbols it leaves out of
+  // the counts do not count toward a loss of lock either. This takes the compared word, one word
+  // later than the search.
+  assign loss_errors_sum = loss_errors_q + 10'($countones(msb_wrong_q & ~skip_i));
 
   always_comb begin
     locked_d = locked_q;
@@ -170,12 +173,14 @@ module prbs7_check #(
       compare_q       <= 1'b0;
       word_errors_q   <= '0;
       symbol_wrong_q  <= '0;
+      msb_wrong_q     <= '0;
     end else begin
       received_q      <= word_i;
       expected_q      <= expected_d;
       compare_q       <= locked_q && !restart_i;
       word_errors_q   <= msb_errors;
       symbol_wrong_q  <= locked_q ? symbol_wrong : '0;
+      msb_wrong_q     <= locked_q ? msb_wrong : '0;
     end
   end
 

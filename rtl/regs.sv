@@ -52,6 +52,7 @@ module regs
     cfg.table_en       = 1'b1;
     cfg.ring_track_en  = 1'b1;
     cfg.thr_track_en   = 1'b0;
+    cfg.check_en       = 1'b1;
     cfg.ring           = RingMid;
     cfg.inj            = 4'd12;
     cfg.pw             = 3'd3;
@@ -109,6 +110,7 @@ module regs
           cfg_d.table_en      = pwdata_i[2];
           cfg_d.ring_track_en = pwdata_i[3];
           cfg_d.thr_track_en  = pwdata_i[4];
+          cfg_d.check_en      = pwdata_i[5];
         end
         AddrClock: begin
           cfg_d.ring   = clamp_ring(pwdata_i[8:0]);
@@ -188,7 +190,7 @@ module regs
     prdata_o = '0;
     mapped   = 1'b1;
     unique case (paddr_i)
-      AddrCtrl:     prdata_o[4:0] = {cfg_q.thr_track_en, cfg_q.ring_track_en, cfg_q.table_en,
+      AddrCtrl:     prdata_o[5:0] = {cfg_q.check_en, cfg_q.thr_track_en, cfg_q.ring_track_en, cfg_q.table_en,
                                      cfg_q.offset_en, cfg_q.seq_en};
       AddrClock:    prdata_o = {8'd0, cfg_q.pdtrim, 1'b0, cfg_q.pw, cfg_q.inj, 3'd0, ring_q};
       AddrPhase:    prdata_o = {5'd0, cfg_q.fine_last, cfg_q.phase_k, 5'd0, cfg_q.odd_first, cfg_q.edge_o,

@@ -302,6 +302,7 @@ module rx_logic
     .watchdog_fail_i  (watchdog_fail),
     .offset_en_i      (cfg.offset_en),
     .thr_track_en_i   (cfg.thr_track_en),
+    .check_en_i       (cfg.check_en),
     .freq_timeout_i   (cfg.freq_timeout),
     .offset_timeout_i (cfg.offset_timeout),
     .lock_timeout_i   (cfg.lock_timeout),

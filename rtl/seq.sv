@@ -13,6 +13,7 @@ module seq
   input  logic       watchdog_fail_i,
   input  logic       offset_en_i,
   input  logic       thr_track_en_i,
+  input  logic       check_en_i,     // a PRBS7 pattern is checked in RUN
   input  logic [15:0] freq_timeout_i,
   input  logic [15:0] offset_timeout_i,
   input  logic [15:0] lock_timeout_i,
@@ -260,10 +261,10 @@ module seq
       end
       SeqLock:   fll_mode_o = FllLock;
       SeqTrain:  thr_mode_o = ThrTrain;
-      // tracking holds while the checker is unlocked or the data is not there
+      // tracking holds while the data is not there, or while the checker is unlocked on a PRBS7 pattern
       SeqRun: begin
         fll_mode_o = FllRun;
-        if (thr_track_en_i && locked_i && active_i) begin
+        if (thr_track_en_i && active_i && (locked_i || !check_en_i)) begin
           thr_mode_o = ThrTrack;
         end
       end

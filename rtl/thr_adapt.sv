@@ -1,4 +1,4 @@
-// Threshold adaptation: middle-slicer offset by ones density, sign-based training, slow tracking.
+// Threshold adaptation: middle-slicer offset by ones density, sign-based training, decision-directed tracking.
 module thr_adapt
   import crux_pkg::*;
 #(
@@ -20,7 +20,7 @@ module thr_adapt
   input  logic                  odd_first_i,
   input  logic signed [7:0]     mid_offset_i,
 
-  // raw word for OFFSET, compared word for TRAIN and RUN
+  // raw word for OFFSET and RUN, compared word for TRAIN
   input  logic [31:0]           word_i,
   input  logic                  compare_i,
   input  logic [31:0]           received_i,
@@ -89,8 +89,14 @@ module thr_adapt
   // In TRAIN each slicer's output is rebuilt from msb and lsb on symbols whose sent level is the
   // walk's target: t_hi = ~lsb above the middle, t_mid = msb, t_lo = lsb below it. A vote is the
   // ones less the zeros; in OFFSET it is the ones of the slicer's bank.
+  //
+  // Mission data is not PRBS7, so RUN sorts symbols by the slice's own decisions. The walked
+  // slicer cannot sort the level it sits in, so the count takes the two levels on its side of the
+  // threshold that the other slicers separate: msb for an outer slicer, lsb for the middle one.
+  // With the four levels equally likely, a slicer at the median of the outer of the two levels
+  // reads a quarter of them above it, and at the median of the inner one three quarters.
   logic [15:0]       counted, ones;
-  logic signed [5:0] word_vote;
+  logic signed [7:0] word_vote;
 
   always_comb begin
     logic       odd_bank, upper, middle, slicer_out;
@@ -113,6 +119,11 @@ module thr_adapt
       if (offset_mode) begin
         counted[k] = 1'b0;
         ones[k]    = (1'(k) ^ odd_first_i) == odd_bank && word_i[2*k+1];
+      end else if (track_mode) begin
+        got        = word_i[2*k +: 2];
+        slicer_out = upper ? ~got[0] : middle ? got[1] : got[0];
+        counted[k] = (1'(k) ^ odd_first_i) == odd_bank && (middle ? got[0] : got[1] == upper);
+        ones[k]    = counted[k] && slicer_out;
       end else begin
         counted[k] = (1'(k) ^ odd_first_i) == odd_bank && sent == target;
         ones[k]    = counted[k] && slicer_out;
@@ -154,11 +165,20 @@ module thr_adapt
   logic [4:0] ones_count, counted_count;
   assign ones_count    = 5'($countones(ones));
   assign counted_count = 5'($countones(counted));
-  assign word_vote     = offset_mode ? $signed({1'b0, ones_count}) :
-                         $signed({ones_count, 1'b0}) - $signed({1'b0, counted_count});
+  always_comb begin
+    if (offset_mode) begin
+      word_vote = $signed({3'b000, ones_count});
+    end else if (track_mode) begin
+      word_vote = $signed({1'b0, ones_count, 2'b00}) -
+                  (below_q ? $signed({2'b00, counted_count, 1'b0}) + $signed({3'b000, counted_count})
+                           : $signed({3'b000, counted_count}));
+    end else begin
+      word_vote = $signed({2'b00, ones_count, 1'b0}) - $signed({3'b000, counted_count});
+    end
+  end
 
   // registered, so the walk counts each word one cycle after it arrives
-  logic signed [5:0] word_vote_q;
+  logic signed [7:0] word_vote_q;
   logic              word_valid_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -167,7 +187,7 @@ module thr_adapt
       word_valid_q <= 1'b0;
     end else begin
       word_vote_q  <= word_vote;
-      word_valid_q <= offset_mode || compare_i;
+      word_valid_q <= offset_mode || track_mode || compare_i;
     end
   end
 

@@ -34,7 +34,9 @@ module logic_top
   output logic        odd_first_o,
   output logic [10:0] early_count_o,
   output logic [10:0] early_ref_o,
-  output logic [63:0] phase_pass_o
+  output logic [63:0] phase_pass_o,
+  output logic [2:0]  thr_slicer_o,  // slicer under walk
+  output logic [31:0] errors_o
 );
 
   import "DPI-C" function void slice_codes(
@@ -94,6 +96,8 @@ module logic_top
   assign early_count_o = dut.u_fll.early_last_q;
   assign early_ref_o   = dut.u_fll.early_ref_q;
   assign phase_pass_o  = dut.u_phase_search.pass_q;
+  assign thr_slicer_o  = dut.u_thr_adapt.slicer_q;
+  assign errors_o      = dut.u_prbs7_check.errors_q;
 
   // CODES TO THE SLICE
   // The watchdog loads the mid ring code while clk_word is stopped, so the codes follow every change.

@@ -32,6 +32,9 @@ constexpr uint8_t kAddrCtrl = 0x00, kAddrClock = 0x04, kAddrPhase = 0x08, kAddrT
                   kAddrCodes = 0x44, kAddrLiveEven = 0x48, kAddrLiveOdd = 0x4C, kAddrSymbols = 0x54,
                   kAddrErrors = 0x58;
 
+// CTRL: the enables of reset, and with threshold tracking; bit 5 says a PRBS7 pattern is checked
+constexpr uint32_t kCtrlReset = 0x2F, kCtrlTrack = 0x3F, kCtrlTrackMission = 0x1F;
+
 constexpr double kUs = 1e-6;
 constexpr double kBringUpLimit = 6000 * kUs;
 constexpr int kRingMid = 256, kRingMin = 32;
@@ -55,7 +58,7 @@ class Bench {
     top_ = std::make_unique<Vlogic_top>(&context_);
     if (!options.trace.empty()) {
       trace_.open(options.trace);
-      trace_ << "time_us,state,ring,eh,em,el,oh,om,ol,sel,fine,pdtrim,early,early_ref\n";
+      trace_ << "time_us,state,ring,eh,em,el,oh,om,ol,sel,fine,pdtrim,early,early_ref,walked,errors\n";
     }
     // The flops reset on a falling edge, so the clocks run at the slice's own codes until the reset
     // synchronizers are out of reset, and then reset falls.
@@ -193,7 +196,8 @@ class Bench {
     if (trace_.is_open() && word_cycles_ % 32 == 0) {
       trace_ << now() / kUs << "," << now_state << "," << int(top_->ring_o);
       for (int slicer = 0; slicer < crux::kSlicers; ++slicer) trace_ << "," << threshold(slicer);
-      trace_ << "," << int(top_->sel_o) << "," << int(top_->fine_o) << "," << int(top_->pdtrim_o) << "," << int(top_->early_count_o) << "," << int(top_->early_ref_o) << "\n";
+      trace_ << "," << int(top_->sel_o) << "," << int(top_->fine_o) << "," << int(top_->pdtrim_o) << "," << int(top_->early_count_o) << "," << int(top_->early_ref_o) << ","
+             << int(top_->thr_slicer_o) << "," << top_->errors_o << "\n";
     }
   }
 
@@ -668,12 +672,12 @@ void case_ctrl_live(Bench &bench, Checks &checks) {
 
   // threshold tracking on, the other enables as at reset, and TIMING rewritten with its reset value
   uint32_t timing = bench.read(kAddrTiming);
-  bench.write(kAddrCtrl, 0x1F);
+  bench.write(kAddrCtrl, kCtrlTrack);
   bench.write(kAddrTiming, timing);
   bench.run_for(20 * kUs);
   checks.expect(bench.state() == kRun && bench.visits(kReset) == resets && bench.visits(kFreq) == freqs,
                 std::string("RUN kept through the CTRL and TIMING writes: ") + kStateNames[bench.state()]);
-  checks.expect((bench.read(kAddrCtrl) & 0x1F) == 0x1F, "CTRL reads back with thr_track_en");
+  checks.expect((bench.read(kAddrCtrl) & 0x3F) == kCtrlTrack, "CTRL reads back with thr_track_en");
   uint32_t symbols = 0, errors = 0;
   bench.count(200 * kUs, symbols, errors);
   checks.expect(bench.state() == kRun && bench.visits(kReset) == resets, "RUN kept while counting");
@@ -738,7 +742,7 @@ void case_signal_loss_1ms(Bench &bench, Checks &checks) { signal_loss(bench, che
 void case_track_loss(Bench &bench, Checks &checks) {
   if (!bring_up(bench, checks)) return;
   std::vector<int> trained = thresholds(bench);
-  bench.write(kAddrCtrl, 0x1F);
+  bench.write(kAddrCtrl, kCtrlTrack);
   bench.run_for(100 * kUs);
   bench.slice().set_signal(false);
   bench.run_for(20 * kUs);
@@ -747,7 +751,7 @@ void case_track_loss(Bench &bench, Checks &checks) {
   bench.run_for(200 * kUs);
   count_clean(bench, checks, "tracking after relock");
   // tracking off gives the walked slicer back its code
-  bench.write(kAddrCtrl, 0x0F);
+  bench.write(kAddrCtrl, kCtrlReset);
   bench.run_for(2 * kUs);
   for (int slicer = 0; slicer < crux::kSlicers; ++slicer)
     checks.near(bench.threshold(slicer), trained[slicer], 2, "code " + std::to_string(slicer) + " against its trained value");
@@ -809,6 +813,44 @@ void lock_retry(Bench &bench, Checks &checks, bool retry_locks) {
 void case_lock_retry(Bench &bench, Checks &checks) { lock_retry(bench, checks, true); }
 void case_lock_retry_fail(Bench &bench, Checks &checks) { lock_retry(bench, checks, false); }
 
+// Decision-directed tracking with no pattern checked: every slicer's offset drifts 20 mV up over
+// 400 us, and once every slicer has walked again each code has followed by the drift in LSB. The
+// checker still counts the PRBS7 data.
+void case_track_drift(Bench &bench, Checks &checks) {
+  if (!bring_up(bench, checks)) return;
+  const crux::Corner &corner = bench.slice().corner();
+  std::vector<int> trained = thresholds(bench), wanted;
+  // the code that keeps each threshold where TRAIN put it, once the offset has moved 20 mV
+  for (int slicer = 0; slicer < crux::kSlicers; ++slicer) {
+    bool range = slicer % 3 != 1 && (bench.top().rng_o >> (slicer / 3 * 2 + slicer % 3 / 2) & 1);
+    double mv = crux::threshold_mv(corner, crux::Slicer(slicer), trained[slicer], range);
+    wanted.push_back(code_for(corner, crux::Slicer(slicer), mv - 20, range));
+  }
+  bench.write(kAddrCtrl, kCtrlTrackMission);
+  for (int step = 0; step < 20; ++step) {
+    for (int slicer = 0; slicer < crux::kSlicers; ++slicer) bench.slice().add_slicer_offset(crux::Slicer(slicer), 1);
+    bench.run_for(20 * kUs);
+  }
+  // seven changes of the walked slicer, so that every slicer has walked since the drift ended
+  int changes = 0, walked = bench.top().thr_slicer_o;
+  bool walked_all = bench.run_until(bench.now() + 1500 * kUs, [&] {
+    changes += bench.top().thr_slicer_o != walked;
+    walked = bench.top().thr_slicer_o;
+    return changes >= 7;
+  });
+  checks.expect(walked_all, format("every slicer walked since the drift, at %.0f us", bench.now() / kUs));
+  uint32_t symbols = 0, errors = 0;
+  bench.count(100 * kUs, symbols, errors);
+  checks.expect(bench.state() == kRun, std::string("still in RUN: ") + kStateNames[bench.state()]);
+  checks.expect(errors == 0, "errors with the drift tracked " + std::to_string(errors));
+  checks.expect(symbols >= 0.6 * 100 * kUs * crux::kBaud, "symbols counted " + std::to_string(symbols));
+  bench.write(kAddrCtrl, kCtrlReset);
+  bench.run_for(2 * kUs);
+  for (int slicer = 0; slicer < crux::kSlicers; ++slicer)
+    checks.near(bench.threshold(slicer), wanted[slicer], 2,
+                "code " + std::to_string(slicer) + " after the drift (trained " + std::to_string(trained[slicer]) + ")");
+}
+
 // A watchdog restart keeps the configuration: range bits, time-outs, enables, inj and pw
 void case_watchdog_range(Bench &bench, Checks &checks) {
   // with the range bits set, code 0 already puts the outer thresholds about 100 mV from zero
@@ -824,7 +866,7 @@ void case_watchdog_range(Bench &bench, Checks &checks) {
   checks.expect(bench.top().rng_o == 15, "range bits at the DACs");
   checks.expect(bench.read(kAddrTimeoutB) == timeouts, "time-outs kept");
   checks.expect((bench.read(kAddrClock) >> 12 & 0x7F) == (12 | 3 << 4), "inj and pw kept");
-  checks.expect((bench.read(kAddrCtrl) & 0x1F) == 0x0F, "enables kept");
+  checks.expect((bench.read(kAddrCtrl) & 0x3F) == kCtrlReset, "enables kept");
   check_run(bench, checks);
 }
 
@@ -890,6 +932,7 @@ const std::map<std::string, std::function<void(Bench &, Checks &)>> kCases = {
     {"watchdog_range", case_watchdog_range},
     {"range_train", case_range_train},
     {"lock_retry", case_lock_retry},
+    {"track_drift", case_track_drift},
     {"lock_retry_fail", case_lock_retry_fail},
 };
 
