@@ -469,8 +469,8 @@ open is listed in signoff/pending until its case runs.
 
 The logic bench's cases named in this table and the tables above passed on the hand-made test
 corner files (tests/cases/logic_corner_*.txt) when they were written. Every case now runs on each
-corner file from the block runs (model/params) as well, and 1 of the 97 cases still fails there
-(doc/notes/logic-corner-files.md and signoff/pending, logic_failures).
+corner file from the block runs (model/params) as well, and all 109 cases pass there at ba646ab
+(doc/notes/logic-phase-tie-tracking.md).
 
 .. list-table::
    :header-rows: 1
@@ -587,16 +587,20 @@ are the logic's findings. Each is covered by logic bench cases that run on all f
        hold without activity. The rail bit clears on entry to LOCK, and a LOCK time-out after a
        return from RUN retries from FREQ once.
      - The logic bench's signal_loss_40us, signal_loss_300us and signal_loss_1ms cases, each back in
-       RUN with 0 errors at every corner file.
+       RUN with 0 errors at every corner file. lock_retry (one LOCK time-out after a return from
+       RUN, then RUN with 0 errors) and lock_retry_fail (two time-outs, FAIL code 4) at every corner
+       file.
    * - LM-2
      - With threshold tracking on, the checker is held in RUN, so a ring slip leaves thr_adapt voting
        against misaligned symbols and the codes mistrain.
      - any slip mistrains the thresholds
      - The checker is not held in RUN. thr_adapt holds, restoring the walked slicer's code, while
-       the checker is unlocked or the window is not active, and resumes after relock. Tracking still
-       sorts symbols by the checker's expected levels, so the decision-directed loop stays open.
+       the window is not active, or while the checker is unlocked with check_en (CTRL bit 5) set,
+       and resumes after relock. Tracking sorts symbols by the slice's own decisions, so it needs no
+       PRBS7 pattern. The checker's loss of lock leaves out the symbols that a walk misreads.
      - The logic bench's track_loss case (20 us loss with tracking on, 0 errors after relock, codes
-       within 2 LSB of their trained values) at every corner file.
+       within 2 LSB of their trained values) and track_drift case (check_en clear, 20 mV drift of
+       every slicer followed within 2 LSB, 0 errors) at every corner file.
    * - LM-3
      - A watchdog restart also resets the registers, so range bits, inj, pw, time-outs and enables
        return to their reset values.

@@ -153,3 +153,6 @@ and still applies. With it applied to a copy of 89a8dba the bench fails 5 of 97 
 four corner files besides the one case that fails without it. RUN leaves for FREQ there on a single
 window off by two counts, which data 0.1% fast against the reference reads now and then.
 The fault stays out of signoff/crux_ring.toml until the bench passes on every corner file.
+
+The case above passes since PHASE breaks the tie of an even clean run by testing its end codes
+(notes/logic-phase-tie-tracking.md), and the fault is now entered in signoff/crux_ring.toml.
