@@ -89,7 +89,8 @@ corner file (RUN returned to FREQ, 24266 to 43573 errors over the drift).
 
 ## Bench CPU
 
-The Verilator build takes 0.83 to 0.94 CPU minutes (three builds at -Os, -O1 and -O2). With Verilator's -Os the bench took 4.21 CPU minutes for
-109 cases at e6f46ad (two jobs, on a machine with a load of about 10 on 8 cores). The cases and the
-model now compile with -O2, which runs them about 30% faster at the same build time, and the bench
-took 2.88 CPU minutes at ba646ab. Two CPU minutes are not met without dropping cases.
+The Verilator build takes 0.83 to 0.94 CPU minutes (three builds at -Os, -O1 and -O2). With
+Verilator's -Os the bench took 4.21 CPU minutes for 109 cases at e6f46ad (two jobs, on a machine
+with a load of about 10 on 8 cores). The cases and the model now compile with -O2, which runs them
+about 30% faster at the same build time, and the bench took 2.88 CPU minutes at ba646ab. Two CPU
+minutes are not met without dropping cases.
