@@ -24,7 +24,7 @@ JOBS = 2
 CASES = ("bring_up", "slicer_offset_fast", "start_off", "drift", "no_signal", "ring_zero", "ring_zero_stall",
          "train_fail", "slicer_offset", "pause", "detector_offset", "reentry", "span_limit", "lock_no_injection",
          "reset", "ctrl_live", "edge_start", "check_fail", "signal_loss_40us", "signal_loss_300us",
-         "signal_loss_1ms", "track_loss", "watchdog_range", "range_train")
+         "signal_loss_1ms", "track_loss", "watchdog_range", "range_train", "lock_retry", "lock_retry_fail", "track_drift")
 
 
 class BenchError(Exception):
@@ -44,8 +44,10 @@ def build(folder, log):
     if verilator is None:
         raise BenchError("verilator is not on PATH")
     objects = folder / "obj"
+    # -O2 in place of Verilator's -Os runs the cases about 30% faster for the same build time
     command = [verilator, "--cc", "--exe", "--build", "-j", str(JOBS), "-Wno-fatal",
                "--top-module", "logic_top", "-Mdir", str(objects), "-o", "logic_bench",
+               "-MAKEFLAGS", "OPT_FAST=-O2 OPT_GLOBAL=-O2",
                "-CFLAGS", f"-std=c++17 -I{MODEL}",
                *map(str, rtl_sources()), str(BENCH / "logic_top.sv"), str(BENCH / "main.cpp"),
                *[str(MODEL / source) for source in MODEL_SOURCES]]
