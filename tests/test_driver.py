@@ -15,9 +15,10 @@ COUNT = 48
 STEP = 1e-12
 
 
-def simulate(directory, baud, seed):
+def simulate(directory, baud, seed, breakpoints=True):
     directory = Path(directory)
-    launch = driver.write_driver(directory / "driver.sp", COUNT, baud=baud, seed=seed)
+    launch = driver.write_driver(directory / "driver.sp", COUNT, baud=baud, seed=seed,
+                                 breakpoints=breakpoints)
     stop = launch.start + (COUNT + 1) * launch.unit_interval
     deck = f"""* driver test
 .include {directory / 'driver.sp'}
@@ -50,10 +51,11 @@ def crossing(time, wave, level, rising):
     return time[i] + (level - wave[i]) / (wave[i + 1] - wave[i]) * (time[i + 1] - time[i])
 
 
-@pytest.fixture(scope="module", params=[(1.25e9, 0x7F), (1.6e9, 0x35)], ids=["1g25", "1g6"])
+@pytest.fixture(scope="module", params=[(1.25e9, 0x7F, True), (1.6e9, 0x35, True),
+                                        (1.25e9, 0x7F, False)], ids=["1g25", "1g6", "1g25_b"])
 def run(request, tmp_path_factory):
-    baud, seed = request.param
-    launch, time, out_p, out_n = simulate(tmp_path_factory.mktemp("driver"), baud, seed)
+    baud, seed, breakpoints = request.param
+    launch, time, out_p, out_n = simulate(tmp_path_factory.mktemp("driver"), baud, seed, breakpoints)
     return baud, seed, launch, time, out_p - out_n, (out_p + out_n) / 2
 
 
@@ -111,6 +113,35 @@ def test_subcircuit_text(tmp_path):
     assert "cp out_p ref 2e-13" in text and "cn out_n ref 2e-13" in text
     assert launch.start == 2e-9
     assert launch.unit_interval == pytest.approx(800e-12)
+
+
+def pwl_points(text, name):
+    """(times, volts) of source name in a driver file, in either form."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(name + " "))
+    body = []
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        body.append(line[1:])
+    numbers = [float(field) for field in " ".join(body).replace(",", " ").replace(")", " ").split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_behavioural_form_holds_the_same_points(tmp_path):
+    driver.write_driver(tmp_path / "v.sp", 20, seed=0x35)
+    driver.write_driver(tmp_path / "b.sp", 20, seed=0x35, breakpoints=False)
+    plain, behavioural = (tmp_path / "v.sp").read_text(), (tmp_path / "b.sp").read_text()
+    assert "bp src_p ref v=pwl(time," in behavioural and "bn src_n ref v=pwl(time," in behavioural
+    assert "\nvp " not in behavioural and "\nbp " not in plain
+    for kind in "pn":
+        times, volts = pwl_points(plain, "v" + kind)
+        b_times, b_volts = pwl_points(behavioural, "b" + kind)
+        assert len(times) > 20
+        assert np.array_equal(times, b_times[:-1]) and np.array_equal(volts, b_volts[:-1])
+        assert b_times[-1] > times[-1] + 0.5 and b_volts[-1] == volts[-1]
+    assert plain.split(".subckt")[0] == behavioural.split(".subckt")[0]
+    assert plain.split("rp src_p")[1] == behavioural.split("rp src_p")[1]
 
 
 def test_source_points_levels():
