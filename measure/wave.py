@@ -127,6 +127,27 @@ def sample(t, v, times):
     return np.interp(times, t, v)
 
 
+def window_mean(t, v, first, last):
+    """Time average of v from first to last, the record taken as linear between its points.
+
+    A plain mean of the points would weight each by how densely the solver stepped there.
+    """
+    t, v = _check_record(t, v)
+    try:
+        first, last = float(first), float(last)
+    except (TypeError, ValueError):
+        raise MeasureError(f"window {first!r} to {last!r} is not a pair of times") from None
+    if not (np.isfinite(first) and np.isfinite(last) and first < last):
+        raise MeasureError(f"window {first!r} to {last!r} s is empty or not finite")
+    if first < t[0] or last > t[-1]:
+        raise MeasureError(f"window {first:.4g} to {last:.4g} s falls outside the record "
+                           f"{t[0]:.4g} to {t[-1]:.4g} s")
+    inside = (t > first) & (t < last)
+    times = np.concatenate(([first], t[inside], [last]))
+    values = np.concatenate(([np.interp(first, t, v)], v[inside], [np.interp(last, t, v)]))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (last - first))
+
+
 def rising_ramp(inputs, decisions):
     """(inputs, decisions) of a slicer ramp as arrays, checked: equal lengths of two or more,
     finite inputs rising at every clock, decisions 0 or 1."""

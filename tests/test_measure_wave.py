@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.wave import crossings, read_wrdata, rising_ramp, sample
+from measure.wave import crossings, read_wrdata, rising_ramp, sample, window_mean
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -91,6 +91,43 @@ def test_sample():
         sample(t, v, [1.0, 4.5])
     with pytest.raises(MeasureError):
         sample(t, v, [-0.1])
+
+
+def test_window_mean_weights_by_time():
+    # dense points on the low part, as a solver leaves them around an edge
+    t = np.concatenate((np.linspace(0.0, 1.0, 101), [2.0, 3.0, 4.0]))
+    v = np.concatenate((np.zeros(101), [2.0, 2.0, 2.0]))
+    assert window_mean(t, v, 0.0, 4.0) == pytest.approx(1.25)
+    assert window_mean(t, v, 2.0, 4.0) == pytest.approx(2.0)
+    assert np.mean(v) < 0.1
+
+
+def test_window_mean_between_points():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 1.0, 3.0])
+    assert window_mean(t, v, 0.5, 1.5) == pytest.approx(1.125)
+    assert window_mean(t, v, 0.0, 2.0) == pytest.approx(1.25)
+    assert window_mean(t, -v, 0.0, 2.0) == pytest.approx(-1.25)
+
+
+def test_window_mean_of_whole_sine_periods():
+    t = np.linspace(0.0, 3e-9, 3001)
+    v = 1.2 + 0.3 * np.sin(2 * np.pi * 1e9 * t)
+    assert window_mean(t, v, 0.5e-9, 2.5e-9) == pytest.approx(1.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, last", [(1.0, 1.0), (1.5, 0.5), (-0.5, 1.0), (0.5, 2.5),
+                                         (np.nan, 1.0), ("a", 1.0)])
+def test_window_mean_bad_window_raises(first, last):
+    with pytest.raises(MeasureError):
+        window_mean([0.0, 1.0, 2.0], [0.0, 1.0, 3.0], first, last)
+
+
+def test_window_mean_bad_record_raises():
+    with pytest.raises(MeasureError):
+        window_mean([0.0, 2.0, 1.0], [0.0, 1.0, 3.0], 0.5, 1.0)
+    with pytest.raises(MeasureError):
+        window_mean([0.0, 1.0, 2.0], [0.0, np.nan, 3.0], 0.5, 1.0)
 
 
 def test_ngspice_output():
