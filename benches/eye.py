@@ -15,12 +15,12 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.errors import logic_bits  # noqa: E402
 from measure.eye import eye_openings, full_swing_times, open_eye_width  # noqa: E402
-from measure.wave import crossings, read_wrdata, rising_ramp, sample  # noqa: E402
+from measure.wave import crossings, read_wrdata, rising_ramp, sample, window_mean  # noqa: E402
 from benches.fixtures import channel  # noqa: E402
 from benches.fixtures.driver import write_driver  # noqa: E402
 from benches.sim import rails  # noqa: E402
 
-SETTLING = 12
+SETTLING = 8
 COUNTED = 127
 SYMBOLS = SETTLING + COUNTED + 3
 SEED = 0x7F
@@ -208,13 +208,20 @@ def simulate(deck_text, name, folder, log):
     """Run one deck; any ngspice failure raises. Returns the ngspice log."""
     path = folder / f"{name}.sp"
     path.write_text(deck_text)
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    text = run.stdout + run.stderr
-    (folder / f"{name}_ngspice.log").write_text(text)
-    if run.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|aborted|"
-                                        r"timestep too small", text):
-        raise RuntimeError(f"ngspice failed on {name} (exit {run.returncode}), see {name}_ngspice.log")
-    log.write(f"{name}: ngspice done\n")
+    output = folder / f"{name}_ngspice.log"
+    begun = time.monotonic()
+    with open(output, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    text = output.read_text()
+    if code != 0 or re.search(r"(?im)^\s*error|simulation interrupted|aborted|"
+                              r"timestep too small", text):
+        raise RuntimeError(f"ngspice failed on {name} (exit {code}), see {name}_ngspice.log")
+    log.write(f"{name}: ngspice done, {usage.ru_utime + usage.ru_stime:.1f} CPU s, "
+              f"{time.monotonic() - begun:.1f} s wall\n")
+    log.flush()
     return text
 
 
@@ -297,8 +304,7 @@ def measure_eye(wave, launch, ui, trace):
     edges = full_swing_times(t, v, ui, symbols, start, window, eye["delay"], low, high)
     width = open_eye_width(t, v, ui, symbols, start, window, delays, eye["delay"])
     first = start + SETTLING * ui + eye["delay"]
-    inside = (t >= first) & (t <= first + COUNTED * ui)
-    common = float(np.mean((cp[inside] + cn[inside]) / 2))
+    common = window_mean(t, (cp + cn) / 2, first, first + COUNTED * ui)
 
     # the pad eye goes to the log only
     pad_eye = eye_openings(t, pad, ui, symbols, start, window, delays)
@@ -337,7 +343,9 @@ def main():
         log.write(f"symbols {SYMBOLS}, settling {SETTLING}, counted {COUNTED}, UI {ui:.4e} s, "
                   f"maximum step {MAX_STEP:.1e} s\n")
         driver = folder / "driver.sp"
-        launch = write_driver(driver, SYMBOLS, 1.0 / ui, SEED, START)
+        # The same points as B sources, which set no breakpoints. The step cut at each of the
+        # 13 points of every edge took 47% of the time steps.
+        launch = write_driver(driver, SYMBOLS, 1.0 / ui, SEED, START, breakpoints=False)
         try:
             # SPAN
             span_wave = folder / "span_wave.txt"
