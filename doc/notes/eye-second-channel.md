@@ -80,6 +80,8 @@ seconds a deck before the transient starts, paid three times a corner. The remai
 lighter bench (a channel on fewer corners, or shared DACs between the even and odd banks) or a
 larger budget.
 
+The next round (a driver without breakpoints, 8 settling symbols) is in eye-bench-cpu.md.
+
 ## Failures met and fixed
 
 - The first run of both channels (`build/h_eye/new_tt`) failed in the measurement: the
