@@ -109,7 +109,9 @@ The before figures match those of the CI run of 86e8291 at both corners. A run a
 driver and 12 settling symbols (new_tt) printed the same figures as final_tt apart from outer_mv
 199.61, in 7.95 CPU minutes. The span deck did not change, yet it took 82% more CPU in final_tt
 than in base_tt and 28% less in new_ff_cold than in base_ff_cold, so the bench's cpu_min on this
-machine says more about the load than about the bench. The old out_cm_v at ff_cold was the mean of
+machine says more about the load than about the bench. A second tt run as committed (final_tt2,
+load average 4 to 9) printed the same figures in 9.01 CPU minutes (span 79.3, eye 202.2 and eye2
+258.0 CPU s), although the same eye2 deck had taken 188.2 CPU s ten minutes earlier. The old out_cm_v at ff_cold was the mean of
 the points. The time average of the same waves reads 1.4559 V, as the new bench does.
 
 For the saving itself we ran the old and the new tt deck of the conventional trace side by side
@@ -125,11 +127,11 @@ is an estimate from the parts, not a measurement of the whole bench alone or in 
 `minutes` is now 18, about twice the 9.22 of final_tt.
 
 At ff_cold the package trace moved by 0.19 mV and the conventional trace's worst2_mv by -0.79 mV
-(same window, symbols 8 to 134, on both runs). The second is outside the 0.5 mV that we asked at
-tt. Its three openings all moved down, by 0.8 to 1.1 mV, and its slowest full swing by 0.010 UI, which
-points to the long ladder's integration error with the longer steps inside the edges rather than
-to the phase choice. We ran the conventional trace's ff_cold deck with smaller maximum steps to see
-how far either setting is from a converged answer (`build/eye/ab`, same window):
+(same window, symbols 8 to 134, on both runs). The second is outside the 0.5 mV that we asked at tt.
+Its three openings all moved down, by 0.8 to 1.1 mV, and its slowest full swing by 0.010 UI, which
+points to the long ladder's integration error with the longer steps inside the edges rather than to
+the phase choice. We ran the conventional trace's ff_cold deck with smaller maximum steps to see how
+far either setting is from a converged answer (`build/eye/ab`, same window):
 
 | deck, ff_cold, conventional trace | worst2_mv | outer2_mv | slowest swing (UI) | accepted steps | CPU (s) |
 |---|---|---|---|---|---|
@@ -138,10 +140,9 @@ how far either setting is from a converged answer (`build/eye/ab`, same window):
 | B-source driver, 20 ps (the bench now) | 85.04 | 201.05 | 0.595 | 6,716 | 237 |
 | B-source driver, 10 ps | 88.23 | 202.69 | 0.584 | 12,235 | 317 |
 
-The CPU column comes from runs at different loads and is a rough guide, while the step counts
-are exact. The 20 ps maximum step under-reads this eye by 3.0 mV with the old driver and 3.8 mV
-with the new one, both on the safe side for a minimum. The driver change adds 0.8 mV to an error that was
+The CPU column comes from runs at different loads and is a rough guide, while the step counts are
+exact. The 20 ps maximum step under-reads this eye by 3.0 mV with the old driver and 3.8 mV with the
+new one, both on the safe side for a minimum. The driver change adds 0.8 mV to an error that was
 already there, so we kept it. Note that the B-source driver at 10 ps comes within 0.6 mV of the
-reference with about as many steps as the old 20 ps deck. We did not take it, because it gives
-up most of the saving, but it is the setting to use if the trace_eye row ever comes near its
-limit.
+reference with about as many steps as the old 20 ps deck. We did not take it, because it gives up
+most of the saving, but it is the setting to use if the trace_eye row ever comes near its limit.
