@@ -8,6 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from sim import ROOT, BenchError, rails, run  # noqa: E402
 from fixtures import driver  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from measure.load import fundamental_admittance  # noqa: E402
 from measure.wave import crossings, read_wrdata  # noqa: E402
 
 # Solver of every clock-path run. The ring's frequency and locked phase must hold against a
@@ -29,21 +31,28 @@ CODE_WIDTHS = {"ring": 9, "inj": 4, "pw": 3, "pdtrim": 4, "sel": 3, "fine": 3}
 FREE_DETUNE = 0.03        # data rate below the baud in the free-running runs
 FREE_FROM = 22e-9         # the ring's swing loop settles in about 20 ns
 FREE_STOP = 40e-9
+LOAD_STOP = 31e-9
 SEARCH_STEPS = 6
 BRACKET = (120, 320)      # the 625 MHz codes lie between 138 and 297 at the four corners
 
 
 # DECK
 
-def subckt_ports(cells, name):
-    """Port names of subcircuit `name` in the cells text or in the files that it includes."""
+def subckt(cells, name):
+    """(ports, body lines) of subcircuit `name` in the cells text or in the files that it includes."""
     texts = [cells] + [Path(path).read_text() for path in re.findall(r"^\.include\s+(\S+)", cells, re.M | re.I)]
     for text in texts:
         joined = re.sub(r"\n\+", " ", text)
-        match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)", joined, re.M | re.I)
+        match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", joined, re.M | re.I | re.S)
         if match:
-            return [port for port in match.group(1).split() if "=" not in port]
+            ports = [port for port in match.group(1).split() if "=" not in port]
+            return ports, [line.split(";")[0] for line in match.group(2).splitlines()]
     raise BenchError(f"no subcircuit {name} in the cells")
+
+
+def subckt_ports(cells, name):
+    """Port names of subcircuit `name` in the cells text or in the files that it includes."""
+    return subckt(cells, name)[0]
 
 
 def instance(cells, label, name, nets):
@@ -81,14 +90,38 @@ def clock_instances(cells, sel, fine):
     ]
 
 
-def deck(env, cells, codes, baud, symbols, saves, wave):
+def clocks(cells, codes, ring_load):
+    """clk_buf and clk_div on the phases, or clk_buf's measured input load in their place.
+
+    ring_load gives each phase (coupling capacitance, shunt resistance, shunt capacitance): the
+    coupling capacitor runs from the phase to a node of its own, which the shunt pair holds to ground.
+    """
+    if ring_load is None:
+        return ["* CLOCKS", *clock_instances(cells, codes["sel"], codes["fine"])]
+    missing = [phase for phase in PHASES if phase not in ring_load]
+    if missing:
+        raise BenchError(f"no clk_buf input load for {', '.join(missing)}")
+    lines = ["* CLK_BUF INPUT LOAD"]
+    for phase in PHASES:
+        coupling, resistance, shunt = ring_load[phase]
+        if not (0 < coupling < 1e-12 and 0 < resistance < 1e9 and 0 <= shunt < 1e-12):
+            raise BenchError(f"clk_buf input load on {phase} out of range: {ring_load[phase]}")
+        lines += [f"cbuf_{phase} {phase} buf_{phase} {coupling:.4e}",
+                  f"rbuf_{phase} buf_{phase} 0 {resistance:.5g}",
+                  f"cbuf_shunt_{phase} buf_{phase} 0 {shunt:.4e}"]
+    return lines
+
+
+def deck(env, cells, codes, baud, symbols, saves, wave, ring_load=None):
     """Deck of the clock path at the corner: (deck text, driver launch time).
 
     The bench driver sends `symbols` PRBS7 PAM4 symbols at `baud` through the channel, rx_term and
     the CTLE, whose outputs carry their wire and the measured input capacitance of six clocked
     slicers (SLICER_INPUT). ct_comp, pulse_gen, v2i, ring_osc, phase_det, clk_buf and clk_div follow
-    with the slice's routing loads. codes holds ring, inj, pw, pdtrim, sel and fine, each tied to the
-    rails. The run writes the `saves` vectors to `wave` (wrdata, one time column).
+    with the slice's routing loads. With ring_load (buffer_load's network for each phase) clk_buf and
+    clk_div are left out and each phase carries that network in their place. codes holds ring, inj, pw,
+    pdtrim, sel and fine, each tied to the rails. The run writes the `saves` vectors to `wave`
+    (wrdata, one time column).
     """
     missing = [key for key in CODE_WIDTHS if key not in codes]
     if missing:
@@ -154,8 +187,7 @@ def deck(env, cells, codes, baud, symbols, saves, wave):
             "tap_p": "tap_p", **bus("pdtrim", codes["pdtrim"], 4), "ibias": "ib_pulse", **phases, "early": "early",
             **supply}),
         "",
-        "* CLOCKS",
-        *clock_instances(cells, codes["sel"], codes["fine"]),
+        *clocks(cells, codes, ring_load),
         "",
         ".control",
         "set num_threads=1",
@@ -179,7 +211,7 @@ def ring_rising(wave):
     return crossings(t, positive - np.interp(t, *record["ph0n"]), 0.0, "rise")
 
 
-def free_running(env, cells, codes, log, stop=FREE_STOP, start=FREE_FROM):
+def free_running(env, cells, codes, log, stop=FREE_STOP, start=FREE_FROM, ring_load=None):
     """Free-running frequency (Hz) of the ring at codes['ring'] with injection off.
 
     inj is forced to 0 while PRBS7 edges run at FREE_DETUNE below the baud, so the edge path
@@ -187,23 +219,28 @@ def free_running(env, cells, codes, log, stop=FREE_STOP, start=FREE_FROM):
     ring reads up to 1 % fast. The detuning keeps the edge path's residual kicks from pulling it.
     """
     codes = {**codes, "inj": 0}
-    name = f"free_{codes['ring']}"
+    name = f"free_{codes['ring']}" + ("_loaded" if ring_load else "")
     wave = env["dir"] / f"{name}.txt"
     baud = env["baud"] * (1 - FREE_DETUNE)
     symbols = int(np.ceil((stop - LAUNCH) * baud))
-    text, _ = deck(env, cells, codes, baud, symbols, ["ph0p", "ph0n"], wave)
+    text, _ = deck(env, cells, codes, baud, symbols, ["ph0p", "ph0n"], wave, ring_load)
     run(text, name, env, log)
+    return steady_frequency(wave, codes["ring"], start, log)
+
+
+def steady_frequency(wave, code, start, log):
+    """Frequency (Hz) of the ring's rising crossings after `start` in a wave file."""
     times = ring_rising(wave)
     times = times[times >= start]
     if len(times) < 4:
-        raise BenchError(f"ring code {codes['ring']}: {len(times)} rising crossings after "
+        raise BenchError(f"ring code {code}: {len(times)} rising crossings after "
                          f"{start * 1e9:.0f} ns, the ring did not start by itself")
     periods = np.diff(times)
     if periods.max() > 1.2 * periods.min():
-        raise BenchError(f"ring code {codes['ring']}: periods from {periods.min() * 1e12:.0f} to "
+        raise BenchError(f"ring code {code}: periods from {periods.min() * 1e12:.0f} to "
                          f"{periods.max() * 1e12:.0f} ps, not a steady oscillation")
     frequency = (len(times) - 1) / (times[-1] - times[0])
-    log(f"ring code {codes['ring']}: {frequency / 1e6:.3f} MHz free running")
+    log(f"ring code {code}: {frequency / 1e6:.3f} MHz free running ({Path(wave).stem})")
     return frequency
 
 
@@ -265,3 +302,72 @@ def search_code(env, cells, codes, target, log, pool, width=2):
     log(f"search: {len(found)} runs, code {best} at {found[best] / 1e6:.3f} MHz for "
         f"{target / 1e6:.3f} MHz")
     return best, found[best]
+
+
+# CLK_BUF INPUT LOAD
+
+def coupling_capacitors(cells):
+    """{phase: (instance, inner node)} of the kit MIM capacitor that takes each phase into clk_buf.
+
+    The phase's current into clk_buf is read as the current of that capacitor, so each phase must
+    reach exactly one element of clk_buf and that element must be a kit MIM capacitor.
+    """
+    ports, lines = subckt(cells, "clk_buf")
+    found = {}
+    for phase in PHASES:
+        if phase not in ports:
+            raise BenchError(f"clk_buf has no port {phase}")
+        users = [fields for fields in (line.split() for line in lines)
+                 if fields and not fields[0].startswith(("*", ".")) and phase in fields[1:]]
+        nodes = [field for field in users[0] if "=" not in field] if len(users) == 1 else []
+        if len(users) != 1 or nodes[0][0].lower() != "x" or len(nodes) != 4 or \
+                not nodes[-1].lower().startswith("sky130_fd_pr__cap_mim"):
+            raise BenchError(f"{phase} reaches {len(users)} elements of clk_buf, not one kit MIM capacitor")
+        inner = nodes[2] if nodes[1] == phase else nodes[1]
+        found[phase] = (nodes[0].lower(), inner.lower())
+    return found
+
+
+def buffer_load(env, cells, codes, log, stop=LOAD_STOP, start=FREE_FROM):
+    """({phase: (coupling C, shunt R, shunt C)}, free-running Hz) of clk_buf's input load on the ring
+    at codes['ring'].
+
+    The free-running deck with clk_buf and clk_div on the phases runs with injection off. Each
+    phase's coupling capacitor current, read against the voltage across it and against its inner
+    node at the ring frequency, gives the coupling capacitance and the shunt that clk_buf puts on
+    the inner node (its bias resistor and the converters' gates). The loaded deck rebuilds that
+    network, so it draws no DC current and stays capacitive at the ring's edges, as clk_buf does.
+    A capacitance alone left the ring 8 % slow at tt, because clk_buf's conductance (about 11 uS a
+    phase seen from the ring) damps the ring as much as its capacitance loads it.
+    """
+    codes = {**codes, "inj": 0}
+    name = f"load_{codes['ring']}"
+    wave = env["dir"] / f"{name}.txt"
+    inputs = coupling_capacitors(cells)
+    currents = {phase: f"@c.xbuf.{inputs[phase][0]}.c1[i]" for phase in PHASES}
+    inner = {phase: f"xbuf.{inputs[phase][1]}" for phase in PHASES}
+    saves = PHASES + list(currents.values()) + list(inner.values())
+    baud = env["baud"] * (1 - FREE_DETUNE)
+    symbols = int(np.ceil((stop - LAUNCH) * baud))
+    text, _ = deck(env, cells, codes, baud, symbols, saves, wave)
+    run(text, name, env, log)
+    frequency = steady_frequency(wave, codes["ring"], start, log)
+    record = read_wrdata(wave, saves)
+    load = {}
+    try:
+        for phase in PHASES:
+            t, v = record[phase]
+            current = np.interp(t, *record[currents[phase]])
+            node = np.interp(t, *record[inner[phase]])
+            _, coupling = fundamental_admittance(t, v - node, current, frequency, start, t[-1])
+            conductance, shunt = fundamental_admittance(t, node, current, frequency, start, t[-1])
+            if not conductance > 0:
+                raise MeasureError(f"{phase}: shunt conductance {conductance * 1e6:.2f} uS")
+            load[phase] = (coupling, 1 / conductance, shunt)
+            whole = fundamental_admittance(t, v, current, frequency, start, t[-1])
+            log(f"clk_buf input at code {codes['ring']}, {phase}: {whole[0] * 1e6:.2f} uS and "
+                f"{whole[1] * 1e15:.2f} fF seen from the phase; {coupling * 1e15:.2f} fF coupling onto "
+                f"{1e-3 / conductance:.1f} kohm and {shunt * 1e15:.2f} fF")
+    except MeasureError as error:
+        raise BenchError(f"clk_buf input load: {error}") from None
+    return load, frequency

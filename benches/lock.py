@@ -21,7 +21,7 @@ OFFSET_PCT = 1.05         # data rate offset from 2 f0 on each side
 FALLBACK_PCT = 0.5
 BOUND_PCT = 1.3           # top of the band that inj is set for (1.1 to 1.3% at every corner)
 SETTLE_UI = 150
-HOLD_PERIODS = 3
+HOLD_PERIODS = 2          # a third period moved the smaller side at tt by 0.001 % (clock-lock-bench-cpu.md)
 ZERO_PERIODS = 1          # the zero-offset trial gives the reference phase and pd_balance only
 SPREAD_UI = 0.3           # peak-to-peak phase over the hold window; a slip is 0.5 or more
 SETTLED_UI = 0.03         # largest spread of the mean phases of the pattern periods
@@ -29,20 +29,92 @@ WORKERS = 3
 CELLS = ["bias", "rx_term", "ctle", "ct_comp", "pulse_gen", "v2i", "ring_osc", "phase_det", "clk_buf",
          "clk_div"]
 
+# Centre of the search round at each corner, near the lane's 625 MHz code, and the codes between
+# its runs. A target outside the round costs a second round, which the log reports.
+CODE_CENTRE = {"tt": 179, "ss_hot": 229, "ss_cold": 302, "ff_cold": 138}
+ROUND_SPAN = 30
+
 BISECT_PERIODS = 6        # long trials of the make target
 BISECT_BRACKET = (0.5, 2.5)
 BISECT_STEPS = 5
 
 
+# RING CODE
+
+def fitted_curve(found):
+    """Polynomial of frequency against code through every measured code (a parabola from three)."""
+    codes = sorted(found)
+    if len(codes) < 2:
+        raise BenchError(f"{len(codes)} ring codes measured, need at least 2")
+    return np.poly1d(np.polyfit(codes, [found[code] for code in codes], min(2, len(codes) - 1)))
+
+
+def code_on_curve(curve, target, low, high):
+    """Code nearest target on the curve, looked for within [low, high], as (code, curve value)."""
+    roots = [root.real for root in (curve - target).roots if abs(root.imag) < 1e-9 and low <= root.real <= high]
+    if not roots:
+        return None
+    code = int(np.clip(round(min(roots, key=lambda root: abs(root - (low + high) / 2))), 0, 511))
+    return code, float(curve(code))
+
+
+def ring_code(env, cells, load, codes, centre, lane_frequency, target, log, pool, width):
+    """(ring code, f0, ratio) of the loaded lock deck, the code being the lane's.
+
+    One round runs `width` codes about the centre at once. The load run gave the lane's deck (clk_buf
+    and clk_div on the phases) at the centre code, and the loaded deck's curve through the round,
+    scaled by `ratio` to that frequency at the centre, stands for the lane's curve. The code is where
+    that curve meets the target, and f0 is the loaded deck's own frequency there. Where the target
+    lies beyond the round, a second round steps the codes on by the round's width.
+    """
+    found = {}
+
+    def measure(ring_codes):
+        ring_codes = [code for code in dict.fromkeys(int(code) for code in ring_codes)
+                      if code not in found and 0 <= code <= 511]
+        runs = pool.map(lambda code: clock_path.free_running(env, cells, {**codes, "ring": code}, log,
+                                                             stop=clock_path.LOAD_STOP, ring_load=load),
+                        ring_codes)
+        found.update(zip(ring_codes, runs))
+
+    def lane_span():
+        ratio = lane_frequency / fitted_curve(found)(centre)
+        return ratio, min(found.values()) * ratio, max(found.values()) * ratio
+
+    measure(np.linspace(centre - ROUND_SPAN, centre + ROUND_SPAN, max(width, 2)).round())
+    _, lowest, highest = lane_span()
+    if not lowest <= target <= highest:
+        rising = found[max(found)] > found[min(found)]
+        upward = (target > highest) == rising
+        step = (max(found) - min(found)) + ROUND_SPAN
+        log(f"search: {target / 1e6:.3f} MHz lies beyond codes {min(found)} to {max(found)}, second round")
+        measure(np.array(sorted(found)) + (step if upward else -step))
+    ratio, _, _ = lane_span()
+    curve = fitted_curve(found)
+    chosen = code_on_curve(curve * ratio, target, min(found), max(found))
+    if chosen is None:
+        raise BenchError(f"ring codes {min(found)} to {max(found)} span {min(found.values()) / 1e6:.1f} to "
+                         f"{max(found.values()) / 1e6:.1f} MHz loaded and miss {target / 1e6:.1f} MHz")
+    code = chosen[0]
+    alone = code_on_curve(curve, target, min(found) - ROUND_SPAN, max(found) + ROUND_SPAN)
+    log(f"search: {len(found)} runs {dict(sorted((key, round(float(value) / 1e6, 3)) for key, value in found.items()))}; "
+        f"the lane's deck runs {(ratio - 1) * 100:+.3f} % from the loaded one at code {centre}, so code {code} "
+        f"for {target / 1e6:.3f} MHz, where the loaded deck runs {curve(code) / 1e6:.3f} MHz; the loaded "
+        f"deck alone would take code {alone[0] if alone else None}")
+    return code, float(curve(code)), ratio
+
+
 # TRIALS
 
-def lock_trial(env, cells, codes, f0, offset_pct, log, periods=HOLD_PERIODS):
-    """Ring under the corner's CTLE edges at 2 f0 (1 + offset): {held, phase, early}."""
+def lock_trial(env, cells, load, codes, f0, offset_pct, log, periods=HOLD_PERIODS):
+    """Ring under the corner's CTLE edges at 2 f0 (1 + offset), loaded by clk_buf's measured input
+    load (clock_path.buffer_load): {held, phase, early}."""
     baud = 2 * f0 * (1 + offset_pct / 100)
     count = SETTLE_UI + periods * PERIOD + 4
     name = f"lock_{codes['inj']}_{offset_pct:+.3f}_{periods}".replace(".", "p")
     wave = env["dir"] / f"{name}.txt"
-    text, launch = clock_path.deck(env, cells, codes, baud, count, ["ph0p", "ph0n", "pulse_p", "early"], wave)
+    text, launch = clock_path.deck(env, cells, codes, baud, count, ["ph0p", "ph0n", "pulse_p", "early"], wave,
+                                  ring_load=load)
     run(text, name, env, log)
     return trial_result(env, wave, launch, baud, periods, log)
 
@@ -90,12 +162,12 @@ def trial_result(env, wave, launch, baud, periods, log):
     return {"held": result, "phase": phase if result else None, "early": early}
 
 
-def lock_range(env, cells, codes, f0, log, pool):
+def lock_range(env, cells, load, codes, f0, log, pool):
     """(held, above, below, pd_balance) from the zero-offset and the +-OFFSET_PCT trials."""
     offsets = (0.0, OFFSET_PCT, -OFFSET_PCT)
     periods = {0.0: ZERO_PERIODS, OFFSET_PCT: HOLD_PERIODS, -OFFSET_PCT: HOLD_PERIODS}
     trials = dict(zip(offsets, pool.map(
-        lambda offset: lock_trial(env, cells, codes, f0, offset, log, periods[offset]), offsets)))
+        lambda offset: lock_trial(env, cells, load, codes, f0, offset, log, periods[offset]), offsets)))
     balance = trials[0.0]["early"]
     if all(trials[offset]["held"] for offset in offsets):
         # Near a lock edge the three phases can fit no Adler curve; both sides still held at
@@ -105,7 +177,7 @@ def lock_range(env, cells, codes, f0, log, pool):
                                            trials[-OFFSET_PCT]["phase"], OFFSET_PCT)
         except MeasureError as error:
             log(f"no Adler fit ({error})")
-            above = below = bounded_side(env, cells, codes, f0, trials, log)
+            above = below = bounded_side(env, cells, load, codes, f0, trials, log)
         return True, above, below, balance
 
     # A lost side prints the largest offset, of OFFSET_PCT and FALLBACK_PCT, at which it held (0 if
@@ -114,12 +186,12 @@ def lock_range(env, cells, codes, f0, log, pool):
         log("zero-offset trial lost: the ring does not lock at its own frequency")
     lost = [sign for sign in (1, -1) if not trials[sign * OFFSET_PCT]["held"]]
     fallback = dict(zip(lost, pool.map(
-        lambda sign: lock_trial(env, cells, codes, f0, sign * FALLBACK_PCT, log)["held"], lost)))
+        lambda sign: lock_trial(env, cells, load, codes, f0, sign * FALLBACK_PCT, log)["held"], lost)))
     sides = [OFFSET_PCT if sign not in lost else (FALLBACK_PCT if fallback[sign] else 0.0) for sign in (1, -1)]
     return False, sides[0], sides[1], balance
 
 
-def bounded_side(env, cells, codes, f0, trials, log):
+def bounded_side(env, cells, load, codes, f0, trials, log):
     """Held bound (%) of the smaller side where both sides held at OFFSET_PCT but no fit was found.
 
     Each side is tried at BOUND_PCT, the side whose phase moved further first. A side lost there
@@ -129,16 +201,16 @@ def bounded_side(env, cells, codes, f0, trials, log):
     zero = trials[0.0]["phase"]
     shift = {sign: abs(float(wrapped_ui(trials[sign * OFFSET_PCT]["phase"] - zero))) for sign in (1, -1)}
     for sign in sorted(shift, key=lambda side: -shift[side]):
-        if not lock_trial(env, cells, codes, f0, sign * BOUND_PCT, log)["held"]:
+        if not lock_trial(env, cells, load, codes, f0, sign * BOUND_PCT, log)["held"]:
             log(f"lost at {sign * BOUND_PCT:+.2f} %: that side lies between {OFFSET_PCT} and {BOUND_PCT} %")
             return OFFSET_PCT
     raise BenchError(f"both sides held at {OFFSET_PCT} and {BOUND_PCT} % and the phases fit no Adler curve")
 
 
-def bisect(env, cells, codes, f0, log, pool):
+def bisect(env, cells, load, codes, f0, log, pool):
     """Edge of the lock range on each side from long trials: {sign: (held, lost)} in %."""
     def holds(offset):
-        return lock_trial(env, cells, codes, f0, offset, log, BISECT_PERIODS)["held"]
+        return lock_trial(env, cells, load, codes, f0, offset, log, BISECT_PERIODS)["held"]
 
     brackets = {1: list(BISECT_BRACKET), -1: list(BISECT_BRACKET)}
     ends = [(sign, value) for sign in (1, -1) for value in BISECT_BRACKET]
@@ -206,21 +278,27 @@ def main():
     cells = f".include {env['netlist']}"
 
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        centre = args.ring if args.ring is not None else CODE_CENTRE.get(env["name"])
+        if centre is None:
+            raise BenchError(f"no ring code centre for corner {env['name']}")
+        load, lane_frequency = clock_path.buffer_load(env, cells, {**codes, "ring": centre}, log)
         if args.ring is None:
-            codes["ring"], f0 = clock_path.search_code(env, cells, codes, env["baud"] / 2, log, pool,
-                                                          width=args.workers)
+            codes["ring"], f0, ratio = ring_code(env, cells, load, codes, centre, lane_frequency, env["baud"] / 2,
+                                                 log, pool, args.workers)
         else:
             codes["ring"] = args.ring
-            f0 = clock_path.free_running(env, cells, codes, log)
-        holding, above, below, balance = lock_range(env, cells, codes, f0, log, pool)
+            f0 = clock_path.free_running(env, cells, codes, log, stop=clock_path.LOAD_STOP, ring_load=load)
+            ratio = lane_frequency / f0
+        holding, above, below, balance = lock_range(env, cells, load, codes, f0, log, pool)
         if args.bisect:
-            edges = bisect(env, cells, codes, f0, log, pool)
+            edges = bisect(env, cells, load, codes, f0, log, pool)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
     log(f"ngspice CPU {cpu:.0f} s")
     print(f"ring_code = {codes['ring']}")
     print(f"f0_mhz = {f0 / 1e6:.3f}")
+    print(f"lane_deck_gap_pct = {(1 / ratio - 1) * 100:.3f}")
     print(f"held = {int(holding)}")
     print(f"range_pct = {min(above, below):.3f}")
     print(f"range_above_pct = {above:.3f}")

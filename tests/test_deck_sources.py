@@ -369,10 +369,13 @@ def lock_decks(patch, folder):
     cells = f".include {env['netlist']}"
     codes = {"ring": 200, "inj": DEFAULTS["inj"], "pw": DEFAULTS["pw"], "pdtrim": DEFAULTS["pdtrim"],
              "sel": 0, "fine": 0}
+    load = {phase: (32e-15, 50e3, 8e-15) for phase in clock_path.PHASES}
     return {
-        "lock/free": written(patch, clock_path, lambda: clock_path.free_running(env, cells, codes, nothing)),
-        "lock/trial": written(patch, lock, lambda: lock.lock_trial(env, cells, codes, 625e6, lock.OFFSET_PCT,
-                                                                   nothing)),
+        "lock/load": written(patch, clock_path, lambda: clock_path.buffer_load(env, cells, codes, nothing)),
+        "lock/free": written(patch, clock_path, lambda: clock_path.free_running(env, cells, codes, nothing,
+                                                                                ring_load=load)),
+        "lock/trial": written(patch, lock, lambda: lock.lock_trial(env, cells, load, codes, 625e6,
+                                                                   lock.OFFSET_PCT, nothing)),
     }
 
 
@@ -398,7 +401,7 @@ def eye_decks(patch, folder):
 DECK_BENCHES = {"lane": lane_decks, "lock": lock_decks, "eye": eye_decks, "model": model_decks, "rl": None,
                 "logic": None}
 DECK_NAMES = ["rl", "eye/span", "eye/eye", "eye/eye2", "lane/free", "lane/fine", "lane/threshold",
-              "lane/phase", "lane/slice", "lock/free", "lock/trial", "model/ring", "model/reference",
+              "lane/phase", "lane/slice", "lock/load", "lock/free", "lock/trial", "model/ring", "model/reference",
               "model/kick", "model/front", "model/ctle_ac", "model/thresholds"]
 
 
@@ -443,7 +446,9 @@ def test_blocks_and_supply_reach_the_check(decks):
     _, _, blocks, _ = flatten(read_deck(decks["lane/slice"]))
     assert {cell for _, cell, _ in blocks} == {"rx_slice", "rx_bank"}
     _, _, blocks, _ = flatten(read_deck(decks["lock/trial"]))
-    assert {"ring_osc", "v2i", "pulse_gen", "bias", "clk_buf"} <= {cell for _, cell, _ in blocks}
+    assert {"ring_osc", "v2i", "pulse_gen", "phase_det", "bias"} <= {cell for _, cell, _ in blocks}
+    _, _, blocks, _ = flatten(read_deck(decks["lock/load"]))
+    assert {"ring_osc", "clk_buf", "clk_div", "bias"} <= {cell for _, cell, _ in blocks}
 
 
 # THE CHECK ITSELF

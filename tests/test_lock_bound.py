@@ -13,14 +13,14 @@ def bound(monkeypatch, phases, held_at):
     """bounded_side on made-up trials: (figure, offsets tried)."""
     tried = []
 
-    def trial(env, cells, codes, f0, offset, log, periods=lock.HOLD_PERIODS):
+    def trial(env, cells, load, codes, f0, offset, log, periods=lock.HOLD_PERIODS):
         tried.append(offset)
         return {"held": offset in held_at}
 
     monkeypatch.setattr(lock, "lock_trial", trial)
     trials = {0.0: {"phase": phases[0]}, lock.OFFSET_PCT: {"phase": phases[1]},
               -lock.OFFSET_PCT: {"phase": phases[2]}}
-    return lock.bounded_side({}, "", {}, 625e6, trials, lambda text: None), tried
+    return lock.bounded_side({}, "", {}, {}, 625e6, trials, lambda text: None), tried
 
 
 def test_side_that_moved_further_is_tried_first(monkeypatch):

@@ -43,3 +43,88 @@ The lock bench's signoff entry has `minutes = 20`. From the CPU figures above, t
 would take about 14 minutes of wall time on an idle machine (four search steps in a row, then the
 three trials side by side). The run above had reached its fallback trials after 33 minutes, so the
 entry times out on a loaded machine.
+
+## clk_buf and clk_div replaced by their measured input load
+
+The lock deck now carries neither clk_buf nor clk_div, which no lock row judges. Each ring phase
+carries clk_buf's input instead, measured at the start of every run at its corner. The measurement
+run is the lane's free-running deck with clk_buf and clk_div on the phases (31 ns, injection off,
+data 3% slow) at the corner's centre code. The only element of clk_buf on a phase is its coupling
+MIM capacitor, so the current of that capacitor is the phase's current into clk_buf. Its fundamental
+at the ring frequency, read against the voltage across the capacitor and against its inner node
+(measure/load.py), gives the coupling capacitance and the shunt that clk_buf puts behind it (the
+bias resistor and the converters' gates). The lock deck rebuilds that network on each phase, so the
+load draws no DC current, as clk_buf's AC-coupled input draws none.
+
+Two simpler loads were tried first at tt (schematic, `signoff sim signoff/crux_ring.toml lock --corner
+tt`, code 179 unless stated):
+
+| load on each phase | ring at code 179 (MHz) | what went wrong |
+|---|---|---|
+| clk_buf and clk_div (the lane's deck) | 626.54 | |
+| charge against the swing, 6.2 to 6.7 fF to ground | 574.26 | swing 0.445 V against 0.403 V; clk_buf's conductance was missing |
+| series RC with the fundamental admittance, 14.5 to 18.6 kohm and 7.1 to 7.6 fF | 628.49 | lock range 1.604% above and 1.466% below at code 177 |
+| coupling capacitor onto a shunt R and C (landed) | 625.02 | |
+
+Seen from the phase, clk_buf's input is 10.6 to 11.6 uS and 5.6 to 6.4 fF at tt. The conductance
+damps the ring as much as the capacitance loads it, so a capacitor alone left the ring 8% slow. The
+series RC matched the fundamental but not the edges, where it turns resistive while clk_buf stays
+capacitive: under the same pulse trains (benches/injection.py, code 177) it gave an injection
+strength of 0.0312 UI a pulse against 0.0288 UI with clk_buf in the deck, and its lock range's
+smaller side read 1.466% where the CI runs with clk_buf read 1.24%. The landed network keeps the
+coupling capacitor (34.3 to 34.7 fF at tt) in front of 59.7 to 64.9 kohm and 6.3 to 7.4 fF.
+
+## Ring code
+
+The ring code is found in one round: as many free-running runs as the bench has workers (three),
+30 codes apart about the corner's centre code (179, 229, 302 and 138 at tt, ss_hot, ss_cold and
+ff_cold), each 31 ns long and read from 22 ns as the measurement run is. A parabola through the three
+gives the code. The measurement run has already read the lane's deck at the centre code, so the
+loaded deck's parabola is scaled by the ratio of the two decks there and stands for the lane's. The
+code is where the scaled parabola meets 625 MHz, and f0 is the loaded deck's own frequency at that
+code. A target outside the round would cost a second round, which the log reports.
+
+At tt the lane's deck ran 0.244% faster than the loaded deck at code 179 (626.54 against 625.02 MHz,
+2 codes at 0.13% a code), so the bench took code 177, where the loaded deck alone would take 179.
+The lane's search found 179 at tt in the CI runs of b3f6cb6 and 86e8291. The lock deck's code is
+therefore 2 codes from the lane's, and the loaded deck alone would have landed on it. Both readings
+rest on 9 ns windows, and the data edges move such a reading by up to 0.2% (model-bench.md), so the
+2 codes are within the reading's noise. f0 carries the same noise, and each side of the range moves
+with it one for one.
+
+## Trial length
+
+The offset trials now hold for two pattern periods after the 150 UI of settling instead of three.
+On the tt run with the series-RC load, whose three-period waves were kept, the phases over the
+first two periods against all three gave 1.465% against 1.466% for the smaller side and 1.608%
+against 1.604% for the larger, with the mean phases of the periods within 0.0012 to 0.0020 UI of
+each other and no slip. Settling for 125 or 100 UI instead moved the smaller side by 0.011 and
+0.025%, so the settling stays at 150 UI. The zero-offset trial keeps one period.
+
+## Run at tt
+
+`signoff sim signoff/crux_ring.toml lock --corner tt`, schematic, on a machine shared with other
+benches (load average 12 to 15 on 8 cores, so each ngspice run got about half a core):
+
+| figure | value |
+|---|---|
+| ring code | 177 (the loaded deck alone: 179; the lane in CI: 179) |
+| f0 | 623.42 MHz |
+| held | 1 |
+| range above / below f0 | 1.403% / 1.197% |
+| range_pct (smaller side) | 1.197% |
+| pd_balance | 0.175 |
+| cpu_min | 16.3 |
+
+| run | simulated | ngspice CPU (s) |
+|---|---|---|
+| clk_buf input load (lane's deck at code 179) | 31 ns | 98 |
+| three free-running runs of the round | 31 ns each | 30 to 34, 98 in all |
+| zero-offset trial | 281 UI | 218 |
+| +1.05% and -1.05% trials | 408 UI each | 282 and 283 |
+
+The bench took 979 CPU s (16.3 minutes) and 11.6 minutes of wall time, against 55 to 58 CPU minutes
+a corner in CI before. The CI runs with clk_buf in the deck read 1.244% above and 1.383% below at
+tt (b3f6cb6). The whole window (2.60% here, 2.63% there) agrees within 1%, while its centre against
+f0 moved by 0.17%, which is within the f0 reading's noise above. The 15-minute plan is missed by
+1.3 CPU minutes on this loaded machine. The other corners have not been run with the new deck.
