@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import clock_path  # noqa: E402
+import injection  # noqa: E402
 from sim import ROOT, BenchError, corner, logger, run  # noqa: E402
 from defaults import DEFAULTS  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -162,23 +163,30 @@ def trial_result(env, wave, launch, baud, periods, log):
     return {"held": result, "phase": phase if result else None, "early": early}
 
 
-def lock_range(env, cells, load, codes, f0, log, pool):
-    """(held, above, below, pd_balance) from the zero-offset and the +-OFFSET_PCT trials."""
+def lock_range(env, cells, load, codes, f0, log, pool, queued=None):
+    """{held, above, below, balance, fitted, queued} from the zero-offset and the +-OFFSET_PCT trials.
+
+    fitted is true where both sides come from the Adler fit of the three phases, not from a bound.
+    queued, a call without arguments, takes the pool's next free worker once the trials have started,
+    and its future is returned.
+    """
     offsets = (0.0, OFFSET_PCT, -OFFSET_PCT)
     periods = {0.0: ZERO_PERIODS, OFFSET_PCT: HOLD_PERIODS, -OFFSET_PCT: HOLD_PERIODS}
-    trials = dict(zip(offsets, pool.map(
-        lambda offset: lock_trial(env, cells, load, codes, f0, offset, log, periods[offset]), offsets)))
-    balance = trials[0.0]["early"]
+    runs = pool.map(lambda offset: lock_trial(env, cells, load, codes, f0, offset, log, periods[offset]), offsets)
+    result = {"queued": pool.submit(queued) if queued else None, "fitted": False}
+    trials = dict(zip(offsets, runs))
+    result["balance"] = trials[0.0]["early"]
     if all(trials[offset]["held"] for offset in offsets):
         # Near a lock edge the three phases can fit no Adler curve; both sides still held at
         # OFFSET_PCT, which is then the measured bound that the bench prints.
         try:
             above, below = side_ranges_pct(trials[0.0]["phase"], trials[OFFSET_PCT]["phase"],
                                            trials[-OFFSET_PCT]["phase"], OFFSET_PCT)
+            result["fitted"] = True
         except MeasureError as error:
             log(f"no Adler fit ({error})")
             above = below = bounded_side(env, cells, load, codes, f0, trials, log)
-        return True, above, below, balance
+        return {**result, "held": True, "above": above, "below": below}
 
     # A lost side prints the largest offset, of OFFSET_PCT and FALLBACK_PCT, at which it held (0 if
     # neither did); a side that held prints OFFSET_PCT. Both are measured bounds, never a fit.
@@ -188,7 +196,15 @@ def lock_range(env, cells, load, codes, f0, log, pool):
     fallback = dict(zip(lost, pool.map(
         lambda sign: lock_trial(env, cells, load, codes, f0, sign * FALLBACK_PCT, log)["held"], lost)))
     sides = [OFFSET_PCT if sign not in lost else (FALLBACK_PCT if fallback[sign] else 0.0) for sign in (1, -1)]
-    return False, sides[0], sides[1], balance
+    return {**result, "held": False, "above": sides[0], "below": sides[1]}
+
+
+def model_error_pct(model_sides, measured_sides):
+    """Model's smaller side against the measured smaller side, in % of the measured (signed)."""
+    measured = min(measured_sides)
+    if not measured > 0:
+        raise BenchError(f"measured smaller side {measured} %: no model agreement to take")
+    return (min(model_sides) - measured) / measured * 100
 
 
 def bounded_side(env, cells, load, codes, f0, trials, log):
@@ -289,7 +305,11 @@ def main():
             codes["ring"] = args.ring
             f0 = clock_path.free_running(env, cells, codes, log, stop=clock_path.LOAD_STOP, ring_load=load)
             ratio = lane_frequency / f0
-        holding, above, below, balance = lock_range(env, cells, load, codes, f0, log, pool)
+        window = lock_range(env, cells, load, codes, f0, log, pool,
+                            queued=lambda: injection.calibration(
+                                env, *injection.run_trains(env, cells, codes, log, ring_load=load), 1 / f0, log))
+        holding, above, below, balance = window["held"], window["above"], window["below"], window["balance"]
+        calibration = window["queued"].result()
         if args.bisect:
             edges = bisect(env, cells, load, codes, f0, log, pool)
 
@@ -304,6 +324,14 @@ def main():
     print(f"range_above_pct = {above:.3f}")
     print(f"range_below_pct = {below:.3f}")
     print(f"pd_balance = {balance:.3f}")
+    print(f"model_range_pct = {min(calibration['above_pct'], calibration['below_pct']):.3f}")
+    if window["fitted"]:
+        error = model_error_pct((calibration["above_pct"], calibration["below_pct"]), (above, below))
+        log(f"model's smaller side {min(calibration['above_pct'], calibration['below_pct']):.3f} % against "
+            f"{min(above, below):.3f} % measured: {error:+.1f} %")
+        print(f"model_err_pct = {abs(error):.1f}")
+    else:
+        log("the measured sides are bounds, not a fit of the three phases, so model_err_pct is not printed")
     print(f"cpu_min = {cpu / 60:.1f}")
     if args.bisect:
         for sign, name in ((1, "above"), (-1, "below")):

@@ -69,3 +69,14 @@ def test_curve_through_three_codes_is_exact_for_a_parabola():
     assert lock.code_on_curve(curve, loaded(260), 149, 209) is None
     with pytest.raises(BenchError):
         lock.fitted_curve({179: 625e6})
+
+
+def test_model_error_takes_each_smaller_side_in_both_orders():
+    assert lock.model_error_pct((1.41, 1.62), (1.24, 1.38)) == pytest.approx((1.41 - 1.24) / 1.24 * 100)
+    assert lock.model_error_pct((1.62, 1.41), (1.38, 1.24)) == pytest.approx((1.41 - 1.24) / 1.24 * 100)
+    assert lock.model_error_pct((0.62, 1.41), (1.38, 1.24)) == pytest.approx(-50.0)
+
+
+def test_model_error_needs_a_measured_side():
+    with pytest.raises(BenchError):
+        lock.model_error_pct((1.2, 1.3), (0.0, 1.3))
