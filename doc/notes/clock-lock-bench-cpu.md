@@ -128,3 +128,9 @@ a corner in CI before. The CI runs with clk_buf in the deck read 1.244% above an
 tt (b3f6cb6). The whole window (2.60% here, 2.63% there) agrees within 1%, while its centre against
 f0 moved by 0.17%, which is within the f0 reading's noise above. The 15-minute plan is missed by
 1.3 CPU minutes on this loaded machine. The other corners have not been run with the new deck.
+
+The same bench with the pulse-train calibration queued behind the trials (commit d851c9e,
+model-injection-trains.md) gave the same code, f0 and range at tt and took 20.7 CPU minutes: 72 s for
+the load, 65 s for the round, 256, 357 and 364 s for the three trials and 125 s for the calibration.
+The same trial decks took 218, 282 and 283 s in the run before, so the machine's load moves a run's
+CPU by up to 30%, and the 15-minute plan can only be judged in CI.

@@ -1,0 +1,65 @@
+# Model: injection strength from PRBS7-spaced pulse trains
+
+The model's injection strength s and pull p came from eight single transitions 8.125 UI apart.
+Pulses that far apart let the ring and v2i recover fully, while in a lock the middle crossings of
+PRBS7 come one to four UI apart. The single kicks gave smaller sides of 1.41, 1.67, 1.77 and 1.17%
+at tt, ss_hot, ss_cold and ff_cold where the lock bench measured 1.24, 1.06, 1.30 and 1.23% (LM-5).
+
+## Calibration
+
+benches/injection.py holds one calibration, which the model bench (benches/model_blocks/runs.py)
+runs on the lane's deck at its reference code and the lock bench runs on its own deck at its code:
+
+- Eight trains, each the symbols 16 j to 16 j + 10 of the PRBS7 pattern, so that the pulses come at
+  the pattern's own spacing and crossing points (46 middle crossings in all).
+- Six symbols between trains move between the inner and outer level on one side of zero. They make
+  no middle crossing and keep the edge path and the solver busy while the ring's phase is read.
+- The data runs 2% slow, so the ring slips about a third of a UI against it from one train to the
+  next and the trains meet the ring at phases spread over the UI.
+- The ring's rising edges in each gap give an intercept on the free-running period that the bench
+  measured at the same code with data moving. The shift of a train is the move of the intercept
+  across it.
+- The model's per-pulse law, shift = p - s sin(2 pi (phase + delay)) with each pulse seeing the phase
+  its train has left, is fitted to the eight shifts by least squares. The sides follow as
+  100 rho (s + p) above and 100 rho (s - p) below, rho = 64/127.
+
+The lock bench queues the calibration behind its three trials and prints `model_range_pct` and
+`model_err_pct`, the model's smaller side against the measured smaller side in percent of the
+measured, for the row lock_model_agreement (at most 20%). Where the measured sides are bounds rather
+than a fit of the three phases, model_err_pct is not printed and the row is not measured.
+
+## Attempts at tt
+
+All at code 177. The first two ran on the lock deck with the series-RC load of the first attempt
+in clock-lock-bench-cpu.md, the third on the lane's deck with clk_buf, and the last on the landed
+lock deck. The first read the ring's period from the gaps themselves, the others took it from a
+free-running run.
+
+| trains | s (UI) | p (UI) | worst residual (UI) | model sides above / below (%) |
+|---|---|---|---|---|
+| full -3 to +3 swings at the PRBS7 spacing, still data between trains, each train an eighth of a UI later | 0.0280 | -0.0111 | 0.0089 | 0.85 / 1.97 |
+| PRBS7 levels, moving data between trains, each train an eighth of a UI later | 0.0312 | -0.0034 | 0.0285 | 1.40 / 1.75 |
+| the same on the lane's deck with clk_buf | 0.0288 | -0.0137 | 0.0155 | 0.76 / 2.14 |
+| PRBS7 levels, moving data between trains, data 2% slow (landed) | 0.0359 | +0.0094 | 0.0468 | 2.29 / 1.33 |
+
+In the first three, every train pulled the ring towards one phase and the next train met it there,
+so all eight shifts had one sign and s and p could not be told apart. The detuned data spreads the
+trains over the UI (shifts from -0.158 to +0.154 UI), but the law then fits the shifts with a worst
+residual of 0.047 UI.
+
+The landed calibration at tt (`signoff sim signoff/crux_ring.toml lock --corner tt`, schematic,
+commit d851c9e) gave a model smaller side of 1.334% against 1.197% measured, so model_err_pct is 11.5%
+and the row is met. The whole window does not agree: the model's is 3.62% wide where the trials
+measured 2.60%, and its centre sits 0.48% above f0 where the trials put it 0.10% above. The smaller
+side agrees because the larger half width and the higher centre cancel on the lower side. The calibration run cost 125 CPU s
+of the bench's 20.7 CPU minutes.
+
+## Open
+
+- The fit residual (0.047 UI against shifts of up to 0.16 UI) shows that one s and one p do not
+  describe every train. Trains hold two to eight pulses at one to four UI spacing, and pulses one UI
+  apart may inject less than pulses further apart, which a per-pulse law with one strength cannot
+  follow.
+- The model bench now runs the same calibration at its reference code, but it has not been run since,
+  and the committed corner files (model/params) still hold the single-kick sides until `make params`
+  is run again.
