@@ -134,3 +134,25 @@ model-injection-trains.md) gave the same code, f0 and range at tt and took 20.7 
 the load, 65 s for the round, 256, 357 and 364 s for the three trials and 125 s for the calibration.
 The same trial decks took 218, 282 and 283 s in the run before, so the machine's load moves a run's
 CPU by up to 30%, and the 15-minute plan can only be judged in CI.
+
+## Run at ss_hot
+
+`signoff sim signoff/crux_ring.toml lock --corner ss_hot` at commit d851c9e, on the same loaded
+machine:
+
+| figure | value |
+|---|---|
+| ring code | 224 (the loaded deck alone: 221) |
+| lane's deck against the loaded deck at code 229 | 628.12 against 630.44 MHz (-0.368%, about 3.5 codes) |
+| f0 | 627.13 MHz |
+| held | 1 |
+| range above / below f0 | 1.052% / 1.552% |
+| range_pct (smaller side) | 1.052% |
+| pd_balance | 0.302 |
+| cpu_min | 19.2 (load 61 s, round 94 s, trials 245, 317 and 330 s, calibration 105 s) |
+
+The CI run of b3f6cb6, with clk_buf in the deck, read 1.064% above and 1.577% below at ss_hot, so
+both sides agree within 2%. We have no CI log of the lane's own code at ss_hot at hand, so the lane's
+code there rests on the bench's own reading of the lane's deck (224), 3 codes from the loaded deck's.
+The +1.05% trial still drifted by 0.012 UI between its two periods (the window's edge is 0.002% away),
+within the 0.03 UI that the held decision allows.

@@ -63,3 +63,12 @@ of the bench's 20.7 CPU minutes.
 - The model bench now runs the same calibration at its reference code, but it has not been run since,
   and the committed corner files (model/params) still hold the single-kick sides until `make params`
   is run again.
+
+## ss_hot
+
+At ss_hot (code 224, same commit) the trains gave s 0.0274 UI and p -0.0127 UI with a worst residual
+of 0.033 UI, so the model's sides are 0.744% above and 2.019% below against 1.052% and 1.552%
+measured. model_err_pct is 29.3% and the row lock_model_agreement misses there. The half width
+agrees within 6% (1.38 against 1.30%), and the miss comes from the centre, -0.64% in the model
+against -0.25% measured. At tt the half width was 39% high instead. Neither s nor p is yet held
+to the 20% that the row asks, and ss_cold and ff_cold have not been run.
