@@ -358,9 +358,7 @@ def model_decks(patch, folder):
     return {
         "model/ring": written(patch, model_runs, lambda: model_runs.free_frequency(env, cells, 160, 16e-9, nothing)),
         "model/reference": written(patch, model_runs, lambda: model_runs.reference_run(env, cells, 180, nothing)),
-        "model/train": injection.train_deck(env, cells, {"ring": 180, "inj": DEFAULTS["inj"], "pw": DEFAULTS["pw"],
-                                                          "pdtrim": DEFAULTS["pdtrim"], "sel": 0, "fine": 0},
-                                            "train_180")[0],
+        "model/kick": model_runs.kick_deck(env, cells, 180, "kick_180")[0],
         "model/front": model_runs.front_deck(env, cells, "front")[0],
         "model/ctle_ac": model_runs.ac_deck(env, cells, "ctle_ac")[0],
         "model/thresholds": model_runs.threshold_deck(env, cells, "thresholds")[0],
@@ -406,7 +404,7 @@ DECK_BENCHES = {"lane": lane_decks, "lock": lock_decks, "eye": eye_decks, "model
                 "logic": None}
 DECK_NAMES = ["rl", "eye/span", "eye/eye", "eye/eye2", "lane/free", "lane/fine", "lane/threshold",
               "lane/phase", "lane/slice", "lock/load", "lock/free", "lock/trial", "lock/train", "model/ring",
-              "model/reference", "model/train", "model/front", "model/ctle_ac", "model/thresholds"]
+              "model/reference", "model/kick", "model/front", "model/ctle_ac", "model/thresholds"]
 
 
 @pytest.fixture(scope="module")

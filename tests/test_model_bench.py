@@ -10,6 +10,20 @@ from sim import BenchError
 CASES = Path(__file__).resolve().parent / "cases"
 
 
+def test_injection_fit_reads_back_strength_pull_and_delay():
+    phases = (np.arange(8) / 8 + 0.03) % 1.0
+    shifts = -0.004 - 0.026 * np.sin(2 * np.pi * (phases + 0.58))
+    strength, pull, delay = runs.fit_injection(shifts, phases)
+    assert strength == pytest.approx(0.026, abs=1e-9)
+    assert pull == pytest.approx(-0.004, abs=1e-9)
+    assert delay == pytest.approx(0.58, abs=1e-9)
+
+
+def test_injection_fit_needs_pulses():
+    with pytest.raises(BenchError, match="too few"):
+        runs.fit_injection(np.zeros(3), np.zeros(3))
+
+
 def test_ring_phase_counts_two_a_period():
     edges = np.arange(10) * 1.6e-9
     assert runs.ring_phase(edges, np.array([0.4e-9, 3.2e-9])) == pytest.approx([0.5, 4.0])

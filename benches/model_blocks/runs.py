@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy as np
 
 import clock_path
-import injection
 from clock_path import SOLVER, bus, instance
 from defaults import DEFAULTS
 from fixtures import driver
@@ -38,6 +37,14 @@ SWITCH_SETTLE = 2e-9
 DECISION_READ = 20e-12
 BANK_CLOCK_LOAD = 60e-15      # each bank on clk_e and clk_o, as the lane's fine table loads them
 BIT_EDGE = 50e-12
+
+# SINGLE PULSES
+KICKS = 8
+KICK_SPACING_UI = 8.125       # each pulse lands an eighth of a UI later on the ring
+KICK_FIRST_EDGE = 7e-9
+KICK_SETTLE_UI = 2.0          # ring edges skipped after a pulse
+KICK_LEVEL = 3                # isolated -3 to +3 transitions
+RING_SETTLE_KICK = 11e-9      # first transition; the ring holds its frequency from about 6 ns
 
 # FRONT END
 SAMPLES_PER_UI = 64          # the model's step, and the pad wave's
@@ -110,6 +117,45 @@ def ring_deck(env, cells, name, ring_steps, fine_steps, trim_steps, stop, saves,
         sources += [f"cl_{clock} {clock} 0 {BANK_CLOCK_LOAD:.3e}" for clock in ("clk_e", "clk_o")]
     text = text.replace("\n.control\n", "\n" + "\n".join(sources) + "\n\n.control\n", 1)
     return text, launch, baud, path
+
+
+def kick_driver(path, edges):
+    """pam4_driver subckt that sits at -KICK_LEVEL and swaps sign at each time of `edges`."""
+    shape = (1.0 - np.cos(np.pi * np.arange(driver.EDGE_POINTS + 1) / driver.EDGE_POINTS)) / 2.0
+    offsets = (np.arange(driver.EDGE_POINTS + 1) / driver.EDGE_POINTS - 0.5) * driver.EDGE_FULL
+    level = -KICK_LEVEL * driver.OPEN_OUTER / 3
+    times, volts = [0.0], [level]
+    for edge in edges:
+        times.extend(edge + offsets)
+        volts.extend(level - 2 * level * shape)
+        level = -level
+    times, volts = np.array(times), np.array(volts)
+    lines = [".subckt pam4_driver out_p out_n ref"]
+    for name, node, sign in (("vp", "src_p", 1), ("vn", "src_n", -1)):
+        pairs = [f"{t:.10g} {driver.COMMON_MODE + sign * v / 2:.6g}" for t, v in zip(times, volts)]
+        lines.append(f"{name} {node} ref pwl(")
+        lines += ["+ " + "  ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
+        lines.append("+ )")
+    lines += [f"rp src_p out_p {driver.SOURCE_RESISTANCE:g}", f"rn src_n out_n {driver.SOURCE_RESISTANCE:g}",
+              f"cp out_p ref {driver.PAD_CAPACITANCE:g}", f"cn out_n ref {driver.PAD_CAPACITANCE:g}",
+              ".ends pam4_driver"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def kick_deck(env, cells, ring_code, name):
+    """Clock path at the lane's injection codes, the data holding still between single transitions."""
+    ui = 1 / env["baud"]
+    first = RING_SETTLE_KICK
+    edges = first + np.arange(KICKS) * KICK_SPACING_UI * ui
+    stop = edges[-1] + KICK_SPACING_UI * ui
+    codes = {"ring": ring_code, "inj": DEFAULTS["inj"], "pw": DEFAULTS["pw"], "pdtrim": DEFAULTS["pdtrim"],
+             "sel": 0, "fine": 0}
+    path = env["dir"] / f"{name}.txt"
+    count = int(np.ceil((stop - clock_path.LAUNCH) * env["baud"]))
+    text, _ = clock_path.deck(env, cells, codes, env["baud"], count, ["ph0p", "ph0n", "cp", "cn", "pulse_p"],
+                              path)
+    kick_driver(path.with_name(f"{path.stem}_driver.sp"), edges)
+    return text, edges, path
 
 
 def front_deck(env, cells, name):
@@ -374,6 +420,36 @@ def data_probe(cells):
         ""])
 
 
+def kick_response(env, edges, crossings, log):
+    """(phase shift, ring phase at the CTLE crossing) of each single pulse, in UI."""
+    ui = 1 / env["baud"]
+    bounds = [KICK_FIRST_EDGE] + list(crossings) + [edges[-1] + 1e-12]
+    period = np.median(np.diff(edges[edges > KICK_FIRST_EDGE]))
+    intercepts = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        skip = start if start == KICK_FIRST_EDGE else start + KICK_SETTLE_UI * ui
+        inside = np.flatnonzero((edges >= skip) & (edges < stop))
+        if len(inside) < 2:
+            raise BenchError(f"{len(inside)} ring edges between pulses at {start * 1e9:.2f} ns")
+        intercepts.append(np.mean(edges[inside] - inside * period))
+    intercepts = np.array(intercepts)
+    shifts = 2 * (intercepts[:-1] - intercepts[1:]) / period
+    phases = np.array([(2 * (c - intercepts[k]) / period) % 1.0 for k, c in enumerate(crossings)])
+    log("single pulses: " + ", ".join(f"{p:.3f} UI: {s:+.4f} UI" for p, s in zip(phases, shifts)))
+    return shifts, phases, period
+
+
+def fit_injection(shifts, phases):
+    """(strength s, pull p, delay in UI) of shift = p - s sin(2 pi (phase + delay))."""
+    if len(shifts) < 4:
+        raise BenchError(f"{len(shifts)} single pulses are too few for the injection fit")
+    design = np.column_stack([np.ones_like(phases), np.sin(2 * np.pi * phases), np.cos(2 * np.pi * phases)])
+    (pull, a, b), *_ = np.linalg.lstsq(design, shifts, rcond=None)
+    strength = float(np.hypot(a, b))
+    delay = (np.arctan2(-b, -a) / (2 * np.pi)) % 1.0
+    return strength, float(pull), float(delay)
+
+
 def fit_ctle(path):
     """(gain dB, zero, pole1, pole2 in Hz) of the model's H(s) fitted to the .ac response."""
     from scipy.optimize import least_squares
@@ -551,15 +627,14 @@ def measure_corner(env, cells, log, pool):
         + f"; reference code {reference}")
 
     # SECOND ROUND
-    lane_codes = {"ring": reference, "inj": DEFAULTS["inj"], "pw": DEFAULTS["pw"], "pdtrim": DEFAULTS["pdtrim"],
-                  "sel": 0, "fine": 0}
-    train_job = pool.submit(injection.run_trains, env, cells, lane_codes, log)
+    kick_text, kick_edges, kick_path = kick_deck(env, cells, reference, f"kick_{reference}")
+    kick_job = pool.submit(run, kick_text, kick_path.stem, env, log)
     ref_job = pool.submit(reference_run, env, cells, reference, log)
     ac_job.result()
     front_job.result()
     th_job.result()
+    kick_job.result()
     ref = ref_job.result()
-    calibration = injection.calibration(env, *train_job.result(), 1 / ref["f_ref"], log)
 
     parameters = {}
     f_ref = ref["f_ref"]
@@ -575,9 +650,24 @@ def measure_corner(env, cells, log, pool):
                       ring_stop_code=min(SEARCH_CODES), ring_offset_pct=offset)
     log(f"ring: {slope:.4f} % a code, the lane's code about {lane_code}, offset there {offset:+.3f} %")
 
-    # injection from the pulse trains
-    parameters.update(lock_range_above_pct=calibration["above_pct"], lock_range_below_pct=calibration["below_pct"],
-                      pulse_delay_ps=calibration["delay"] * ui / (1 + x_ref / 100) * 1e12)
+    # injection from single pulses
+    record = wave.read_wrdata(kick_path, ["ph0p", "ph0n", "cp", "cn"])
+    t, cp = record["cp"]
+    crossings = wave.crossings(t, cp - np.interp(t, *record["cn"]), 0.0, "both")
+    crossings = crossings[crossings > kick_edges[0]]
+    if len(crossings) != KICKS:
+        raise BenchError(f"the single-pulse run gives {len(crossings)} CTLE crossings for {KICKS} transitions")
+    shifts, phases, kick_period = kick_response(env, ring_rising(kick_path), crossings, log)
+    strength, pull, delay = fit_injection(shifts, phases)
+    residual = shifts - (pull - strength * np.sin(2 * np.pi * (phases + delay)))
+    rho = crux_model.PATTERN_DENSITY
+    parameters.update(lock_range_above_pct=100 * rho * (strength + pull),
+                      lock_range_below_pct=100 * rho * (strength - pull),
+                      pulse_delay_ps=delay * ui / (1 + x_ref / 100) * 1e12)
+    log(f"injection: s {strength:.4f} UI, p {pull:+.4f} UI, delay {delay:.3f} UI, fit residual "
+        f"{np.max(np.abs(residual)):.4f} UI")
+    if strength <= abs(pull):
+        raise BenchError(f"single pulses give s {strength:.4f} and p {pull:+.4f}: no lock on one side")
 
     # clock path and phase_det
     period = 1 / f_ref

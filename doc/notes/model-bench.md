@@ -28,7 +28,7 @@ sparse solver, 20 ps maximum step).
 | thresholds | four slicers with their th_dacs behind the CTLE at rest, codes -80, 0, 80 (range 0) and 40 (range 1), each input ramped through its threshold | slicer offsets, dac_* |
 | ring_0, ring_160, ring_320 | clock path, injection off, data 3% slow, 16 ns | place the reference code; code 0 gives ring_stop_code |
 | ring_ref_CODE | the same at the reference code, 40 ns, with 60 fF of bank load on clk_e and clk_o; fine 0 and pdtrim 0, then fine 7 and pdtrim 15 from 24 ns | ring_ref_*, clock_delay_ps, fine_step_ps, pd_* |
-| train_CODE_12 | clock path at inj 12, pw 3, eight trains of 10 PRBS7 symbols, the data 2% slow and moving on one side of zero between trains (benches/injection.py) | lock ranges, pulse_delay_ps |
+| kick_CODE | clock path at inj 12, pw 3, the data holding still between eight single transitions 8.125 UI apart | lock ranges, pulse_delay_ps |
 
 Notes on the method:
 
@@ -36,12 +36,9 @@ Notes on the method:
   code gets a run of its own. The data edges move a frequency reading by up to 0.2% from one
   window to the next, so the reference code is read over the lane's own window (22 to 40 ns).
   The slope is the derivative of a parabola through the four codes read.
-- Each pulse train gives the ring's phase shift across it, read on the reference run's free-running
-  period, against the ring's phase at each of its CTLE crossings. The per-pulse law of the model,
-  shift = p - s sin(2 pi (phase + delay)) with each pulse seeing the phase its train has left, is
-  fitted to the eight shifts and gives s, p and pulse_delay_ps. The ranges follow from the README's
-  s and p: R_above = 100 rho (s + p), R_below = 100 rho (s - p). The lock bench runs the same
-  calibration on its own deck (model-injection-trains.md).
+- The single pulses give the ring's phase shift against its phase at the CTLE crossing. The fit
+  shift = p - s sin(2 pi (phase + delay)) gives s, p and pulse_delay_ps, and the ranges follow from
+  the README's s and p: R_above = 100 rho (s + p), R_below = 100 rho (s - p).
 - phase_det's instant is taken from its sampling clock (the median over each window's pulses),
   moved 0.25 UI earlier, because its samplers read stage 3, which crosses 0.75 UI after stage 0.
   As a check, the model's rule is compared with the decisions read in the same run (just after the

@@ -7,8 +7,9 @@ at tt, ss_hot, ss_cold and ff_cold where the lock bench measured 1.24, 1.06, 1.3
 
 ## Calibration
 
-benches/injection.py holds one calibration, which the model bench (benches/model_blocks/runs.py)
-runs on the lane's deck at its reference code and the lock bench runs on its own deck at its code:
+benches/injection.py holds the calibration. The lock bench runs it on its own deck at its code. It
+was also put into the model bench (benches/model_blocks/runs.py) in place of the single kicks, run
+once at tt, and taken out again (below), so the model bench still calibrates from single kicks.
 
 - Eight trains, each the symbols 16 j to 16 j + 10 of the PRBS7 pattern, so that the pulses come at
   the pattern's own spacing and crossing points (46 middle crossings in all).
@@ -60,9 +61,15 @@ of the bench's 20.7 CPU minutes.
   describe every train. Trains hold two to eight pulses at one to four UI spacing, and pulses one UI
   apart may inject less than pulses further apart, which a per-pulse law with one strength cannot
   follow.
-- The model bench now runs the same calibration at its reference code, but it has not been run since,
-  and the committed corner files (model/params) still hold the single-kick sides until `make params`
-  is run again.
+- The model bench keeps its single kicks. With the trains in its place (commit d851c9e, `signoff sim
+  signoff/crux_ring.toml model --corner tt`) it ran through and met model_margin (0.4237 UI), but on
+  the lane's deck at code 179 the trains read s 0.0407 UI and p +0.0066 UI (worst residual
+  0.036 UI), sides of 2.38% above and 1.72% below, further from the lock bench than the single kicks'
+  1.41 and 1.62%. The train run also cost 333 CPU s, which took the model bench from 6.2 to
+  11.1 CPU minutes. The model bench was therefore restored to single kicks at the next commit, and
+  the switch waits for a calibration that meets lock_model_agreement at every corner.
+- The smaller side moves one for one with f0, whose reading moves by up to 0.2% from one window to
+  the next, so the agreement row carries up to about 15% of noise from f0 alone at a 1.2% side.
 
 ## ss_hot
 
