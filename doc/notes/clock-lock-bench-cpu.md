@@ -156,3 +156,23 @@ both sides agree within 2%. We have no CI log of the lane's own code at ss_hot a
 code there rests on the bench's own reading of the lane's deck (224), 3 codes from the loaded deck's.
 The +1.05% trial still drifted by 0.012 UI between its two periods (the window's edge is 0.002% away),
 within the 0.03 UI that the held decision allows.
+
+## Run at ss_cold
+
+`signoff sim signoff/crux_ring.toml lock --corner ss_cold` at commit acb7ef2 (the lock bench as at
+d851c9e), load average 3 to 12:
+
+| figure | value |
+|---|---|
+| ring code | 299 (the loaded deck alone: 293) |
+| lane's deck against the loaded deck at code 302 | -0.729%, about 6 codes |
+| f0 | 629.63 MHz |
+| held | 1 |
+| range above / below f0 | 1.237% / 1.600% |
+| range_pct (smaller side) | 1.237% |
+| pd_balance | 0.190 |
+| cpu_min | 19.6 (load 74 s, round 94 s, trials 238, 319 and 328 s, calibration 125 s) |
+
+The CI run of b3f6cb6 read 1.300% above and 1.550% below at ss_cold with clk_buf in the deck, so the
+sides agree within 5%. Here the loaded deck alone would sit 6 codes from the lane's deck, and the
+scaling by the measured ratio is what keeps the code at the lane's. ff_cold has not been run.

@@ -79,3 +79,10 @@ measured. model_err_pct is 29.3% and the row lock_model_agreement misses there. 
 agrees within 6% (1.38 against 1.30%), and the miss comes from the centre, -0.64% in the model
 against -0.25% measured. At tt the half width was 39% high instead. Neither s nor p is yet held
 to the 20% that the row asks, and ss_cold and ff_cold have not been run.
+
+## ss_cold
+
+At ss_cold (code 299, commit acb7ef2) the trains gave s 0.0407 UI and p -0.0038 UI with a worst
+residual of 0.070 UI: the model's sides are 1.859% above and 2.246% below against 1.237% and 1.600%
+measured, so model_err_pct is 50.2%. The trains read the strength 40% high here, as the single kicks
+did (LM-5), so this calibration does not yet do what it was built for.
