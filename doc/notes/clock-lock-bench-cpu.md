@@ -175,4 +175,38 @@ d851c9e), load average 3 to 12:
 
 The CI run of b3f6cb6 read 1.300% above and 1.550% below at ss_cold with clk_buf in the deck, so the
 sides agree within 5%. Here the loaded deck alone would sit 6 codes from the lane's deck, and the
-scaling by the measured ratio is what keeps the code at the lane's. ff_cold has not been run.
+scaling by the measured ratio is what keeps the code at the lane's.
+
+## Run at ff_cold
+
+`signoff sim signoff/crux_ring.toml lock --corner ff_cold` at commit 62d9c71, load average about 6:
+
+| figure | value |
+|---|---|
+| ring code | 142 (the loaded deck alone: 139) |
+| lane's deck against the loaded deck at code 138 | -0.418%, about 3 codes |
+| f0 | 627.78 MHz |
+| held | 1 |
+| range above / below f0 | 1.325% / 1.187% |
+| range_pct (smaller side) | 1.187% |
+| pd_balance | 0.190 |
+| cpu_min | 23.2 (load 68 s, round 82 s, trials 287, 403 and 410 s, calibration 143 s) |
+
+The CI run of b3f6cb6 read 1.232% above and 1.315% below at ff_cold with clk_buf in the deck. The
+whole window agrees within 2% (2.51 against 2.55%), and its centre moved by 0.11% against f0.
+
+## Summary over the corners
+
+| corner | code (loaded alone) | smaller side (%) | CI with clk_buf (%) | cpu_min without / with the calibration |
+|---|---|---|---|---|
+| tt | 177 (179) | 1.197 | 1.244 | 16.3 / 20.7 |
+| ss_hot | 224 (221) | 1.052 | 1.064 | - / 19.2 |
+| ss_cold | 299 (293) | 1.237 | 1.300 | - / 19.6 |
+| ff_cold | 142 (139) | 1.187 | 1.232 | - / 23.2 |
+
+Every run shared the machine with other benches, so the CPU reads high against CI's one bench a
+core, but none shows the 15 minutes of the plan. Without the calibration (about 2 CPU minutes) the
+benches would take about 17 to 21 minutes. What remains is the trials themselves (zero-offset
+trial 218 to 287 s, offset trials 282 to 410 s each). Shorter settling moved the smaller side by
+0.011% or more at tt, and the front end in the trial deck (channel, rx_term and CTLE) is the next
+candidate, replaced by a replay of its output as FL-2 allows.

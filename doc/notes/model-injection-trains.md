@@ -86,3 +86,11 @@ At ss_cold (code 299, commit acb7ef2) the trains gave s 0.0407 UI and p -0.0038 
 residual of 0.070 UI: the model's sides are 1.859% above and 2.246% below against 1.237% and 1.600%
 measured, so model_err_pct is 50.2%. The trains read the strength 40% high here, as the single kicks
 did (LM-5), so this calibration does not yet do what it was built for.
+
+## ff_cold
+
+At ff_cold (code 142, commit 62d9c71) the trains gave s 0.0368 UI and p +0.0121 UI (worst residual
+0.035 UI): 2.468% above and 1.246% below against 1.325% and 1.187% measured, so model_err_pct is
+4.9% while the model's window is 48% wider than the measured one. Over the four corners the row is
+met at tt (11.5%) and ff_cold (4.9%) and missed at ss_hot (29.3%) and ss_cold (50.2%), and at every
+corner but ss_hot the trains read the half width 37 to 48% high.
