@@ -93,4 +93,4 @@ At ff_cold (code 142, commit 62d9c71) the trains gave s 0.0368 UI and p +0.0121 
 0.035 UI): 2.468% above and 1.246% below against 1.325% and 1.187% measured, so model_err_pct is
 4.9% while the model's window is 48% wider than the measured one. Over the four corners the row is
 met at tt (11.5%) and ff_cold (4.9%) and missed at ss_hot (29.3%) and ss_cold (50.2%), and at every
-corner but ss_hot the trains read the half width 37 to 48% high.
+corner but ss_hot the trains read the half width 39 to 48% high.
