@@ -19,10 +19,15 @@ $(VENV)/ready: requirements.txt
 venv: $(VENV)/ready
 
 # MAIN JOB: THE WHOLE TRANSISTOR LANE AT ONE CORNER
+# --at sets the stretch row's rate to the corner's own, so its 1.6 GBd lane is not started beside
+# this one; the run folder then carries the rate in its name.
+BAUD ?= 1.25e9
+LANE_RUN = build/signoff/crux_ring.sim.lane/spec/lane
 lane: venv
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	signoff sim $(CONFIG) lane --corner $(CORNER) --at baud=$(BAUD)
 	mkdir -p doc/plots
-	cp build/signoff/crux_ring.sim.lane/spec/lane/$(CORNER)/lane_eye.png doc/plots/lane_eye_$(CORNER).png
+	cp $(LANE_RUN)/$(CORNER)_baud_*/lane_eye.png doc/plots/lane_eye_$(CORNER).png
+	cp $(LANE_RUN)/$(CORNER)_baud_*/training_trace.png doc/plots/training_trace_$(CORNER).png
 
 test: venv
 	$(BIN)/python -m pytest -q

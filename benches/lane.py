@@ -1,19 +1,28 @@
 """Lane bench: the whole transistor receiver at one corner, PRBS7 PAM4 through the channel."""
 
 import argparse
+import csv
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from sim import ROOT, BenchError, corner, logger, rails, run
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from sim import ROOT, BenchError, corner, logger, rails, run  # noqa: E402
 from measure import MeasureError
 from measure import clock, errors, eye, prbs, wave
 from fixtures import driver
 from defaults import DEFAULTS
 import clock_path
+import logic
+import plot_logic_trace
 from clock_path import SOLVER, instance
+from model_blocks import margin
+from model_blocks.runs import SAMPLES_PER_UI, crux_model, measure_corner, write_corner_file
 
 # The clock-path runs of the CI run of 2ad56db held the ring phase within 0.014 UI of its final
 # mean from symbol 90 at every corner (ff_cold is the slowest), so lock is declared at 128.
@@ -37,6 +46,7 @@ EDGE_FROM_UI = 0.76   # data changes from here to one UI later are retimed on cl
 # The whole slice takes the sparse solver: with KLU its operating point failed every stepping method
 # at tt and ss_cold and fell back on a transient op that ran for over 30 CPU minutes.
 SLICE_OPTIONS = "reltol=1e-3"
+FINAL_SOLVER = "sparse"
 
 
 # DECKS
@@ -54,6 +64,37 @@ wrdata {data} {' '.join(saves)}
 """
 
 
+def operating_point(path):
+    """Control block of an op-only run that writes every node voltage to path as .ic lines."""
+    return f""".control
+set num_threads=1
+op
+wrnodev {path}
+.endc
+.end
+"""
+
+
+def nodeset(written, path):
+    """The .ic lines that wrnodev wrote, as .nodeset lines in path.
+
+    A .nodeset only starts the operating point's Newton iteration, where an .ic would hold a node
+    inside a block through it.
+    """
+    lines = []
+    for line in Path(written).read_text().splitlines():
+        if line.startswith("*") or not line.strip():
+            continue
+        match = re.fullmatch(r"\.ic\s+v\(([^)\s]+)\)\s*=\s*([-+.\deE]+)", line.strip(), re.I)
+        if not match or not np.isfinite(float(match.group(2))):
+            raise BenchError(f"{written}: unreadable operating-point line {line!r}")
+        lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise BenchError(f"{written}: no node voltage written")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return len(lines)
+
+
 def supply(env, t_step=None):
     """vdd behind 0.1 ohm; with t_step, a 50 mV drop in 1 ns that stays."""
     vdd = env["vdd"]
@@ -63,12 +104,22 @@ def supply(env, t_step=None):
             "rvdd vdd_src vdd 0.1\n")
 
 
-def slice_deck(env, cells, codes, symbols, saves, name, t_step=None):
-    """A deck with driver, channel and rx_slice at the corner, codes tied to the rails."""
+def slice_deck(env, cells, codes, symbols, saves, name, t_step=None, start=None, op_to=None):
+    """A deck with driver, channel and rx_slice at the corner, codes tied to the rails.
+
+    With op_to the deck only solves its operating point, with the sparse solver, and writes it there.
+    With start, a .nodeset file made from what such a run wrote (nodeset), the deck takes KLU, and its
+    operating point starts at the saved solution.
+    """
     ui = 1 / env["baud"]
     tx = env["dir"] / f"{name}_driver.sp"
     t_launch = driver.write_driver(tx, symbols, baud=env["baud"], seed=SEED).start
     stop = t_launch + symbols * ui
+    solver = f".option klu\n.include {start}\n" if start else ""
+    if op_to:
+        control = operating_point(op_to)
+    else:
+        control = transient(stop, saves + ['i(vdd)'], env['dir'] / (name + '.dat'))
     deck = f"""crux-ring lane {name}
 .include {env['header']}
 {cells}
@@ -76,7 +127,7 @@ def slice_deck(env, cells, codes, symbols, saves, name, t_step=None):
 .include {tx}
 .include {ROOT / 'blocks/rx_slice.sp'}
 .option {SLICE_OPTIONS}
-
+{solver}
 * SUPPLY, REFERENCE AND DRIVER
 {supply(env, t_step)}iref vdd iref 50u
 xdrv tx_p tx_n 0 pam4_driver
@@ -89,13 +140,13 @@ xslice pad_p pad_n iref
 + cp cn cm_ref clk_e clk_o clk_fix clk2 clk_sym clk_word early
 + ib_th0 ib_th1 ib_th2 ib_th3 ib_th4 ib_th5 vdd 0 rx_slice
 xbank_e cp cn cm_ref clk_e clk_fix {rails(codes['edge_e'], 1)} clk2 clk_sym
-+ {rails(codes['eh'], 8)} {rails(codes['em'], 8)} {rails(codes['el'], 8)} {rails(codes['range_hi'], 1)} {rails(codes['range_lo'], 1)}
++ {rails(codes['eh'], 8)} {rails(codes['em'], 8)} {rails(codes['el'], 8)} {rails(codes['range_eh'], 1)} {rails(codes['range_el'], 1)}
 + ib_th0 ib_th1 ib_th2 de7 de6 de5 de4 de3 de2 de1 de0 vdd 0 rx_bank
 xbank_o cp cn cm_ref clk_o clk_fix {rails(codes['edge_o'], 1)} clk2 clk_sym
-+ {rails(codes['oh'], 8)} {rails(codes['om'], 8)} {rails(codes['ol'], 8)} {rails(codes['range_hi'], 1)} {rails(codes['range_lo'], 1)}
++ {rails(codes['oh'], 8)} {rails(codes['om'], 8)} {rails(codes['ol'], 8)} {rails(codes['range_oh'], 1)} {rails(codes['range_ol'], 1)}
 + ib_th3 ib_th4 ib_th5 do7 do6 do5 do4 do3 do2 do1 do0 vdd 0 rx_bank
 
-{transient(stop, saves + ['i(vdd)'], env['dir'] / (name + '.dat'))}"""
+{control}"""
     return deck, t_launch, stop
 
 
@@ -367,25 +418,89 @@ def plot_eye(env, data, t_launch, centre_delay, path):
     pyplot.close(figure)
 
 
-def lane(env, cells, codes, centre_delay, log, t_step_symbols=None):
+def eye_centre_delay(data, ui, symbols, t_launch):
+    """Delay from a symbol's launch to the centre of the CTLE output's eye over the counted window,
+    by the rule that the model's eye centre follows."""
+    t, cp = data["cp"]
+    window = (SETTLE, SETTLE + COUNTED - 1)
+    delays = np.arange(0, 5 * SAMPLES_PER_UI) * ui / SAMPLES_PER_UI
+    centre, _ = eye.eye_centre(t, cp - data["cn"][1], ui, symbols, t_launch, window, delays)
+    return centre
+
+
+def transistor_eye(data, ui, symbols, t_launch, centre):
+    """The CTLE output at the slicers' clock edges (clk_e and clk_o rising) over the counted symbols."""
+    vdd_half = np.max(data["clk_e"][1]) / 2
+    first = t_launch + centre + (SETTLE - 0.5) * ui
+    last = t_launch + centre + (SETTLE + COUNTED - 0.5) * ui
+    edges = np.concatenate([rising(data, name, vdd_half) for name in ("clk_e", "clk_o")])
+    edges = np.sort(edges[(edges >= first) & (edges < last)])
+    t, cp = data["cp"]
+    return eye.clocked_eyes(t, cp - data["cn"][1], edges, ui, symbols, t_launch, centre)
+
+
+def pad_period(data, ui, symbols, t_launch):
+    """One pattern period of the pad wave from symbol SETTLE on, on the model's time step."""
+    t, pad_p = data["pad_p"]
+    pad = pad_p - data["pad_n"][1]
+    grid = t_launch + SETTLE * ui + np.arange(prbs.PERIOD * SAMPLES_PER_UI) * ui / SAMPLES_PER_UI
+    return {"pad_period": np.interp(grid, t, pad), "symbols": np.asarray(symbols[SETTLE:SETTLE + prbs.PERIOD])}
+
+
+def model_eye(corner_file, front, ui, codes):
+    """The model's eye at its own clock's instants, driven by the lane's pad wave at the lane's codes."""
+    parameters = crux_model.Corner(corner_file)
+    t, out, symbols = margin.model_wave(parameters, front, ui)
+    centre = margin.model_centre(t, out, symbols, ui)
+    instants, _, _, _ = margin.sampled(parameters, t, out, symbols, ui, codes["sel"], codes["fine"],
+                                       codes["pdtrim"], centre)
+    return eye.clocked_eyes(t, out, instants, ui, symbols, 0.0, centre)
+
+
+def model_error_pct(model, transistor):
+    """Distance of the model's worst eye from the transistor's, in percent of the transistor's."""
+    if transistor["worst"] <= 0:
+        raise BenchError(f"the transistor eye is closed ({transistor['worst'] * 1e3:.1f} mV)")
+    return abs(model["worst"] - transistor["worst"]) / transistor["worst"] * 100
+
+
+def lane(env, cells, codes, log, t_step_symbols=None, solver=None):
+    """Final deck at the codes, and its measurements. codes['odd_first'] set gives the banks' pair
+    order; None searches it."""
+    solver = solver or FINAL_SOLVER
     ui = 1 / env["baud"]
     total = SETTLE + COUNTED + FLUSH
     bits = [f"{bank}{bit}" for bank in ("de", "do") for bit in range(7, -1, -1)]
-    saves = bits + ["clk_sym", "clk_e", "clk_o", "xslice.ph0p", "xslice.ph0n", "cp", "cn"]
+    saves = bits + ["clk_sym", "clk_e", "clk_o", "xslice.ph0p", "xslice.ph0n", "cp", "cn", "pad_p", "pad_n"]
     t_step = None if t_step_symbols is None else driver.START + t_step_symbols * ui
-    deck, t_launch, stop = slice_deck(env, cells, codes, total, saves, "lane", t_step)
-    seconds = run(deck, "lane", env, log)
-    log(f"final deck: {seconds / (2 * total):.2f} CPU s a simulated bit over {2 * total} bits")
+    seconds = 0.0
+    start = None
+    if solver == "klu":
+        written = env["dir"] / "lane_op.ic"
+        deck, _, _ = slice_deck(env, cells, codes, total, saves, "lane_op", t_step, op_to=written)
+        seconds += run(deck, "lane_op", env, log)
+        start = env["dir"] / "lane_op.nodeset"
+        log(f"operating point: {nodeset(written, start)} node voltages, sparse solver")
+    deck, t_launch, stop = slice_deck(env, cells, codes, total, saves, "lane", t_step, start=start)
+    seconds += run(deck, "lane", env, log)
+    log(f"final deck ({solver}): {seconds / (2 * total):.2f} CPU s a simulated bit over {2 * total} bits")
     data = wave.read_wrdata(env["dir"] / "lane.dat", saves + ["i(vdd)"])
+    symbols = prbs.pam4_symbols(total, SEED)
 
-    plot_eye(env, data, t_launch, centre_delay, env["dir"] / "lane_eye.png")
+    centre = eye_centre_delay(data, ui, symbols, t_launch)
+    plot_eye(env, data, t_launch, centre, env["dir"] / "lane_eye.png")
     first = t_launch + (SETTLE + FLUSH) * ui
     last = t_launch + (SETTLE + COUNTED + FLUSH) * ui
     even = errors.words_at_rising(data["clk_sym"], [data[f"de{bit}"] for bit in range(7, -1, -1)],
                                   env["vdd"], first, last)
     odd = errors.words_at_rising(data["clk_sym"], [data[f"do{bit}"] for bit in range(7, -1, -1)],
                                  env["vdd"], first, last)
-    result = errors.bank_errors(even, odd, prbs.pattern(SEED))
+    searched = errors.bank_errors(even, odd, prbs.pattern(SEED))
+    if codes.get("odd_first") is None:
+        result = searched
+    else:
+        result = errors.bank_errors(even, odd, prbs.pattern(SEED), first="odd" if codes["odd_first"] else "even")
+        log(f"best arrangement of the banks, for comparison: {searched}")
     log(f"alignment: {result}")
 
     t_lock = t_launch + SETTLE * ui
@@ -404,7 +519,14 @@ def lane(env, cells, codes, centre_delay, log, t_step_symbols=None):
     window = (t >= t_lock) & (t <= stop)
     supply_current = -np.trapezoid(current[window], t[window]) / (t[window][-1] - t[window][0])
     energy = supply_current * env["vdd"] / (2 * env["baud"]) * 1e12
-    return result, settled, deviation, ddj, energy, total, seconds / (2 * total)
+
+    slicers = transistor_eye(data, ui, symbols, t_launch, centre)
+    log(f"transistor eye at the slicers' clock edges: worst {slicers['worst'] * 1e3:.1f} mV (low "
+        f"{slicers['low'] * 1e3:.1f}, middle {slicers['middle'] * 1e3:.1f}, high {slicers['high'] * 1e3:.1f}), "
+        f"{slicers['samples']} samples, {slicers['offset_ui']:+.3f} UI from the eye centre")
+    return {"errors": result, "settled": settled, "deviation": deviation, "ddj": ddj, "energy": energy,
+            "bits": 2 * total, "per_bit": seconds / (2 * total), "eye": slicers,
+            "front": pad_period(data, ui, symbols, t_launch)}
 
 
 def cpu_minutes():
@@ -412,25 +534,53 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--supply-step", action="store_true",
-                        help=f"drop vdd by {STEP_DROP * 1e3:.0f} mV in 1 ns, {STEP_AT} symbols after lock")
-    parser.add_argument("--corner", default=None, help="build the corner without signoff (make targets)")
-    args = parser.parse_args()
-    if args.corner:
-        import os
-        from blocks.ring_corners import environment
-        cells = [path.stem for path in (ROOT / "blocks").glob("*.sp") if path.stem != "rx_slice"]
-        folder = ROOT / "build" / "lane" / (args.corner + ("_step" if args.supply_step else ""))
-        os.environ.update(environment(args.corner, folder, cells))
-    env = corner()
-    log = logger(env, "lane")
-    log(f"corner {env['name']}, baud {env['baud']:.4g}, supply step {args.supply_step}")
-    cells = f".include {env['netlist']}"
+# CODES
+CODE_KEYS = ("ring", "inj", "pw", "pdtrim", "sel", "fine", "edge_e", "edge_o", "odd_first", "eh", "em", "el",
+             "oh", "om", "ol", "range_eh", "range_el", "range_oh", "range_ol")
+TRAINED_RUN = "check train ok: bring-up reaches RUN"
+TRAINED_FAIL = "check train FAIL: bring-up reaches RUN"
 
+
+def read_codes(path):
+    """The codes that the logic's training run wrote, every key of CODE_KEYS once as an integer."""
+    codes = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        match = re.fullmatch(r"(\w+) = (-?\d+)", line.strip())
+        if not match or match.group(1) not in CODE_KEYS or match.group(1) in codes:
+            raise BenchError(f"{path}, line {number}: unreadable code line {line!r}")
+        codes[match.group(1)] = int(match.group(2))
+    missing = [key for key in CODE_KEYS if key not in codes]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)}")
+    return codes
+
+
+def trained_codes(env, corner_file, log):
+    """The logic's codes in RUN after bring-up on the model at corner_file, or None where it does not
+    reach RUN. The trace of the bring-up is drawn in the bench folder."""
+    folder = env["dir"] / "logic"
+    codes_file = env["dir"] / "codes.txt"
+    trace = env["dir"] / "training_trace.csv"
+    status, printed = logic.train(corner_file, codes_file, folder, env["baud"], trace)
+    log("training on the model: " + " | ".join(printed.strip().splitlines()))
+    if trace.is_file():
+        with open(trace) as stream:
+            rows = list(csv.DictReader(stream))
+        if rows:
+            plot_logic_trace.plot(rows, f"Training on the model (logic on the model), lane bench's block runs, "
+                                        f"{env['name']}", env["dir"] / "training_trace.png")
+    if status == 0 and TRAINED_RUN in printed:
+        return read_codes(codes_file)
+    if status == 1 and TRAINED_FAIL in printed:
+        return None
+    raise BenchError(f"the training run ended with exit {status} and no bring-up verdict, see {folder / 'logic.log'}")
+
+
+def searched_codes(env, cells, log):
+    """Codes from the lane's own search: ring code, fine table, phase run and threshold ramps."""
     codes = {"inj": DEFAULTS["inj"], "pw": DEFAULTS["pw"], "pdtrim": DEFAULTS["pdtrim"], "sel": 0,
-             "fine": 0, "edge_e": 0, "edge_o": 1, "range_hi": 0, "range_lo": 0}
+             "fine": 0, "edge_e": 0, "edge_o": 1, "range_eh": 0, "range_el": 0, "range_oh": 0, "range_ol": 0,
+             "odd_first": None}
     with ThreadPoolExecutor(2) as pool:
         ring_code, free_running = clock_path.search_code(env, cells, {**codes, "ring": 0},
                                                          env["baud"] / 2, log, pool)
@@ -452,30 +602,73 @@ def main():
     codes.update(sel=sel, fine=fine, edge_e=edge_e, edge_o=edge_o,
                  eh=thresholds["hi"], em=thresholds["mid"], el=thresholds["lo"],
                  oh=thresholds["hi"], om=thresholds["mid"], ol=thresholds["lo"])
-    log(f"codes: {codes} (phase residue {residue:+.3f} UI)")
+    log(f"phase residue {residue:+.3f} UI")
+    return codes
+
+
+# MAIN
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--supply-step", action="store_true",
+                        help=f"drop vdd by {STEP_DROP * 1e3:.0f} mV in 1 ns, {STEP_AT} symbols after lock")
+    parser.add_argument("--corner", default=None, help="build the corner without signoff (make targets)")
+    args = parser.parse_args()
+    if args.corner:
+        import os
+        from blocks.ring_corners import environment
+        cells = [path.stem for path in (ROOT / "blocks").glob("*.sp") if path.stem != "rx_slice"]
+        folder = ROOT / "build" / "lane" / (args.corner + ("_step" if args.supply_step else ""))
+        os.environ.update(environment(args.corner, folder, cells))
+    env = corner()
+    log = logger(env, "lane")
+    log(f"corner {env['name']}, baud {env['baud']:.4g}, supply step {args.supply_step}")
+    cells = f".include {env['netlist']}"
+
+    # block runs and training on the model
+    with ThreadPoolExecutor(2) as pool:
+        parameters, _ = measure_corner(env, cells, log, pool)
+    corner_file = env["dir"] / "corner.txt"
+    write_corner_file(corner_file, parameters, [f"Corner {env['name']} from the lane bench's block runs."])
+    log(f"block runs: {cpu_minutes():.1f} CPU minutes")
+    codes = trained_codes(env, corner_file, log)
+    from_logic = codes is not None
+    if from_logic:
+        log(f"codes from the logic trained on the model: {codes}")
+    else:
+        log("the logic does not reach RUN on the model here, so the lane finds its own codes")
+        codes = searched_codes(env, cells, log)
+        log(f"codes from the lane's own search: {codes}")
+    log(f"codes ready after {cpu_minutes():.1f} CPU minutes")
 
     step = SETTLE + STEP_AT if args.supply_step else None
-    result, settled, deviation, ddj, energy, total, per_bit = lane(env, cells, codes, opening["delay"], log, step)
+    figures = lane(env, cells, codes, log, step)
+    model = model_eye(corner_file, figures["front"], 1 / env["baud"], codes)
+    log(f"model eye at its own clock's instants: worst {model['worst'] * 1e3:.1f} mV (low {model['low'] * 1e3:.1f}, "
+        f"middle {model['middle'] * 1e3:.1f}, high {model['high'] * 1e3:.1f}), {model['offset_ui']:+.3f} UI "
+        f"from its eye centre")
+    error_pct = model_error_pct(model, figures["eye"])
     cpu = cpu_minutes()
-    log(f"lane done, {cpu:.1f} CPU minutes in ngspice")
+    log(f"lane done, {cpu:.1f} CPU minutes")
+    result = figures["errors"]
     print(f"errors = {result['errors']}")
     print(f"symbols = {result['symbols']}")
-    print(f"bits = {2 * total}")
-    print(f"ddj_ui = {ddj:.4f}")
-    print(f"energy_pj_bit = {energy:.3f}")
-    print(f"settle_ui = {abs(deviation):.4f}")
+    print(f"bits = {figures['bits']}")
+    print(f"ddj_ui = {figures['ddj']:.4f}")
+    print(f"energy_pj_bit = {figures['energy']:.3f}")
+    print(f"settle_ui = {abs(figures['deviation']):.4f}")
+    print(f"model_err_pct = {error_pct:.2f}")
+    print(f"codes_from_logic = {int(from_logic)}")
     print(f"cpu_min = {cpu:.1f}")
-    print(f"cpu_s_bit = {per_bit:.2f}")
-    if not settled:
-        log(f"ring phase after symbol {SETTLE} is {deviation:+.4f} UI from its last mean: not settled")
+    print(f"cpu_s_bit = {figures['per_bit']:.2f}")
+    if not figures["settled"]:
+        log(f"ring phase after symbol {SETTLE} is {figures['deviation']:+.4f} UI from its last mean: not settled")
         return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.path.insert(0, str(ROOT / "benches"))
     try:
         sys.exit(main())
-    except (BenchError, MeasureError) as error:
+    except (BenchError, MeasureError, crux_model.ModelError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

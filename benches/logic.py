@@ -147,16 +147,17 @@ def run_bench(params_files, folder):
 
 # TRAINING MODE
 
-def train(params, codes, folder, baud):
+def train(params, codes, folder, baud, trace=None):
+    """(exit status, printed checks) of a bring-up on params that writes the codes held in RUN."""
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "logic.log"
     binary = build(folder, log)
-    result = subprocess.run(case_command(binary, "train", params, folder / "train.log",
-                                         ("--codes", str(codes), "--baud", repr(baud))),
+    extra = ("--codes", str(codes), "--baud", repr(baud), *(("--trace", str(trace)) if trace else ()))
+    result = subprocess.run(case_command(binary, "train", params, folder / "train.log", extra),
                             capture_output=True, text=True)
     with open(log, "a") as stream:
         stream.write(result.stdout + result.stderr)
-    return result.returncode
+    return result.returncode, result.stdout
 
 
 def main(argv=None):
@@ -166,6 +167,7 @@ def main(argv=None):
     parser.add_argument("--train", metavar="PARAMS_FILE", help="bring-up on this file only")
     parser.add_argument("--codes", metavar="OUT_FILE", help="where --train writes the codes")
     parser.add_argument("--baud", type=float, default=1.25e9, help="symbol rate of --train")
+    parser.add_argument("--trace", metavar="CSV_FILE", help="where --train writes its trace")
     parser.add_argument("--folder", help="build and run folder (default $SIGNOFF_DIR or build/logic)")
     args = parser.parse_args(argv)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
@@ -174,7 +176,8 @@ def main(argv=None):
         if args.train:
             if not args.codes:
                 parser.error("--train needs --codes")
-            return train(Path(args.train).resolve(), Path(args.codes).resolve(), folder, args.baud)
+            trace = Path(args.trace).resolve() if args.trace else None
+            return train(Path(args.train).resolve(), Path(args.codes).resolve(), folder, args.baud, trace)[0]
         failures, count, broken = run_bench([Path(path).resolve() for path in args.params], folder)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)

@@ -74,26 +74,33 @@ def interleave(first, second, lag_words):
     return np.column_stack((first[:count], second[:count])).ravel()
 
 
-def bank_errors(even_words, odd_words, pattern):
+def bank_errors(even_words, odd_words, pattern, first=None):
     """Errors of the lane's two banks against the pattern, at the best arrangement.
 
-    Which bank holds the earlier symbol, and whether one bank's words lag a word behind the other's,
-    are not known, so both orders and lags of -1, 0 and +1 word are tried. Returns a dict with
-    errors, symbols, rotation, first ('even' or 'odd') and lag_words.
+    With first ('even' or 'odd') given, that bank's symbol leads each pair and both banks' words
+    are read at the same clock edge, as deser12 reads them with its pair-order bit. Without it,
+    both orders and lags of -1, 0 and +1 word are tried. Returns a dict with errors, symbols,
+    rotation, first and lag_words.
     """
     banks = {"even": bank_symbols(even_words), "odd": bank_symbols(odd_words)}
+    if first is None:
+        arrangements = [(order, lag) for order in ("even", "odd") for lag in (-1, 0, 1)]
+    elif first in banks:
+        arrangements = [(first, 0)]
+    else:
+        raise MeasureError(f"the leading bank must be 'even' or 'odd', not {first!r}")
     best = None
-    for first, second in (("even", "odd"), ("odd", "even")):
-        for lag in (-1, 0, 1):
-            stream = interleave(banks[first], banks[second], lag)
-            if len(stream) < len(pattern):
-                continue
-            errors, symbols, rotation = count_errors(stream, pattern)
-            result = {"errors": errors, "symbols": symbols, "rotation": rotation,
-                      "first": first, "lag_words": lag}
-            if best is None or (errors / symbols, -symbols) < (best["errors"] / best["symbols"],
-                                                               -best["symbols"]):
-                best = result
+    for order, lag in arrangements:
+        second = "odd" if order == "even" else "even"
+        stream = interleave(banks[order], banks[second], lag)
+        if len(stream) < len(pattern):
+            continue
+        errors, symbols, rotation = count_errors(stream, pattern)
+        result = {"errors": errors, "symbols": symbols, "rotation": rotation,
+                  "first": order, "lag_words": lag}
+        if best is None or (errors / symbols, -symbols) < (best["errors"] / best["symbols"],
+                                                           -best["symbols"]):
+            best = result
     if best is None:
         raise MeasureError("the banks hold fewer symbols than one pattern period")
     return best

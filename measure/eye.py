@@ -218,3 +218,42 @@ def open_eye_width(t, v, ui, symbols, t_launch, window, delays, best_delay):
     if low == 0 or high == len(delays) - 1:
         raise MeasureError("the eye stays open to the end of the delay sweep")
     return (delays[high] - delays[low]) / ui
+
+
+def clocked_eyes(t, v, instants, ui, symbols, t_launch, centre_delay):
+    """Three vertical PAM4 openings of v sampled at a recovered clock's own instants.
+
+    symbols[k] is launched at t_launch + k * ui and its eye centre lies centre_delay later. Each
+    instant takes the symbol whose eye centre is nearest, so a clock that sits off the centre reads
+    the eye that its slicers see. Returns a dict: worst, low, middle, high (V, negative when closed),
+    samples, and offset_ui (mean distance of the instants from their centres, late positive).
+    """
+    t, v = _check_record(t, v)
+    ui = _number("unit interval", ui, positive=True)
+    t_launch = _number("launch time", t_launch)
+    centre_delay = _number("centre delay", centre_delay)
+    symbols = np.asarray(symbols)
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise MeasureError("the sampling instants must be a non-empty 1-D sequence of finite times")
+    if instants.min() < t[0] or instants.max() > t[-1]:
+        raise MeasureError("a sampling instant lies outside the record")
+
+    # symbol of each instant
+    position = (instants - t_launch - centre_delay) / ui
+    index = np.round(position).astype(int)
+    if index.min() < 0 or index.max() >= symbols.size:
+        raise MeasureError(f"the instants reach symbols {index.min()} to {index.max()} of {symbols.size}")
+    levels = symbols[index]
+    if not np.all(np.isin(levels, LEVELS)):
+        raise MeasureError("a sampled symbol is not a PAM4 symbol")
+    for level in LEVELS:
+        if not np.any(levels == level):
+            raise MeasureError(f"no sample of symbol {level:+d}")
+
+    values = sample(t, v, instants)
+    low = values[levels == -1].min() - values[levels == -3].max()
+    middle = values[levels == 1].min() - values[levels == -1].max()
+    high = values[levels == 3].min() - values[levels == 1].max()
+    return {"worst": float(min(low, middle, high)), "low": float(low), "middle": float(middle),
+            "high": float(high), "samples": int(instants.size), "offset_ui": float(np.mean(position - index))}

@@ -339,14 +339,14 @@ def lane_decks(patch, folder):
     env = command_environment(patch, "lane", folder)
     cells = f".include {env['netlist']}"
     codes = {"ring": 200, "inj": DEFAULTS["inj"], "pw": DEFAULTS["pw"], "pdtrim": DEFAULTS["pdtrim"],
-             "sel": 1, "fine": 3, "edge_e": 0, "edge_o": 1, "range_hi": 0, "range_lo": 0,
+             "sel": 1, "fine": 3, "edge_e": 0, "edge_o": 1, "range_eh": 0, "range_el": 0, "range_oh": 0, "range_ol": 0,
              "eh": 50, "em": 0, "el": -50, "oh": 51, "om": -1, "ol": -49}
     return {
         "lane/free": written(patch, clock_path, lambda: clock_path.free_running(env, cells, codes, nothing)),
         "lane/fine": written(patch, lane, lambda: lane.fine_table(env, cells, codes["ring"], nothing)),
         "lane/threshold": written(patch, lane, lambda: lane.slicer_threshold(env, cells, 80, nothing)),
         "lane/phase": written(patch, lane, lambda: lane.phase_run(env, cells, codes, nothing)),
-        "lane/slice": written(patch, lane, lambda: lane.lane(env, cells, codes, 1e-9, nothing)),
+        "lane/slice": written(patch, lane, lambda: lane.lane(env, cells, codes, nothing)),
     }
 
 

@@ -21,7 +21,7 @@ def test_every_subcircuit_has_at_most_100_ports():
 def test_lane_deck_instances_fit(tmp_path):
     env = {"baud": 1.25e9, "dir": tmp_path, "header": tmp_path / "header.spice", "vdd": 1.8}
     codes = {"ring": 200, "inj": 15, "pw": 3, "sel": 2, "fine": 5, "pdtrim": 8, "edge_e": 1, "edge_o": 0,
-             "range_hi": 0, "range_lo": 1, "eh": 50, "em": 0, "el": -50, "oh": 51, "om": -1, "ol": -49}
+             "range_eh": 0, "range_el": 1, "range_oh": 1, "range_ol": 0, "eh": 50, "em": 0, "el": -50, "oh": 51, "om": -1, "ol": -49}
     deck, _, _ = lane.slice_deck(env, ".include cells.spice", codes, 20, ["cp"], "nodes")
     ports = {name: [word for word in body.split() if "=" not in word]
              for name, body in re.findall(r"^\.subckt\s+(\S+)\s+([^\n]*)",
