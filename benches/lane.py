@@ -43,10 +43,12 @@ TRANSFER_CODE = 80
 STEP_DROP = 0.05      # supply step of --supply-step: 50 mV in 1 ns, in the counted window
 STEP_AT = 40          # symbols after lock
 EDGE_FROM_UI = 0.76   # data changes from here to one UI later are retimed on clk_fix rising
-# The whole slice takes the sparse solver: with KLU its operating point failed every stepping method
-# at tt and ss_cold and fell back on a transient op that ran for over 30 CPU minutes.
+# The slice's operating point takes the sparse solver: with KLU it failed every stepping method at tt
+# and ss_cold and fell back on a transient op that ran for over 30 CPU minutes. The final deck's
+# transient takes KLU from that saved point, which held the ring's frequency and locked phase of the
+# sparse run to 0.0001% and 0.0001 UI at tt for 32% less CPU.
 SLICE_OPTIONS = "reltol=1e-3"
-FINAL_SOLVER = "sparse"
+FINAL_SOLVER = "klu"
 
 
 # DECKS
