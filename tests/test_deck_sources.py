@@ -347,7 +347,18 @@ def lane_decks(patch, folder):
         "lane/threshold": written(patch, lane, lambda: lane.slicer_threshold(env, cells, 80, nothing)),
         "lane/phase": written(patch, lane, lambda: lane.phase_run(env, cells, codes, nothing)),
         "lane/slice": written(patch, lane, lambda: lane.lane(env, cells, codes, nothing)),
+        "lane/slice_klu": lane.slice_deck(env, cells, codes, 20, ["cp"], "klu", start=saved_point(folder))[0],
     }
+
+
+def saved_point(folder):
+    """A .nodeset file as the lane makes from its operating-point run, on nodes inside the blocks."""
+    written = folder / "lane_op.ic"
+    written.write_text("* Intermediate Transient Solution\n.ic v(cp) = 1.3\n.ic v(xslice.ph0p) = 1.1\n"
+                       ".ic v(xbank_e.t_mid) = 0.9\n")
+    path = folder / "lane_op.nodeset"
+    lane.nodeset(written, path)
+    return path
 
 
 def model_decks(patch, folder):
@@ -398,7 +409,7 @@ def eye_decks(patch, folder):
 DECK_BENCHES = {"lane": lane_decks, "lock": lock_decks, "eye": eye_decks, "model": model_decks, "rl": None,
                 "logic": None}
 DECK_NAMES = ["rl", "eye/span", "eye/eye", "eye/eye2", "lane/free", "lane/fine", "lane/threshold",
-              "lane/phase", "lane/slice", "lock/free", "lock/trial", "model/ring", "model/reference",
+              "lane/phase", "lane/slice", "lane/slice_klu", "lock/free", "lock/trial", "model/ring", "model/reference",
               "model/kick", "model/front", "model/ctle_ac", "model/thresholds"]
 
 

@@ -143,3 +143,25 @@ def test_a_garbled_operating_point_fails(tmp_path, text):
     written.write_text(text)
     with pytest.raises(BenchError):
         lane.nodeset(written, tmp_path / "op.nodeset")
+
+
+def test_operating_point_and_fast_solver_decks(tmp_path):
+    env = {"baud": 1.25e9, "dir": tmp_path, "header": tmp_path / "header.spice", "vdd": 1.8}
+    op, _, _ = lane.slice_deck(env, ".include cells.spice", TRAINED, 20, ["cp"], "op", op_to=tmp_path / "op.ic")
+    assert f"wrnodev {tmp_path / 'op.ic'}" in op and "\ntran " not in op and ".option klu" not in op
+    start = tmp_path / "op.nodeset"
+    klu, _, _ = lane.slice_deck(env, ".include cells.spice", TRAINED, 20, ["cp"], "klu", start=start)
+    assert ".option klu\n" in klu and f".include {start}\n" in klu and "\ntran " in klu
+    sparse, _, _ = lane.slice_deck(env, ".include cells.spice", TRAINED, 20, ["cp"], "sparse")
+    assert ".option klu" not in sparse and ".nodeset" not in sparse
+
+
+def test_each_bank_takes_its_own_range_bits(tmp_path):
+    env = {"baud": 1.25e9, "dir": tmp_path, "header": tmp_path / "header.spice", "vdd": 1.8}
+    deck, _, _ = lane.slice_deck(env, ".include cells.spice", TRAINED, 20, ["cp"], "ranges")
+    lines = deck.replace("\n+", " ").splitlines()
+    even = next(line for line in lines if line.startswith("xbank_e")).split()
+    odd = next(line for line in lines if line.startswith("xbank_o")).split()
+    # rng_h and rng_l follow the 24 code bits, which follow the first eight nodes
+    assert even[1 + 8 + 24:1 + 8 + 26] == ["0", "vdd"]
+    assert odd[1 + 8 + 24:1 + 8 + 26] == ["0", "0"]
