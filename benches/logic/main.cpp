@@ -641,6 +641,8 @@ int train(Bench &bench, const std::string &path) {
   out << "range_el = " << (range_even >> 25 & 1) << "\n";
   out << "range_oh = " << (range_odd >> 24 & 1) << "\n";
   out << "range_ol = " << (range_odd >> 25 & 1) << "\n";
+  // a little RUN after the codes are read, so that a trace shows the state that they come from
+  bench.run_for(20 * kUs);
   return out.good() ? 0 : 1;
 }
 
