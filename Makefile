@@ -19,15 +19,17 @@ $(VENV)/ready: requirements.txt
 venv: $(VENV)/ready
 
 # MAIN JOB: THE WHOLE TRANSISTOR LANE AT ONE CORNER
-# --at sets the stretch row's rate to the corner's own, so its 1.6 GBd lane is not started beside
-# this one; the run folder then carries the rate in its name.
+# --at sets the stretch row's rate to the corner's own, so no 1.6 GBd lane starts beside this one.
+# That row's line then reports this run, under the rate in its label, and the run folder carries
+# the rate in its name. The plots are copied even when a row fails, and signoff's status is kept.
 BAUD ?= 1.25e9
 LANE_RUN = build/signoff/crux_ring.sim.lane/spec/lane
 lane: venv
-	signoff sim $(CONFIG) lane --corner $(CORNER) --at baud=$(BAUD)
-	mkdir -p doc/plots
-	cp $(LANE_RUN)/$(CORNER)_baud_*/lane_eye.png doc/plots/lane_eye_$(CORNER).png
-	cp $(LANE_RUN)/$(CORNER)_baud_*/training_trace.png doc/plots/training_trace_$(CORNER).png
+	signoff sim $(CONFIG) lane --corner $(CORNER) --at baud=$(BAUD); status=$$?; \
+	mkdir -p doc/plots; \
+	cp $(LANE_RUN)/$(CORNER)_baud_*/lane_eye.png doc/plots/lane_eye_$(CORNER).png || status=1; \
+	cp $(LANE_RUN)/$(CORNER)_baud_*/training_trace.png doc/plots/training_trace_$(CORNER).png || status=1; \
+	exit $$status
 
 test: venv
 	$(BIN)/python -m pytest -q

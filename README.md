@@ -55,23 +55,28 @@ parameters from the model bench's block runs at the same corner (schematic). The
 Verilator bench on the committed corner files (model/params); its failing cases are listed in
 signoff/pending.
 
-The eye of the lane at tt is in doc/plots/lane_eye_tt.png and the lock trials at tt in
-doc/plots/lock_trace_tt.png, both from the CI run of b3f6cb6, whose lane, lock and eye figures this
-run repeats exactly. The model's bathtub at tt is in
+The eye of the lane at tt is in doc/plots/lane_eye_tt.png (the lane on the logic's codes, outside
+CI) and the lock trials at tt in doc/plots/lock_trace_tt.png (the CI run of b3f6cb6, whose lock
+figures the run above repeats exactly). The model's bathtub at tt is in
 doc/plots/bathtub_tt.png (`make bathtub-plot`, model, from model/params/tt.txt and a front-end run)
-and the logic's bring-up on the tt corner file in doc/plots/training_trace_tt.png
-(benches/plot_logic_trace.py, model). The crossed corners (block testbenches at
+and the logic's training on the model at tt in doc/plots/training_trace_tt.png (the lane's corner
+file of its tt run, model). The crossed corners (block testbenches at
 ss 1.89 V -40 C, ff 1.71 V 125 C and passives against transistors) are in doc/crossed_corners.md
 and, for the landed phase_det and ring_osc, doc/crossed_corners_clock.md.
 
-The lane still searches its own codes at its corner on its own netlist: the ring code from
-free-running runs of the shared clock-path deck with data edges running, sel, fine and the demux
-edge bits from one locked run of that deck, and the thresholds from the level medians at the CTLE
-output and measured threshold ramps of a slicer with its DAC. The control logic (rtl/, SystemVerilog)
-and the C++ model (model/) exist, and the model bench derives each corner's model parameters from
-short block runs, but the logic does not yet bring the model up at every corner, so the lane does
-not take its codes from the logic yet. Rows that are not met yet, and the parts that are not built
-yet (the layout, the flow and the IBIS-AMI release), are in `signoff/pending`.
+The lane takes its codes from the logic. At its corner it makes the model bench's short block runs
+on its own netlist, writes the corner's model parameters, brings the control logic (rtl/,
+SystemVerilog, in Verilator) up on the C++ model (model/) at that corner, and runs the whole
+transistor slice with every code that the logic holds in RUN: ring, pdtrim, phase_sel, fine, both
+demux edge bits, the pair order, the six thresholds and their range bits. Where the logic does not
+reach RUN on the model (ss_cold today, a LOCK time-out), the lane still finds its own codes: the
+ring code from free-running runs of the shared clock-path deck, sel, fine and the edge bits from one
+locked run, and the thresholds from level medians and threshold ramps. It prints
+`codes_from_logic = 1` or `0` accordingly. `model_err_pct` compares the model's eye at its own
+clock's instants with the transistor eye at clk_e and clk_o in the same run. On the logic's codes
+at tt (outside CI, doc/notes/lane-logic-codes.md) the lane counted 0 errors in 144 symbols with DDJ
+0.0534 UI, model_err_pct 9.64% and 31.1 CPU minutes. Rows that are not met yet, and the parts that
+are not built yet (the layout, the flow and the IBIS-AMI release), are in `signoff/pending`.
 
 ## Commands
 
@@ -81,6 +86,7 @@ last line of `signoff run`, is signed off. Items that are not met yet are listed
 
 ```
 make lane       # the whole transistor lane at typical: prints the counts, writes doc/plots/lane_eye_tt.png
+                # and the logic's training trace on the model, doc/plots/training_trace_tt.png
 make test       # the tests (pytest), as .ci/run calls them
 ```
 

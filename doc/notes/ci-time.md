@@ -104,3 +104,18 @@ model benches (5.8 to 6.3 CPU minutes each), the logic bench (1.0) and the CTLE 
 reruns (7.1 to 8.4 each, 303 s of wall time at the end) added about 50 CPU minutes to the run of
 b3f6cb6. The lane's own search costs about 27 CPU minutes a corner; the lane on the logic's codes
 took 31.0 CPU minutes in all at tt (notes/lane-logic-codes.md), so landing it is the next cut.
+
+## Fourth cut: the lane on the logic's codes
+
+The lane now takes its codes from the logic trained on the model (lane-logic-codes.md) and runs its
+final deck with KLU from a sparse operating point (lane-solver-settings.md). At tt, outside CI on a
+machine with a load of 10 to 13, it took 31.1 CPU minutes: 7.1 in block runs, 0.6 in the Verilator
+build and training, and 23.4 in the final deck (2.45 CPU s a bit). Only one lane started under
+`make lane`, because `--at baud=1.25e9` holds the stretch row at the corner's own rate.
+
+The bench's `minutes` is wall time (signoff stops a command after minutes times 60 s), and lanes
+of 63 to 71 CPU minutes ended 81 to 87 minutes into the CI run of b3f6cb6. A corner on the logic's
+codes should take about 50 CPU minutes in CI (1.6 times 31.1) and about 65 of wall time, but ss_cold
+still falls back on the lane's own search, about 45 CPU minutes alone (block runs, then the search
+and final deck as measured above), so `minutes` is 95 until the logic reaches RUN there. It can then
+come down to about 65.

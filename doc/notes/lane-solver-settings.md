@@ -50,3 +50,28 @@ free-running run at ss_cold, code 340.
 The other savings of this round are in the code search: the ring search starts from codes 150 and
 350, which hold the 625 MHz code of every corner, and widens to 0 or 511 only where they do not, and
 the threshold transfer takes two codes on a 250-cycle ramp instead of three on 500 cycles.
+
+## KLU from the sparse operating point (third attempt, landed)
+
+The final lane deck now solves its operating point once with the sparse solver in an op-only run,
+which writes every node voltage (ngspice `wrnodev`, 1,815 nodes at tt). The transient run takes
+`.option klu` and gets those voltages as `.nodeset` lines, so KLU's operating point starts at the
+solution and converges at once. An `.ic` would do the same but holds the nodes inside the blocks
+through the operating point, which tests/test_deck_sources.py counts as a source on an IP port.
+
+We checked it on the tt lane deck cut to 168 symbols, with the codes of the logic trained on
+model/params/tt.txt (ring 182, sel 2, fine 2, pdtrim 4, thresholds 49 0 -48 and 48 0 -48), schematic.
+The two runs ran side by side on the shared machine (load about 10 on 8 cores), and the figures
+are taken over symbols 112 to 166, after the ring has settled (`build/try/klu`).
+
+| run | CPU s | ring frequency (MHz) | locked phase of ph0 (UI) | clk_e phase (UI) |
+|---|---|---|---|---|
+| sparse, own operating point (reference) | 945 | 624.683 | 0.2987 | 0.0829 |
+| sparse op-only run, then KLU from its nodesets | 85 + 644 | 624.682 | 0.2988 | 0.0830 |
+
+- The frequency differs by 0.0001% and the locked phase by 0.0001 UI, far inside the 0.1% and
+  0.01 UI that a faster setting must hold.
+- The whole costs 729 against 945 CPU s (23% less), the transient alone 32% less. The earlier
+  attempt above measured 15% on 120 ns of a heavier slice.
+- The lane bench takes this setting for its final deck (`FINAL_SOLVER` in benches/lane.py). The
+  smaller decks of the lane's own search keep the sparse solver.
