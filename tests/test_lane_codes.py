@@ -165,3 +165,17 @@ def test_each_bank_takes_its_own_range_bits(tmp_path):
     # rng_h and rng_l follow the 24 code bits, which follow the first eight nodes
     assert even[1 + 8 + 24:1 + 8 + 26] == ["0", "vdd"]
     assert odd[1 + 8 + 24:1 + 8 + 26] == ["0", "0"]
+
+
+def test_own_search_gives_every_code_the_deck_needs(tmp_path, monkeypatch):
+    env = {"baud": 1.25e9, "dir": tmp_path, "header": tmp_path / "header.spice", "vdd": 1.8, "name": "ss_cold"}
+    monkeypatch.setattr(lane.clock_path, "search_code", lambda *args: (250, 625.1e6))
+    monkeypatch.setattr(lane, "fine_table", lambda *args: [0.035 * code for code in range(8)])
+    monkeypatch.setattr(lane, "threshold_transfer", lambda *args: (2.7e-3, 0.0))
+    medians = {-3: -0.2, -1: -0.066, 1: 0.066, 3: 0.2}
+    monkeypatch.setattr(lane, "phase_run", lambda *args: ({"medians": medians}, 0.30, 1.1))
+    codes = lane.searched_codes(env, ".include cells.spice", lambda text: None)
+    assert set(codes) == set(lane.CODE_KEYS) and codes["odd_first"] is None
+    assert codes["ring"] == 250 and (codes["eh"], codes["em"], codes["el"]) == (49, 0, -49)
+    assert (codes["inj"], codes["pw"]) == (DEFAULTS["inj"], DEFAULTS["pw"])
+    lane.slice_deck(env, ".include cells.spice", codes, 20, ["cp"], "fallback")
