@@ -72,8 +72,27 @@ the corner file of this run, repeated after the training run was given 20 us of 
   than the transistors at tt, and PHASE trains sel and fine on that instant.
 - The block runs took 7.1 CPU minutes here against 5.3 in the earlier round, because of the load.
 
+## Run at ff_cold
+
+`python3 benches/lane.py --corner ff_cold` on wt_lane, schematic, on the same shared machine:
+
+| figure | lane on the logic's codes | lane with its own search (CI run of b3f6cb6) |
+|---|---|---|
+| codes | ring 138, pdtrim 6, sel 0, fine 0, edges 0 1, even first, thresholds 39 1 -38 and 38 0 -38, range 0 | |
+| errors / symbols | 0 / 144 | 0 / 144 |
+| DDJ on clk_e and clk_o (UI) | 0.0413 | 0.0548 |
+| settling (UI) | 0.0079 | |
+| energy (pJ/bit) | 2.962 | 2.964 |
+| eye at the clock edges, transistors / model (mV) | 101.8 / 103.5 | |
+| model_err_pct (no row at ff_cold) | 1.74 | |
+| CPU minutes | 29.9 (5.9 block runs, 0.6 training, 23.4 final deck) | 68.7 (CI run of 86e8291) |
+
+Here the transistor clocks sit 0.040 UI before their eye centre and the model's 0.015 UI, so the
+two eyes agree within 2%. The logic's word order is again the best arrangement.
+
 ## Other corners
 
 Training on the committed corner files (`benches/logic.py --train model/params/CORNER.txt`) reaches
 RUN at ss_hot (694 us) and ff_cold (594 us) and stops at ss_cold in FAIL with code 4 (LOCK time-out,
-1229 us), so the lane falls back on its own search at ss_cold until the logic is repaired there.
+1229 us), so the lane falls back on its own search at ss_cold until the logic is repaired there. The
+fallback has not been run end to end in this round.
