@@ -74,9 +74,9 @@ ring code from free-running runs of the shared clock-path deck, sel, fine and th
 locked run, and the thresholds from level medians and threshold ramps. It prints
 `codes_from_logic = 1` or `0` accordingly. `model_err_pct` compares the model's eye at its own
 clock's instants with the transistor eye at clk_e and clk_o in the same run. On the logic's codes
-at tt and ff_cold (outside CI, doc/notes/lane-logic-codes.md) the lane counted 0 errors in 144
-symbols each, with DDJ 0.0534 and 0.0413 UI, model_err_pct 9.64 and 1.74%, in 31.1 and 29.9 CPU
-minutes. Rows that are not met yet, and the parts that
+at tt, ss_hot and ff_cold (outside CI, doc/notes/lane-logic-codes.md) the lane counted 0 errors in
+144 symbols each, with DDJ 0.0534, 0.0595 and 0.0413 UI, model_err_pct 9.64, 5.07 and 1.74%, in
+31.1, 28.6 and 29.9 CPU minutes. Rows that are not met yet, and the parts that
 are not built yet (the layout, the flow and the IBIS-AMI release), are in `signoff/pending`.
 
 ## Commands

@@ -72,23 +72,28 @@ the corner file of this run, repeated after the training run was given 20 us of 
   than the transistors at tt, and PHASE trains sel and fine on that instant.
 - The block runs took 7.1 CPU minutes here against 5.3 in the earlier round, because of the load.
 
-## Run at ff_cold
+## Runs at ff_cold and ss_hot
 
-`python3 benches/lane.py --corner ff_cold` on wt_lane, schematic, on the same shared machine:
+`python3 benches/lane.py --corner C` on wt_lane, schematic, on the same shared machine, one corner
+after the other. The figures of the lane with its own search are from the CI run of b3f6cb6 (CPU
+from the CI run of 86e8291).
 
-| figure | lane on the logic's codes | lane with its own search (CI run of b3f6cb6) |
-|---|---|---|
-| codes | ring 138, pdtrim 6, sel 0, fine 0, edges 0 1, even first, thresholds 39 1 -38 and 38 0 -38, range 0 | |
-| errors / symbols | 0 / 144 | 0 / 144 |
-| DDJ on clk_e and clk_o (UI) | 0.0413 | 0.0548 |
-| settling (UI) | 0.0079 | |
-| energy (pJ/bit) | 2.962 | 2.964 |
-| eye at the clock edges, transistors / model (mV) | 101.8 / 103.5 | |
-| model_err_pct (no row at ff_cold) | 1.74 | |
-| CPU minutes | 29.9 (5.9 block runs, 0.6 training, 23.4 final deck) | 68.7 (CI run of 86e8291) |
+| figure | ff_cold, logic's codes | ff_cold, own search | ss_hot, logic's codes | ss_hot, own search |
+|---|---|---|---|---|
+| codes | ring 138, pdtrim 6, sel 0, fine 0, edges 0 1, even first, thresholds 39 1 -38 and 38 0 -38 | | ring 228, pdtrim 1, sel 0, fine 4, edges 0 1, even first, thresholds 62 0 -61 and 62 0 -62 | |
+| errors / symbols | 0 / 144 | 0 / 144 | 0 / 144 | 0 / 144 |
+| DDJ on clk_e and clk_o (UI) | 0.0413 | 0.0548 | 0.0595 | 0.0705 |
+| settling (UI) | 0.0079 | | 0.0028 | |
+| energy (pJ/bit) | 2.962 | 2.964 | 2.581 | 2.585 |
+| eye at the clock edges, transistors / model (mV) | 101.8 / 103.5 | | 137.4 / 144.3 | |
+| model_err_pct | 1.74 (no row at ff_cold) | | 5.07 | |
+| clocks from their eye centre, transistors / model (UI) | -0.040 / -0.015 | | -0.013 / +0.080 | |
+| CPU minutes (block runs, training, final deck) | 29.9 (5.9, 0.6, 23.4) | 68.7 | 28.6 (6.4, 0.6, 21.5) | 60.5 |
 
-Here the transistor clocks sit 0.040 UI before their eye centre and the model's 0.015 UI, so the
-two eyes agree within 2%. The logic's word order is again the best arrangement.
+The range bits stay 0 at both corners. The logic's word order is again the best arrangement of the
+banks. The model's sampling instant differs from the transistors' by 0.13 UI at tt, 0.03 UI at
+ff_cold and 0.09 UI at ss_hot, and it is this phase, more than the eye's height, that sets
+model_err_pct.
 
 ## Other corners
 
