@@ -340,15 +340,26 @@ def lane_decks(patch, folder):
     env = command_environment(patch, "lane", folder)
     cells = f".include {env['netlist']}"
     codes = {"ring": 200, "inj": DEFAULTS["inj"], "pw": DEFAULTS["pw"], "pdtrim": DEFAULTS["pdtrim"],
-             "sel": 1, "fine": 3, "edge_e": 0, "edge_o": 1, "range_hi": 0, "range_lo": 0,
+             "sel": 1, "fine": 3, "edge_e": 0, "edge_o": 1, "range_eh": 0, "range_el": 0, "range_oh": 0, "range_ol": 0,
              "eh": 50, "em": 0, "el": -50, "oh": 51, "om": -1, "ol": -49}
     return {
         "lane/free": written(patch, clock_path, lambda: clock_path.free_running(env, cells, codes, nothing)),
         "lane/fine": written(patch, lane, lambda: lane.fine_table(env, cells, codes["ring"], nothing)),
         "lane/threshold": written(patch, lane, lambda: lane.slicer_threshold(env, cells, 80, nothing)),
         "lane/phase": written(patch, lane, lambda: lane.phase_run(env, cells, codes, nothing)),
-        "lane/slice": written(patch, lane, lambda: lane.lane(env, cells, codes, 1e-9, nothing)),
+        "lane/slice": written(patch, lane, lambda: lane.lane(env, cells, codes, nothing)),
+        "lane/slice_klu": lane.slice_deck(env, cells, codes, 20, ["cp"], "klu", start=saved_point(folder))[0],
     }
+
+
+def saved_point(folder):
+    """A .nodeset file as the lane makes from its operating-point run, on nodes inside the blocks."""
+    written = folder / "lane_op.ic"
+    written.write_text("* Intermediate Transient Solution\n.ic v(cp) = 1.3\n.ic v(xslice.ph0p) = 1.1\n"
+                       ".ic v(xbank_e.t_mid) = 0.9\n")
+    path = folder / "lane_op.nodeset"
+    lane.nodeset(written, path)
+    return path
 
 
 def model_decks(patch, folder):
@@ -403,8 +414,8 @@ def eye_decks(patch, folder):
 DECK_BENCHES = {"lane": lane_decks, "lock": lock_decks, "eye": eye_decks, "model": model_decks, "rl": None,
                 "logic": None}
 DECK_NAMES = ["rl", "eye/span", "eye/eye", "eye/eye2", "lane/free", "lane/fine", "lane/threshold",
-              "lane/phase", "lane/slice", "lock/load", "lock/free", "lock/trial", "lock/train", "model/ring",
-              "model/reference", "model/kick", "model/front", "model/ctle_ac", "model/thresholds"]
+              "lane/phase", "lane/slice", "lane/slice_klu", "lock/load", "lock/free", "lock/trial", "lock/train",
+              "model/ring", "model/reference", "model/kick", "model/front", "model/ctle_ac", "model/thresholds"]
 
 
 @pytest.fixture(scope="module")
