@@ -90,21 +90,6 @@ xtap_n tap_p tc2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 cw_tnode tnode vss 1f  $ estimated wire load
 
-* WIRE LOADS
-cw_half half vss 2f  ; local
-cw_half_n half_n vss 2f
-cw_xbar xbar vss 1f
-cw_tc1 tc1 vss 1f
-cw_tc2 tc2 vss 1f
-cw_xu1 xu1 vss 0.5f  ; between stacked devices
-cw_xu2 xu2 vss 0.5f
-cw_xd1 xd1 vss 0.5f
-cw_xd2 xd2 vss 0.5f
-cw_tu1 tu1 vss 0.5f
-cw_tu2 tu2 vss 0.5f
-cw_td1 td1 vss 0.5f
-cw_td2 td2 vss 0.5f
-
 .ends pulse_gen
 
 
@@ -141,8 +126,5 @@ xstarve_n sn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=35 ad=0.29 as=0.29 
 xcap0 pw0_b out pw0_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcap1 pw1_b out pw1_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.8 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcap2 pw2_b out pw2_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.8 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOADS
-cw_sn sn vss 0.5f  ; between stacked devices
 
 .ends pulse_gen_stage

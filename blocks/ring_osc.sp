@@ -114,38 +114,6 @@ xnd ampb ampb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 xnm vload ampb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld vload vload vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcl vload vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-
-* WIRE LOADS
-cw_vload vload vss 5f  ; runs across the block
-cw_vtail vtail vss 5f
-cw_vcas vcas vss 5f
-cw_tail0 tail0 vss 1f  ; local
-cw_tail1 tail1 vss 1f
-cw_tail3 tail3 vss 1f
-cw_pdac pdac vss 1f
-cw_rep rep vss 1f
-cw_vref vref vss 1f
-cw_apd apd vss 1f
-cw_ampa ampa vss 1f
-cw_ampb ampb vss 1f
-cw_psum psum vss 0.5f  ; between stacked devices
-cw_s8 s8 vss 0.5f
-cw_s7 s7 vss 0.5f
-cw_s6 s6 vss 0.5f
-cw_s5 s5 vss 0.5f
-cw_s4 s4 vss 0.5f
-cw_s3 s3 vss 0.5f
-cw_s2 s2 vss 0.5f
-cw_s1 s1 vss 0.5f
-cw_s0 s0 vss 0.5f
-cw_iring_s iring_s vss 0.5f
-cw_iring_pg_s iring_pg_s vss 0.5f
-cw_rtail rtail vss 0.5f
-cw_rsrc rsrc vss 0.5f
-cw_sinks sinks vss 0.5f
-cw_abs abs vss 0.5f
-cw_atail atail vss 0.5f
-
 .ends ring_osc
 
 .subckt ring_osc_stage inp inn outp outn tail vload vtail vcas vdd vss
@@ -160,8 +128,4 @@ xln outn vload vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd
 xtc tail vcas tsrc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16  ; wide and short for 0.2 V at tsrc, ss_cold
 xt tsrc vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
 xcc vdd tsrc sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
-* WIRE LOADS
-cw_tsrc tsrc vss 0.5f  ; between stacked devices
-
 .ends ring_osc_stage

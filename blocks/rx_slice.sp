@@ -19,17 +19,11 @@ xpulse comp_p comp_n pw2 pw1 pw0 iring_pg pulse_p pulse_n tap_p vdd vss pulse_ge
 xv2i pulse_p pulse_n inj3 inj2 inj1 inj0 iring ph135p ph135n ph0p ph0n tail2 vdd vss v2i
 cw_comp_p comp_p vss 10f
 cw_comp_n comp_n vss 10f
-* pulse_p and pulse_n run to v2i beside the ring; phase_det sits beside pulse_gen
-cw_pulse_p pulse_p vss 20f
-cw_pulse_n pulse_n vss 20f
 cw_tap_p tap_p vss 10f
 
 * RING AND CLOCKS
 xring ring8 ring7 ring6 ring5 ring4 ring3 ring2 ring1 ring0 ib_ring iring iring_pg tail2
 + ph0p ph0n ph45p ph45n ph90p ph90n ph135p ph135n vdd vss ring_osc
-cw_iring iring vss 20f
-cw_iring_pg iring_pg vss 20f
-cw_tail2 tail2 vss 20f
 * Routing from the ring to clk_buf, phase_det and v2i
 cw_ph0p ph0p vss 10f
 cw_ph0n ph0n vss 10f

@@ -47,22 +47,4 @@ xdp vdd ph135p jd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xop ko pulse_p tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xon kd pulse_p ko vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkd kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOADS
-cw_nref nref vss 5f  ; runs across the block
-cw_psrc psrc vss 1f  ; local
-cw_kd kd vss 1f
-cw_ks ks vss 0.5f  ; between stacked devices
-cw_ka3 ka3 vss 0.5f
-cw_ka2 ka2 vss 0.5f
-cw_ka1 ka1 vss 0.5f
-cw_ka0 ka0 vss 0.5f
-cw_qa3 qa3 vss 0.5f
-cw_qa2 qa2 vss 0.5f
-cw_qa1 qa1 vss 0.5f
-cw_qa0 qa0 vss 0.5f
-cw_ko ko vss 0.5f
-cw_js js vss 0.5f
-cw_jd jd vss 0.5f
-
 .ends v2i

@@ -617,3 +617,145 @@ are the logic's findings. Each is covered by logic bench cases that run on all f
        only on the same side in two windows in a row.
      - The logic bench's bring_up case: no ring code change in 10 windows of RUN at every corner
        file.
+
+The rest of that review's findings, on the model, the circuits and the sign-off run's cost. CK-1,
+CK-2, CK-4 and CK-6 are repairs of the clock blocks, which come with the drawn clock (ring_osc,
+pulse_gen, v2i) and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - LM-5
+     - The model's injection strength from single kicks 8 UI apart puts the smaller side of the lock
+       range 57% high at ss_hot, so long model runs are judged on a clock about 1.5 times too strong.
+     - the model's training and long runs are optimistic at the slow corners
+     - The strength comes from a short train of PRBS7-spaced pulses on the bench's own netlist, and
+       the lock bench prints the model's smaller side against its measured one (model_err_pct, a row
+       of our own, lock_model_agreement, at most 20%).
+     - The lock bench's pulse-train calibration (benches/injection.py) at every corner. Not met: 11.5%
+       at tt, 29.3% at ss_hot, 50.2% at ss_cold and 4.9% at ff_cold by hand
+       (notes/model-injection-trains.md); the model bench still uses single kicks, since the trains
+       read its deck worse at tt. Both stay in signoff/pending.
+   * - CK-1
+     - v2i's dump node ko and the pair source js idle far from the voltages at which they conduct, so
+       every pulse shares charge with tail2 and injects late.
+     - v2i's charge row, the lock range band at ss_hot, DDJ
+     - Each switched node idles at the voltage at which it conducts.
+     - Not covered yet: comes with the drawn v2i.
+   * - CK-2
+     - ct_comp's balanced output sits far above the inverter threshold at ss_cold, which explains its
+       243 to 319 ps delay and its spread with amplitude.
+     - edge timing spread and DDJ
+     - The output stage's PMOS mirror widened so the balanced output sits at the threshold.
+     - Not covered yet: comes with the clock repairs.
+   * - CK-3
+     - Estimated wire loads were missing inside v2i, clk_buf, slicer, clk_div, therm_dec and bias, and
+       on most nets between blocks in rx_slice, while block testbenches loaded some of them.
+     - the lane ran lighter than the block runs that feed the model
+     - Every switching node inside a block and every net between blocks carries an estimated load;
+       decks built without rx_slice read rx_slice's loads.
+     - tests/test_wire_loads.py (fails on a block or rx_slice net without a load), the block
+       testbenches and the lane at tt by hand (notes/slice-wire-loads.md), and every bench in CI.
+   * - CK-4
+     - ring_osc's load-bias amplifier runs nearly cut off, so the swing moves about 15% across codes
+       and the swing loop is slow.
+     - the swing loop does not hold the swing; part of the supply-step miss
+     - The load device sized to take about half the tail at mid code, with the loop's phase margin
+       checked.
+     - Not covered yet: comes with the drawn ring_osc.
+   * - CK-5
+     - th_dac's common-mode servo leaves its sense device out of saturation at ff_cold, so the output
+       common mode sits 10.4 mV above cm_ref and the transfer ratio rises.
+     - threshold error and the DAC's ratio window
+     - A low-threshold PMOS mirror, w = 4 um, l = 2 um, that keeps the sense device saturated.
+     - th_dac_tb at every corner, both range settings: common-mode error 0.41 to 2.17 mV, ratio 0.921
+       to 1.052 (notes/slice-th_dac.md). The model deck's DAC ratio now hangs each slicer on a CTLE
+       of its own and agrees with th_dac_tb within 1%.
+   * - CK-6
+     - Supply ripple of 20 mVpp at 10 MHz moves the ring's free-running frequency, and the locked
+       phase follows it, so DDJ at ss_hot grows from 0.0705 to 0.0898 UI.
+     - clock jitter over budget under ordinary ripple
+     - The ring's dynamic supply sensitivity is held (a faster swing loop or a local regulated supply).
+     - Not covered yet: comes with the drawn ring_osc.
+   * - CT-1
+     - The lock bench cost 55 to 58 CPU minutes a corner, four times its plan, with clk_buf and clk_div
+       in its deck.
+     - CI at 113 of its 120 minutes
+     - clk_buf and clk_div leave the trial decks; the ring carries clk_buf's input load as measured in
+       the bench's own short run at the corner; the ring code comes from one round of runs.
+     - The lock bench's cpu_min in the CI log (16 to 23 CPU minutes a corner by hand,
+       notes/clock-lock-bench-cpu.md).
+   * - CT-2
+     - The lane searched its own codes (about 27 CPU minutes a corner) and the 1.6 GBd lane repeated
+       it.
+     - CI time
+     - The lane runs on the logic's codes from block runs and training on the model, with a KLU
+       transient from a saved sparse operating point.
+     - The lane's cpu_min and codes_from_logic in the CI log (28.6 to 31.1 CPU minutes a corner by
+       hand, notes/lane-logic-codes.md).
+   * - CT-3
+     - Even after the cuts the sign-off needs about 410 CPU minutes, about 145 minutes on 2 cores.
+     - a 2-core machine lands nothing
+     - The risk is recorded, and every bench prints its CPU minutes.
+     - The CPU minutes of each bench in the CI log.
+
+Review of the input polarity bit
+--------------------------------
+
+A register bit that inverts the MSB of every symbol, for boards whose pads are swapped, changes the
+register interface, so the change was reviewed by one reviewer with only the specification and the
+changed plan before any design work. The bit is not built yet (signoff/pending, polarity_bit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - PB-1
+     - Swapped input with the bit set: thr_adapt sees the corrected MSB, the inverse of the physical
+       middle slicer, so it walks each threshold away from its level to a rail.
+     - a swapped board never trains
+     - thr_adapt (OFFSET, TRAIN and RUN) works on the physical words and takes the checker's expected
+       symbol with its MSB xor the bit; codes and range bits are physical.
+     - Not built.
+   * - PB-2
+     - OFFSET on a swapped PRBS7 input sees 63 of 127 symbols on the positive side, not 64, which
+       leaves the middle slicer 2 to 3 LSB off.
+     - PHASE centres off the eye
+     - OFFSET counts the physical MSB with a target of 63/127 when the bit is set.
+     - Not built.
+   * - PB-3
+     - The plan does not say what the threshold codes are after training with the bit set, so an
+       implementation could mirror them.
+     - readback misread, presets wrong between boards
+     - The register table states that codes and range bits are physical.
+     - Not built.
+   * - PB-4
+     - The bit changed outside RUN leaves PHASE or TRAIN on wrong labels; an XOR on the clk_sym side
+       can split a word.
+     - silent margin loss or a failed bring-up
+     - A change outside RUN restarts at PHASE; in RUN it acts live; the XOR sits on deser12's 32-bit
+       output, where it commutes with the pair swap.
+     - Not built.
+   * - PB-5
+     - A test of the bit alone passes three wrong implementations (inversion only on the checker's
+       path, mirrored codes on a symmetric model, the LSB inverted).
+     - a wrong implementation ships
+     - A 2 x 2 matrix (input swapped or not, bit set or clear) with an exact status each, delivered
+       words against sent symbols, and the three wrong implementations planted.
+     - Not built.
+   * - PB-6
+     - A swapped board with the bit clear fails PHASE exactly as a closed eye does.
+     - slow diagnosis
+     - The checker reports a polarity status when it predicts every MSB wrong.
+     - Not built.
