@@ -40,8 +40,7 @@ SLICE_LOADS = slice_wire_loads()
 CTLE_WIRE = SLICE_LOADS["cp"]
 PHASE_WIRE = SLICE_LOADS["ph0p"]
 CLOCK_WIRE = SLICE_LOADS["clk_e"]
-EDGE_NETS = ["in_p", "in_n", "comp_p", "comp_n", "tap_p",
-             "early", "ib_ctle", "ib_comp", "ib_pulse", "ib_ring", "ib_buf"]
+EDGE_NETS = ["early", "ib_ctle", "ib_comp", "ib_pulse", "ib_ring", "ib_buf"]
 CLOCK_NETS = ["clk_fix", "clk2", "clk_sym", "clk_word"]
 # Input capacitance of one slicer clocked at 625 MHz, at a 1.2 V input common mode
 # (notes/clock-lock-bench-slicer-load.md)

@@ -19,7 +19,7 @@ from measure.prbs import PERIOD  # noqa: E402
 from measure.wave import crossings, read_wrdata  # noqa: E402
 
 OFFSET_PCT = 1.05         # data rate offset from 2 f0 on each side
-FALLBACK_PCT = 1.0
+FALLBACK_PCT = 1.0        # the lock range row's limit, tried where a side is lost at OFFSET_PCT
 BOUND_PCT = 1.3           # top of the band that inj is set for (1.1 to 1.3% at every corner)
 SETTLE_UI = 150
 HOLD_PERIODS = 2          # a third period moved the smaller side at tt by 0.001 % (clock-lock-bench-cpu.md)

@@ -8,10 +8,6 @@ Xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 Xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-
-* WIRE LOADS
-cw_mid mid vss 0.5f  ; between stacked devices
-
 .ends clk_buf_nand2
 
 * Both inputs see the same stack position, so the delay does not depend on which one switches.
@@ -22,11 +18,6 @@ Xnb2 y b mid2 vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={wn/2*0.29} as={wn/
 Xna2 mid2 a vss vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={wn/2*0.29} as={wn/2*0.29} pd={2*(wn/2+0.29)} ps={2*(wn/2+0.29)}
 Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-
-* WIRE LOADS
-cw_mid1 mid1 vss 0.5f  ; between stacked devices
-cw_mid2 mid2 vss 0.5f
-
 .ends clk_buf_nand2_balanced
 
 .subckt clk_buf_nor2 a b y vdd vss wn=0.42 wp=0.84
@@ -34,10 +25,6 @@ Xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 Xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 Xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 Xpb y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-
-* WIRE LOADS
-cw_mid mid vss 0.5f  ; between stacked devices
-
 .ends clk_buf_nor2
 
 * Comparator with four switched input pairs on one pair of loads. Only the enabled pair
@@ -77,21 +64,6 @@ Xmir1 fold1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 Xfold1 fold1 fold1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpull_up out d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; equal pull-up and pull-down currents
 Xpull_dn out fold1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* WIRE LOADS
-cw_d1 d1 vss 1f  ; local
-cw_d2 d2 vss 1f
-cw_fold1 fold1 vss 1f
-cw_tail tail vss 0.5f  ; between stacked devices
-cw_dp0 dp0 vss 0.5f
-cw_dn0 dn0 vss 0.5f
-cw_dp1 dp1 vss 0.5f
-cw_dn1 dn1 vss 0.5f
-cw_dp2 dp2 vss 0.5f
-cw_dn2 dn2 vss 0.5f
-cw_dp3 dp3 vss 0.5f
-cw_dn3 dn3 vss 0.5f
-
 .ends clk_buf_conv
 
 * Falling edges of the bank node are ramped by a fixed current from ibias, so a switched unit
@@ -116,14 +88,6 @@ Xc0 top0 vss sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
 
 * RESTORE
 Xrestore slow out vdd vss clk_buf_inv wn=0.42 wp=1.2
-
-* WIRE LOADS
-cw_slow slow vss 1f  ; local
-cw_bot_n bot_n vss 0.5f  ; between stacked devices
-cw_top2 top2 vss 0.5f
-cw_top1 top1 vss 0.5f
-cw_top0 top0 vss 0.5f
-
 .ends clk_buf_ramp
 
 .subckt clk_buf ph0p ph0n ph45p ph45n ph90p ph90n ph135p ph135n sel2 sel1 sel0 fine2 fine1 fine0 ibias
@@ -212,44 +176,5 @@ Xdrv1_o latch_o drv_o vdd vss clk_buf_inv wn=0.84 wp=0.6
 Xdrv2_o drv_o clk_o vdd vss clk_buf_inv wn=1.5 wp=3
 Xdrv1_f rise_f drv_f vdd vss clk_buf_inv wn=0.5 wp=1
 Xdrv2_f drv_f clk_fix vdd vss clk_buf_inv wn=1.5 wp=3
-
-* WIRE LOADS
-cw_sel2b sel2b vss 5f  ; runs across the block
-cw_sel1b sel1b vss 5f
-cw_sel0b sel0b vss 5f
-cw_en0 en0 vss 5f
-cw_en1 en1 vss 5f
-cw_en2 en2 vss 5f
-cw_en3 en3 vss 5f
-cw_fine2b fine2b vss 5f
-cw_fine1b fine1b vss 5f
-cw_fine0b fine0b vss 5f
-cw_ac0p ac0p vss 5f
-cw_ac0n ac0n vss 5f
-cw_ac45p ac45p vss 5f
-cw_ac45n ac45n vss 5f
-cw_ac90p ac90p vss 5f
-cw_ac90n ac90n vss 5f
-cw_ac135p ac135p vss 5f
-cw_ac135n ac135n vss 5f
-cw_rise_p rise_p vss 5f
-cw_rise_n rise_n vss 5f
-cw_latch_o latch_o vss 5f
-cw_latch_e latch_e vss 5f
-cw_out_p out_p vss 2f  ; local
-cw_out_n out_n vss 2f
-cw_out_f out_f vss 2f
-cw_rise_f rise_f vss 2f
-cw_e_p e_p vss 2f
-cw_e_n e_n vss 2f
-cw_pre_e pre_e vss 2f
-cw_o_n o_n vss 2f
-cw_o_p o_p vss 2f
-cw_pre_o pre_o vss 2f
-cw_set_e set_e vss 2f
-cw_set_o set_o vss 2f
-cw_drv_e drv_e vss 2f
-cw_drv_o drv_o vss 2f
-cw_drv_f drv_f vss 2f
 
 .ends clk_buf

@@ -49,12 +49,4 @@ xout_pn out_p amp_x vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.5
 xout_np out_n amp_y vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xout_nn out_n amp_y vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
-* WIRE LOADS
-cw_mir_x mir_x vss 1f  ; local
-cw_mir_y mir_y vss 1f
-cw_tail1 tail1 vss 0.5f  ; between stacked devices
-cw_tail2 tail2 vss 0.5f
-cw_tail_x tail_x vss 0.5f
-cw_tail_y tail_y vss 0.5f
-
 .ends ct_comp

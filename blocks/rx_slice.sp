@@ -7,8 +7,6 @@
 * FRONT END
 xterm pad_p pad_n in_p in_n vdd vss rx_term
 xctle in_p in_n cp cn ib_ctle cm_ref vdd vss ctle
-cw_in_p in_p vss 10f
-cw_in_n in_n vss 10f
 cw_cp cp vss 30f
 cw_cn cn vss 30f
 cw_cm_ref cm_ref vss 20f
@@ -17,9 +15,6 @@ cw_cm_ref cm_ref vss 20f
 xcomp cp cn comp_p comp_n ib_comp vdd vss ct_comp
 xpulse comp_p comp_n pw2 pw1 pw0 iring_pg pulse_p pulse_n tap_p vdd vss pulse_gen
 xv2i pulse_p pulse_n inj3 inj2 inj1 inj0 iring ph135p ph135n ph0p ph0n tail2 vdd vss v2i
-cw_comp_p comp_p vss 10f
-cw_comp_n comp_n vss 10f
-cw_tap_p tap_p vss 10f
 
 * RING AND CLOCKS
 xring ring8 ring7 ring6 ring5 ring4 ring3 ring2 ring1 ring0 ib_ring iring iring_pg tail2

@@ -659,9 +659,12 @@ pulse_gen, v2i) and are not covered yet.
        on most nets between blocks in rx_slice, while block testbenches loaded some of them.
      - the lane ran lighter than the block runs that feed the model
      - Every switching node inside a block and every net between blocks carries an estimated load;
-       decks built without rx_slice read rx_slice's loads.
-     - tests/test_wire_loads.py (fails on a block or rx_slice net without a load), the block
-       testbenches and the lane at tt by hand (notes/slice-wire-loads.md), and every bench in CI.
+       decks built without rx_slice read rx_slice's loads. Not met for the clock path: with its loads
+       the lock bench lost the upper side of the lock window at ss_hot in the CI run of 09230e9, so
+       ct_comp, pulse_gen, v2i, ring_osc, phase_det, clk_buf and their nets wait for the clock repairs
+       and the drawn clock.
+     - tests/test_wire_loads.py (fails on a block or rx_slice net without a load, and lists the clock
+       path as open), the block testbenches and the lane at tt by hand (notes/slice-wire-loads.md).
    * - CK-4
      - ring_osc's load-bias amplifier runs nearly cut off, so the swing moves about 15% across codes
        and the swing loop is slow.

@@ -287,7 +287,13 @@ to 160 ps or more, so none was taken to the bench.
   ss_cold is small.
 - Run the sampling-instant sweep on the variant itself at every corner before landing it.
 
-## Third attempt, landed with wire loads on every node
+## Third attempt, with wire loads on every node (built, not in use)
+
+This attempt was merged and then taken out again in the same round, with the estimated loads of the
+rest of the clock path: with them the lock bench lost the upper side of the lock window at ss_hot in
+the CI run of 09230e9 (notes/slice-wire-loads.md). blocks/phase_det.sp is the second attempt again,
+and this attempt's netlist is in the project's history (commit eb5f464). "Landed" below means that
+netlist.
 
 ### What the wire loads did
 
