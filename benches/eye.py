@@ -279,7 +279,9 @@ def measure_span(wave, ui, vdd):
     stop = start + RAMP_CLOCKS * period
     edges = crossings(t, clock, vdd / 2, "rise")
     edges = edges[(edges > start) & (edges < stop)]
-    inputs = sample(t, record["ramp_p"][1] - record["ramp_n"][1], edges)
+    # The input is read where the clock starts to rise, before the slicer's kickback: at ss_hot the
+    # kick at the flip pulled the reading at the clock's midpoint 0.8 mV below the one before it
+    inputs = sample(t, record["ramp_p"][1] - record["ramp_n"][1], edges - CLOCK_EDGE)
     decisions = logic_bits(sample(t, record["q"][1], edges + period / 4), vdd)
     common = float(np.mean(sample(t, (record["cp"][1] + record["cn"][1]) / 2, edges)))
     return span_threshold(inputs, decisions), common

@@ -105,3 +105,28 @@ def test_span_deck_sets_full_code_and_range(tmp_path):
     dac = next(line for line in text.splitlines() if line.startswith("xdac"))
     assert dac.split()[1:10] == ["0"] + ["vdd"] * 7 + ["vdd"]
     assert "cm_ref" in dac.split()
+
+
+def span_record(path, ui, vdd, kick):
+    """A span run: the clock, a ramp of 1 mV a clock, and a slicer that flips at 60.5 mV and kicks its
+    input down by `kick` V from the clock's midpoint for 100 ps after the flip."""
+    period = 2 * ui
+    clocks = eye.RAMP_LEAD_CLOCKS + eye.RAMP_CLOCKS + 2
+    t = np.arange(0.0, clocks * period, 5e-12)
+    phase = (t % period) / period
+    clock = np.where(phase < 0.5, vdd, 0.0)
+    ramp = 1e-3 * (t - eye.RAMP_LEAD_CLOCKS * period) / period
+    q = np.where(ramp > 60.5e-3, vdd, 0.0)
+    dip = (phase < 100e-12 / period) & (np.abs(ramp - 60.5e-3) < 1e-3)
+    ramp = ramp - kick * dip
+    columns = [t, clock, q, ramp / 2, -ramp / 2, np.full_like(t, 1.2), np.full_like(t, 1.2)]
+    names = ["time", "v(clk)", "v(q)", "v(ramp_p)", "v(ramp_n)", "v(cp)", "v(cn)"]
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments=" ")
+
+
+def test_span_reads_the_input_before_the_slicer_kicks(tmp_path):
+    path = tmp_path / "span.txt"
+    span_record(path, 0.8e-9, 1.8, kick=2e-3)
+    threshold, common = eye.measure_span(path, 0.8e-9, 1.8)
+    assert threshold == pytest.approx(60.5e-3, abs=0.6e-3)
+    assert common == pytest.approx(1.2)
