@@ -692,16 +692,16 @@ pulse_gen, v2i) and are not covered yet.
      - CI at 113 of its 120 minutes
      - clk_buf and clk_div leave the trial decks; the ring carries clk_buf's input load as measured in
        the bench's own short run at the corner; the ring code comes from one round of runs.
-     - The lock bench's cpu_min in the CI log (16 to 23 CPU minutes a corner by hand,
-       notes/clock-lock-bench-cpu.md).
+     - The lock bench's cpu_min in the CI log: 25.3 to 30.8 CPU minutes a corner in the CI run of
+       fa9e940 (16 to 23 by hand, notes/clock-lock-bench-cpu.md), still over 15.
    * - CT-2
      - The lane searched its own codes (about 27 CPU minutes a corner) and the 1.6 GBd lane repeated
        it.
      - CI time
      - The lane runs on the logic's codes from block runs and training on the model, with a KLU
        transient from a saved sparse operating point.
-     - The lane's cpu_min and codes_from_logic in the CI log (28.6 to 31.1 CPU minutes a corner by
-       hand, notes/lane-logic-codes.md).
+     - The lane's cpu_min and codes_from_logic in the CI log: 31.4 to 36.1 CPU minutes a corner and
+       the logic's codes at every corner in the CI run of fa9e940.
    * - CT-3
      - Even after the cuts the sign-off needs about 410 CPU minutes, about 145 minutes on 2 cores.
      - a 2-core machine lands nothing

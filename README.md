@@ -21,63 +21,69 @@ block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngsp
 ## Results
 
 All figures are from the schematic (no block is drawn yet), with junction areas on every device and
-estimated wire loads. They come from one clean-clone CI run (`bash .ci/run`) of commit 86e8291 at
-injection code 12. The lane counts 143 symbols after 128 settling symbols at each corner, 574 bits
-simulated a run, so its error counts prove no low error rate.
+estimated wire loads on the data path, the dividers and the bias lines; the clock path (ct_comp,
+pulse_gen, v2i, ring_osc, phase_det, clk_buf) carries only the few loads it had before
+(doc/notes/slice-wire-loads.md). They come from one clean-clone CI run (`bash .ci/run`) of commit
+fa9e940 at injection code 12, except the column entries marked *, from `signoff sim
+signoff/crux_ring.toml eye --corner ss_hot` at 2f6bd5b, after the eye bench's span reading was
+mended (in that CI run the bench stopped at ss_hot on a ramp reading taken during the slicer's
+kickback). Every lane ran on the codes that the logic found by training on the C++ model at the
+lane's own corner. The lane counts 143 symbols after 128 settling symbols, 574 bits simulated a
+run, so its error counts prove no low error rate.
 
-| row (specification limit) | tt | ss_hot | ss_cold | ff_cold | run |
+| row (limit) | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors through the channel (0) | 0 | 0 | 0 | 0 | lane |
-| symbols counted after lock (at least 127) | 144 | 144 | 144 | 144 | lane |
-| clock DDJ on clk_e and clk_o, UI peak-to-peak (at most 0.08) | 0.0585 | 0.0705 | 0.0476 | 0.0548 | lane |
-| energy per bit, pJ (stretch, at most 4) | 2.782 | 2.585 | 2.432 | 2.964 | lane |
-| PRBS7 at 1.6 GBd, errors (stretch, tt) | 0 in 144 symbols (DDJ 0.0812 UI, 53.1 CPU min) | | | | lane at 1.6 GBd |
-| worst CTLE eye, package channel, mVppd (at least 50) | 131.73 | 152.61 | 155.24 | 110.29 | eye |
-| worst CTLE eye, conventional trace, mVppd (own row, at least 50) | 110.60 | 151.40 | 144.62 | 85.84 | eye |
-| threshold span less outer level plus 50 mV, mV (own row, at least 0) | 179.92 | 121.82 | 117.19 | 229.18 | eye |
-| lock range, smaller side, % of 625 MHz (at least 1.0; own row at most 1.3) | 1.244 | 1.064 | 1.300 | 1.232 | lock |
-| lock range above / below f0, % | 1.244 / 1.383 | 1.064 / 1.577 | 1.300 / 1.550 | 1.232 / 1.315 | lock |
+| symbols counted after lock (at least 127) | 144 | 144 | 136 | 144 | lane |
+| codes from the logic trained on the model (1) or the lane's own search (0) | 1 | 1 | 1 | 1 | lane |
+| clock DDJ on clk_e and clk_o, UI peak-to-peak (at most 0.08) | 0.0732 | 0.0695 | 0.0494 | 0.0552 | lane |
+| energy per bit, pJ (stretch, at most 4) | 2.926 | 2.712 | 2.560 | 3.140 | lane |
+| model eye against the transistor eye, % (at most 20 at tt, ss_hot, ss_cold) | 5.52 | 6.61 | 8.78 | 1.86 | lane (model and schematic) |
+| PRBS7 at 1.6 GBd, errors (stretch, tt) | 0 in 144 symbols (DDJ 0.0696 UI, codes from the logic, 27.1 CPU min) | | | | lane at 1.6 GBd |
+| worst CTLE eye, package channel, mVppd (at least 50) | 131.75 | 151.95 * | 154.84 | 110.56 | eye |
+| worst CTLE eye, conventional trace, mVppd (own row, at least 50) | 110.05 | 155.54 * | 150.10 | 85.15 | eye |
+| threshold span less outer level plus 50 mV, mV (own row, at least 0) | 171.27 | 113.45 * | 106.33 | 219.74 | eye |
+| lock range, smaller side, % of 625 MHz (at least 1.0; own row at most 1.3) | 1.193 | 1.000 | 1.273 | 1.167 | lock |
+| lock range above / below f0, % | 1.402 / 1.193 | 1.000 / 1.050 | 1.273 / 1.566 | 1.316 / 1.167 | lock |
+| model's smaller side against the measured one, % (own row, at most 20) | 14.0 | none (side held only at the 1.0% bound) | 57.1 | 15.5 | lock (model and schematic) |
 | differential return loss to 625 MHz, dB (at least 12) | 31.5 | 21.0 | 24.4 | 21.1 | rl |
-| timing margin at an estimated 1e-12, UI (at least 0.15; model, 0.02 UI rms RJ, 2 mV rms noise) | 0.503 | 0.450 | 0.388 | 0.464 | model |
-| sampling phase error, default codes / after PHASE on the model, UI | +0.418 / -0.030 | -0.105 / -0.057 | -0.049 / +0.088 | -0.043 / -0.043 | model |
-| upper threshold code against the DAC span, % | 37.8 | 50.4 | 48.8 | 29.9 | model |
-| logic bench on the corner files: failed / cases (0 failed asked) | 12 / 25 | | | | logic |
-| CPU minutes of the lane bench (plan 45) | 62.7 | 60.5 | 63.1 | 68.7 | lane |
-| CPU minutes of the lock bench (plan 15) | 55.0 | 55.1 | 57.5 | 58.3 | lock |
-| CPU minutes of the eye bench, both channels (plan 4) | 10.66 | 10.58 | 10.84 | 10.98 | eye |
-| CPU minutes of the model bench's block runs (plan 6) | 6.22 | 5.79 | 5.84 | 6.31 | model |
+| timing margin at an estimated 1e-12, UI (at least 0.15; model, 0.02 UI rms RJ, 2 mV rms noise) | 0.4509 | 0.4336 | 0.4532 | 0.5503 | model |
+| sampling phase error, default codes / after PHASE on the model, UI | 0.4362 / -0.0620 | -0.1120 / -0.0644 | -0.0758 / 0.0540 | 0.0060 / 0.0070 | model |
+| logic bench on the committed corner files: failed / cases (0 failed asked) | 0 / 109 | | | | logic |
+| CPU minutes of the lane bench (plan 35) | 32.7 | 31.4 | 32.2 | 36.1 | lane |
+| CPU minutes of the lock bench (plan 15) | 26.8 | 30.8 | 25.3 | 26.1 | lock |
+| CPU minutes of the eye bench, both channels (plan 8) | 9.43 | 9.79 * | 9.85 | 9.64 | eye |
+| CPU minutes of the model bench (plan 6) | 8.93 | 7.89 | 8.28 | 8.97 | model |
+| CPU minutes of the logic bench (plan 2) | 3.21 | | | | logic |
 
-The whole CI run took 113 minutes on 8 cores, of which `signoff run` took 6,652 s of wall time and
-634 CPU minutes, with no bench timed out; the plan asks for 75 minutes (signoff/pending). CPU minutes
-are ngspice's, with the benches sharing the machine; outside CI the lane took 36.7 to 51.8 CPU
-minutes (doc/notes/ci-time.md). The model's figures are estimates from the C++ model with its
-parameters from the model bench's block runs at the same corner (schematic). The logic row is the
-Verilator bench on the committed corner files (model/params); its failing cases are listed in
-signoff/pending.
+The 1.6 GBd lane trained the logic on the model at 1.6 GBd and ran on its codes: 0 errors in 144
+symbols, DDJ 0.0696 UI, 2.569 pJ/bit, model_err_pct 5.67%.
 
-The eye of the lane at tt is in doc/plots/lane_eye_tt.png (the lane on the logic's codes, outside
-CI) and the lock trials at tt in doc/plots/lock_trace_tt.png (the CI run of b3f6cb6, whose lock
-figures the run above repeats exactly). The model's bathtub at tt is in
-doc/plots/bathtub_tt.png (`make bathtub-plot`, model, from model/params/tt.txt and a front-end run)
-and the logic's training on the model at tt in doc/plots/training_trace_tt.png (the lane's corner
-file of its tt run, model). The crossed corners (block testbenches at
-ss 1.89 V -40 C, ff 1.71 V 125 C and passives against transistors) are in doc/crossed_corners.md
-and, for the landed phase_det and ring_osc, doc/crossed_corners_clock.md.
+The lane, lock, eye and model benches printed their CPU minutes above (ngspice's, with the benches
+sharing the machine). The whole CI run took 74 minutes on 8 cores (18:03 to 19:17 UTC), of which `signoff run` took 4,066 s of wall time and 368 CPU minutes, with no bench timed out and the three faults caught; it ended SIGNOFF FAIL only on the eye bench at ss_hot, mended since (above). The model's figures are estimates from the C++ model with its
+parameters from the bench's own block runs at the same corner (schematic). The logic row is the
+Verilator bench on the committed corner files (model/params), which come from the schematic before
+this round's wire loads (signoff/pending, corner_files).
+
+The eye of the lane at tt is in doc/plots/lane_eye_tt.png and the logic's training on the model at
+tt in doc/plots/training_trace_tt.png (both from the lane on the logic's codes outside CI,
+doc/notes/lane-logic-codes.md), and the lock trials at tt in doc/plots/lock_trace_tt.png (the CI
+run of b3f6cb6, before this round's lock bench). The model's bathtub at tt is in
+doc/plots/bathtub_tt.png (`make bathtub-plot`, model, from model/params/tt.txt and a front-end run).
+The crossed corners (block testbenches at ss 1.89 V -40 C, ff 1.71 V 125 C and passives against
+transistors) are in doc/crossed_corners.md and, for phase_det and ring_osc, doc/crossed_corners_clock.md.
 
 The lane takes its codes from the logic. At its corner it makes the model bench's short block runs
 on its own netlist, writes the corner's model parameters, brings the control logic (rtl/,
 SystemVerilog, in Verilator) up on the C++ model (model/) at that corner, and runs the whole
 transistor slice with every code that the logic holds in RUN: ring, pdtrim, phase_sel, fine, both
-demux edge bits, the pair order, the six thresholds and their range bits. Where the logic does not
-reach RUN on the model (ss_cold today, a LOCK time-out), the lane still finds its own codes: the
-ring code from free-running runs of the shared clock-path deck, sel, fine and the edge bits from one
-locked run, and the thresholds from level medians and threshold ramps. It prints
-`codes_from_logic = 1` or `0` accordingly. `model_err_pct` compares the model's eye at its own
-clock's instants with the transistor eye at clk_e and clk_o in the same run. On the logic's codes
-at tt, ss_hot and ff_cold (outside CI, doc/notes/lane-logic-codes.md) the lane counted 0 errors in
-144 symbols each, with DDJ 0.0534, 0.0595 and 0.0413 UI, model_err_pct 9.64, 5.07 and 1.74%, in
-31.1, 28.6 and 29.9 CPU minutes. Rows that are not met yet, and the parts that
-are not built yet (the layout, the flow and the IBIS-AMI release), are in `signoff/pending`.
+demux edge bits, the pair order, the six thresholds and their range bits, with inj and pw at their
+register reset values. Where the logic does not reach RUN on the model, the lane finds its own codes
+(free-running and locked runs of the clock-path deck, level medians and threshold ramps) and prints
+`codes_from_logic = 0`; no corner needed that in the run above. `model_err_pct` compares the model's
+eye at its own clock's instants with the transistor eye at clk_e and clk_o in the same run. Rows
+that are not met yet, and the parts that are not built yet (the layout, the flow and the IBIS-AMI
+release), are in `signoff/pending`.
 
 ## Commands
 

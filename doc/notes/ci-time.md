@@ -119,3 +119,26 @@ codes should take about 50 CPU minutes in CI (1.6 times 31.1) and about 65 of wa
 still falls back on the lane's own search, about 45 CPU minutes alone (block runs, then the search
 and final deck as measured above), so `minutes` is 95 until the logic reaches RUN there. It can then
 come down to about 65.
+
+## The cuts of issue 14 and the CI run of fa9e940
+
+The lock bench leaves clk_buf and clk_div out of its trials and loads the ring with clk_buf's input
+load measured in its own short run (notes/clock-lock-bench-cpu.md), the lane runs on the logic's
+codes with a KLU transient from a saved sparse operating point (notes/lane-logic-codes.md), and the
+eye bench's driver sets no breakpoints (notes/eye-bench-cpu.md). The CPU minutes a corner that each
+bench printed in the clean-clone run of fa9e940 (`env HOME= CI=true bash .ci/run`, with nothing else
+on the machine but light edits) are in the README: the lane 31.4 to 36.1 (plan 35), the lock bench
+25.3 to 30.8 (plan 15; 16.3 to 23.2 by hand, of which the pulse-train calibration takes about 5), the
+eye bench 9.4 to 9.9 (plan 8), the model bench 7.9 to 9.0 (plan 6) and the logic bench 3.2 (plan 2).
+The whole run took 74 minutes (18:03 to 19:17 UTC): 549 tests in 169 s, then `signoff run` with 4,066 s of wall time and 368 CPU minutes (21,936 s user, 165 s system), of which the spec checks took 3,536 s and the three fault reruns 528 s. The corner lanes started first and ended 43 to 47 minutes in; the 1.6 GBd lane started 41 minutes in, when the last corner run had started, and took 27.1 CPU minutes; the faults ran after it. It ended SIGNOFF FAIL on one item only, the eye bench at ss_hot, whose span ramp read 0.8 mV low at the flip during the slicer's kickback; 2f6bd5b reads it where the clock starts to rise (by hand at ss_hot: 9.79 CPU minutes, every eye row met).
+
+Before it, a run of 09230e9 was stopped after 46 minutes, once its lock bench had lost the upper side
+of the lock window at ss_hot with the clock path loaded (notes/slice-wire-loads.md). Its lanes on the
+logic's codes cost 30.8 to 32.4 CPU minutes (tt, ss_hot, ss_cold), with 1 error in 144 symbols at
+ss_hot on that netlist, and its lock benches 23.9 to 31.0.
+
+signoff starts the 1.6 GBd lane only after every corner run has started and reruns the faults after
+it, so the chain is a corner lane's start, the last corner run's start, the 1.6 GBd lane and the
+fault reruns. The thresh bench stays out of the configuration this round (signoff/pending,
+threshold_error): its 30 samples at 2.5 to 4.7 CPU minutes would all have to start before the 1.6 GBd
+lane.
