@@ -146,3 +146,17 @@ new one, both on the safe side for a minimum. The driver change adds 0.8 mV to a
 already there, so we kept it. Note that the B-source driver at 10 ps comes within 0.6 mV of the
 reference with about as many steps as the old 20 ps deck. We did not take it, because it gives up
 most of the saving, but it is the setting to use if the trace_eye row ever comes near its limit.
+
+## The span ramp at ss_hot
+
+In the CI run of fa9e940 the eye bench stopped at ss_hot with "the ramp must rise at every clock", so
+its three rows had no value there. The span deck drives the slicer's inputs through 1 kohm from a
+slow ramp (1.5 mV a clock), and the input was read at the clock's midpoint, where the slicer's
+kickback had already started: at the clock where the decision flips the reading fell 0.8 mV below the
+one before it (span_wave.txt of that run). Read 20, 40 or 80 ps earlier, every step rose. The bench
+now reads the input where the clock starts to rise (CLOCK_EDGE, 40 ps, before the midpoint), which
+is the input the slicer decides on; tests/test_eye_bench.py checks it on a ramp with a kick at the
+flip. `signoff sim signoff/crux_ring.toml eye --corner ss_hot` at 2f6bd5b (schematic): worst_mv
+151.95, worst2_mv 155.54, span_margin_mv 113.45, 9.79 CPU minutes. The other corners were not rerun
+after the change; their span readings move by the kick's offset only, well under 1 mV against
+margins of 106 mV and more.
