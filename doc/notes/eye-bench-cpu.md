@@ -158,5 +158,4 @@ now reads the input where the clock starts to rise (CLOCK_EDGE, 40 ps, before th
 is the input the slicer decides on; tests/test_eye_bench.py checks it on a ramp with a kick at the
 flip. `signoff sim signoff/crux_ring.toml eye --corner ss_hot` at 2f6bd5b (schematic): worst_mv
 151.95, worst2_mv 155.54, span_margin_mv 113.45, 9.79 CPU minutes. The other corners were not rerun
-after the change; their span readings move by the kick's offset only, well under 1 mV against
-margins of 106 mV and more.
+after the change; their span margins in the CI run of fa9e940 were 106 mV and more.
