@@ -762,3 +762,22 @@ changed plan before any design work. The bit is not built yet (signoff/pending, 
      - slow diagnosis
      - The checker reports a polarity status when it predicts every MSB wrong.
      - Not built.
+
+Findings on the documents
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DOC-1
+     - README's DDJ figures hold only at their run's ring code; two codes below the code nearest
+       625 MHz the lane fails 0.08 UI at tt and ss_cold.
+     - DDJ row overstated
+     - README states it below its table.
+     - Documents only.

@@ -36,7 +36,7 @@ run, so its error counts prove no low error rate.
 | PRBS7 symbol errors through the channel (0) | 0 | 0 | 0 | 0 | lane |
 | symbols counted after lock (at least 127) | 144 | 144 | 136 | 144 | lane |
 | codes from the logic trained on the model (1) or the lane's own search (0) | 1 | 1 | 1 | 1 | lane |
-| clock DDJ on clk_e and clk_o, UI peak-to-peak (at most 0.08) | 0.0732 | 0.0695 | 0.0494 | 0.0552 | lane |
+| clock DDJ on clk_e and clk_o at the run's ring code, UI peak-to-peak (at most 0.08; see below the table) | 0.0732 | 0.0695 | 0.0494 | 0.0552 | lane |
 | energy per bit, pJ (stretch, at most 4) | 2.926 | 2.712 | 2.560 | 3.140 | lane |
 | model eye against the transistor eye, % (at most 20 at tt, ss_hot, ss_cold) | 5.52 | 6.61 | 8.78 | 1.86 | lane (model and schematic) |
 | PRBS7 at 1.6 GBd, errors (stretch, tt) | 0 in 144 symbols (DDJ 0.0696 UI, codes from the logic, 27.1 CPU min) | | | | lane at 1.6 GBd |
@@ -55,6 +55,12 @@ run, so its error counts prove no low error rate.
 | CPU minutes of the eye bench, both channels (plan 8) | 9.43 | 9.79 * | 9.85 | 9.64 | eye |
 | CPU minutes of the model bench (plan 6) | 8.93 | 7.89 | 8.28 | 8.97 | model |
 | CPU minutes of the logic bench (plan 2) | 3.21 | | | | logic |
+
+Each DDJ figure, at 1.25 and at 1.6 GBd, is at the ring code that the logic found on the model in
+that run. DDJ rises steeply as the ring's free-running frequency falls below half the symbol rate,
+and two ring codes below the code whose free-running frequency is nearest 625 MHz the lane fails
+the 0.08 UI row at tt and ss_cold (lane runs on the schematic with the ring code set by hand,
+outside CI).
 
 The 1.6 GBd lane trained the logic on the model at 1.6 GBd and ran on its codes: 0 errors in 144
 symbols, DDJ 0.0696 UI, 2.569 pJ/bit, model_err_pct 5.67%.

@@ -36,5 +36,6 @@ the injection strength at ss_cold, which the second ring (notes/clock-ring-suppl
 centres, and the plan's fallback of injecting only on symmetric transitions.
 
 With the second ring landed, the CI run of 2ad56db measured at ss_cold 0 errors in 160 symbols and
-0.0709 UI of DDJ (ring code 296, lock range 1.095% above and 1.746% below), so the row is met there
-on this run. The lock window is narrower and nearly centred, as at tt.
+0.0709 UI of DDJ (ring code 296, lock range 1.095% above and 1.746% below), so the row is met at
+that ring code on this run; the README, below its results table, says how DDJ moves with the code.
+The lock window is narrower and nearly centred, as at tt.
