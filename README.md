@@ -36,7 +36,7 @@ run, so its error counts prove no low error rate.
 | PRBS7 symbol errors through the channel (0) | 0 | 0 | 0 | 0 | lane |
 | symbols counted after lock (at least 127) | 144 | 144 | 136 | 144 | lane |
 | codes from the logic trained on the model (1) or the lane's own search (0) | 1 | 1 | 1 | 1 | lane |
-| clock DDJ on clk_e and clk_o at the run's ring code, UI peak-to-peak (at most 0.08; see below the table) | 0.0732 | 0.0695 | 0.0494 | 0.0552 | lane |
+| clock DDJ on clk_e and clk_o, UI peak-to-peak (at most 0.08; the ring code, below the table) | 0.0732 | 0.0695 | 0.0494 | 0.0552 | lane |
 | energy per bit, pJ (stretch, at most 4) | 2.926 | 2.712 | 2.560 | 3.140 | lane |
 | model eye against the transistor eye, % (at most 20 at tt, ss_hot, ss_cold) | 5.52 | 6.61 | 8.78 | 1.86 | lane (model and schematic) |
 | PRBS7 at 1.6 GBd, errors (stretch, tt) | 0 in 144 symbols (DDJ 0.0696 UI, codes from the logic, 27.1 CPU min) | | | | lane at 1.6 GBd |
